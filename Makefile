@@ -1,0 +1,30 @@
+# BELT flow. Each target is one step; `make lib` runs them all, `make test` verifies.
+PY      ?= python3
+VENV    := .venv
+BELT    := $(VENV)/bin/python -m belt
+SPEC    := cells/belt.prs
+CONFIG  := configs/sky130.conf
+LIBNAME := sky130_belt_sc_16t
+STAMP   := $(VENV)/.installed
+
+.PHONY: lib setup config netlist test clean
+lib: setup config netlist
+
+$(STAMP): pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+setup: $(STAMP)
+
+config: setup
+	$(BELT) config --check -c $(CONFIG) -o reports/config_check.md
+
+netlist: setup
+	$(BELT) netlist $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).cdl
+
+test: setup
+	$(VENV)/bin/python -m pytest -q -n $(shell nproc)
+
+clean:
+	rm -rf build

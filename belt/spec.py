@@ -1,0 +1,383 @@
+"""Production-rule spec parser (prs2net conventions) -> transistor networks per cell.
+
+A spec file has one cell per line:  `NAME : RULE ; RULE ...`  (`#` or `//` start a comment).
+RULE   := EXPR ('->' | '=>') NODE ('+' | '-') [ '{' FOLDS '}' ]
+EXPR   := TERM { '|' TERM } ;  TERM := FACTOR { '&' FACTOR }
+FACTOR := ['~'] ID [ '<' SIZE '>' ] | '(' EXPR ')'
+SIZE   := w | w,l | w,flavor | w,l,flavor      (lambda units; flavor svt | lvt | hvt)
+A size specifier stays in force for the following literals of the same rule.
+`=>` also builds the complementary network (De Morgan dual, same gate order from the supply);
+its devices are `p_n_ratio` times (P) or 1/`p_n_ratio` times (N) the specified width, or the
+config's standard width of their type when no specifier is in force.
+FOLDS is the fold count (fingers, nf) of every device of that rule: W is the total width, each
+finger is W/nf snapped to the 5 nm grid.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cell_name
+from .config import MIN_L, MIN_W_SC, Config, snap
+from .errors import BeltError
+
+FLAVORS = {  # (type, flavor) -> kit model
+    ("n", "svt"): "sky130_fd_pr__nfet_01v8", ("p", "svt"): "sky130_fd_pr__pfet_01v8",
+    ("n", "lvt"): "sky130_fd_pr__nfet_01v8_lvt", ("p", "lvt"): "sky130_fd_pr__pfet_01v8_lvt",
+    ("p", "hvt"): "sky130_fd_pr__pfet_01v8_hvt",
+}
+# Magic's name for a device drawn narrower than 0.42 um inside areaid.standardc.
+SPECIAL = {"sky130_fd_pr__nfet_01v8": "sky130_fd_pr__special_nfet_01v8",
+           "sky130_fd_pr__pfet_01v8_hvt": "sky130_fd_pr__special_pfet_01v8_hvt"}
+KNOWN_FLAVORS = {"svt", "lvt", "hvt", "od18", "od25"}
+SUPPLIES = {"n": ("VGND", "VNB"), "p": ("VPWR", "VPB")}
+RESERVED = {"VPWR", "VGND", "VPB", "VNB"}
+ID_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NUM_RE = re.compile(r"\d+(\.\d+)?")
+
+
+@dataclass
+class Device:
+    name: str
+    type: str          # "n" or "p"
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float           # total width, um
+    l: float           # um
+    nf: int
+    flavor: str
+
+    @property
+    def wf(self) -> float:
+        """Width of one finger, um."""
+        return round(self.w / self.nf, 4)
+
+
+@dataclass
+class Cell:
+    short: str
+    inputs: list
+    outputs: list
+    devices: list
+    line: int
+    text: str
+    notes: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return cell_name(self.short)
+
+    @property
+    def ports(self):
+        return self.inputs + self.outputs + ["VPWR", "VGND", "VPB", "VNB"]
+
+
+class _Tokens:
+    TOKEN_RE = re.compile(r"\s*(->|=>|[&|~()<>{}+\-;,]|[A-Za-z_][A-Za-z0-9_]*|\d+(?:\.\d+)?"
+                          r"(?:[eE][+-]?\d+)?|\S)")
+
+    def __init__(self, text, file, line, offset):
+        self.file, self.line = file, line
+        self.toks, pos = [], 0
+        while pos < len(text):
+            m = self.TOKEN_RE.match(text, pos)
+            if not m or not m.group(1):
+                break
+            self.toks.append((m.group(1), offset + m.start(1) + 1))
+            pos = m.end()
+        self.i = 0
+        self.end_col = offset + len(text) + 1
+
+    def peek(self):
+        return self.toks[self.i][0] if self.i < len(self.toks) else None
+
+    def col(self):
+        return self.toks[self.i][1] if self.i < len(self.toks) else self.end_col
+
+    def take(self):
+        t = self.toks[self.i]
+        self.i += 1
+        return t
+
+    def error(self, msg, col=None):
+        return BeltError(msg, self.file, self.line, col or self.col())
+
+    def expect(self, tok, what):
+        if self.peek() != tok:
+            got = self.peek()
+            raise self.error(f"expected {what}, got " + (f"`{got}`" if got else "end of line"))
+        return self.take()
+
+
+def _parse_size(t: _Tokens, cfg):
+    """`<w>`, `<w,l>`, `<w,flavor>`, `<w,l,flavor>` -> dict with w, l, flavor, col."""
+    col = t.col()
+    t.take()  # '<'
+    items = []
+    while True:
+        if t.peek() is None:
+            raise t.error("unterminated size specifier, expected `>`")
+        tok, c = t.take()
+        items.append((tok, c))
+        if t.peek() == ">":
+            t.take()
+            break
+        t.expect(",", "`,` or `>` in size specifier")
+    if len(items) > 3:
+        raise t.error("size specifier takes at most 3 fields <w,l,flavor>", col)
+    spec = {"w": None, "l": None, "flavor": "svt", "col": col}
+    for k, (tok, c) in enumerate(items):
+        if NUM_RE.fullmatch(tok):
+            if k == 0:
+                spec["w"] = float(tok)
+            elif k == 1:
+                spec["l"] = float(tok)
+            else:
+                raise t.error(f"expected a flavor, got number `{tok}`", c)
+            if float(tok) <= 0:
+                raise t.error(f"size `{tok}` must be positive", c)
+        elif ID_RE.fullmatch(tok):
+            if k == 0:
+                raise t.error(f"size specifier must start with a width, got `{tok}`", c)
+            if k != len(items) - 1:
+                raise t.error(f"flavor `{tok}` must be the last field", c)
+            if tok in ("od18", "od25"):
+                raise t.error(f"flavor `{tok}` has no device in sky130 (svt, lvt, hvt only)", c)
+            if tok not in KNOWN_FLAVORS:
+                raise t.error(f"unknown flavor `{tok}` (svt, lvt or hvt)", c)
+            spec["flavor"] = tok
+        else:
+            raise t.error(f"bad token `{tok}` in size specifier", c)
+    return spec
+
+
+def _parse_expr(t: _Tokens, state):
+    terms = [_parse_term(t, state)]
+    while t.peek() == "|":
+        t.take()
+        terms.append(_parse_term(t, state))
+    return terms[0] if len(terms) == 1 else ("or", terms)
+
+
+def _parse_term(t, state):
+    facts = [_parse_factor(t, state)]
+    while t.peek() == "&":
+        t.take()
+        facts.append(_parse_factor(t, state))
+    return facts[0] if len(facts) == 1 else ("and", facts)
+
+
+def _parse_factor(t, state):
+    if t.peek() == "(":
+        t.take()
+        e = _parse_expr(t, state)
+        t.expect(")", "`)`")
+        return e
+    neg = False
+    if t.peek() == "~":
+        t.take()
+        neg = True
+    tok = t.peek()
+    if tok is None or not ID_RE.fullmatch(tok):
+        raise t.error("expected a signal name" + (f", got `{tok}`" if tok else ", got end of line"))
+    name, col = t.take()
+    if name in RESERVED:
+        raise t.error(f"`{name}` is a supply pin and cannot be a signal", col)
+    if t.peek() == "<":
+        state["size"] = _parse_size(t, state)
+    return ("lit", name, neg, state["size"], col)
+
+
+def _parse_rule(t: _Tokens):
+    state = {"size": None}
+    start = t.col()
+    expr = _parse_expr(t, state)
+    if t.peek() not in ("->", "=>"):
+        got = t.peek()
+        raise t.error("expected `->` or `=>`" + (f", got `{got}`" if got else ", got end of line"))
+    arrow = t.take()[0]
+    tok = t.peek()
+    if tok is None or not ID_RE.fullmatch(tok):
+        raise t.error("expected the output node after " + arrow)
+    out, out_col = t.take()
+    if out in RESERVED:
+        raise t.error(f"`{out}` is a supply pin and cannot be driven", out_col)
+    if t.peek() not in ("+", "-"):
+        raise t.error(f"expected `+` or `-` after `{out}`")
+    direction = t.take()[0]
+    nf = 1
+    if t.peek() == "{":
+        t.take()
+        tok, c = (t.take() if t.peek() is not None else (None, t.col()))
+        if tok is None or not re.fullmatch(r"\d+", tok) or int(tok) < 1:
+            raise t.error("fold count must be a whole number >= 1", c)
+        nf = int(tok)
+        t.expect("}", "`}` after the fold count")
+    return {"expr": expr, "arrow": arrow, "out": out, "dir": direction, "nf": nf,
+            "col": start, "out_col": out_col}
+
+
+def _dual(e):
+    if e[0] == "lit":
+        return e
+    return ("or" if e[0] == "and" else "and", [_dual(x) for x in e[1]])
+
+
+class _Builder:
+    def __init__(self, cfg: Config, file, line, short):
+        self.cfg, self.file, self.line, self.short = cfg, file, line, short
+        self.devices, self.n_int, self.notes = [], 0, []
+
+    def device(self, lit, typ, drain, source, nf, scale):
+        _, gate, neg, size, col = lit
+        cfg = self.cfg
+        flavor = size["flavor"] if size else "svt"
+        if (typ, flavor) not in FLAVORS:
+            raise BeltError(f"flavor `{flavor}` has no {'n' if typ == 'n' else 'p'}fet in sky130 "
+                            f"(hvt is pfet_01v8_hvt only); gate `{gate}`", self.file, self.line,
+                            size["col"] if size else col)
+        model = FLAVORS[(typ, flavor)]
+        if size and size["w"] is not None:
+            w_l = size["w"] * scale
+        else:
+            w_l = cfg.std_n_width if typ == "n" else cfg.std_p_width
+        l_l = size["l"] if size and size["l"] is not None else (
+            cfg.std_n_length if typ == "n" else cfg.std_p_length)
+        l = snap(cfg.um(l_l))
+        minl = MIN_L.get(model, 0.15)
+        if l < minl - 1e-9:
+            if model in MIN_L:
+                self.notes.append(f"{gate}: pfet_01v8_lvt L {l} um raised to {minl} um")
+                l = minl
+            else:
+                raise BeltError(f"L = {l} um on gate `{gate}` is below the kit minimum {minl} um "
+                                f"for {model}", self.file, self.line, col)
+        wf = snap(cfg.um(w_l) / nf)
+        if wf < MIN_W_SC[model] - 1e-9:
+            raise BeltError(f"finger width {wf} um (W {cfg.um(w_l):.4g} um / nf {nf}) on gate "
+                            f"`{gate}` is below the kit minimum {MIN_W_SC[model]} um for {model}",
+                            self.file, self.line, col)
+        if wf < 0.42 - 1e-9 and model in SPECIAL:
+            model = SPECIAL[model]
+        supply, bulk = SUPPLIES[typ]
+        name = f"XM{len(self.devices)}"
+        self.devices.append(Device(name, typ, model, drain, gate, source, bulk,
+                                   round(wf * nf, 4), l, nf, flavor))
+
+    def network(self, e, typ, top, bottom, nf, scale):
+        """Build e between bottom (supply side) and top (output side)."""
+        if e[0] == "lit":
+            self.device(e, typ, top, bottom, nf, scale)
+        elif e[0] == "or":
+            for x in e[1]:
+                self.network(x, typ, top, bottom, nf, scale)
+        else:
+            nodes = [bottom]
+            for _ in e[1][:-1]:
+                nodes.append(f"{self.short}_n{self.n_int}")
+                self.n_int += 1
+            nodes.append(top)
+            for k, x in enumerate(e[1]):
+                self.network(x, typ, nodes[k + 1], nodes[k], nf, scale)
+
+
+def _literals(e):
+    if e[0] == "lit":
+        yield e
+    else:
+        for x in e[1]:
+            yield from _literals(x)
+
+
+def parse_line(text, cfg: Config, file="<spec>", line=1):
+    """Parse one non-empty spec line into a Cell."""
+    body = text
+    for c in ("#", "//"):
+        if c in body:
+            body = body[:body.index(c)]
+    m = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*:", body)
+    if not m:
+        raise BeltError("expected `cellname : rule ; rule ...`", file, line,
+                        len(body) - len(body.lstrip()) + 1)
+    short = m.group(1)
+    t = _Tokens(body[m.end():], file, line, m.end())
+    if t.peek() is None:
+        raise t.error(f"cell `{short}` has no rules")
+    rules = [_parse_rule(t)]
+    while t.peek() == ";":
+        t.take()
+        if t.peek() is not None:
+            rules.append(_parse_rule(t))
+    if t.peek() is not None:
+        raise t.error(f"unexpected `{t.peek()}` after rule")
+    b = _Builder(cfg, file, line, short)
+    driven = {}
+    for r in rules:
+        lits = list(_literals(r["expr"]))
+        for lit in lits:
+            if lit[1] == r["out"]:
+                raise BeltError(f"`{r['out']}` drives itself", file, line, lit[4])
+        need_neg = r["dir"] == "+"
+        for lit in lits:
+            if lit[2] != need_neg:
+                kind = "pull-up (pfet) needs `~" if need_neg else "pull-down (nfet) cannot use `~"
+                raise BeltError(f"{kind}{lit[1]}`: not CMOS-implementable in a "
+                                f"`{r['out']}{r['dir']}` rule", file, line, lit[4])
+        prim = "n" if r["dir"] == "-" else "p"
+        supply = SUPPLIES[prim][0]
+        b.network(r["expr"], prim, r["out"], supply, r["nf"], 1.0)
+        dirs = {r["dir"]}
+        if r["arrow"] == "=>":
+            comp = "p" if prim == "n" else "n"
+            scale = b.cfg.p_n_ratio if comp == "p" else 1.0 / b.cfg.p_n_ratio
+            b.network(_dual(r["expr"]), comp, r["out"], SUPPLIES[comp][0], r["nf"], scale)
+            dirs.add("+" if r["dir"] == "-" else "-")
+        for d in dirs:
+            if (r["out"], d) in driven:
+                raise BeltError(f"`{r['out']}{d}` is given twice", file, line, r["out_col"])
+            driven[(r["out"], d)] = r
+    outs = list(dict.fromkeys(r["out"] for r in rules))
+    for o in outs:
+        for d, what in (("+", "pull-up"), ("-", "pull-down")):
+            if (o, d) not in driven:
+                r = next(r for r in rules if r["out"] == o)
+                raise BeltError(f"`{o}` has no {what}: a cell node needs both networks "
+                                f"(use `=>` or add a `{o}{d}` rule)", file, line, r["out_col"])
+    gates = list(dict.fromkeys(d.gate for d in b.devices))
+    inputs = [g for g in gates if g not in outs]
+    outputs = [o for o in outs if o not in gates]
+    if not outputs:
+        raise BeltError("cell has no output (every driven node is used as a gate)", file, line, 1)
+    internal = {d.drain for d in b.devices} | {d.source for d in b.devices}
+    clash = [n for n in internal if n.startswith(f"{short}_n") and n in gates + outs]
+    if clash:
+        raise BeltError(f"signal `{clash[0]}` clashes with a generated internal node name",
+                        file, line, 1)
+    return Cell(short, inputs, outputs, b.devices, line, text.strip(), b.notes)
+
+
+def parse_file(path, cfg: Config):
+    """Parse every cell of a spec file; cell names must be unique."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise BeltError(f"cannot read spec: {e.strerror}", str(path))
+    except UnicodeDecodeError:
+        raise BeltError("spec is not UTF-8 text", str(path))
+    cells, seen = [], {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.split("//")[0].split("#")[0].strip()
+        if not stripped:
+            continue
+        c = parse_line(raw, cfg, str(path), n)
+        if c.short in seen:
+            raise BeltError(f"cell `{c.short}` already defined on line {seen[c.short]}",
+                            str(path), n, 1)
+        seen[c.short] = n
+        cells.append(c)
+    if not cells:
+        raise BeltError("spec file defines no cells", str(path))
+    return cells
