@@ -9,6 +9,7 @@ from .errors import BeltError
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CONFIG = ROOT / "configs" / "sky130.conf"
 DEFAULT_SPEC = ROOT / "cells" / "belt.prs"
+DEFAULT_EXTRA = ROOT / "cells" / "physical.cdl"
 
 
 def _rel(p):
@@ -23,7 +24,13 @@ def cmd_netlist(a):
     from . import netlist, spec
     cfg = config_mod.load(_rel(a.config))
     cells = spec.parse_file(_rel(a.spec), cfg)
-    netlist.write_atomic(a.output, netlist.library_cdl(cells, _rel(a.spec), _rel(a.config)))
+    text = netlist.library_cdl(cells, _rel(a.spec), _rel(a.config))
+    for extra in a.extra:
+        try:
+            text += "\n" + Path(extra).read_text()
+        except OSError as e:
+            raise BeltError(f"cannot read hand-written CDL: {e.strerror}", _rel(extra))
+    netlist.write_atomic(a.output, text)
     print(f"wrote {a.output}: {len(cells)} cells")
 
 
@@ -43,6 +50,9 @@ def build_parser():
     s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
     s.add_argument("-o", "--output", required=True)
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
+    s.add_argument("--extra", action="append",
+                   default=[str(DEFAULT_EXTRA)] if DEFAULT_EXTRA.exists() else [],
+                   help="hand-written CDL appended verbatim (tie and decap cells)")
     s.set_defaults(func=cmd_netlist)
     s = sub.add_parser("config", help="parse a config, print what it implies, check kit minimums")
     s.add_argument("--check", action="store_true", help="(default) check and print")
