@@ -7,8 +7,8 @@ CONFIG  := configs/sky130.conf
 LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
 
-.PHONY: lib setup config netlist test clean
-lib: setup config netlist
+.PHONY: lib setup config netlist check-netlist verilog lvs extract test clean
+lib: setup config netlist verilog
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -22,6 +22,19 @@ config: setup
 
 netlist: setup
 	$(BELT) netlist $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).cdl
+
+check-netlist: setup
+	$(BELT) check-netlist $(SPEC) lib/$(LIBNAME).cdl -c $(CONFIG)
+
+verilog: setup
+	$(BELT) verilog $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).v
+
+lvs: setup
+	$(BELT) lvs -o reports/lvs.md
+
+extract: setup
+	$(BELT) extract
+	$(BELT) extract --kit
 
 test: setup
 	$(VENV)/bin/python -m pytest -q -n $(shell nproc)

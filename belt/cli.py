@@ -43,6 +43,32 @@ def cmd_config(a):
         write_atomic(a.output, text)
 
 
+def cmd_verilog(a):
+    from . import spec, views
+    from .netlist import write_atomic
+    cfg = config_mod.load(_rel(a.config))
+    cells = spec.parse_file(_rel(a.spec), cfg)
+    try:
+        text = views.library_verilog(cells, _rel(a.spec), _rel(a.config))
+    except BeltError as e:
+        e.file = e.file or _rel(a.spec)
+        raise
+    write_atomic(a.output, text)
+    print(f"wrote {a.output}: {len(cells)} spec cells + {len(views.PHYSICAL)} physical cells")
+
+
+def cmd_check_netlist(a):
+    from . import netcheck
+    n, bad = netcheck.check(a.spec, a.cdl, a.config)
+    if bad:
+        print("\n".join(bad), file=sys.stderr)
+        print(f"check-netlist: FAIL, {len(bad)} mismatch(es) in {a.cdl} against {a.spec}",
+              file=sys.stderr)
+        return 2
+    print(f"check-netlist: PASS, {n} cells of {a.spec} match {a.cdl}")
+    return 0
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="belt", description="BELT standard-cell generator (SKY130)")
     sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
@@ -59,6 +85,20 @@ def build_parser():
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
     s.add_argument("-o", "--output", help="also write the report here")
     s.set_defaults(func=cmd_config)
+    s = sub.add_parser("check-netlist", help="independent check of a CDL against the spec")
+    s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    s.add_argument("cdl", nargs="?", default=str(ROOT / "lib" / "sky130_belt_sc_16t.cdl"))
+    s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
+    s.set_defaults(func=cmd_check_netlist)
+    s = sub.add_parser("verilog", help="spec file -> Verilog models with specify blocks")
+    s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    s.add_argument("-o", "--output", required=True)
+    s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
+    s.set_defaults(func=cmd_verilog)
+    from . import lvs
+    lvs.add_commands(sub)
+    from . import verify
+    verify.add_commands(sub)
     return p
 
 
@@ -69,10 +109,10 @@ def main(argv=None):
         p.print_help()
         return 2
     try:
-        a.func(a)
+        rc = a.func(a)
     except BeltError as e:
         print(e, file=sys.stderr)
         return 2
     except KeyboardInterrupt:
         return 130
-    return 0
+    return rc or 0

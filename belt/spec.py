@@ -117,13 +117,17 @@ def _parse_size(t: _Tokens, cfg):
     t.take()  # '<'
     items = []
     while True:
-        if t.peek() is None:
-            raise t.error("unterminated size specifier, expected `>`")
+        if t.peek() in (None, "->", "=>", ";"):
+            raise t.error("unterminated size specifier: `<` has no closing `>`", col)
+        if t.peek() == ">":
+            raise t.error("empty field in size specifier", col)
         tok, c = t.take()
         items.append((tok, c))
         if t.peek() == ">":
             t.take()
             break
+        if t.peek() in (None, "->", "=>", ";"):
+            raise t.error("unterminated size specifier: `<` has no closing `>`", col)
         t.expect(",", "`,` or `>` in size specifier")
     if len(items) > 3:
         raise t.error("size specifier takes at most 3 fields <w,l,flavor>", col)
@@ -171,9 +175,12 @@ def _parse_term(t, state):
 
 def _parse_factor(t, state):
     if t.peek() == "(":
-        t.take()
+        col = t.take()[1]
         e = _parse_expr(t, state)
-        t.expect(")", "`)`")
+        if t.peek() != ")":
+            got = f"`{t.peek()}`" if t.peek() else "end of line"
+            raise t.error(f"unbalanced `(`: expected `)`, got {got}", col)
+        t.take()
         return e
     neg = False
     if t.peek() == "~":
@@ -194,6 +201,8 @@ def _parse_rule(t: _Tokens):
     state = {"size": None}
     start = t.col()
     expr = _parse_expr(t, state)
+    if t.peek() == ")":
+        raise t.error("unbalanced `)`: no matching `(`")
     if t.peek() not in ("->", "=>"):
         got = t.peek()
         raise t.error("expected `->` or `=>`" + (f", got `{got}`" if got else ", got end of line"))

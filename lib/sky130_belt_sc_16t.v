@@ -1,0 +1,630 @@
+// sky130_belt_sc_16t Verilog models, written by `belt verilog` from cells/belt.prs with configs/sky130.conf.
+// Functions are derived from the transistor networks. Define USE_POWER_PINS for
+// VPWR VGND VPB VNB ports (outputs are x unless VPWR = 1 and VGND = 0). Specify
+// delays are zero; real timing comes from Liberty/SDF.
+// Do not edit: regenerate with `make verilog`.
+
+`ifndef SKY130_BELT_SC_16T_V
+`define SKY130_BELT_SC_16T_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+// inv_1: A<9> => Y-
+`celldefine
+module sky130_belt_sc_16t__inv_1 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// inv_2: A<18> => Y-
+`celldefine
+module sky130_belt_sc_16t__inv_2 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// inv_4: A<36> => Y-{2}
+`celldefine
+module sky130_belt_sc_16t__inv_4 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// inv_8: A<72> => Y-{4}
+`celldefine
+module sky130_belt_sc_16t__inv_8 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// inv_12: A<108> => Y-{6}
+`celldefine
+module sky130_belt_sc_16t__inv_12 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// inv_16: A<144> => Y-{8}
+`celldefine
+module sky130_belt_sc_16t__inv_16 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// buf_2: A<9> => n1- ; n1<18> => X-
+`celldefine
+module sky130_belt_sc_16t__buf_2 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// buf_4: A<9> => n1- ; n1<36> => X-{2}
+`celldefine
+module sky130_belt_sc_16t__buf_4 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// buf_8: A<18> => n1- ; n1<72> => X-{4}
+`celldefine
+module sky130_belt_sc_16t__buf_8 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// buf_12: A<27> => n1-{2} ; n1<108> => X-{6}
+`celldefine
+module sky130_belt_sc_16t__buf_12 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// buf_16: A<36> => n1-{2} ; n1<144> => X-{8}
+`celldefine
+module sky130_belt_sc_16t__buf_16 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// clkinv_4: A<36> -> Y-{3} ; ~A<72> -> Y+{3}
+`celldefine
+module sky130_belt_sc_16t__clkinv_4 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// clkinv_8: A<72> -> Y-{6} ; ~A<144> -> Y+{6}
+`celldefine
+module sky130_belt_sc_16t__clkinv_8 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire f_Y;
+    wire pg_Y;
+    not g_Y (f_Y, A);
+    assign pg_Y = (VPWR === 1'b1 && VGND === 1'b0) ? f_Y : 1'bx;
+    buf b_Y (Y, pg_Y);
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// tap: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__tap (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// fill_1: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// fill_2: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// fill_4: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// decap_4: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__decap_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// decap_8: no logic, power pins only
+`celldefine
+module sky130_belt_sc_16t__decap_8 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+// tiehi: tie HI = 1
+`celldefine
+module sky130_belt_sc_16t__tiehi (
+    HI
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pg_HI;
+    assign pg_HI = (VPWR === 1'b1 && VGND === 1'b0) ? 1'b1 : 1'bx;
+    buf b_HI (HI, pg_HI);
+endmodule
+`endcelldefine
+
+// tielo: tie LO = 0
+`celldefine
+module sky130_belt_sc_16t__tielo (
+    LO
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pg_LO;
+    assign pg_LO = (VPWR === 1'b1 && VGND === 1'b0) ? 1'b0 : 1'bx;
+    buf b_LO (LO, pg_LO);
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif  // SKY130_BELT_SC_16T_V

@@ -1,0 +1,300 @@
+"""The CDL release: every device against the spec text, regeneration, netgen, ngspice, and the
+independent netlist check (including the lvt -> svt fault it must catch)."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from decimal import ROUND_HALF_EVEN, Decimal
+from pathlib import Path
+
+import pytest
+
+from belt import config, netcheck, netlist, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "cells" / "belt.prs"
+CONF = ROOT / "configs" / "sky130.conf"
+LIB = ROOT / "lib" / "sky130_belt_sc_16t.cdl"
+CASES = ROOT / "tests" / "cases"
+PREFIX = "sky130_belt_sc_16t__"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
+def belt(*args, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", "belt", *args], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+# ---- expected values, from the spec and config text alone -------------------------------------
+RULE = re.compile(r"^(~?)(\w+)<(\d+)>\s*(->|=>)\s*(\w+)([+-])(?:\{(\d+)\})?$")
+
+
+def conf_values():
+    return {k: Decimal(v) for k, v in
+            re.findall(r"^(?:int|real)\s+(\w+)\s+(\S+)", CONF.read_text(), re.M)}
+
+
+def spec_cells():
+    """{short: (rules text, [(name, d, g, s, b, model, w, l, nf)], ports)} from cells/belt.prs."""
+    c = conf_values()
+    lam = c["lambda"] * 10 ** 6
+    grid = Decimal("0.005")
+    cells = {}
+    for line in SPEC.read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        short, body = (x.strip() for x in line.split(":", 1))
+        devs, gates, driven = [], [], []
+        for rule in body.split(";"):
+            m = RULE.match(rule.strip())
+            assert m, f"test cannot read rule `{rule}` of {short}"
+            neg, gate, w, arrow, out, sign, nf = m.groups()
+            nf = int(nf or 1)
+            prim = "n" if sign == "-" else "p"
+            assert (neg == "~") == (prim == "p")
+            sides = [(prim, Decimal(w))]
+            if arrow == "=>":
+                sides.append(("p", Decimal(w) * c["p_n_ratio"]) if prim == "n"
+                             else ("n", Decimal(w) / c["p_n_ratio"]))
+            for t, wl in sides:
+                finger = (wl * lam / nf / grid).quantize(1, ROUND_HALF_EVEN) * grid
+                model = f"sky130_fd_pr__{t}fet_01v8"
+                if t == "n" and finger < Decimal("0.42"):
+                    model = "sky130_fd_pr__special_nfet_01v8"
+                sup, bulk = ("VGND", "VNB") if t == "n" else ("VPWR", "VPB")
+                devs.append((f"XM{len(devs)}", out, gate, sup, bulk, model, finger * nf,
+                             c[f"std_{t}_length"] * lam, nf))
+            gates.append(gate)
+            driven.append(out)
+        ports = ([g for g in dict.fromkeys(gates) if g not in driven]
+                 + [o for o in dict.fromkeys(driven) if o not in gates]
+                 + ["VPWR", "VGND", "VPB", "VNB"])
+        cells[short] = (body, devs, ports)
+    return cells
+
+
+def cdl_cells(text):
+    """{subckt: (ports, [(name, d, g, s, b, model, w, l, nf)])}, numbers as Decimal."""
+    out, cur = {}, None
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0] == ".subckt":
+            cur = out[f[1]] = (f[2:], [])
+        elif f and f[0] == ".ends":
+            cur = None
+        elif cur is not None and f and f[0].startswith("X"):
+            p = dict(x.split("=") for x in f[6:])
+            cur[1].append((*f[:6], Decimal(p["w"]), Decimal(p["l"]), int(p["nf"])))
+    return out
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cdl") / "lib.cdl"
+    r = belt("netlist", "cells/belt.prs", "-c", "configs/sky130.conf", "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+def test_spec_covers_the_library():
+    names = set(spec_cells())
+    for base, drives in (("inv", (1, 2, 4, 8, 12, 16)), ("buf", (2, 4, 8, 12, 16)),
+                         ("clkinv", (4, 8))):
+        assert {f"{base}_{d}" for d in drives} <= names
+
+
+@pytest.mark.parametrize("which", ["committed", "fresh"])
+def test_devices_match_spec(which, fresh):
+    got = cdl_cells((LIB if which == "committed" else fresh).read_text())
+    for short, (body, devs, ports) in spec_cells().items():
+        ports_got, devs_got = got[PREFIX + short]
+        assert ports_got == ports, short
+        assert devs_got == devs, f"{short}: {body}"
+
+
+def test_regenerates_byte_for_byte(fresh):
+    assert fresh.read_bytes() == LIB.read_bytes()
+
+
+def test_netlisting_is_fast():
+    cfg = config.load(CONF)
+    best = min(_timed(lambda: netlist.library_cdl(spec.parse_file(SPEC, cfg), "s", "c"))
+               for _ in range(3))
+    n = len(spec_cells())
+    print(f"netlisting {n} cells: {best * 1e3:.2f} ms")
+    assert best < 1.0
+
+
+def _timed(fn):
+    t = time.perf_counter()
+    fn()
+    return time.perf_counter() - t
+
+
+# ---- netgen -----------------------------------------------------------------------------------
+def _need(tool):
+    assert shutil.which(tool), f"{tool} not on PATH"
+
+
+def test_netgen_reads_cdl_with_kit_setup(tmp_path):
+    """LVS of the CDL against itself: match, no property errors; a damaged copy is caught."""
+    _need("netgen")
+    setup = PDK / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    assert setup.exists()
+    text = LIB.read_text()
+    (tmp_path / "a.cdl").write_text(text)
+    (tmp_path / "b.cdl").write_text(text)
+    bad = text.replace("XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=2",
+                       "XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.63 l=0.15 nf=2")
+    bad = bad.replace("XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 nf=1",
+                      "XM1 A Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 nf=1")
+    assert bad.count("w=2.63") == 1 and "XM1 A Y VPWR" in bad
+    (tmp_path / "c.cdl").write_text(bad)
+    cells = list(spec_cells())
+    tcl = ["set a [readnet spice a.cdl]", "set b [readnet spice b.cdl]",
+           "set c [readnet spice c.cdl]"]
+    for s in cells:
+        tcl.append(f'lvs "$a {PREFIX}{s}" "$b {PREFIX}{s}" {setup} same_{s}.out')
+    for s in ("inv_4", "inv_1"):
+        tcl.append(f'lvs "$a {PREFIX}{s}" "$c {PREFIX}{s}" {setup} bad_{s}.out')
+    (tmp_path / "lvs.tcl").write_text("\n".join(tcl) + "\n")
+    subprocess.run(["netgen", "-batch", "source", "lvs.tcl"], cwd=tmp_path, capture_output=True,
+                   timeout=300)
+    for s in cells:
+        out = (tmp_path / f"same_{s}.out").read_text()
+        assert re.search(r"^Final result: Circuits match uniquely\.", out, re.M), s
+        assert "Property errors were found" not in out, s
+    out = (tmp_path / "bad_inv_4.out").read_text()
+    assert "Property errors were found" in out and "2.63" in out
+    out = (tmp_path / "bad_inv_1.out").read_text()
+    assert "Circuits match uniquely" not in out
+
+
+# ---- ngspice ----------------------------------------------------------------------------------
+def test_ngspice_transient_all_cells(tmp_path):
+    """One ngspice run: every cell, tt, 10 fF load; inverters invert, buffers buffer."""
+    _need("ngspice")
+    lib = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert lib.exists()
+    cells = spec_cells()
+    subs = cdl_cells(LIB.read_text())
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = ["* belt cells", f".lib {lib} tt", f".include {LIB}", "Vdd vdd 0 1.8",
+            "Vin in 0 PULSE(0 1.8 1n 50p 50p 1n 4n)"]
+    invert = {}
+    for short, (body, devs, ports) in cells.items():
+        # polarity: each stage (output driven from an input) inverts once
+        stages = {m.group(5): m.group(2) for r in body.split(";")
+                  for m in [RULE.match(r.strip())]}
+        out, k = ports[len(ports) - 5], 0
+        while out in stages:
+            out, k = stages[out], k + 1
+        invert[short] = k % 2 == 1
+        conn = {"A": "in", ports[len(ports) - 5]: f"o_{short}", "VPWR": "vdd", "VPB": "vdd",
+                "VGND": "0", "VNB": "0"}
+        deck += [f"X{short} " + " ".join(conn[p] for p in subs[PREFIX + short][0])
+                 + f" {PREFIX}{short}", f"C{short} o_{short} 0 10f",
+                 f".meas tran lo_{short} FIND v(o_{short}) AT=0.95n",
+                 f".meas tran hi_{short} FIND v(o_{short}) AT=1.95n",
+                 f".meas tran tp_{short} TRIG v(in) VAL=0.9 RISE=1 TARG v(o_{short}) VAL=0.9 "
+                 f"{'FALL' if invert[short] else 'RISE'}=1"]
+    deck += [".tran 2p 2n", ".end"]
+    (tmp_path / "t.sp").write_text("\n".join(deck) + "\n")
+    r = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=500)
+    meas = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+    for short in cells:
+        lo, hi, tp = meas[f"lo_{short}"], meas[f"hi_{short}"], meas[f"tp_{short}"]
+        print(f"{short}: out(A=0) {lo:.3f} V, out(A=1) {hi:.3f} V, tp {tp * 1e12:.1f} ps")
+        high, low = (lo, hi) if invert[short] else (hi, lo)
+        assert high > 1.75 and low < 0.05, short
+        assert 0 < tp < 300e-12, short
+
+
+# ---- independent netlist check ----------------------------------------------------------------
+def test_check_netlist_passes_on_library():
+    r = belt("check-netlist", "cells/belt.prs", "lib/sky130_belt_sc_16t.cdl")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.count("\n") == 1 and f"PASS, {len(spec_cells())} cells" in r.stdout
+
+
+EDITS = [  # cell, old, new, fragment of the mismatch
+    ("inv_2", "VNB sky130_fd_pr__nfet_01v8 w=1.35", "VNB sky130_fd_pr__nfet_01v8 w=1.3",
+     "inv_2: missing nfet gate A sky130_fd_pr__nfet_01v8 w=1.35"),
+    ("inv_4", "w=2.7 l=0.15 nf=2", "w=2.7 l=0.15 nf=1", "unexpected nfet gate A"),
+    ("inv_8", "w=8.16 l=0.15", "w=8.16 l=0.18", "unexpected pfet gate A sky130_fd_pr__pfet_01v8 w=8.16 l=0.18"),
+    ("inv_1", "XM0 Y A VGND VNB", "XM0 Y A VGND VGND", "bulk VGND, expected VNB"),
+    ("inv_1", "XM1 Y A VPWR VPB", "XM1 Y A VGND VPB", "p-network VPWR-Y does not conduct"),
+    ("buf_2", "XM2 X n1 VGND", "XM2 X A VGND", "missing nfet gate n1"),
+    ("buf_4", "sky130_belt_sc_16t__buf_4 A X", "sky130_belt_sc_16t__buf_4 X A", "ports X A"),
+    ("clkinv_8", ".subckt sky130_belt_sc_16t__clkinv_8", ".subckt sky130_belt_sc_16t__clkinv8",
+     "no .subckt sky130_belt_sc_16t__clkinv_8"),
+]
+
+
+@pytest.mark.parametrize("cell,old,new,fragment", EDITS, ids=[f"{e[0]}-{i}" for i, e in enumerate(EDITS)])
+def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment):
+    text = LIB.read_text()
+    start = text.index(f"* {cell}:")
+    block = text[start:text.index(".ends", start)]
+    assert block.count(old) == 1
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(text[:start] + block.replace(old, new) + text[start + len(block):])
+    n, mism = netcheck.check(SPEC, bad, CONF)
+    assert any(fragment in m for m in mism), mism
+    assert all(m.startswith(f"{cell}:") for m in mism), mism
+    r = belt("check-netlist", "cells/belt.prs", str(bad))
+    assert r.returncode == 2 and fragment in r.stderr and "FAIL" in r.stderr and not r.stdout
+
+
+def test_check_netlist_gate_order_and_note(tmp_path):
+    """Swapped series gates keep the logic but break the order; a dropped note is reported."""
+    cdl = tmp_path / "ref.cdl"
+    assert belt("netlist", str(CASES / "reference.prs"), "-o", str(cdl)).returncode == 0
+    ref = str(CASES / "reference.prs")
+    assert netcheck.check(ref, cdl, CONF) == (6, [])
+    text = cdl.read_text()
+    swapped = text.replace("XM0 c1_n0 a VGND", "XM0 c1_n0 b VGND").replace(
+        "XM1 c b c1_n0", "XM1 c a c1_n0")
+    cdl.write_text(swapped)
+    _, mism = netcheck.check(ref, cdl, CONF)
+    assert mism == ["c1: gate order a & b from VGND to c: no nfet on `a` at node VGND"]
+    cdl.write_text(text.replace("* note: a: pfet_01v8_lvt L 0.15 um raised to 0.35 um\n", "", 1))
+    _, mism = netcheck.check(ref, cdl, CONF)
+    assert len(mism) == 1 and "without a `* note:`" in mism[0]
+
+
+def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path):
+    """Item 7: a copy of the package whose FLAVORS maps lvt to svt models netlists an lvt spec;
+    the independent check fails on that CDL and passes on the undamaged package's CDL."""
+    pkg = tmp_path / "pkg"
+    shutil.copytree(ROOT / "belt", pkg / "belt", ignore=shutil.ignore_patterns("__pycache__"))
+    src = (pkg / "belt" / "spec.py").read_text()
+    damaged = src
+    for t in "np":
+        old = f'("{t}", "lvt"): "sky130_fd_pr__{t}fet_01v8_lvt"'
+        assert src.count(old) == 1
+        damaged = damaged.replace(old, f'("{t}", "lvt"): "sky130_fd_pr__{t}fet_01v8"')
+    (pkg / "belt" / "spec.py").write_text(damaged)
+    lvt = CASES / "lvt.prs"
+    env = dict(os.environ, PYTHONPATH=str(pkg))
+    r = belt("netlist", str(lvt), "-c", str(CONF), "-o", str(tmp_path / "bad.cdl"), cwd=pkg,
+             env=env)
+    assert r.returncode == 0, r.stderr
+    good = tmp_path / "good.cdl"
+    assert belt("netlist", str(lvt), "-o", str(good)).returncode == 0
+    assert "01v8_lvt" not in (tmp_path / "bad.cdl").read_text() and "01v8_lvt" in good.read_text()
+
+    n, mism = netcheck.check(lvt, tmp_path / "bad.cdl", CONF)
+    assert n == 4 and {m.split(":")[0] for m in mism} == {"inv_lvt", "buf_lvt", "nand_lvt",
+                                                           "lvtl_4"}
+    assert any("missing nfet gate A sky130_fd_pr__nfet_01v8_lvt" in m for m in mism)
+    assert any("missing pfet gate n1 sky130_fd_pr__pfet_01v8_lvt" in m for m in mism)
+    r = belt("check-netlist", str(lvt), str(tmp_path / "bad.cdl"))
+    assert r.returncode == 2 and "FAIL" in r.stderr
+    assert netcheck.check(lvt, good, CONF) == (4, [])
+    r = belt("check-netlist", str(lvt), str(good))
+    assert r.returncode == 0 and "PASS, 4 cells" in r.stdout

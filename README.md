@@ -55,3 +55,17 @@ One cell per line, `name : rule ; rule ...`; `#` or `//` start a comment.
 `belt netlist cells/belt.prs -o lib/sky130_belt_sc_16t.cdl`: one `.subckt` per cell, ports in the
 order inputs, outputs, `VPWR VGND VPB VNB` (signal pins A, Y for inverters, A, X for buffers); each
 device `XM<k> drain gate source bulk sky130_fd_pr__<model> w=<total um> l=<um> nf=<k>`.
+
+`belt check-netlist [SPEC] [CDL]` (`make check-netlist`) checks a CDL against the spec with its own
+reading of spec and config (`belt/netcheck.py`, no code shared with the parser): ports, model, W,
+L, nf, bulks, the conduction function of every network, series gate order and the lvt `* note:`.
+Exit 0 with a one-line verdict, 2 with every mismatch on stderr.
+
+## Verilog
+
+`belt verilog -o lib/sky130_belt_sc_16t.v` (`make verilog`): one module per spec cell plus tap,
+fill_1/2/4, decap_4/8 (power pins only), tiehi (HI = 1) and tielo (LO = 0). Each function is
+derived switch-level from the transistor networks, not from the cell name. Ports in CDL order;
+`` `ifdef USE_POWER_PINS `` adds `input VPWR VGND VPB VNB` (as in the kit), and then outputs are x
+unless VPWR = 1 and VGND = 0. `specify` paths are zero (`(A -=> Y) = (0:0:0, 0:0:0)`); real delays
+come from Liberty/SDF. `tests/test_verilog.py` simulates every cell exhaustively in Icarus.
