@@ -7,7 +7,7 @@ CONFIG  := configs/sky130.conf
 LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
 
-.PHONY: lib setup config netlist check-netlist verilog lvs extract test clean
+.PHONY: lib setup config netlist gds check-netlist verilog lvs extract drc pictures test clean
 lib: setup config netlist verilog
 
 $(STAMP): pyproject.toml
@@ -29,8 +29,17 @@ check-netlist: setup
 verilog: setup
 	$(BELT) verilog $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).v
 
+gds: setup
+	$(BELT) layout $(SPEC) -c $(CONFIG) -o build/gds
+
 lvs: setup
 	$(BELT) lvs -o reports/lvs.md
+
+drc: gds
+	$(BELT) drc -o reports/drc.md
+
+pictures: gds
+	$(BELT) pictures -o build/png
 
 extract: setup
 	$(BELT) extract

@@ -69,6 +69,18 @@ def cmd_check_netlist(a):
     return 0
 
 
+def cmd_layout(a):
+    from . import cells
+    if a.physical_cdl:
+        from .netlist import write_atomic
+        write_atomic(a.physical_cdl, cells.physical_cdl())
+        print(f"wrote {a.physical_cdl}")
+        return 0
+    paths = cells.build_library(a.output, _rel(a.spec), _rel(a.config))
+    print(f"wrote {len(paths)} cell GDS + the library GDS in {a.output}")
+    return 0
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="belt", description="BELT standard-cell generator (SKY130)")
     sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
@@ -95,6 +107,12 @@ def build_parser():
     s.add_argument("-o", "--output", required=True)
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
     s.set_defaults(func=cmd_verilog)
+    s = sub.add_parser("layout", help="GDS of every cell (one per cell + the library GDS)")
+    s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    s.add_argument("-o", "--output", default=str(ROOT / "build" / "gds"), help="output folder")
+    s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
+    s.add_argument("--physical-cdl", help="only write the tie/decap CDL (cells/physical.cdl)")
+    s.set_defaults(func=cmd_layout)
     from . import lvs
     lvs.add_commands(sub)
     from . import verify

@@ -1,0 +1,113 @@
+"""Magic extraction of cells from a GDS: LVS netlists and C / RC parasitic netlists."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import BeltError
+
+MODES = ("lvs", "c", "rc")
+# ext2spice settings per mode; thresholds are stated in reports/lvs.md.
+_SPICE_OPTS = {
+    "lvs": "ext2spice lvs; ext2spice extresist off",
+    "c": "ext2spice format ngspice; ext2spice cthresh 0; ext2spice rthresh 0; "
+         "ext2spice subcircuit top on; ext2spice extresist off",
+    "rc": "ext2spice format ngspice; ext2spice cthresh 0; ext2spice rthresh 0; "
+          "ext2spice subcircuit top on; ext2spice extresist on",
+}
+SETTINGS = {
+    "lvs": "ext2spice lvs (no parasitics)",
+    "c": "cthresh 0 (every substrate and coupling capacitance), no resistance",
+    "rc": "extresist all (default tolerance), cthresh 0, rthresh 0",
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise BeltError("PDK_ROOT is not set or has no sky130A")
+    return Path(root)
+
+
+def magicrc():
+    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def _tcl_str(s):
+    return "{" + str(s) + "}"
+
+
+def _script(gds, cells, modes, out_dir):
+    lines = ["drc off", "gds readonly true", f"gds read {_tcl_str(gds)}",
+             "set all [cellname list allcells]",
+             f"file mkdir {_tcl_str(out_dir / 'ext')}"]
+    for m in modes:
+        lines.append(f"file mkdir {_tcl_str(out_dir / m)}")
+    for c in cells:
+        lines.append(f"if {{[lsearch -exact $all {c}] < 0}} {{puts \"BELT_MISSING {c}\"}} else {{")
+        lines += [f"load {c}", "select top cell", f"extract path {_tcl_str(out_dir / 'ext')}",
+                  "extract all"]
+        if "rc" in modes:
+            lines += ["extresist all"]
+        for m in modes:
+            out = out_dir / m / f"{c}.spice"
+            lines += [_SPICE_OPTS[m], f"ext2spice -p {_tcl_str(out_dir / 'ext')} -o {_tcl_str(out)}",
+                      f"puts \"BELT_DONE {m} {c}\""]
+        lines.append("}")
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def subckt_header(path, cell):
+    """(name, ports) of the .subckt line for `cell` in a SPICE file (continuations joined)."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"(?im)^\.subckt\s+({re.escape(cell)})\b([^\n]*)$", text)
+    if not m:
+        raise BeltError(f"no .subckt {cell} in extracted netlist", str(path))
+    ports = [p for p in m.group(2).split() if "=" not in p]
+    return m.group(1), ports
+
+
+def extract_cells(gds, cells, mode="c", out_dir="build/extract", modes=None):
+    """Extract `cells` from `gds` in one Magic session.
+
+    mode (or several `modes`) from "lvs", "c", "rc". Writes <out_dir>/<mode>/<cell>.spice.
+    Returns {cell: (path, subckt, ports)} for the first mode (or {mode: {...}} when `modes` given).
+    """
+    modes_l = list(modes) if modes else [mode]
+    for m in modes_l:
+        if m not in MODES:
+            raise BeltError(f"unknown extraction mode '{m}' (use one of {', '.join(MODES)})")
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise BeltError("GDS file not found", str(gds))
+    if not shutil.which("magic"):
+        raise BeltError("magic is not on PATH")
+    cells = list(cells)
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for m in modes_l:
+        for c in cells:
+            (out_dir / m / f"{c}.spice").unlink(missing_ok=True)
+    script = out_dir / "magic_extract.tcl"
+    script.write_text(_script(gds, cells, modes_l, out_dir))
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                       cwd=out_dir, capture_output=True, text=True, timeout=3600)
+    log = r.stdout + r.stderr
+    (out_dir / "magic_extract.log").write_text(log)
+    missing = re.findall(r"^BELT_MISSING (\S+)", log, re.M)
+    if missing:
+        raise BeltError(f"cell(s) not in GDS: {', '.join(missing)}", str(gds))
+    done = set(re.findall(r"^BELT_DONE (\S+ \S+)", log, re.M))
+    result = {}
+    for m in modes_l:
+        result[m] = {}
+        for c in cells:
+            path = out_dir / m / f"{c}.spice"
+            if f"{m} {c}" not in done or not path.is_file():
+                raise BeltError(f"Magic produced no {m} netlist for {c} "
+                                f"(see {out_dir / 'magic_extract.log'})", str(gds))
+            name, ports = subckt_header(path, c)
+            result[m][c] = (path, name, ports)
+    return result if modes else result[modes_l[0]]

@@ -69,3 +69,49 @@ derived switch-level from the transistor networks, not from the cell name. Ports
 `` `ifdef USE_POWER_PINS `` adds `input VPWR VGND VPB VNB` (as in the kit), and then outputs are x
 unless VPWR = 1 and VGND = 0. `specify` paths are zero (`(A -=> Y) = (0:0:0, 0:0:0)`); real delays
 come from Liberty/SDF. `tests/test_verilog.py` simulates every cell exhaustively in Icarus.
+
+## Template
+
+Layout: `make gds` (`belt layout`) writes `build/gds/<cell>.gds` for each cell and
+`build/gds/sky130_belt_sc_16t.gds` with all of them. The layout is drawn with our own klayout.db PCells
+(`belt/pcells.py`: FET, TAP, CUTS, RAIL), built up in `belt/cells.py` and then flattened. Every number
+comes from `belt/rules.py` (`R`: values with the kit's rule names; `TEMPLATE`: the numbers below,
+worked out from `R`). All values are in um, with y measured from the cell's bottom edge.
+
+| item | value |
+|---|---|
+| row height | 16 tracks x 0.34 = **5.44**; site `belt_16t` 0.46 x 5.44; cell width = a whole number of sites |
+| cell box | prBoundary 236/0 = areaid.sc 81/4 = (0, 0)-(W, 5.44) |
+| rails | met1 0.48 wide centred on y = 0 (VGND) and y = 5.44 (VPWR), full width; li1 0.17 under them, mcon at x = 0.23 + 0.46k; pins 68/16 on the rail, labels 68/5 |
+| N region | diff from y 0.295 to 1.785 (largest finger **1.49**); narrower fingers hang from y 1.785 |
+| P region | diff from y 2.875 to 5.145 (largest finger **2.27**); narrower fingers sit on y 2.875 |
+| gap 1.785-2.875 | A-track (gate contacts: poly pad, licon, li1 at 1.995-2.325) and Y-track (output li1 at 2.495-2.665) |
+| nwell | from **y = 2.41** to 5.44, full width plus 0.19 past the left and right edges (as in the kit; abutting cells overlap) (VPB: label 64/5 and pin 64/16 near (0.23, 5.355)) |
+| implants | nsdm from -0.19 up to **y = 2.545**, psdm from there to 5.63, full width; the bands at the rails reach 0.19 past the box (like the kit), so mirrored rows share them. VNB: label 64/59 and pin 122/16 at (0.23, 0) |
+| NPC | a full-width strip from 1.975 to 2.345 in every cell that has gate contacts |
+| pins | signal pins on li1 (67/16 + 67/5 text), 0.17 wide, x centred on 0.23 + 0.46k, at least mcon-sized |
+| edges | diff/tap at least 0.135, poly at least 0.105, and li1 at least 0.085 from the left and right edges (half the spacing rules), so any cell can abut any other, also when mirrored |
+| gates | pitch L + 0.28 (licon.11 + licon + licon.11); outer S/D 0.285; each finger's S/D is S D S D ...; drains are strapped in li1 from N to P, sources go to the rails |
+
+Logic cells are chains of inverter stages, drawn left to right. A buffer's stage-1 output goes on
+the Y-track to the stage-2 gate contact. The following cannot be drawn and stop with a `BeltError`
+(file:line, cell, rule):
+- a finger wider than the region (e.g. `A<30>`, which is 2.25 um, when N allows 1.49), or narrower than difftap.2;
+- different fold counts for N and P in one stage;
+- series stacks.
+
+An N and a P gate with different L (an lvt pfet raised to 0.35) are centred on one another. The
+lvt and hvt flavors add lvtn/hvtp around the gates.
+
+Physical cells:
+- `tap` (2 sites): a P+ tap to VGND above the VGND implant band and an N+ tap in the nwell to VPWR below the VPWR band.
+- `fill_1/2/4`: rails, wells and implants only.
+- `tiehi`/`tielo` (4 sites): a cross-coupled nfet and pfet, both 0.42/0.15.
+- `decap_4/8`: an nfet with its gate on VPWR and a pfet with its gate on VGND. The two gates are offset by 0.36 so that their contacts do not meet. L is 0.64 in decap_4 and 2.48 in decap_8; W is 1.49 (N) and 2.27 (P).
+
+Their CDL is in `cells/physical.cdl`, written by `belt layout --physical-cdl` from the same table
+that draws them.
+
+**Latch-up (LU.2/LU.3, measured with Magic drc(full)).** A row of the form
+`tap | inv_1 ... fill_1 | tap` is clean with up to 63 sites (28.98 um) between two tap cells. At 64
+sites (29.44 um) it fails. So place tap cells at most every 28.98 um + 0.92 um, i.e. about every 29 um.
