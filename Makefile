@@ -7,8 +7,8 @@ CONFIG  := configs/sky130.conf
 LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
 
-.PHONY: lib setup config netlist gds check-netlist verilog lvs extract drc pictures test clean
-lib: setup config netlist verilog
+.PHONY: lib setup config netlist gds lef check-netlist verilog lvs extract drc pictures test clean
+lib: setup config netlist check-netlist verilog gds drc lvs pictures
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -32,7 +32,10 @@ verilog: setup
 gds: setup
 	$(BELT) layout $(SPEC) -c $(CONFIG) -o build/gds
 
-lvs: setup
+lef: gds
+	$(BELT) lef -o lib/$(LIBNAME).lef
+
+lvs: gds
 	$(BELT) lvs -o reports/lvs.md
 
 drc: gds
@@ -41,7 +44,7 @@ drc: gds
 pictures: gds
 	$(BELT) pictures -o build/png
 
-extract: setup
+extract: gds
 	$(BELT) extract
 	$(BELT) extract --kit
 

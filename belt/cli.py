@@ -81,6 +81,13 @@ def cmd_layout(a):
     return 0
 
 
+def cmd_lef(a):
+    from . import views
+    from .netlist import write_atomic
+    write_atomic(a.output, views.library_lef(a.gds, a.cdl))
+    print(f"wrote {a.output} from {_rel(a.gds)}")
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="belt", description="BELT standard-cell generator (SKY130)")
     sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
@@ -113,6 +120,12 @@ def build_parser():
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
     s.add_argument("--physical-cdl", help="only write the tie/decap CDL (cells/physical.cdl)")
     s.set_defaults(func=cmd_layout)
+    s = sub.add_parser("lef", help="library GDS -> cell LEF (SITE belt_16t + one MACRO per cell)")
+    s.add_argument("-o", "--output", required=True)
+    s.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sky130_belt_sc_16t.gds"))
+    s.add_argument("--cdl", default=str(ROOT / "lib" / "sky130_belt_sc_16t.cdl"),
+                   help="pin directions from its *.PININFO lines")
+    s.set_defaults(func=cmd_lef)
     from . import lvs
     lvs.add_commands(sub)
     from . import verify

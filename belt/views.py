@@ -1,10 +1,12 @@
-"""View writers (one small function per view). For now: the Verilog models.
+"""View writers (one small function per view): the Verilog models and the cell LEF.
 
 A cell's function is derived from its transistors: each driven node (rule output) is evaluated
 switch-level for every vector of its gate nets (nfet on at 1, pfet on at 0; a path to VGND or
 VPWR through on devices and unnamed series nodes). Nothing is keyed on a cell's name.
 """
 from itertools import product
+
+import klayout.db as db
 
 from . import LIBRARY, cell_name
 from .errors import BeltError
@@ -224,3 +226,143 @@ def library_verilog(cells, spec_name, cfg_name):
     mods = [cell_verilog(c) for c in cells]
     mods += [physical_verilog(s, v) for s, v in PHYSICAL.items()]
     return "\n".join(head) + "\n".join(mods) + "\n`default_nettype wire\n`endif  // " + guard + "\n"
+
+
+# ---------------------------------------------------------------- LEF (read from the GDS)
+
+SITE = ("belt_16t", 0.46, 5.44)
+# (pin layer, label layer, LEF layer): where pins are read from.
+LEF_PIN_LAYERS = [((67, 16), (67, 5), "li1"), ((68, 16), (68, 5), "met1"),
+                  ((64, 16), (64, 5), "nwell"), ((122, 16), (64, 59), "pwell")]
+LEF_OBS_LAYERS = [((67, 20), (67, 16), "li1"), ((68, 20), (68, 16), "met1")]
+PRBOUNDARY = (236, 0)
+PIN_DIR = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "P": "INOUT", "G": "INOUT"}
+POWER_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+
+
+def lef_class(short):
+    """LEF 5.8 macro class. Decap has no class of its own in LEF 5.8 (CORE FEEDTHRU | TIEHIGH |
+    TIELOW | SPACER | ANTENNACELL | WELLTAP): it fills space between logic, so CORE SPACER."""
+    if short == "tap":
+        return "CORE WELLTAP"
+    if short.startswith(("fill_", "decap_")):
+        return "CORE SPACER"
+    return {"tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}.get(short, "CORE")
+
+
+def pininfo(cdl_path):
+    """{full cell name: {pin: 'I'|'O'|'P'|'G'|'B'}} from the *.PININFO lines of a CDL."""
+    out, cur = {}, None
+    try:
+        lines = open(cdl_path).read().splitlines()
+    except OSError as e:
+        raise BeltError(f"cannot read CDL: {e.strerror}", str(cdl_path))
+    for n, line in enumerate(lines, 1):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1:
+            cur = out.setdefault(w[1], {})
+        elif w and w[0].upper() == "*.PININFO" and cur is not None:
+            for item in w[1:]:
+                pin, _, d = item.partition(":")
+                if d.upper() not in PIN_DIR:
+                    raise BeltError(f"bad PININFO entry `{item}`", str(cdl_path), n)
+                cur[pin] = d.upper()
+    return out
+
+
+def _rects(region):
+    """Rectangles (DBox, in dbu) covering a Manhattan region, in a fixed order."""
+    boxes = []
+    for poly in region.merged().each():
+        for t in poly.decompose_trapezoids(0):   # horizontal slabs: rectangles if Manhattan
+            if not t.is_box():
+                raise BeltError(f"non-Manhattan shape {t} cannot go into the LEF")
+            boxes.append(t.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def gds_pins(layout, cell):
+    """{net: [(LEF layer, Box)]} from pin shapes that hold a label of that net."""
+    pins = {}
+    for pin_l, lab_l, name in LEF_PIN_LAYERS:
+        shapes = db.Region(cell.shapes(layout.layer(*pin_l)))
+        for s in cell.shapes(layout.layer(*lab_l)).each(db.Shapes.STexts):
+            p = s.text.trans.disp.to_p()
+            hit = [poly for poly in shapes.merged().each() if poly.inside(p)]
+            if not hit:
+                raise BeltError(f"{cell.name}: label `{s.text.string}` on {lab_l[0]}/{lab_l[1]} "
+                                f"is not on a {pin_l[0]}/{pin_l[1]} pin shape")
+            for b in _rects(db.Region(hit)):
+                pins.setdefault(s.text.string, []).append((name, b))
+    return pins
+
+
+def _f(v, dbu):
+    return f"{v * dbu:.3f}"
+
+
+def macro_lef(layout, cell, dirs):
+    """MACRO text of one cell: SIZE from prBoundary, pins from labelled pin shapes, OBS from
+    the rest of li1/met1."""
+    dbu, name = layout.dbu, cell.name
+    short = name.split("__", 1)[-1]
+    bnd = db.Region(cell.shapes(layout.layer(*PRBOUNDARY))).bbox()
+    if bnd.empty() or bnd.left != 0 or bnd.bottom != 0:
+        raise BeltError(f"{name}: no prBoundary 236/0 at the origin")
+    if round(bnd.height() * dbu, 3) != SITE[2] or round(bnd.width() * dbu / SITE[1], 6) % 1:
+        raise BeltError(f"{name}: size {bnd.width() * dbu:g} x {bnd.height() * dbu:g} is not "
+                        f"a whole number of {SITE[0]} sites")
+    rect = lambda b: f"RECT {_f(b.left, dbu)} {_f(b.bottom, dbu)} {_f(b.right, dbu)} {_f(b.top, dbu)} ;"
+    out = [f"MACRO {name}", f"  CLASS {lef_class(short)} ;", f"  FOREIGN {name} ;",
+           "  ORIGIN 0 0 ;", f"  SIZE {_f(bnd.width(), dbu)} BY {_f(bnd.height(), dbu)} ;",
+           "  SYMMETRY X Y ;", f"  SITE {SITE[0]} ;"]
+    pins = gds_pins(layout, cell)
+    for net in sorted(pins, key=lambda n: (n in POWER_USE, n)):
+        d = dirs.get(net) or ("P" if POWER_USE.get(net) == "POWER" else
+                              "G" if net in POWER_USE else None)
+        if d is None:
+            raise BeltError(f"{name}: pin `{net}` has no *.PININFO direction in the CDL")
+        out += [f"  PIN {net}", f"    DIRECTION {PIN_DIR[d]} ;",
+                f"    USE {POWER_USE.get(net, 'SIGNAL')} ;"]
+        if net in ("VPWR", "VGND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for layer in dict.fromkeys(l for l, _ in pins[net]):
+            out.append(f"      LAYER {layer} ;")
+            out += [f"        {rect(b)}" for l, b in pins[net] if l == layer]
+        out += ["    END", f"  END {net}"]
+    missing = set(dirs) - set(pins)
+    if missing:
+        raise BeltError(f"{name}: CDL pins {', '.join(sorted(missing))} have no pin shape")
+    obs = []
+    for draw_l, pin_l, layer in LEF_OBS_LAYERS:
+        rest = db.Region(cell.shapes(layout.layer(*draw_l))) - \
+            db.Region(cell.shapes(layout.layer(*pin_l)))
+        boxes = _rects(rest)
+        if boxes:
+            obs += [f"    LAYER {layer} ;"] + [f"      {rect(b)}" for b in boxes]
+    if obs:
+        out += ["  OBS"] + obs + ["  END"]
+    return "\n".join(out + [f"END {name}", ""])
+
+
+def library_lef(gds_path, cdl_path):
+    """The cell LEF of every cell in the library GDS (header with SITE, then one MACRO each)."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as e:
+        raise BeltError(f"cannot read GDS: {e}", str(gds_path))
+    dirs = pininfo(cdl_path)
+    head = [f"# {LIBRARY} cell LEF, written by `belt lef` from the library GDS (pins from labelled pin",
+            "# shapes, OBS from the other li1/met1). Read after the sky130 tech LEF",
+            "# (e.g. $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef).",
+            "# Do not edit: regenerate with `make lef`.",
+            "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"SITE {SITE[0]}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {SITE[1]:.3f} BY {SITE[2]:.3f} ;", f"END {SITE[0]}", ""]
+    cells = sorted(layout.top_cells(), key=lambda c: c.name)
+    if not cells:
+        raise BeltError("no cells in GDS", str(gds_path))
+    body = [macro_lef(layout, c, dirs.get(c.name, {})) for c in cells]
+    return "\n".join(head) + "\n".join(body) + "END LIBRARY\n"

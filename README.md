@@ -70,6 +70,17 @@ derived switch-level from the transistor networks, not from the cell name. Ports
 unless VPWR = 1 and VGND = 0. `specify` paths are zero (`(A -=> Y) = (0:0:0, 0:0:0)`); real delays
 come from Liberty/SDF. `tests/test_verilog.py` simulates every cell exhaustively in Icarus.
 
+## LEF
+
+`belt lef -o lib/sky130_belt_sc_16t.lef` (`make lef`) reads the library GDS: SITE `belt_16t`
+(0.46 x 5.44, CORE, SYMMETRY Y), then one MACRO per cell with SIZE from prBoundary, pins from the
+labelled pin shapes (li1 signals, met1 VPWR/VGND rails with SHAPE ABUTMENT, VPB on nwell, VNB on
+pwell), directions from the CDL `*.PININFO`, OBS = the other li1/met1. Classes: CORE, CORE WELLTAP
+(tap), CORE TIEHIGH/TIELOW, CORE SPACER (fill and decap: LEF 5.8 has no decap class; note that
+OpenROAD then treats decaps as fillers). Read it after the unchanged
+`$FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef`; `tests/test_lef.py` routes every cell in
+OpenROAD (0 DRT violations, no pin without access).
+
 ## Template
 
 Layout: `make gds` (`belt layout`) writes `build/gds/<cell>.gds` for each cell and
