@@ -7,7 +7,7 @@ CONFIG  := configs/sky130.conf
 LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
 
-.PHONY: lib setup config netlist gds lef check-netlist verilog lvs extract drc pictures test clean
+.PHONY: lib setup config netlist gds lef check-netlist verilog lvs extract drc pictures char bench block test clean
 lib: setup config netlist check-netlist verilog gds drc lvs pictures
 
 $(STAMP): pyproject.toml
@@ -28,6 +28,15 @@ check-netlist: setup
 
 verilog: setup
 	$(BELT) verilog $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).v
+
+char: setup   # FO4 reports per corner, ours beside the kit (reports/char_*.md/.csv, build/char/*.png)
+	$(BELT) char
+
+bench: setup  # time the characterization sessions (not a test)
+	$(BELT) bench
+
+block: setup  # routed block of every cell + DRC/LVS/STA sign-off (reports/block.md, build/block/)
+	$(BELT) block -o reports/block.md
 
 gds: setup
 	$(BELT) layout $(SPEC) -c $(CONFIG) -o build/gds

@@ -130,6 +130,10 @@ def build_parser():
     lvs.add_commands(sub)
     from . import verify
     verify.add_commands(sub)
+    from . import characterize
+    characterize.add_commands(sub)
+    from . import block
+    block.add_commands(sub)
     return p
 
 

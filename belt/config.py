@@ -1,4 +1,5 @@
 """prs2net-style configuration file: `type key value` lines, lambda units, kit minimum checks."""
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,8 +40,8 @@ class Config:
 
 
 def snap(x: float) -> float:
-    """Round a length in um to the 5 nm manufacturing grid."""
-    return round(round(x / GRID) * GRID, 4)
+    """Round a length in um to the 5 nm manufacturing grid, halves up (float noise ignored)."""
+    return round(math.floor(x / GRID + 0.5 + 1e-6) * GRID, 4)
 
 
 def load(path) -> Config:

@@ -2,6 +2,7 @@
 spec.py or config.py) and compares each spec cell of a CDL: ports, models, W, L, nf, bulks, the
 conduction function of every pull-up/pull-down network and the gate order of series chains."""
 import itertools
+import math
 import re
 from collections import Counter
 from pathlib import Path
@@ -25,8 +26,13 @@ def _um(x):
     return round(x, 4)
 
 
+def _grid(x_um):
+    """Nearest 5 nm grid point, halves rounded up (the README's rule)."""
+    return round(math.floor(x_um / 0.005 + 0.5 + 1e-6) * 0.005, 4)
+
+
 def _finger(w_um, nf):
-    return round(round(w_um / nf / 0.005) * 0.005, 4)
+    return _grid(w_um / nf)
 
 
 def read_config(path):
@@ -100,7 +106,7 @@ def read_spec(path, conf):
                     wf = _finger(wl * lam, nf)
                     if wf < 0.42 - 1e-9 and model in SPECIAL:
                         model = SPECIAL[model]
-                    lum = _um(round(ll * lam / 0.005) * 0.005)
+                    lum = _grid(ll * lam)
                     if model == MODELS[("p", "lvt")] and lum < LVT_P_MIN_L - 1e-9:
                         lum = LVT_P_MIN_L
                         raised.append(name)

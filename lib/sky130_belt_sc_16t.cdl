@@ -73,7 +73,7 @@ XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=8.16 l=0.15 nf=4
 * buf_12: buf_12   : A<27> => n1-{2} ; n1<108> => X-{6}
 .subckt sky130_belt_sc_16t__buf_12 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
-XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 nf=2
+XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=2.03 l=0.15 nf=2
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=2
 XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 nf=6
 XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=12.24 l=0.15 nf=6
@@ -100,6 +100,33 @@ XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=3
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
 XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=6
 XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=6
+.ends
+
+* clkbuf_4: clkbuf_4  : A<5> -> n1- ; ~A<15> -> n1+ ; n1<20> -> X-{2} ; ~n1<56> -> X+{2}
+.subckt sky130_belt_sc_16t__clkbuf_4 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
+XM0 n1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.375 l=0.15 nf=1
+XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.125 l=0.15 nf=1
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2
+.ends
+
+* clkbuf_8: clkbuf_8  : A<11> -> n1- ; ~A<27> -> n1+ ; n1<54> -> X-{5} ; ~n1<135> -> X+{5}
+.subckt sky130_belt_sc_16t__clkbuf_8 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
+XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.825 l=0.15 nf=1
+XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.025 l=0.15 nf=1
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=5
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=10.125 l=0.15 nf=5
+.ends
+
+* clkbuf_16: clkbuf_16 : A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<62> -> X-{6} ; ~n1<168> -> X+{6}
+.subckt sky130_belt_sc_16t__clkbuf_16 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
+XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 nf=2
+XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 nf=2
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 nf=6
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=6
 .ends
 
 * Physical cells of sky130_belt_sc_16t (tie, decap), as drawn by belt/cells.py.

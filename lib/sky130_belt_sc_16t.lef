@@ -71,8 +71,8 @@ MACRO sky130_belt_sc_16t__buf_12
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 5.060 0.085 ;
-      RECT 0.195 0.085 0.365 1.785 ;
-      RECT 1.055 0.085 1.225 1.785 ;
+      RECT 0.195 0.085 0.365 1.780 ;
+      RECT 1.055 0.085 1.225 1.780 ;
       RECT 1.895 0.085 2.065 1.785 ;
       RECT 2.755 0.085 2.925 1.785 ;
       RECT 3.615 0.085 3.785 1.785 ;
@@ -80,7 +80,7 @@ MACRO sky130_belt_sc_16t__buf_12
       RECT 2.325 0.435 2.495 2.495 ;
       RECT 3.185 0.435 3.355 2.495 ;
       RECT 4.045 0.435 4.215 2.495 ;
-      RECT 0.625 0.775 0.795 2.495 ;
+      RECT 0.625 0.770 0.795 2.495 ;
       RECT 1.985 1.995 2.155 2.495 ;
       RECT 0.625 2.495 2.155 2.665 ;
       RECT 2.325 2.495 2.445 2.665 ;
@@ -424,6 +424,255 @@ MACRO sky130_belt_sc_16t__buf_8
       RECT 0.000 5.355 3.680 5.525 ;
   END
 END sky130_belt_sc_16t__buf_8
+
+MACRO sky130_belt_sc_16t__clkbuf_16
+  CLASS CORE ;
+  FOREIGN sky130_belt_sc_16t__clkbuf_16 ;
+  ORIGIN 0 0 ;
+  SIZE 5.060 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE belt_16t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.995 1.235 2.325 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 2.495 2.615 2.665 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 5.270 0.315 5.440 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 5.060 5.680 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.060 0.085 ;
+      RECT 0.195 0.085 0.365 1.705 ;
+      RECT 1.055 0.085 1.225 1.705 ;
+      RECT 1.895 0.085 2.065 1.730 ;
+      RECT 2.755 0.085 2.925 1.730 ;
+      RECT 3.615 0.085 3.785 1.730 ;
+      RECT 4.475 0.085 4.645 1.730 ;
+      RECT 0.625 1.035 0.795 2.495 ;
+      RECT 2.325 1.060 2.495 2.495 ;
+      RECT 3.185 1.060 3.355 2.495 ;
+      RECT 4.045 1.060 4.215 2.495 ;
+      RECT 1.985 1.995 2.155 2.495 ;
+      RECT 0.625 2.495 2.155 2.665 ;
+      RECT 2.325 2.495 2.445 2.665 ;
+      RECT 2.615 2.495 4.215 2.665 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 2.325 2.665 2.495 4.940 ;
+      RECT 3.185 2.665 3.355 4.940 ;
+      RECT 4.045 2.665 4.215 4.940 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
+      RECT 1.895 2.910 2.065 5.355 ;
+      RECT 2.755 2.910 2.925 5.355 ;
+      RECT 3.615 2.910 3.785 5.355 ;
+      RECT 4.475 2.910 4.645 5.355 ;
+      RECT 0.000 5.355 5.060 5.525 ;
+  END
+END sky130_belt_sc_16t__clkbuf_16
+
+MACRO sky130_belt_sc_16t__clkbuf_4
+  CLASS CORE ;
+  FOREIGN sky130_belt_sc_16t__clkbuf_4 ;
+  ORIGIN 0 0 ;
+  SIZE 2.760 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE belt_16t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.995 0.775 2.325 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.495 2.155 2.665 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 5.270 0.315 5.440 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 2.760 5.680 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.760 0.085 ;
+      RECT 0.515 0.085 0.685 1.760 ;
+      RECT 1.505 0.085 1.675 1.745 ;
+      RECT 2.365 0.085 2.535 1.745 ;
+      RECT 1.935 1.075 2.105 2.495 ;
+      RECT 0.945 1.430 1.115 2.495 ;
+      RECT 1.525 1.995 1.695 2.495 ;
+      RECT 0.945 2.495 1.695 2.665 ;
+      RECT 1.935 2.495 1.985 2.665 ;
+      RECT 0.945 2.665 1.115 3.940 ;
+      RECT 1.935 2.665 2.105 4.940 ;
+      RECT 1.505 2.910 1.675 5.355 ;
+      RECT 2.365 2.910 2.535 5.355 ;
+      RECT 0.515 2.930 0.685 5.355 ;
+      RECT 0.000 5.355 2.760 5.525 ;
+  END
+END sky130_belt_sc_16t__clkbuf_4
+
+MACRO sky130_belt_sc_16t__clkbuf_8
+  CLASS CORE ;
+  FOREIGN sky130_belt_sc_16t__clkbuf_8 ;
+  ORIGIN 0 0 ;
+  SIZE 4.140 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE belt_16t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.995 0.775 2.325 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.495 2.155 2.665 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 5.270 0.315 5.440 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 4.140 5.680 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.515 0.085 0.685 1.705 ;
+      RECT 1.505 0.085 1.675 1.715 ;
+      RECT 2.365 0.085 2.535 1.715 ;
+      RECT 3.225 0.085 3.395 1.715 ;
+      RECT 0.945 1.035 1.115 2.495 ;
+      RECT 1.935 1.045 2.105 2.495 ;
+      RECT 2.795 1.045 2.965 2.495 ;
+      RECT 3.655 1.045 3.825 2.495 ;
+      RECT 1.525 1.995 1.695 2.495 ;
+      RECT 0.945 2.495 1.695 2.665 ;
+      RECT 1.935 2.495 1.985 2.665 ;
+      RECT 2.155 2.495 3.825 2.665 ;
+      RECT 0.945 2.665 1.115 4.900 ;
+      RECT 1.935 2.665 2.105 4.900 ;
+      RECT 2.795 2.665 2.965 4.900 ;
+      RECT 3.655 2.665 3.825 4.900 ;
+      RECT 0.515 2.870 0.685 5.355 ;
+      RECT 1.505 2.870 1.675 5.355 ;
+      RECT 2.365 2.870 2.535 5.355 ;
+      RECT 3.225 2.870 3.395 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
+  END
+END sky130_belt_sc_16t__clkbuf_8
 
 MACRO sky130_belt_sc_16t__clkinv_4
   CLASS CORE ;

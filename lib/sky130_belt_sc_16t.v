@@ -448,6 +448,111 @@ module sky130_belt_sc_16t__clkinv_8 (
 endmodule
 `endcelldefine
 
+// clkbuf_4: A<5> -> n1- ; ~A<15> -> n1+ ; n1<20> -> X-{2} ; ~n1<56> -> X+{2}
+`celldefine
+module sky130_belt_sc_16t__clkbuf_4 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// clkbuf_8: A<11> -> n1- ; ~A<27> -> n1+ ; n1<54> -> X-{5} ; ~n1<135> -> X+{5}
+`celldefine
+module sky130_belt_sc_16t__clkbuf_8 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+// clkbuf_16: A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<62> -> X-{6} ; ~n1<168> -> X+{6}
+`celldefine
+module sky130_belt_sc_16t__clkbuf_16 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire n1;
+    wire f_X;
+    wire pg_X;
+    not g_n1 (n1, A);
+    not g_X (f_X, n1);
+    assign pg_X = (VPWR === 1'b1 && VGND === 1'b0) ? f_X : 1'bx;
+    buf b_X (X, pg_X);
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
 // tap: no logic, power pins only
 `celldefine
 module sky130_belt_sc_16t__tap (

@@ -32,6 +32,16 @@ def gds(tmp_path_factory):
     cells.build_library(out)
     return out / f"{LIB}.gds"
 
+def _n_cells():
+    """Spec cells (one per non-comment line) plus the physical cells (tap, fill_1/2/4)."""
+    spec = ROOT / "cells" / "belt.prs"
+    n_spec = sum(1 for l in spec.read_text().splitlines() if l.split("#")[0].strip())
+    n_cdl_extra = len(re.findall(r"(?m)^\.subckt ", (ROOT / "cells" / "physical.cdl").read_text()))
+    return n_spec + n_cdl_extra + 4
+
+
+N_CELLS = _n_cells()
+
 
 def lef_pins(text):
     """[(macro, pin, layer, (x0, y0, x1, y1))] for every PIN rectangle of a LEF text."""
@@ -87,7 +97,7 @@ def test_every_pin_on_its_gds_shape_and_every_cdl_pin_present(gds):
     want = {(c, p) for c, pins in views.pininfo(CDL).items() for p in pins}
     assert want <= have
     macros = re.findall(r"^MACRO (\S+)", text, re.M)
-    assert len(macros) == 21
+    assert len(macros) == N_CELLS
     for name in ("tap", "fill_1", "fill_2", "fill_4"):      # no CDL subckt: power pins only
         assert {p for m, p in have if m == f"{LIB}__{name}"} == {"VPWR", "VGND", "VPB", "VNB"}
 
@@ -123,7 +133,7 @@ def test_openroad_reads_lef_without_warnings(tmp_path):
                              f"puts \"BELT_MASTERS [llength [[[ord::get_db] findLib {LIB}] getMasters]]\"\n")
     ours = out.split("BELT_TECH_DONE", 1)[1]
     assert "[WARNING" not in ours and "[ERROR" not in ours, ours
-    assert "BELT_MASTERS 21" in ours
+    assert f"BELT_MASTERS {N_CELLS}" in ours
 
 
 @needs_openroad

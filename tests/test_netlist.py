@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
-from decimal import ROUND_HALF_EVEN, Decimal
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import pytest
@@ -60,7 +60,7 @@ def spec_cells():
                 sides.append(("p", Decimal(w) * c["p_n_ratio"]) if prim == "n"
                              else ("n", Decimal(w) / c["p_n_ratio"]))
             for t, wl in sides:
-                finger = (wl * lam / nf / grid).quantize(1, ROUND_HALF_EVEN) * grid
+                finger = (wl * lam / nf / grid).quantize(1, ROUND_HALF_UP) * grid
                 model = f"sky130_fd_pr__{t}fet_01v8"
                 if t == "n" and finger < Decimal("0.42"):
                     model = "sky130_fd_pr__special_nfet_01v8"

@@ -138,7 +138,8 @@ def test_module_set_and_specify():
 @pytest.mark.parametrize("pp", [False, True], ids=["nopower", "USE_POWER_PINS"])
 def test_library_function(tmp_path, pp):
     cells = spec_functions(SPEC)
-    assert len(cells) == 13
+    n_lines = sum(1 for l in SPEC.read_text().splitlines() if l.split('#')[0].strip())
+    assert len(cells) == n_lines >= 13
     checks, errors, fails = simulate(LIBV, cells, tmp_path, pp)
     n = sum(2 ** len(i) * len(t) for i, t in cells.values()) + len(TIES)
     assert checks == n + (len(cells) + len(TIES) if pp else 0)

@@ -1,0 +1,817 @@
+"""ngspice characterization engine: cell + corner descriptors, benches, one ngspice session per corner.
+
+A session writes one deck with every (cell, bench) job as an independent sub-circuit, loads the
+models once and runs one transient. Cells are connected by pin NAME (parsed from the .subckt line),
+so the same engine runs on CDL, kit CDL (M cards converted on the fly) or Magic-extracted netlists.
+"""
+import csv
+import fcntl
+import hashlib
+import io
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import BeltError
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+MODEL_LIB = PDK / "libs.tech/combined/sky130.lib.spice"
+KIT_CDL = PDK / "libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
+OUR_CDL = ROOT / "lib/sky130_belt_sc_16t.cdl"
+BUILD = ROOT / "build/char"
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+SLEW_LO, SLEW_HI = 0.2, 0.8      # output/input transition thresholds (fractions of VDD)
+DELAY_TH = 0.5                   # delay measured between 50 % crossings
+TSTEP_MAX = 5e-12                # max time step (see notes/ngspice.md)
+
+
+# ---------------------------------------------------------------- descriptors
+@dataclass(frozen=True)
+class Cell:
+    """A cell to simulate: `subckt` in `netlist`, ports in .subckt order, pins by name."""
+    label: str                   # short name in reports, e.g. inv_4 or hd:inv_4
+    netlist: Path
+    subckt: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    inverting: bool
+
+    @property
+    def kind(self):
+        """(function, drive) from the cell name, e.g. ('inv', 4)."""
+        m = re.search(r"(?:__)?([a-z]+)_(\d+)$", self.subckt)
+        return (m.group(1), int(m.group(2))) if m else (self.subckt, 0)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str                 # section of the combined model library
+    vdd: float
+    temp: float
+    lib: Path = MODEL_LIB
+
+
+CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
+
+
+# ---------------------------------------------------------------- netlists
+@dataclass
+class Subckt:
+    name: str
+    ports: tuple
+    body: list                   # joined card lines (no .subckt/.ends)
+    file: Path
+    line: int
+
+
+_cache = {}
+
+
+def read_subckts(path) -> dict:
+    """All .subckt blocks of a SPICE/CDL file, keyed by lower-case name (continuations joined)."""
+    path = Path(path)
+    try:
+        st = path.stat()
+        key = (str(path), st.st_mtime_ns)
+        if key in _cache:
+            return _cache[key]
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise BeltError(f"cannot read netlist: {e.strerror}", str(path))
+    cards = []                   # (line number, text)
+    for n, raw in enumerate(text.splitlines(), 1):
+        s = raw.strip()
+        if s.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + s[1:].strip())
+        elif s and not s.startswith("*"):
+            cards.append((n, s))
+    out, cur = {}, None
+    for n, s in cards:
+        low = s.lower()
+        if low.startswith(".subckt"):
+            if cur:
+                raise BeltError(f"nested .subckt inside {cur.name}", str(path), n)
+            tok = s.split()
+            if len(tok) < 2:
+                raise BeltError(".subckt without a name", str(path), n)
+            ports = tuple(t for t in tok[2:] if "=" not in t)
+            cur = Subckt(tok[1], ports, [], path, n)
+        elif low.startswith(".ends"):
+            if not cur:
+                raise BeltError(".ends without .subckt", str(path), n)
+            out[cur.name.lower()] = cur
+            cur = None
+        elif cur:
+            cur.body.append(s)
+    if cur:
+        raise BeltError(f".subckt {cur.name} has no .ends", str(path), cur.line)
+    _cache[key] = out
+    return out
+
+
+_FET = re.compile(r"^(?:sky130_fd_pr__)?(?:special_)?[np]fet_\S+$", re.I)
+_KEEP = ("w", "l", "ad", "as", "pd", "ps")
+
+
+def to_ngspice(card: str, split=True) -> list:
+    """One card -> ngspice cards. MOSFETs (CDL `M` or `X` cards) become `X` calls of the kit
+    subcircuits with full model names; m= / mult= are expanded into separate devices (the kit
+    subcircuits ignore them) and, with `split`, nf=k into k separate fingers of w/k, the way a
+    layout extracts; CDL-only parameters (sa, sb, topography, area, perim) are dropped."""
+    tok = card.split()
+    if card[:1] not in "mMxX" or len(tok) < 6 or not _FET.match(tok[5]):
+        return [card]
+    model = tok[5] if tok[5].lower().startswith("sky130_fd_pr__") else "sky130_fd_pr__" + tok[5]
+    p, mult = {}, 1
+    for kv in tok[6:]:
+        k, _, v = kv.partition("=")
+        k = k.lower()
+        if k in ("m", "mult"):
+            mult *= int(float(v))
+        elif k in _KEEP or k == "nf":
+            p[k] = v
+    nf = int(float(p.pop("nf", 1)))
+    if split and nf > 1:
+        for k in ("w", "ad", "as", "pd", "ps"):
+            if k in p:
+                p[k] = f"{float(p[k]) / nf:.6g}"
+        mult, nf = mult * nf, 1
+    par = " ".join(f"{k}={v}" for k, v in p.items()) + (f" nf={nf}" if nf > 1 else "")
+    name, nets = "XM" + tok[0][1:] if card[0] in "mM" else tok[0], " ".join(tok[1:5])
+    if mult == 1:
+        return [f"{name} {nets} {model} {par}"]
+    return [f"{name}_{i} {nets} {model} {par}" for i in range(mult)]
+
+
+def subckt_text(netlist, name) -> str:
+    """ngspice text of `name` and every sub-circuit it calls from the same file."""
+    subs = read_subckts(netlist)
+    done, out, todo = set(), [], [name.lower()]
+    while todo:
+        n = todo.pop()
+        if n in done:
+            continue
+        if n not in subs:
+            raise BeltError(f"sub-circuit {n} not found", str(netlist))
+        done.add(n)
+        s = subs[n]
+        body = [c for card in s.body for c in to_ngspice(card)]
+        for c in body:
+            if c[:1] in "xX":
+                callee = [t for t in c.split()[1:] if "=" not in t][-1].lower()
+                if callee in subs:
+                    todo.append(callee)
+        out.append("\n".join([f".subckt {s.name} {' '.join(s.ports)}", *body, ".ends"]))
+    return "\n".join(reversed(out)) + "\n"
+
+
+def cells_from(netlist, names=None, prefix="", label=None) -> list:
+    """Cell descriptors for sub-circuits of a netlist (all, or `names` in that order).
+    Signal pins are the non-supply ports; the output is X (non-inverting) or Y (inverting),
+    the sky130 naming convention."""
+    subs = read_subckts(netlist)
+    keys = [prefix + n for n in names] if names else [s.name for s in subs.values()]
+    cells = []
+    for k in keys:
+        s = subs.get(k.lower())
+        if not s:
+            raise BeltError(f"sub-circuit {k} not found", str(netlist))
+        sig = [p for p in s.ports if p.upper() not in POWER]
+        outs = [p for p in sig if p.upper() in ("X", "Y")]
+        if len(outs) != 1:
+            raise BeltError(f"{s.name}: need exactly one output pin X or Y, ports {s.ports}",
+                            str(netlist), s.line)
+        missing = [p for p in POWER if p not in {q.upper() for q in s.ports}]
+        if missing:
+            raise BeltError(f"{s.name}: missing supply pins {missing}", str(netlist), s.line)
+        short = s.name.split("__")[-1]
+        cells.append(Cell((label or "{}").format(short), Path(netlist), s.name, s.ports,
+                          tuple(p for p in sig if p not in outs), tuple(outs),
+                          outs[0].upper() == "Y"))
+    return cells
+
+
+def our_cells(netlist=OUR_CDL) -> list:
+    """The library's logic cells (inv/buf/clkinv/clkbuf) from its CDL."""
+    names = [s.name for s in read_subckts(netlist).values()
+             if re.search(r"__(inv|buf|clkinv|clkbuf)_\d+$", s.name)]
+    return cells_from(netlist, names)
+
+
+def kit_cells(kinds=None) -> list:
+    """sky130_fd_sc_hd inv/buf/clkbuf/clkinv (or the (function, drive) pairs in `kinds`)."""
+    subs = read_subckts(KIT_CDL)
+    names = []
+    for s in subs.values():
+        m = re.fullmatch(r"sky130_fd_sc_hd__(inv|buf|clkbuf|clkinv)_(\d+)", s.name)
+        if m and (kinds is None or (m.group(1), int(m.group(2))) in kinds):
+            names.append(s.name)
+    return cells_from(KIT_CDL, names, label="hd:{}")
+
+
+def nearest_kit(cell, kit) -> "Cell | None":
+    """The kit cell of the same function with the nearest drive (log scale)."""
+    f, d = cell.kind
+    same = [k for k in kit if k.kind[0] == f]
+    return min(same, key=lambda k: abs(math.log(k.kind[1] / d)), default=None) if d else None
+
+
+# ---------------------------------------------------------------- benches
+class Bench:
+    """Common part of a bench: one input pulse (rise at t0, fall at t0 + half), the DUT on its own
+    supply source and an input-current sense source; measurements at the DUT pins."""
+    half = 1.0e-9                # each input edge gets this long to settle
+    t0 = 0.1e-9
+
+    @property
+    def tstop(self):
+        return self.t0 + 2 * self.half
+
+    def pins(self, cell):
+        if len(cell.inputs) != 1:
+            raise BeltError(f"cell {cell.label}: bench {self.name} needs one input, has {cell.inputs}")
+        return cell.inputs[0], cell.outputs[0]
+
+    def inst(self, j, cell, n, i, o, vp="vdd"):
+        """Call of the cell, connected by pin name."""
+        a, y = self.pins(cell)
+        nets = {a.upper(): i, y.upper(): o, "VPWR": vp, "VPB": vp, "VGND": "0", "VNB": "0"}
+        return f"X{j}_{n} " + " ".join(nets[p.upper()] for p in cell.ports) + f" {cell.subckt}"
+
+    def pwl(self, v, ramp):
+        t1, t2 = self.t0, self.t0 + self.half
+        return f"pwl(0 0 {t1:g} 0 {t1 + ramp:g} {v} {t2:g} {v} {t2 + ramp:g} 0)"
+
+    def measures(self, j, cell, corner):
+        """.meas bodies on DUT input {j}_a, output {j}_y, supply V{j}_p, input sense V{j}_i."""
+        v, yin, yout = corner.vdd, f"v({j}_a)", f"v({j}_y)"
+        lo, hi, mid = SLEW_LO * v, SLEW_HI * v, DELAY_TH * v
+        orise, ofall = ("fall", "rise") if cell.inverting else ("rise", "fall")
+        w1, w2, w3 = 0.0, self.t0 + self.half, self.tstop
+        return {  # local name -> (.meas body, human name)
+            "tp_ir": (f"trig {yin} val={mid} rise=1 targ {yout} val={mid} {orise}=1",
+                      "delay after input rise"),
+            "tp_if": (f"trig {yin} val={mid} fall=1 targ {yout} val={mid} {ofall}=1",
+                      "delay after input fall"),
+            "tr": (f"trig {yout} val={lo} rise=1 targ {yout} val={hi} rise=1", "output rise 20-80"),
+            "tf": (f"trig {yout} val={hi} fall=1 targ {yout} val={lo} fall=1", "output fall 20-80"),
+            "sin_r": (f"trig {yin} val={lo} rise=1 targ {yin} val={hi} rise=1", "input rise 20-80"),
+            "sin_f": (f"trig {yin} val={hi} fall=1 targ {yin} val={lo} fall=1", "input fall 20-80"),
+            "q_ir": (f"integ i(V{j}_p) from={w1:g} to={w2:g}", "supply charge, input rise"),
+            "q_if": (f"integ i(V{j}_p) from={w2:g} to={w3:g}", "supply charge, input fall"),
+            "qin_r": (f"integ i(V{j}_i) from={w1:g} to={w2:g}", "input charge, rise"),
+            "qin_f": (f"integ i(V{j}_i) from={w2:g} to={w3:g}", "input charge, fall"),
+            "i_lo": (f"find i(V{j}_p) at=0", "supply current at the DC point, input low"),
+            "end_r": (f"find {yout} at={w2:g}", "output settled after input rise"),
+            "end_f": (f"find {yout} at={w3:g}", "output settled after input fall"),
+        }
+
+    def reduce(self, cell, corner, m):
+        """Raw measurements -> reported numbers (SI units). The supply delivers: i(V) < 0."""
+        v = corner.vdd
+        want = (0.0, v) if cell.inverting else (v, 0.0)
+        for key, w in zip(("end_r", "end_f"), want):
+            if abs(m[key] - w) > 0.02 * v:
+                raise BeltError(f"cell {cell.label}, corner {corner.name}, bench {self.name}: output "
+                                f"{m[key]:.3f} V, not {w:.2f} V, at the end of the {self.half * 1e9:g} ns "
+                                f"window ({key}): wrong function or window too short")
+        e_ir, e_if = -m["q_ir"] * v, -m["q_if"] * v
+        tplh, tphl = (m["tp_if"], m["tp_ir"]) if cell.inverting else (m["tp_ir"], m["tp_if"])
+        e_rise, e_fall = (e_if, e_ir) if cell.inverting else (e_ir, e_if)
+        return {"fo4": (tplh + tphl) / 2, "tplh": tplh, "tphl": tphl, "trise": m["tr"],
+                "tfall": m["tf"], "slew_in": (m["sin_r"] + m["sin_f"]) / 2,
+                "e_rise": e_rise, "e_fall": e_fall, "energy": (e_rise + e_fall) / 2,
+                "cin": (m["qin_r"] - m["qin_f"]) / 2 / v,
+                "leak": -m["i_lo"] * v}
+
+    def nodeset(self, j, cell, v, nodes):
+        """DC hint: every listed top-level node at its logic level with the source low."""
+        x = {}
+        for n, (src, stages) in nodes.items():
+            val = x.get(src, 0.0)
+            for _ in range(stages):
+                val = v - val if cell.inverting else val
+            x[n] = val
+        return ".nodeset " + " ".join(f"v({j}_{n})={val:g}" for n, val in x.items())
+
+
+@dataclass(frozen=True)
+class FO4(Bench):
+    """FO4 bench: ideal ramp -> shaper copy -> driver copy (FO4: the DUT + 3 copies) -> DUT ->
+    4 copies. Copies on one node are one instance + a current-controlled current source drawing
+    (k-1) times its input current (identical copies see identical voltages). The energy is what
+    the DUT's own supply delivers (load charging included); cin is the charge through the input
+    pin per swing / VDD (Miller included)."""
+    ramp: float = 0.1e-9         # ideal-source 0-100 % ramp into the shaper
+    name: str = "fo4"
+
+    def deck(self, j, cell, corner):
+        """Netlist cards and .meas bodies of job prefix j."""
+        v = corner.vdd
+
+        def copies(n, node, k):
+            return [f"V{j}_{n} {node} {j}_{n}i 0", self.inst(j, cell, n, f"{j}_{n}i", f"{j}_{n}o"),
+                    f"F{j}_{n} {node} 0 V{j}_{n} {k - 1}"]
+        cards = [f"V{j}_src {j}_s 0 {self.pwl(v, self.ramp)}", f"V{j}_p {j}_vp 0 {v}",
+                 f"V{j}_i {j}_d {j}_a 0",
+                 self.inst(j, cell, "sh", f"{j}_s", f"{j}_i0"),
+                 self.inst(j, cell, "dr", f"{j}_i0", f"{j}_d"),
+                 *copies("dd", f"{j}_d", 3),
+                 self.inst(j, cell, "dut", f"{j}_a", f"{j}_y", f"{j}_vp"),
+                 *copies("ld", f"{j}_y", 4),
+                 self.nodeset(j, cell, v, {"i0": ("s", 1), "d": ("s", 2), "a": ("s", 2),
+                                           "ddi": ("s", 2), "ddo": ("s", 3), "y": ("s", 3),
+                                           "ldi": ("s", 3), "ldo": ("s", 4)})]
+        return cards, self.measures(j, cell, corner)
+
+
+@dataclass(frozen=True)
+class Load(Bench):
+    """One NLDM point: ideal input ramp with the given 20-80 % slew, capacitor load."""
+    slew: float = 50e-12         # input 20-80 % transition, s
+    cload: float = 10e-15        # F
+    half: float = 1.0e-9
+
+    @property
+    def name(self):
+        return f"s{self.slew * 1e12:g}ps_c{self.cload * 1e15:g}fF"
+
+    def deck(self, j, cell, corner):
+        v = corner.vdd
+        ramp = self.slew / (SLEW_HI - SLEW_LO)
+        cards = [f"V{j}_src {j}_s 0 {self.pwl(v, ramp)}", f"V{j}_p {j}_vp 0 {v}",
+                 f"V{j}_i {j}_s {j}_a 0",
+                 self.inst(j, cell, "dut", f"{j}_a", f"{j}_y", f"{j}_vp"),
+                 f"C{j}_l {j}_y 0 {self.cload:g}",
+                 self.nodeset(j, cell, v, {"y": ("s", 1)})]
+        return cards, self.measures(j, cell, corner)
+
+
+# ---------------------------------------------------------------- model library subset
+def _section(lib, section):
+    """Lines of `.lib section` ... `.endl` in the combined library."""
+    lines, on = [], False
+    for ln in Path(lib).read_text().splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".lib ") and low.split()[1:2] == [section.lower()]:
+            on = True
+        elif on and low.startswith(".endl"):
+            return lines
+        elif on:
+            lines.append(ln)
+    raise BeltError(f"section {section} not found in model library", str(lib))
+
+
+def _prune_fets(text, used):
+    """models_fet.spice with only the sub-circuits in `used` ({name: [(w, l) in m]}) and, in
+    those, only the size bins whose [lmin, lmax] x [wmin, wmax] cover a (w, l) in use."""
+    out, keep, block = [], True, None
+
+    def flush():
+        nonlocal block
+        if block is not None:
+            b = " ".join(block).lower()
+            rng = {k: float(v) for k, v in re.findall(r"\b([lw]m(?:in|ax))\s*=\s*(" + _NUM + ")", b)}
+            ok = len(rng) < 4 or any(rng["lmin"] - 1e-12 <= l <= rng["lmax"] + 1e-12 and
+                                     rng["wmin"] - 1e-12 <= w <= rng["wmax"] + 1e-12
+                                     for w, l in sizes)
+            if ok:
+                out.extend(block)
+            block = None
+    sizes = []
+    for ln in text.splitlines():
+        low = ln.strip().lower()
+        if block is not None and (low.startswith("+") or low.startswith("*")):
+            block.append(ln)
+            continue
+        flush()
+        if low.startswith(".subckt"):
+            name = low.split()[1]
+            keep, sizes = name in used, used.get(name, [])
+        if not keep:
+            if low.startswith(".ends"):
+                keep = True
+            continue
+        if low.startswith(".model") and sizes:
+            block = [ln]
+        else:
+            out.append(ln)
+    flush()
+    return "\n".join(out) + "\n"
+
+
+def model_lib(corner, used, wd) -> Path:
+    """A copy of the corner's library section under `wd` whose models_fet.spice keeps only the
+    devices and size bins in use (each instance copies every bin: ~0.5 MB and much load time)."""
+    lib = Path(corner.lib)
+    lines = _section(lib, corner.section)
+    key = hashlib.sha256(repr((str(lib), lib.stat().st_mtime_ns, corner.section,
+                               sorted(used.items()))).encode()).hexdigest()[:12]
+    path = wd / f"models_{corner.section}_{key}.spice"
+    if path.exists():
+        return path
+    out = [f"* {lib} section {corner.section}, models_fet.spice pruned to the devices in use "
+           "(written by belt.characterize)"]
+    for ln in lines:
+        m = re.match(r"\s*\.include\s+\"?([^\"\s]+)", ln, re.I)
+        if not m:
+            out.append(ln)
+            continue
+        inc = (lib.parent / m.group(1)).resolve()
+        if inc.name == "models_fet.spice":
+            sub = path.with_name(path.stem + "_fet.spice")
+            sub.write_text(_prune_fets(inc.read_text(), used))
+            inc = sub
+        out.append(f'.include "{inc}"')
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def _devices(text):
+    """{subckt name: [(w, l) in m, per finger]} of every kit MOSFET call in a deck."""
+    used = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if ln[:1] in "xX" and len(tok) > 5 and tok[5].lower().startswith("sky130_fd_pr__"):
+            p = dict(kv.lower().split("=", 1) for kv in tok[6:] if "=" in kv)
+            try:
+                w, l, nf = float(p["w"]), float(p["l"]), float(p.get("nf", 1))
+            except (KeyError, ValueError):
+                continue
+            used.setdefault(tok[5].lower(), set()).update({(w * 1e-6, l * 1e-6),
+                                                           (w / nf * 1e-6, l * 1e-6)})
+    return {k: sorted(v) for k, v in used.items()}
+
+
+# ---------------------------------------------------------------- session
+@dataclass
+class Session:
+    corner: Corner
+    results: dict                # (cell label, bench name) -> {quantity: value}
+    t_load: float                # s, ngspice netlist/model load
+    t_sim: float                 # s, transient
+    t_wall: float                # s, whole process
+    jobs: int
+    deck: Path
+    cached: bool = False
+    raw: dict = field(default_factory=dict)
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _write_deck(corner, jobs, wd, prune=True, threads=1):
+    subs, seen = [], set()
+    cards, meas, owner = [], {}, {}
+    for k, (cell, bench) in enumerate(jobs):
+        if cell.subckt.lower() not in seen:
+            seen.add(cell.subckt.lower())
+            subs.append(f"* {cell.label} from {cell.netlist}\n" + subckt_text(cell.netlist, cell.subckt))
+        c, ms = bench.deck(f"j{k}", cell, corner)
+        cards += [f"* job j{k}: {cell.label} {bench.name}"] + c
+        for local, (body, human) in ms.items():
+            meas[f"j{k}_{local}"] = body
+            owner[f"j{k}_{local}"] = (k, local, human)
+    tstop = max(b.tstop for _, b in jobs) + 0.05e-9   # margin: measurements at a bench's tstop
+    wd.mkdir(parents=True, exist_ok=True)
+    models = f".lib \"{corner.lib}\" {corner.section}"
+    if prune:
+        models = f".include \"{model_lib(corner, _devices(chr(10).join(subs)), wd)}\""
+    text = "\n".join([
+        f"* BELT characterization deck, corner {corner.name} ({corner.section}, {corner.vdd} V, "
+        f"{corner.temp} C), {len(jobs)} jobs",
+        models,
+        f".temp {corner.temp}", ".option klu itl1=400", f"Vdd vdd 0 {corner.vdd}", *subs, *cards,
+        *[f".meas tran {n} {b}" for n, b in meas.items()],
+        ".control", "rusage all", "echo BELT_LOADED",
+        f"tran {TSTEP_MAX / 5:g} {tstop:g} 0 {TSTEP_MAX:g}",
+        "echo BELT_RAN", "rusage all", ".endc", ".end", ""])
+    (wd / ".spiceinit").write_text(f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads={threads}\n")
+    deck = wd / "char.sp"
+    deck.write_text(text)
+    return deck, text, owner
+
+
+def _who(jobs, corner, k, what=""):
+    cell, bench = jobs[k]
+    return f"cell {cell.label} ({cell.subckt}, {cell.netlist}), corner {corner.name}, bench {bench.name}" \
+        + (f", measurement {what}" if what else "")
+
+
+def cpus():
+    return len(os.sched_getaffinity(0))
+
+
+class SimFailed(BeltError):
+    """ngspice aborted (no convergence, bad netlist)."""
+
+
+class _Unattributed(SimFailed):
+    """ngspice failed and its output names no job."""
+
+
+def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=None,
+                isolate=True, prune=True) -> Session:
+    """Run every (cell, bench) job of one corner in ONE ngspice process; return the numbers.
+    Raises BeltError naming cell, corner and measurement on any failure (never a NaN); when
+    ngspice's message names no job, the jobs are bisected over fresh sessions to find the cell."""
+    if not jobs:
+        raise BeltError(f"corner {corner.name}: no jobs")
+    if not Path(corner.lib).is_file():
+        raise BeltError(f"corner {corner.name}: model library not found: {corner.lib}")
+    wd = Path(workdir or BUILD / corner.name).resolve()
+    deck, text, owner = _write_deck(corner, jobs, wd, prune, threads or 1)
+    key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()).hexdigest()
+    store = wd / "results.json"
+    with open(wd / ".lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)      # parallel test workers wait for one run
+        if cache and store.exists():
+            d = json.loads(store.read_text())
+            if d.get("key") == key:
+                return _finish(corner, jobs, d["raw"], d["t_load"], d["t_sim"], d["t_wall"],
+                               deck, cached=True)
+        t = time.monotonic()
+        try:
+            p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True,
+                               text=True, timeout=timeout,
+                               env={**os.environ, "OMP_WAIT_POLICY": "PASSIVE"})
+        except FileNotFoundError:
+            raise BeltError("ngspice not found on PATH")
+        except subprocess.TimeoutExpired:
+            raise BeltError(f"corner {corner.name}: ngspice did not finish in {timeout} s ({deck})")
+        wall = time.monotonic() - t
+        log = p.stdout + "\n" + p.stderr
+        (wd / "char.log").write_text(log)
+        try:
+            raw, t_load, t_sim = _parse(log, corner, jobs, owner, deck)
+        except _Unattributed as e:
+            if not isolate or len(jobs) == 1:
+                raise SimFailed(e.message) from None
+            bad = _isolate(corner, jobs, wd / "isolate", threads)
+            raise SimFailed(e.message.replace(f"corner {corner.name}:", "; ".join(
+                _who(jobs, corner, k) for k in bad) + ":", 1)) from None
+        store.write_text(json.dumps({"key": key, "raw": raw, "t_load": t_load, "t_sim": t_sim,
+                                     "t_wall": wall}))
+        return _finish(corner, jobs, raw, t_load, t_sim, wall, deck)
+
+
+def _isolate(corner, jobs, wd, threads, idx=None):
+    """Indices of the jobs that fail alone (bisection over fresh sessions)."""
+    idx = list(range(len(jobs))) if idx is None else idx
+    try:
+        run_session(corner, [jobs[k] for k in idx], wd / f"n{len(idx)}_{idx[0]}",
+                    threads=threads, isolate=False)
+        return []
+    except SimFailed:
+        if len(idx) == 1:
+            return idx
+    except BeltError:            # another kind of failure: not what we are looking for
+        return []
+    h = len(idx) // 2
+    return (_isolate(corner, jobs, wd, threads, idx[:h]) +
+            _isolate(corner, jobs, wd, threads, idx[h:]))
+
+
+def _finish(corner, jobs, raw, t_load, t_sim, wall, deck, cached=False):
+    res = {}
+    for k, (cell, bench) in enumerate(jobs):
+        m = {local: raw[f"j{k}_{local}"] for local in bench.measures(f"j{k}", cell, corner)}
+        res[(cell.label, bench.name)] = bench.reduce(cell, corner, m)
+    return Session(corner, res, t_load, t_sim, wall, len(jobs), deck, cached, raw)
+
+
+_FAIL = re.compile(r"(?:\.meas\S*\s+tran\s+|measure\s+)(j\d+_\w+)", re.I)
+
+
+def _parse(log, corner, jobs, owner, deck):
+    """ngspice output -> {meas name: value}; BeltError on errors, aborts or missing values."""
+    def jobs_in(text):
+        ks = sorted({int(k) for k in re.findall(r"\bx?j(\d+)_", text, re.I) if int(k) < len(jobs)})
+        return "; ".join(_who(jobs, corner, k) for k in ks) or f"corner {corner.name}"
+
+    fatal = [ln for ln in log.splitlines()
+             if re.search(r"timestep too small|singular matrix|simulation\(s\) aborted|"
+                          r"source stepping failed|"
+                          r"iteration limit reached|unknown subckt|could not find|"
+                          r"fatal|^error on line", ln, re.I)]
+    if fatal or "BELT_RAN" not in log:
+        why = "\n  ".join(fatal[:6]) or "ngspice stopped before the transient finished"
+        what = "did not converge" if re.search(r"timestep|singular|gmin|source stepping|iteration",
+                                               why, re.I) else "failed"
+        who = jobs_in(" ".join(fatal))
+        err = _Unattributed if who == f"corner {corner.name}" else SimFailed
+        raise err(f"{who}: ngspice {what}\n  {why}\n  deck {deck}")
+    raw = {}
+    for n, v in re.findall(rf"^(j\d+_\w+)\s*=\s*({_NUM})", log, re.M | re.I):
+        raw[n.lower()] = float(v)
+    bad = set()
+    for n in _FAIL.findall(log):
+        bad.add(n.lower())
+    bad |= {n for n in owner if n not in raw}
+    bad |= {n for n, v in raw.items() if not math.isfinite(v)}
+    if bad:
+        lines = [f"{_who(jobs, corner, owner[n][0], owner[n][2])} did not trigger"
+                 for n in sorted(bad, key=lambda n: (owner[n][0], n))]
+        raise BeltError("measurement failed: " + "\n  ".join(lines) + f"\n  deck {deck}")
+    t = [float(x) for x in re.findall(rf"^Total elapsed time \(seconds\) = ({_NUM})", log, re.M)]
+    load = float(re.search(rf"^Netlist loading time = ({_NUM})", log, re.M).group(1))
+    t_sim = t[-1] - t[0] if len(t) >= 2 else float("nan")
+    return raw, (t[0] if t else load), t_sim
+
+
+def run_corners(corners, jobs, parallel=True, cache=False, root=None) -> dict:
+    """One session per corner, corners in parallel processes. -> {corner name: Session}"""
+    root = Path(root or BUILD)
+    n = len(corners) if parallel else 1
+    threads = max(1, cpus() // n)
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        futs = {c.name: ex.submit(run_session, c, jobs, root / c.name, cache, threads=threads)
+                for c in corners}
+        return {n: f.result() for n, f in futs.items()}
+
+
+# ---------------------------------------------------------------- library run and reports
+FIXED = Load(slew=60e-12, cload=20e-15)   # the fixed-load point of the reports and the plot
+
+
+def library_jobs(netlist=OUR_CDL, benches=(FO4(), FIXED)):
+    """Our cells and their nearest-drive kit cells, each bench on each. -> (jobs, pairs)"""
+    ours = our_cells(netlist)
+    kit = kit_cells()
+    pairs = [(c, nearest_kit(c, kit)) for c in ours]
+    cells = ours + list(dict.fromkeys(k for _, k in pairs if k))
+    return [(c, b) for b in benches for c in cells], pairs
+
+
+COLS = [("fo4", "FO4 ps", 1e12), ("tplh", "tpLH ps", 1e12), ("tphl", "tpHL ps", 1e12),
+        ("trise", "rise ps", 1e12), ("tfall", "fall ps", 1e12), ("slew_in", "in slew ps", 1e12),
+        ("energy", "E fJ", 1e15), ("cin", "Cin fF", 1e15), ("leak", "leak nW", 1e9)]
+CSV = COLS + [("e_rise", "E rise fJ", 1e15), ("e_fall", "E fall fJ", 1e15)]
+
+
+def recipe(corner, bench, command):
+    """The measurement recipe, stated in words."""
+    return (f"Command: `{command}`. Corner {corner.name}: `{corner.lib.name}` section "
+            f"`{corner.section}`, VDD {corner.vdd:.2f} V, {corner.temp:g} C. Load FO4: the cell "
+            f"drives 4 copies of itself; its input comes from a copy of itself that also drives 3 "
+            f"more copies, fed by a third copy from an ideal {bench.ramp * 1e12:.0f} ps ramp. Delay "
+            f"between 50 % crossings (FO4 = mean of tpLH and tpHL); rise, fall and input slew "
+            f"between {SLEW_LO:.0%} and {SLEW_HI:.0%} of VDD. E = energy per output transition "
+            f"drawn from the cell's own supply (FO4 load charging included), mean of the rise and "
+            f"fall windows (the fall window can be negative: gate coupling returns charge). Cin = "
+            f"charge through the input pin per input swing / VDD (FO4-loaded, Miller included). "
+            f"Leakage = static supply power at the DC operating point with the input low. Every netlist is simulated as "
+            f"written (CDL, no junction or wire capacitance); m= and nf= are expanded into "
+            f"separate fingers as a layout extracts them. Kit cells (hd:) come from "
+            f"`{KIT_CDL.name}`, M cards converted on the fly. Max time step {TSTEP_MAX * 1e12:g} "
+            f"ps; all benches of the corner in one ngspice session.")
+
+
+def report(session, pairs, command, bench=FO4()):
+    """Markdown and CSV text of one corner: our cell beside the kit's nearest drive."""
+    c, r = session.corner, session.results
+    md = [f"# FO4 characterization, corner {c.name} ({c.vdd:.2f} V, {c.temp:g} C)", "",
+          recipe(c, bench, command), "",
+          "Each entry: ours / kit nearest drive.", "",
+          f"Last column: mean delay with an ideal {FIXED.slew * 1e12:g} ps (20-80 %) input ramp "
+          f"into a fixed {FIXED.cload * 1e15:g} fF load.", "",
+          "| cell | kit cell | " + " | ".join(h for _, h, _ in COLS) + " | FO4 ours/kit | "
+          f"tpd {FIXED.cload * 1e15:g} fF ps |",
+          "|" + "---|" * (len(COLS) + 4)]
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(["corner", "cell", *(h.replace(" ", "_") for _, h, _ in CSV), "kit_cell",
+                *("kit_" + h.replace(" ", "_") for _, h, _ in CSV)])
+    for ours, kit in pairs:
+        a = r[(ours.label, bench.name)]
+        b = r[(kit.label, bench.name)] if kit else None
+        f = lambda x: f"{x:.3f}" if abs(x) < 1 else f"{x:.1f}"  # noqa: E731
+        ent = [f"{f(a[k] * s)} / {f(b[k] * s)}" if b else f(a[k] * s) for k, _, s in COLS]
+        ratio = f"{a['fo4'] / b['fo4']:.2f}" if b else "-"
+        fx = [r.get((x.label, FIXED.name)) for x in (ours, kit) if x]
+        fx = " / ".join(f"{d['fo4'] * 1e12:.1f}" for d in fx if d) or "-"
+        md.append(f"| {ours.label} | {kit.label if kit else '-'} | " + " | ".join(ent)
+                  + f" | {ratio} | {fx} |")
+        w.writerow([c.name, ours.label, *(f"{a[k] * s:.4g}" for k, _, s in CSV),
+                    kit.label if kit else "",
+                    *((f"{b[k] * s:.4g}" for k, _, s in CSV) if b else [""] * len(CSV))])
+    return "\n".join(md) + "\n", buf.getvalue()
+
+
+def plot(sessions, pairs, path):
+    """Delay vs drive, ours (solid markers) and kit (x), tt solid / ss dashed: FO4 on the left,
+    the fixed load on the right."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.ticker import FixedLocator, NullLocator, ScalarFormatter
+    fig, axes = plt.subplots(1, 2, figsize=(11, 4.5))
+    colors = {"inv": "C0", "buf": "C1", "clkinv": "C2", "clkbuf": "C3"}
+    drives = sorted({c.kind[1] for p in pairs for c in p if c})
+    for ax, bench, title in ((axes[0], FO4(), "FO4 delay"),
+                             (axes[1], FIXED, f"delay, {FIXED.slew * 1e12:g} ps in, "
+                                              f"{FIXED.cload * 1e15:g} fF load")):
+        for cname, s in sessions.items():
+            ls = "-" if cname == "tt" else "--"
+            for f in dict.fromkeys(o.kind[0] for o, _ in pairs):
+                ps = [(o, k) for o, k in pairs if o.kind[0] == f]
+                for which, mk, lab in ((0, "o", "BELT"), (1, "x", "hd")):
+                    pts = sorted((p[which].kind[1], s.results[(p[which].label, bench.name)]["fo4"])
+                                 for p in ps if p[which] and (p[which].label, bench.name) in s.results)
+                    ax.plot([d for d, _ in pts], [t * 1e12 for _, t in pts], ls, marker=mk,
+                            color=colors.get(f, "k"), alpha=1 if which == 0 else 0.45,
+                            label=f"{lab} {f} {cname}")
+        ax.set_xscale("log", base=2)
+        ax.xaxis.set_major_locator(FixedLocator(drives))
+        ax.xaxis.set_minor_locator(NullLocator())
+        ax.set_xticklabels([str(d) for d in drives])
+        ax.set_xlabel("drive strength")
+        ax.set_ylabel("delay (mean of tpLH, tpHL), ps")
+        ax.set_title(title + " (solid tt, dashed ss)", fontsize=10)
+        ax.grid(True, alpha=0.3)
+    axes[1].set_yscale("log")
+    axes[1].yaxis.set_major_formatter(ScalarFormatter())
+    axes[1].yaxis.set_minor_formatter(ScalarFormatter())
+    axes[0].legend(fontsize=7, ncol=2)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------- commands
+def cmd_char(a):
+    """`belt char`: FO4 reports per corner (markdown + CSV) and the delay-vs-drive plot."""
+    corners = [CORNERS[c] for c in a.corner]
+    jobs, pairs = library_jobs(Path(a.netlist))
+    sessions = run_corners(corners, jobs, parallel=not a.serial)
+    out = Path(a.out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    command = "belt char" + (f" --corner {' '.join(a.corner)}" if a.corner != ["tt", "ss"] else "")
+    for name, s in sessions.items():
+        md, text = report(s, pairs, command)
+        (out / f"char_{name}.md").write_text(md)
+        (out / f"char_{name}.csv").write_text(text)
+        print(f"{name}: {s.jobs} benches, load {s.t_load:.2f} s, transient {s.t_sim:.2f} s, "
+              f"wall {s.t_wall:.2f} s -> {out}/char_{name}.md, .csv")
+    if a.plot:
+        plot(sessions, pairs, a.plot)
+        print(f"plot -> {a.plot}")
+
+
+def cmd_bench(a):
+    """`belt bench`: wall time per corner, model load vs simulation, time per bench vector."""
+    if a.cpus:
+        try:
+            os.sched_setaffinity(0, {int(c) for c in a.cpus.split(",")})
+        except (ValueError, OSError) as e:
+            raise BeltError(f"--cpus {a.cpus}: {e}")
+    corners = [CORNERS[c] for c in a.corner]
+    jobs, _ = library_jobs(Path(a.netlist))
+    rows = []
+    for r in range(a.repeat):
+        t = time.monotonic()
+        ss = run_corners(corners, jobs, parallel=not a.serial, root=BUILD / "bench")
+        rows.append((time.monotonic() - t, ss))
+    best = min(rows, key=lambda x: x[0])
+    wall, ss = best
+    nb = len({b.name for _, b in jobs})
+    lines = [f"belt bench: {len(jobs)} bench vectors per corner ({len(jobs) // nb} cells, ours and "
+             f"their kit cells, x {nb} benches: FO4 and the fixed load), corners {', '.join(a.corner)}, "
+             f"{'serial' if a.serial else 'parallel'}, {cpus()} CPUs "
+             f"({max(1, cpus() // (1 if a.serial else len(corners)))} ngspice threads each), "
+             f"best of {a.repeat}",
+             "| corner | model load s | transient s | ngspice wall s | per bench vector ms |",
+             "|---|---|---|---|---|"]
+    for n, s in ss.items():
+        lines.append(f"| {n} | {s.t_load:.2f} | {s.t_sim:.2f} | {s.t_wall:.2f} | "
+                     f"{s.t_sim / s.jobs * 1e3:.0f} |")
+    lines.append(f"total wall (all corners, Python included): {wall:.2f} s"
+                 + (f"; all runs: {', '.join(f'{w:.2f}' for w, _ in rows)}" if a.repeat > 1 else ""))
+    print("\n".join(lines))
+
+
+def add_commands(sub):
+    """Register `char` and `bench` on the CLI's subparsers."""
+    for name, fn, hlp in (("char", cmd_char, "FO4 characterization reports (ours beside the kit)"),
+                          ("bench", cmd_bench, "time the characterization sessions")):
+        s = sub.add_parser(name, help=hlp)
+        s.add_argument("--netlist", default=str(OUR_CDL), help="library CDL")
+        s.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=sorted(CORNERS))
+        s.add_argument("--serial", action="store_true", help="corners one after the other")
+        if name == "char":
+            s.add_argument("--out-dir", default=str(ROOT / "reports"))
+            s.add_argument("--plot", default=str(BUILD / "delay_vs_drive.png"))
+        else:
+            s.add_argument("--cpus", help="run on these CPUs only, e.g. 0,1")
+            s.add_argument("--repeat", type=int, default=1)
+        s.set_defaults(func=fn)

@@ -1,0 +1,6 @@
+# belt_block: a combinational fan-out tree, timed against a virtual clock.
+create_clock -name vclk -period 5.0
+set_input_delay 0.5 -clock vclk [all_inputs]
+set_output_delay 0.5 -clock vclk [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]

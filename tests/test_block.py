@@ -1,0 +1,91 @@
+"""The library in a routed block: the committed tree regenerates from the spec and uses every
+logic cell; OpenROAD routes it with 0 violations and keeps the netlist; the merged GDS is clean in
+Magic and KLayout DRC and matches the netlist in netgen LVS (and a mis-wired netlist does not)."""
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from belt import block, cell_name
+from belt.errors import BeltError
+
+TOOLS = ("openroad", "magic", "netgen", "klayout")
+needs_tools = pytest.mark.skipif(not all(shutil.which(t) for t in TOOLS),
+                                 reason="openroad, magic, netgen or klayout missing")
+VERILOG = block.CASES / f"{block.TOP}.v"
+
+
+def nets(text):
+    """{net: [(instance, pin)]} from named port connections; ports of the module as 'PORT'."""
+    out = {}
+    for inst, body in re.findall(r"^\s*\S+__\w+\s+(\S+)\s*\((.*)\);", text, re.M):
+        for pin, net in re.findall(r"\.(\w+)\(([^)]*)\)", body):
+            out.setdefault(net.strip(), []).append((inst, pin))
+    return out
+
+
+def test_tree_regenerates_and_uses_every_logic_cell():
+    text = VERILOG.read_text()
+    cells = block.logic_cells()
+    assert block.block_verilog(cells) == text
+    counts = block.verilog_counts(text)
+    assert {c.name for c in cells} <= set(counts)
+    assert counts[cell_name("tiehi")] == counts[cell_name("tielo")] == 1
+    assert 150 <= sum(counts.values()) <= 400
+    # every internal net has one driver (an output pin) and at least one load (an input pin)
+    outs = {p for c in cells for p in c.outputs} | {"HI", "LO"}
+    ports = {"in"} | {f"out[{k}]" for k in range(64)} | {"spare_hi", "spare_lo"}
+    for net, conns in nets(text).items():
+        drivers = [c for c in conns if c[1] in outs]
+        loads = [c for c in conns if c[1] not in outs]
+        if net == "in":
+            assert not drivers and loads
+        elif net in ports:
+            assert len(drivers) == 1 and not loads, net
+        else:
+            assert len(drivers) == 1 and loads, net
+    # both tie cells drive an input of a logic cell
+    n = nets(text)
+    for pin in ("HI", "LO"):
+        net = next(k for k, v in n.items() if any(p == pin for _, p in v))
+        assert any(p not in outs for _, p in n[net])
+
+
+def test_two_input_cell_is_a_clear_error(tmp_path):
+    with pytest.raises(BeltError) as e:
+        block.logic_cells(block.ROOT / "tests/cases/layout_nand.prs")
+    assert "layout_nand.prs" in str(e.value) and "inputs" in str(e.value)
+
+
+@needs_tools
+def test_block_routes_and_signs_off(tmp_path):
+    r = block.run(out=tmp_path)
+    p = r["pnr"]
+    assert p["drvs"] == 0 and p["unrouted"] == [] and p["noap"] and set(p["noap"]) == {"0"}
+    assert r["magic"]["count"] == 0, r["magic"]
+    assert r["klayout"]["count"] == 0, r["klayout"]
+    assert r["lvs"] == {"ok": True, "reason": "match uniquely"}
+    # netlist kept as written: the same instances of every logic and tie cell
+    assert r["before"] == r["after"] == dict(block.verilog_counts(VERILOG.read_text()))
+    # physical cells came from the tools: taps within the latch-up span, fill and decap
+    assert r["taps"] > 0 and 0 < r["tap_gap"] <= block.LU_SPAN
+    assert all(r["placed"][cell_name(f)] > 0 for f in ("decap_8", "fill_1"))
+    assert 0.3 < r["util"] < 0.8 and p["wirelength"] > 0
+    assert r["png"].stat().st_size > 10000
+    assert block.passed(r)
+    # the same LVS run catches a netlist with two outputs swapped
+    ref = (tmp_path / f"{block.TOP}.pwr.v").read_text()
+    bad = ref.replace("(out[0])", "(TMP)").replace("(out[1])", "(out[0])").replace("(TMP)", "(out[1])")
+    assert bad != ref
+    (tmp_path / "bad.v").write_text(bad)
+    ok, why, _ = block.compare(tmp_path / "lvs", tmp_path / "lvs" / f"{block.TOP}.spice",
+                               tmp_path / "lib" / "block_ref.cdl", tmp_path / "bad.v", "bad")
+    assert not ok, why
+    # timing at both corners once the Liberty files exist
+    if all(p.is_file() for p in block.CORNERS.values()):
+        assert set(r["sta"]) == {"tt", "ss"}
+        assert 0 < r["sta"]["tt"]["max_arrival"] < r["sta"]["ss"]["max_arrival"]
+    else:
+        assert r["sta"] == {}

@@ -1,0 +1,164 @@
+"""ngspice characterization engine: physics sanity on the library and the kit, error paths."""
+import math
+from pathlib import Path
+
+import pytest
+
+from belt import characterize as ch
+from belt.errors import BeltError
+
+CASES = Path(__file__).parent / "cases" / "char_cells.cdl"
+TT, SS = ch.CORNERS["tt"], ch.CORNERS["ss"]
+
+
+@pytest.fixture(scope="session")
+def lib():
+    """The full library run, both corners, one ngspice session each (cached under build/char)."""
+    jobs, pairs = ch.library_jobs()
+    return ch.run_corners([TT, SS], jobs, cache=True), pairs
+
+
+def res(lib, corner, label, bench=ch.FO4()):
+    return lib[0][corner].results[(label, bench.name)]
+
+
+def family(lib, f):
+    return sorted((o for o, _ in lib[1] if o.kind[0] == f), key=lambda c: c.kind[1])
+
+
+def test_library_and_kit_sets(lib):
+    ours = {o.label for o, _ in lib[1]}
+    spec = {f"inv_{k}" for k in (1, 2, 4, 8, 12, 16)} | {f"buf_{k}" for k in (2, 4, 8, 12, 16)}
+    assert spec | {"clkinv_4", "clkinv_8"} <= ours
+    for o, k in lib[1]:
+        assert k is not None and k.kind[0] == o.kind[0] and k.label == "hd:" + o.label
+
+
+def test_all_numbers_physical(lib):
+    for cname in ("tt", "ss"):
+        v = ch.CORNERS[cname].vdd
+        for (label, bench), r in lib[0][cname].results.items():
+            assert all(math.isfinite(x) for x in r.values()), (label, bench)
+            assert 5e-12 < r["tplh"] < 1e-9 and 5e-12 < r["tphl"] < 1e-9, (label, bench, r)
+            assert 2e-12 < r["trise"] < 1e-9 and 2e-12 < r["tfall"] < 1e-9
+            assert 0.5e-15 < r["cin"] < 100e-15
+            assert r["energy"] > 0 and r["leak"] > 0
+            if bench == ch.FIXED.name:
+                # a cell cannot draw less than the energy to charge its load: C V^2 per rise
+                assert r["e_rise"] > ch.FIXED.cload * v * v, (label, r["e_rise"])
+
+
+HEAVY = ch.Load(slew=60e-12, cload=100e-15, half=4e-9)
+
+
+@pytest.fixture(scope="session")
+def heavy():
+    """Our cells into a heavy fixed load (100 fF, FO11 of buf_16), one session per corner."""
+    jobs = [(c, HEAVY) for c in ch.our_cells()]
+    return ch.run_corners([TT, SS], jobs, cache=True, root=ch.BUILD / "test_heavy")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("f", ["inv", "buf", "clkinv", "clkbuf"])
+def test_delay_falls_as_drive_rises_at_fixed_load(lib, heavy, corner, f):
+    cells = family(lib, f)
+    d = [heavy[corner].results[(c.label, HEAVY.name)]["fo4"] for c in cells]
+    assert len(d) >= 2 and all(a > b for a, b in zip(d, d[1:])), d
+
+
+def test_inverters_faster_with_drive_even_at_light_load(lib):
+    """Single-stage cells win at the report's 20 fF too (a buffer need not: its first stage)."""
+    for corner in ("tt", "ss"):
+        d = [res(lib, corner, c.label, ch.FIXED)["fo4"] for c in family(lib, "inv")]
+        assert all(a > b for a, b in zip(d, d[1:])), d
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_fo4_nearly_drive_independent(lib, corner):
+    """FO4 of a scaled inverter depends on the ratios, not the size: inv_2 within 15 % of inv_1."""
+    a, b = res(lib, corner, "inv_1")["fo4"], res(lib, corner, "inv_2")["fo4"]
+    assert abs(b / a - 1) < 0.15, (a, b)
+
+
+def test_ss_slower_than_tt(lib):
+    for (label, bench), r in lib[0]["tt"].results.items():
+        s = lib[0]["ss"].results[(label, bench)]
+        assert s["fo4"] > 1.1 * r["fo4"], (label, bench, r["fo4"], s["fo4"])
+
+
+def test_cin_and_energy_scale_with_drive(lib):
+    inv = {c.kind[1]: res(lib, "tt", c.label) for c in family(lib, "inv")}
+    for k in (4, 8, 16):
+        assert inv[k]["cin"] / inv[2]["cin"] == pytest.approx(k / 2, rel=0.1)
+        assert inv[k]["energy"] / inv[2]["energy"] == pytest.approx(k / 2, rel=0.1)
+
+
+def test_kit_inv_1_matches_independent_figure(lib):
+    """notes/ngspice.md measured the kit inv_1 FO4 from its CDL at 83 ps (tt): within 10 %."""
+    assert res(lib, "tt", "hd:inv_1")["fo4"] == pytest.approx(83e-12, rel=0.10)
+
+
+def test_report_states_recipe(lib):
+    md, text = ch.report(lib[0]["tt"], lib[1], "belt char")
+    for s in ("FO4", "20%", "80%", "50 %", "1.80 V", "25 C", "section `tt`", "belt char"):
+        assert s in md
+    assert len(text.strip().splitlines()) == 1 + len(lib[1]) and len(lib[1]) >= 13
+
+
+def test_ports_connected_by_name():
+    cells = ch.cells_from(CASES, ["test__ord_inv_1", "test__perm_inv_1"])
+    s = ch.run_session(TT, [(c, ch.FO4()) for c in cells], ch.BUILD / "test" / "ports")
+    a, b = (s.results[(c.label, "fo4")] for c in cells)
+    for k in a:
+        assert b[k] == pytest.approx(a[k], rel=1e-6, abs=1e-21), k
+
+
+def test_pruned_models_identical():
+    cell = ch.cells_from(CASES, ["test__ord_inv_1"])[0]
+    kit = ch.kit_cells({("buf", 2)})[0]
+    jobs = [(cell, ch.FO4()), (kit, ch.FIXED)]
+    full = ch.run_session(TT, jobs, ch.BUILD / "test" / "full", prune=False)
+    pruned = ch.run_session(TT, jobs, ch.BUILD / "test" / "pruned")
+    assert pruned.raw == full.raw
+
+
+def test_broken_netlist_measurement_fails():
+    cells = ch.cells_from(CASES, ["test__ord_inv_1", "test__nopd_inv_1"])
+    with pytest.raises(BeltError) as e:
+        ch.run_session(SS, [(c, ch.FO4()) for c in cells], ch.BUILD / "test" / "nopd")
+    msg = str(e.value)
+    assert "cell nopd_inv_1" in msg and "corner ss" in msg and "measurement" in msg
+    assert "did not trigger" in msg and "ord_inv_1" not in msg
+
+
+def test_nonconvergence_names_cell():
+    cells = ch.cells_from(CASES, ["test__ord_inv_1", "test__osc_inv_1"])
+    with pytest.raises(BeltError) as e:
+        ch.run_session(TT, [(c, ch.FO4()) for c in cells], ch.BUILD / "test" / "osc")
+    msg = str(e.value)
+    assert "did not converge" in msg and "cell osc_inv_1" in msg and "corner tt" in msg
+    assert "ord_inv_1" not in msg
+
+
+def test_missing_model_file(tmp_path):
+    bad = ch.Corner("tt", "tt", 1.8, 25.0, tmp_path / "nope.lib.spice")
+    cell = ch.cells_from(CASES, ["test__ord_inv_1"])[0]
+    with pytest.raises(BeltError, match=r"corner tt: model library not found: .*nope\.lib\.spice"):
+        ch.run_session(bad, [(cell, ch.FO4())], tmp_path)
+
+
+def test_kit_m_cards_converted():
+    out = ch.to_ngspice("MMIN2 X Ab VGND VNB nfet_01v8 m=3 w=0.65 l=0.15 mult=1 sa=0.265 area=0.063")
+    assert out == [f"XMMIN2_{i} X Ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" for i in range(3)]
+    out = ch.to_ngspice("XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=2")
+    assert out == [f"XM0_{i} Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.35 l=0.15" for i in range(2)]
+
+
+def test_bad_netlist_is_belt_error(tmp_path):
+    p = tmp_path / "bad.cdl"
+    p.write_text(".subckt a A Y VPWR VGND VPB VNB\nXM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    with pytest.raises(BeltError, match=r"bad\.cdl:1: error: \.subckt a has no \.ends"):
+        ch.read_subckts(p)
+    p.write_text(".subckt a A B VPWR VGND VPB VNB\n.ends\n")
+    with pytest.raises(BeltError, match="exactly one output pin"):
+        ch.cells_from(p)

@@ -126,3 +126,26 @@ that draws them.
 **Latch-up (LU.2/LU.3, measured with Magic drc(full)).** A row of the form
 `tap | inv_1 ... fill_1 | tap` is clean with up to 63 sites (28.98 um) between two tap cells. At 64
 sites (29.44 um) it fails. So place tap cells at most every 28.98 um + 0.92 um, i.e. about every 29 um.
+
+## Routed block
+
+`make block` (`belt block -o reports/block.md`) proves the library in a routed block: the
+fan-out tree `tests/cases/block/belt_block.v` (every logic cell, tiehi/tielo on spare inverters;
+regenerate with `belt block --verilog`) is placed and routed by OpenROAD with
+`tests/cases/block/pnr.tcl` (site `belt_16t`, sky130hd tech LEF and tracks, taps at both row ends
+and at most 28.98 um apart, met1 followpins + met4/met5 straps, fill/decap by `filler_placement`),
+merged to GDS with ORFS `util/def2stream.py`, and checked with Magic drc(full), the kit KLayout
+deck, netgen LVS (`tests/cases/block/netgen_setup.tcl` adds our tap/fill/decap rules to the kit's)
+and, once `lib/*.lib` exist, OpenSTA at tt and ss. Everything goes to `build/block/`.
+
+## Characterization (ngspice)
+
+`make char` (`belt char`) simulates every inv/buf/clkinv/clkbuf cell of the CDL and the kit's
+nearest-drive `sky130_fd_sc_hd` cell (read from `$PDK_ROOT`, M cards converted on the fly) at tt
+(1.80 V, 25 C) and ss (1.60 V, 100 C), one ngspice session per corner, and writes
+`reports/char_{tt,ss}.{md,csv}` and `build/char/delay_vs_drive.png`. Benches: FO4 (the cell driving
+4 copies, its input from a copy of itself), and an ideal 60 ps ramp into 20 fF. Delays at 50 %,
+transitions 20-80 %, switching energy from the cell's own supply, input capacitance from the
+input charge. `make bench` (`belt bench [--cpus 0,1]`) times the sessions (model load vs
+transient). The engine (`belt/characterize.py`: `Cell`, `Corner`, `FO4`, `Load`, `run_session`)
+connects cells by pin name, so it also runs on Magic-extracted netlists.
