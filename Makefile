@@ -1,4 +1,4 @@
-# BELT flow. Each target is one step; `make lib` runs them all, `make test` verifies.
+# BELT flow. Each target is one step, in flow order; `make lib` runs them all, `make test` verifies.
 PY      ?= python3
 VENV    := .venv
 BELT    := $(VENV)/bin/python -m belt
@@ -7,9 +7,13 @@ CONFIG  := configs/sky130.conf
 LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
 
-.PHONY: lib setup config netlist gds lef check-netlist verilog lvs extract drc pictures char bench block test clean
-lib: setup config netlist check-netlist verilog gds drc lvs pictures
+.PHONY: lib setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
+        postlayout liberty datasheets block size bench test clean
 
+lib: setup config netlist check-netlist verilog gds drc lvs lef pictures char postlayout \
+     liberty datasheets block
+
+# 0. set-up: a local venv from PyPI
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
@@ -17,45 +21,50 @@ $(STAMP): pyproject.toml
 	touch $@
 setup: $(STAMP)
 
+# 1. netlist release: config check, spec -> CDL, independent check, Verilog models
 config: setup
 	$(BELT) config --check -c $(CONFIG) -o reports/config_check.md
-
 netlist: setup
 	$(BELT) netlist $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).cdl
-
-check-netlist: setup
+check-netlist: netlist
 	$(BELT) check-netlist $(SPEC) lib/$(LIBNAME).cdl -c $(CONFIG)
-
 verilog: setup
 	$(BELT) verilog $(SPEC) -c $(CONFIG) -o lib/$(LIBNAME).v
 
-char: setup   # FO4 reports per corner, ours beside the kit (reports/char_*.md/.csv, build/char/*.png)
-	$(BELT) char
-
-bench: setup  # time the characterization sessions (not a test)
-	$(BELT) bench
-
-block: setup  # routed block of every cell + DRC/LVS/STA sign-off (reports/block.md, build/block/)
-	$(BELT) block -o reports/block.md
-
+# 2. layout and physical verification
 gds: setup
 	$(BELT) layout $(SPEC) -c $(CONFIG) -o build/gds
-
+drc: gds         # Magic drc(full) + KLayout mr deck, tapped cells and abutment arrays, kit XOR
+	$(BELT) drc -o reports/drc.md
+lvs: gds         # Magic extraction + netgen against lib/*.cdl
+	$(BELT) lvs -o reports/lvs.md
 lef: gds
 	$(BELT) lef -o lib/$(LIBNAME).lef
-
-lvs: gds
-	$(BELT) lvs -o reports/lvs.md
-
-drc: gds
-	$(BELT) drc -o reports/drc.md
-
 pictures: gds
 	$(BELT) pictures -o build/png
-
-extract: gds
+extract: gds     # C and RC netlists of ours and the kit's cells into build/extract/
 	$(BELT) extract
 	$(BELT) extract --kit
+
+# 3. characterization (ngspice, one session per corner)
+char: setup      # pre-layout FO4 reports, ours beside the kit (reports/char_*)
+	$(BELT) char
+postlayout: gds  # extracted ours vs extracted kit at tt/ss, P/N, physical cells (reports/postlayout_*)
+	$(BELT) postlayout
+liberty: lef     # NLDM Liberty per corner from the extracted layouts (lib/*.lib)
+	$(BELT) liberty
+datasheets: liberty pictures  # docs/datasheets/<cell>.md + .png
+	$(BELT) datasheet
+
+# 4. the library in a routed block (OpenROAD), DRC/LVS/STA sign-off
+block: lef liberty
+	$(BELT) block -o reports/block.md
+
+# not part of lib or test
+size: setup      # best-delay search on extracted layouts, minutes (reports/sizing.md)
+	$(BELT) size
+bench: setup     # time the characterization sessions
+	$(BELT) bench
 
 test: setup
 	$(VENV)/bin/python -m pytest -q -n $(shell nproc)

@@ -529,11 +529,12 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
     if not Path(corner.lib).is_file():
         raise BeltError(f"corner {corner.name}: model library not found: {corner.lib}")
     wd = Path(workdir or BUILD / corner.name).resolve()
-    deck, text, owner = _write_deck(corner, jobs, wd, prune, threads or 1)
-    key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()).hexdigest()
-    store = wd / "results.json"
+    wd.mkdir(parents=True, exist_ok=True)
     with open(wd / ".lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)      # parallel test workers wait for one run
+        fcntl.flock(lk, fcntl.LOCK_EX)      # parallel workers: one writes the deck and runs it
+        deck, text, owner = _write_deck(corner, jobs, wd, prune, threads or 1)
+        key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()).hexdigest()
+        store = wd / "results.json"
         if cache and store.exists():
             d = json.loads(store.read_text())
             if d.get("key") == key:

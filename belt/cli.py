@@ -132,8 +132,13 @@ def build_parser():
     verify.add_commands(sub)
     from . import characterize
     characterize.add_commands(sub)
+    from . import datasheet
+    datasheet.add_commands(sub)
     from . import block
     block.add_commands(sub)
+    from . import postlayout, sizing
+    postlayout.add_commands(sub)
+    sizing.add_commands(sub)
     return p
 
 

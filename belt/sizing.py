@@ -1,15 +1,17 @@
-"""Best-delay sizing search for tapered clock buffers, simulated on Magic C-extracted layouts.
+"""Best-delay sizing searches, simulated on Magic C-extracted layouts.
 
-Candidates are chains of inverter stages written as spec lines (one `->` pull-down and one `->`
-pull-up rule per stage, so P/N can differ from the config's p_n_ratio). All candidates of a run go
-into one temporary spec; belt.cells builds the GDS, belt.extract extracts (mode "c"), and
-belt.characterize runs the benches, nproc ngspice sessions in parallel.
+Every candidate is a chain of inverter stages written as spec lines (one `->` pull-down and one
+`->` pull-up rule per stage, so P/N is free). All candidates of a cell go into one temporary spec;
+belt.cells builds the GDS, belt.extract extracts (mode "c"), and belt.characterize runs the
+benches, nproc ngspice sessions in parallel. Families: clkbuf (tapered, `python -m belt.sizing`),
+and inv / buf / clkinv (`belt size`, reports/sizing.md).
 """
 import argparse
 import itertools
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -23,10 +25,30 @@ from .rules import TEMPLATE as T
 ROOT = Path(__file__).resolve().parent.parent
 LAMBDA = 0.075                   # um, configs/sky130.conf
 W_MIN = 0.36                     # um, finger minimum in areaid.standardc
+WP_MIN = 0.42                    # um, svt pfet finger: the models have no bin below (no special_ pfet)
 C_PER_DRIVE = 10e-15             # rated load: drive x 10 fF
 SLEW_IN = 100e-12                # input 20-80 % slew (linear ramp)
 BALANCE = 0.10                   # |tpLH-tpHL|/avg and |rise-fall|/avg limits
 TIE = 0.01                       # candidates within 1 % of the best delay: the narrowest wins
+N_PER_DRIVE = 9                  # lambda of output-stage nfet per unit of drive (inv_1: A<9>)
+
+
+def rules_of(stages):
+    """Spec text after `name :` of a chain [(nf, n lambda, p lambda)] per stage."""
+    rules, a = [], "A"
+    for i, (nf, n, p) in enumerate(stages):
+        o = "X" if i == len(stages) - 1 else f"n{i + 1}"
+        if len(stages) == 1:
+            o = "Y"
+        k = f"{{{nf}}}" if nf > 1 else ""
+        rules += [f"{a}<{n}> -> {o}-{k}", f"~{a}<{p}> -> {o}+{k}"]
+        a = o
+    return " ; ".join(rules)
+
+
+def widths_of(stages):
+    """[(nf, n finger um, p finger um)] per stage, as the spec parser computes them."""
+    return [(nf, snap(n * LAMBDA / nf), snap(p * LAMBDA / nf)) for nf, n, p in stages]
 
 
 @dataclass(frozen=True)
@@ -63,31 +85,60 @@ class Candidate:
         return out
 
     def widths(self):
-        """[(nf, n finger um, p finger um)] per stage, as the spec parser computes them."""
-        return [(nf, snap(n * LAMBDA / nf), snap(p * LAMBDA / nf)) for nf, n, p in self.lambdas()]
+        return widths_of(self.lambdas())
 
     def spec_rules(self):
         """The spec text after `name :`."""
-        rules, a = [], "A"
-        ws = self.lambdas()
-        for i, (nf, n, p) in enumerate(ws):
-            o = "X" if i == len(ws) - 1 else f"n{i + 1}"
-            k = f"{{{nf}}}" if nf > 1 else ""
-            rules += [f"{a}<{n}> -> {o}-{k}", f"~{a}<{p}> -> {o}+{k}"]
-            a = o
-        return " ; ".join(rules)
+        return rules_of(self.lambdas())
 
     def total_w(self):
         ws = self.widths()
         return sum(nf * fn for nf, fn, _ in ws), sum(nf * fp for nf, _, fp in ws)
 
+    def params(self):
+        return dict(stages=self.stages, taper=self.taper, r_in=self.r_in, r_out=self.r_out)
 
-def kit_w1(drive):
-    """Total gate width (N + P) on A of the kit's clkbuf_<drive>, from its CDL (m x w)."""
+
+@dataclass(frozen=True)
+class Chain:
+    """An explicit chain for the inv / buf / clkinv searches: `lam` = ((nf, n, p) lambda) per
+    stage; `r_in`, `r_out`, `taper` are the search coordinates the chain was made from."""
+    cell: str
+    lam: tuple
+    r_in: float
+    r_out: float
+    taper: float = 1.0
+
+    @property
+    def name(self):
+        t = "".join(f"_f{nf}n{n}p{p}" for nf, n, p in self.lam)
+        return f"{self.cell.replace('_', '')}{t}"
+
+    @property
+    def stages(self):
+        return len(self.lam)
+
+    def widths(self):
+        return widths_of(self.lam)
+
+    def spec_rules(self):
+        return rules_of(self.lam)
+
+    def total_w(self):
+        ws = self.widths()
+        return sum(nf * fn for nf, fn, _ in ws), sum(nf * fp for nf, _, fp in ws)
+
+    def params(self):
+        return dict(stages=self.stages, taper=self.taper, r_in=self.r_in, r_out=self.r_out,
+                    folds=self.lam[-1][0])
+
+
+def kit_w1(drive, kind="clkbuf"):
+    """Total gate width (N + P) on A of the kit's <kind>_<drive>, from its CDL (m x w)."""
     subs = ch.read_subckts(ch.KIT_CDL)
-    s = subs.get(f"sky130_fd_sc_hd__clkbuf_{drive}")
+    s = subs.get(f"sky130_fd_sc_hd__{kind}_{drive}")
     if not s:
-        raise BeltError(f"no sky130_fd_sc_hd__clkbuf_{drive} in the kit CDL", str(ch.KIT_CDL))
+        raise BeltError(f"no sky130_fd_sc_hd__{kind}_{drive} in the kit CDL", str(ch.KIT_CDL))
     w = 0.0
     for card in s.body:
         tok = card.split()
@@ -95,7 +146,7 @@ def kit_w1(drive):
             p = dict(kv.split("=") for kv in tok[6:] if "=" in kv)
             w += float(p.get("m", 1)) * float(p["w"])
     if not w:
-        raise BeltError(f"no transistor on A in sky130_fd_sc_hd__clkbuf_{drive}", str(ch.KIT_CDL))
+        raise BeltError(f"no transistor on A in sky130_fd_sc_hd__{kind}_{drive}", str(ch.KIT_CDL))
     return w
 
 
@@ -104,17 +155,97 @@ R_OUT = (1.5, 2, 2.25, 2.5, 2.75, 3, 3.5)
 
 
 def candidates(drive):
+    """The clkbuf_<drive> grid (reports/clkbuf.md)."""
     w1 = kit_w1(drive)
     grid = [(2, t) for t in (3, 3.5, 4, 4.5, 5, 6, 8)] + [(4, t) for t in (1.5, 2, 2.5, 3)]
     return [Candidate(drive, s, t, a, b, w1)
             for (s, t), a, b in itertools.product(grid, RATIOS, R_OUT)]
 
 
-def simulate(netlists, cload, workdir, corner="tt", jobs=None):
-    """{label: (spice path, subckt)} -> {label: numbers} on characterize.Load (linear input ramp,
-    lumped C): tp = (tpLH + tpHL) / 2, skew and rf relative differences. nproc sessions."""
+# ---------------------------------------------------------------- inv / buf / clkinv grids
+INV_R = (1.0, 1.25, 1.512, 1.75, 2.0, 2.5, 3.0)     # P/N tried; 1.512 is the config's p_n_ratio
+CLKINV_R = INV_R + (3.5, 4.0)                        # balanced edges need a larger P/N
+INV_FOLDS = 3                                        # fold counts tried: the 3 smallest that fit
+BUF_R_IN = (1.0, 1.25, 1.512, 2.0, 2.5)
+BUF_R_OUT = (1.0, 1.25, 1.512, 1.75, 2.0, 2.5)
+BUF_W1 = (0.5, 0.75, 1.0)       # first-stage N+P width as a fraction of the kit buf_<d>'s
+BUF_FOLDS = 2
+FAMILIES = ("inv", "buf", "clkinv")
+
+
+def _exact(n, nf):
+    """n lambda splits into nf fingers on the 5 nm grid exactly (W stays what the spec says)."""
+    return (15 * n) % nf == 0
+
+
+def _p_lambda(n, r, nf):
+    """Whole lambdas nearest n x r whose nf fingers sit on the 5 nm grid."""
+    want = n * r
+    opts = [p for p in range(max(6, int(want) - nf - 1), int(want) + nf + 2) if _exact(p, nf)]
+    return min(opts, key=lambda p: (abs(p - want), p))
+
+
+def _folds(n, p_of, count):
+    """The `count` smallest fold numbers for which N (fixed n) and P (p_of(nf)) fit the template."""
+    out, nf = [], 1
+    while len(out) < count and nf <= 64:
+        p = p_of(nf)
+        if (_exact(n, nf) and W_MIN - 1e-9 <= n * LAMBDA / nf <= T.WN_MAX + 1e-9
+                and WP_MIN - 1e-9 <= p * LAMBDA / nf <= T.WP_MAX + 1e-9):
+            out.append((nf, p))
+        nf += 1
+    return out
+
+
+def stage(n, r, folds=1):
+    """[(nf, n, p)] options for one stage of n lambda N and P/N r."""
+    return [(nf, n, p) for nf, p in _folds(n, lambda k: _p_lambda(n, r, k), folds)]
+
+
+def family_candidates(cell):
+    """Grid of one inv_<d> / clkinv_<d> (one stage) or buf_<d> (two stages) cell. The output
+    stage's N is N_PER_DRIVE x d lambda (the spec's drive); P/N, folds and, for buffers, the
+    first stage (<= the kit buf_<d>'s input width: the Cin bound) are free."""
+    kind, d = cell.rsplit("_", 1)
+    d = int(d)
+    n_out = N_PER_DRIVE * d
+    if kind in ("inv", "clkinv"):
+        return [Chain(cell, (s,), r, r) for r in (INV_R if kind == "inv" else CLKINV_R)
+                for s in stage(n_out, r, INV_FOLDS)]
+    if kind != "buf":
+        raise BeltError(f"no sizing grid for {cell} (families {', '.join(FAMILIES)}, clkbuf)")
+    bound = kit_w1(d, "buf") / LAMBDA          # lambda
+    out = []
+    for f, a, b in itertools.product(BUF_W1, BUF_R_IN, BUF_R_OUT):
+        n1 = max(5, math.floor(f * bound / (1 + a)))
+        s1 = stage(n1, a)
+        while s1 and s1[0][1] + s1[0][2] > f * bound + 1e-9 and n1 > 5:
+            n1 -= 1
+            s1 = stage(n1, a)
+        if not s1:
+            continue
+        taper = n_out * (1 + b) / (s1[0][1] + s1[0][2])
+        out += [Chain(cell, (s1[0], s2), a, b, round(taper, 2)) for s2 in stage(n_out, b, BUF_FOLDS)]
+    return list({c.lam: c for c in out}.values())
+
+
+def bench_for(cell):
+    """inv / clkinv: FO4 (the candidate drives 4 copies of itself); buf: the rated load."""
+    kind, d = cell.rsplit("_", 1)
+    return ch.FO4() if kind in ("inv", "clkinv") else ch.Load(slew=SLEW_IN, cload=int(d) * C_PER_DRIVE)
+
+
+def balanced_required(cell):
+    return cell.startswith("clk")
+
+
+# ---------------------------------------------------------------- evaluation
+def simulate(netlists, cload, workdir, corner="tt", jobs=None, bench=None):
+    """{label: (spice path, subckt)} -> {label: numbers} on `bench` (default characterize.Load,
+    linear input ramp, lumped cload): tp = (tpLH + tpHL) / 2, skew and rf relative differences.
+    nproc sessions."""
     cor = ch.CORNERS[corner]
-    bench = ch.Load(slew=SLEW_IN, cload=cload)
+    bench = bench or ch.Load(slew=SLEW_IN, cload=cload)
     cells = [ch.cells_from(p, [s], label=lab)[0] for lab, (p, s) in netlists.items()]
     n = max(1, min(jobs or len(os.sched_getaffinity(0)), len(cells)))
     chunks = [cells[i::n] for i in range(n)]
@@ -131,23 +262,20 @@ def simulate(netlists, cload, workdir, corner="tt", jobs=None):
     return out
 
 
-def search(drive, out_dir, jobs=None):
-    """Build, extract and simulate every candidate of clkbuf_<drive>; rows sorted by delay."""
+def evaluate(cands, bench, out, jobs=None):
+    """Build, C-extract and simulate candidates (one temporary spec); rows sorted by delay."""
     from . import LIBRARY, cells, extract
-    out = Path(out_dir) / f"clkbuf_{drive}"
+    import klayout.db as db
+    out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    cands = candidates(drive)
     spec = out / "candidates.prs"
     spec.write_text("".join(f"{c.name} : {c.spec_rules()}\n" for c in cands))
     paths = cells.build_library(out / "gds", spec=spec)
     names = [f"{LIBRARY}__{c.name}" for c in cands]
-    sites = {}
-    import klayout.db as db
     ly = db.Layout()
     ly.read(str(out / "gds" / f"{LIBRARY}.gds"))
     pr = ly.layer(236, 0)                 # prBoundary: the cell box
-    for n in names:
-        sites[n] = round(ly.cell(n).dbbox_per_layer(pr).width() / T.SITE)
+    sites = {n: round(ly.cell(n).dbbox_per_layer(pr).width() / T.SITE) for n in names}
     n = max(1, min(jobs or len(os.sched_getaffinity(0)), len(names)))
     with ThreadPoolExecutor(n) as ex:   # one Magic session per share of the cells
         parts = list(ex.map(lambda k: extract.extract_cells(
@@ -155,45 +283,77 @@ def search(drive, out_dir, jobs=None):
             range(n)))
     ext = {c: v for p in parts for c, v in p.items()}
     res = simulate({c.name: (ext[f"{LIBRARY}__{c.name}"][0], f"{LIBRARY}__{c.name}")
-                    for c in cands}, drive * C_PER_DRIVE, out / "sim", jobs=jobs)
+                    for c in cands}, None, out / "sim", jobs=jobs, bench=bench)
     rows = []
     for c in cands:
         r = dict(res[c.name])
         wn, wp = c.total_w()
-        r.update(name=c.name, stages=c.stages, taper=c.taper, r_in=c.r_in, r_out=c.r_out,
-                 wn=wn, wp=wp, sites=sites[f"{LIBRARY}__{c.name}"], rules=c.spec_rules(),
-                 ok=r["skew"] <= BALANCE and r["rf"] <= BALANCE)
+        r.update(name=c.name, wn=wn, wp=wp, sites=sites[f"{LIBRARY}__{c.name}"],
+                 rules=c.spec_rules(), ok=r["skew"] <= BALANCE and r["rf"] <= BALANCE,
+                 **c.params())
+        r["signed_skew"] = (r["tplh"] - r["tphl"]) / r["tp"]
         rows.append(r)
     rows.sort(key=lambda r: r["tp"])
     (out / "results.json").write_text(json.dumps(rows, indent=1))
     return rows
 
 
+def search(drive, out_dir, jobs=None):
+    """Build, extract and simulate every candidate of clkbuf_<drive>; rows sorted by delay."""
+    return evaluate(candidates(drive), ch.Load(slew=SLEW_IN, cload=drive * C_PER_DRIVE),
+                    Path(out_dir) / f"clkbuf_{drive}", jobs)
+
+
+def search_cell(cell, out_dir, jobs=None):
+    """The inv / buf / clkinv search of one cell -> rows (also <out_dir>/<cell>/results.json)."""
+    return evaluate(family_candidates(cell), bench_for(cell), Path(out_dir) / cell, jobs)
+
+
 # The search's winners (reports/clkbuf.md): drive -> (stages, taper, P/N in, P/N out).
 # cells/belt.prs holds Candidate(drive, *WINNERS[drive], kit_w1(drive)).spec_rules().
 WINNERS = {4: (2, 4, 3.5, 2.75), 8: (2, 5, 2.5, 2.5), 16: (2, 3, 2.5, 2.75)}
+
+# The inv / buf / clkinv winners (reports/sizing.md): cell -> ((nf, n, p) lambda per stage).
+# cells/belt.prs holds rules_of(CELL_WINNERS[cell]).
+CELL_WINNERS = {
+    "inv_1": ((1, 9, 18),),
+    "inv_2": ((1, 18, 27),),
+    "inv_4": ((2, 36, 54),),
+    "inv_8": ((4, 72, 108),),
+    "inv_12": ((6, 108, 164),),
+    "inv_16": ((8, 144, 216),),
+    "buf_2": ((1, 5, 12), (1, 18, 27)),
+    "buf_4": ((1, 11, 11), (2, 36, 54)),
+    "buf_8": ((2, 26, 40), (4, 72, 108)),
+    "buf_12": ((3, 35, 53), (6, 108, 164)),
+    "buf_16": ((3, 52, 79), (8, 144, 216)),
+    "clkinv_4": ((4, 36, 108),),
+    "clkinv_8": ((8, 72, 216),),
+}
 
 
 def chosen(drive):
     return Candidate(drive, *WINNERS[drive], kit_w1(drive))
 
 
-def kit_reference(drives, out_dir, jobs=None):
-    """The kit's clkbuf_<drive> layouts, C-extracted, on the same bench and loads."""
+def kit_reference(drives, out_dir, jobs=None, kind="clkbuf", bench_of=None):
+    """The kit's <kind>_<drive> layouts, C-extracted, on the same bench and loads."""
     from . import extract
     from .lvs import kit_paths
-    names = [f"sky130_fd_sc_hd__clkbuf_{d}" for d in drives]
+    names = [f"sky130_fd_sc_hd__{kind}_{d}" for d in drives]
     ext = extract.extract_cells(kit_paths()[0], names, "c", Path(out_dir) / "kit")
     res = {}
     for d, n in zip(drives, names):
-        res[d] = simulate({f"hd:clkbuf_{d}": (ext[n][0], n)}, d * C_PER_DRIVE,
-                          Path(out_dir) / "kit" / f"sim{d}", jobs=1)[f"hd:clkbuf_{d}"]
+        b = bench_of(f"{kind}_{d}") if bench_of else None
+        res[d] = simulate({f"hd:{kind}_{d}": (ext[n][0], n)}, d * C_PER_DRIVE,
+                          Path(out_dir) / "kit" / f"sim_{kind}{d}", jobs=1,
+                          bench=b)[f"hd:{kind}_{d}"]
     return res
 
 
-def winner(rows):
-    """Fastest balanced candidate; among those within TIE of it, the narrowest cell."""
-    ok = [r for r in rows if r["ok"]]
+def winner(rows, balanced=True):
+    """Fastest (balanced) candidate; among those within TIE of it, the narrowest cell."""
+    ok = [r for r in rows if r["ok"] or not balanced]
     if not ok:
         raise BeltError("no candidate meets the balance target")
     best = min(r["tp"] for r in ok)
@@ -201,7 +361,7 @@ def winner(rows):
 
 
 def table(rows, top=None):
-    """Markdown table of search rows (all, or the `top` fastest balanced and unbalanced)."""
+    """Markdown table of clkbuf search rows (all, or the `top` first)."""
     out = ["| candidate | stages | taper | P/N in | P/N out | Wn / Wp um | sites | tp ps | tpLH | "
            "tpHL | skew % | rise | fall | rise/fall diff % | Cin fF | E fJ | balanced |",
            "|" + "---|" * 17]
@@ -236,3 +396,143 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- `belt size` and reports/sizing.md
+SIZE_CELLS = tuple(f"inv_{d}" for d in (1, 2, 4, 8, 12, 16)) + \
+    tuple(f"buf_{d}" for d in (2, 4, 8, 12, 16)) + ("clkinv_4", "clkinv_8")
+
+
+def balance_ratio(rows):
+    """P/N at which tpLH = tpHL, interpolated (linear in log r) over the fewest-fold row of
+    each P/N."""
+    best = {}
+    for r in rows:
+        if r["r_out"] not in best or r["folds"] < best[r["r_out"]]["folds"]:
+            best[r["r_out"]] = r
+    pts = sorted((k, r["signed_skew"]) for k, r in best.items())
+    for (r0, s0), (r1, s1) in zip(pts, pts[1:]):
+        if s0 >= 0 >= s1 or s0 <= 0 <= s1:
+            t = s0 / (s0 - s1) if s0 != s1 else 0.0
+            return math.exp(math.log(r0) + t * (math.log(r1) - math.log(r0)))
+    return None
+
+
+def _row(r, buf):
+    ws = f"{r['wn']:.2f} / {r['wp']:.2f}"
+    lead = f"| {r['name']} | `{r['rules']}` | "
+    if buf:
+        lead += f"{r['taper']:g} | {r['r_in']:g} | "
+    return (lead + f"{r['r_out']:g} | {r['folds']} | {ws} | {r['sites']} | {r['tp'] * 1e12:.1f} | "
+            f"{r['tplh'] * 1e12:.1f} / {r['tphl'] * 1e12:.1f} | {r['skew'] * 100:.1f} | "
+            f"{r['trise'] * 1e12:.1f} / {r['tfall'] * 1e12:.1f} | {r['rf'] * 100:.1f} | "
+            f"{r['cin'] * 1e15:.2f} | {r['energy'] * 1e15:.1f} |")
+
+
+def size_report(results, kit, command="belt size"):
+    """reports/sizing.md from {cell: rows} and {cell: kit numbers on the same bench}."""
+    md = ["# Best-delay sizing of inv, buf and clkinv on extracted layouts", "",
+          f"Command: `{command}` (belt/sizing.py; {sum(map(len, results.values()))} candidates, "
+          "a few seconds per cell on 8 cores; writes `build/sizing/search/<cell>/`: candidates.prs, "
+          "GDS, extraction, decks, results.json). `belt size --report-only` rewrites this file "
+          "from those results.json. Clock buffers: reports/clkbuf.md (same engine).", "",
+          "## Method", "",
+          "- **Flow per candidate**: every candidate of a cell is a spec line in one temporary spec, "
+          "drawn by `belt.cells`, C-extracted by `belt.extract` (Magic, cthresh 0, no R; the recipe "
+          "of reports/postlayout_tt.md) and simulated by `belt.characterize` at **tt** (1.80 V, "
+          "25 C), nproc ngspice sessions.",
+          f"- **Fixed by the spec**: the drive. The output stage's total nfet width is the spec's "
+          f"x-strength, {N_PER_DRIVE} lambda (0.675 um) per unit of drive, exactly (fold counts "
+          "that would put a finger off the 5 nm grid are skipped, so W stays exact).",
+          f"- **Inverters** (inv_d, clkinv_d): free are P/N (Wp/Wn in {', '.join(f'{r:g}' for r in INV_R)}; "
+          f"clkinv also {', '.join(f'{r:g}' for r in CLKINV_R[len(INV_R):])}) and the fold count (the "
+          f"{INV_FOLDS} smallest that fit the template: N finger <= {T.WN_MAX}, P finger <= "
+          f"{T.WP_MAX} um, >= {W_MIN} / {WP_MIN} um). Pfet widths are whole lambdas nearest "
+          "Wn x P/N that fold onto the grid. **Score: FO4 delay** (belt.characterize.FO4: the "
+          "candidate drives 4 copies of itself, fed by a copy of itself), (tpLH + tpHL) / 2.",
+          f"- **Buffers** (buf_d, 2 stages): free are the first stage's size (its N+P gate width = "
+          f"{', '.join(f'{f:g}' for f in BUF_W1)} x the kit buf_d's input gate width: **the Cin bound** "
+          f"is the kit's input width), its P/N ({', '.join(f'{r:g}' for r in BUF_R_IN)}), the "
+          f"output P/N ({', '.join(f'{r:g}' for r in BUF_R_OUT)}) and the output fold count (the "
+          f"{BUF_FOLDS} smallest). Taper = output (N+P) / first-stage (N+P). **Score: delay at the "
+          f"rated load**: C = d x {C_PER_DRIVE * 1e15:g} fF on X, ideal input ramp of "
+          f"{SLEW_IN * 1e12:g} ps (20-80 %), (tpLH + tpHL) / 2 at 50 %.",
+          f"- **Winner**: the fastest candidate; among those within {TIE:.0%} of it, the narrowest "
+          "cell (fewest sites), then the fastest. clkinv must also be **balanced** "
+          f"(|tpLH - tpHL| / tp and |rise - fall| / mean <= {BALANCE:.0%}), as for clkbuf.",
+          "- **Kit reference**: the kit cell of the same name, C-extracted from its GDS, same bench.",
+          "", "## Winners (held by cells/belt.prs and lib/sky130_belt_sc_16t.cdl)", "",
+          "| cell | spec | P/N in | P/N out | folds | sites | score ps | tpLH / tpHL | "
+          "rise / fall | Cin fF | candidates | kit score ps | ours / kit |",
+          "|" + "---|" * 13]
+    for cell, rows in results.items():
+        w = winner(rows, balanced_required(cell))
+        k = kit.get(cell)
+        md.append(f"| {cell} | `{w['rules']}` | {w['r_in']:g} | {w['r_out']:g} | {w['folds']} | "
+                  f"{w['sites']} | {w['tp'] * 1e12:.1f} | {w['tplh'] * 1e12:.1f} / "
+                  f"{w['tphl'] * 1e12:.1f} | {w['trise'] * 1e12:.1f} / {w['tfall'] * 1e12:.1f} | "
+                  f"{w['cin'] * 1e15:.2f} | {len(rows)} | "
+                  + (f"{k['tp'] * 1e12:.1f} | {w['tp'] / k['tp']:.2f} |" if k else "- | - |"))
+    md += ["", "## P/N that balances tpLH = tpHL at FO4 (extracted, tt)", "",
+           "Interpolated (log P/N) on the fewest-fold candidate of each P/N, beside the "
+           "config's p_n_ratio 1.512 and the P/N that the FO4 score picked.", "",
+           "| cell | balancing Wp/Wn | config | FO4-best Wp/Wn | tpHL/tpLH at 1.512 |",
+           "|---|---|---|---|---|"]
+    for cell, rows in results.items():
+        if cell.startswith("buf"):
+            continue
+        b = balance_ratio(rows)
+        at = sorted((r for r in rows if abs(r["r_out"] - 1.512) < 1e-6), key=lambda r: r["folds"])
+        w = winner(rows, balanced_required(cell))
+        md.append(f"| {cell} | {f'{b:.2f}' if b else 'outside the grid'} | 1.512 | "
+                  f"{w['wp'] / w['wn']:.2f} | "
+                  + (f"{at[0]['tphl'] / at[0]['tplh']:.2f} |" if at else "- |"))
+    md += ["", "## Every candidate", "",
+           "Sorted by score. Wn / Wp: total um in the cell; skew = |tpLH - tpHL| / tp; r/f = "
+           "|rise - fall| / mean; E = energy per output transition from the cell's supply.", ""]
+    for cell, rows in results.items():
+        buf = cell.startswith("buf")
+        w = winner(rows, balanced_required(cell))
+        md += [f"### {cell} ({len(rows)} candidates; winner {w['name']})", "",
+               "| candidate | spec | " + ("taper | P/N in | " if buf else "") +
+               "P/N | folds | Wn / Wp um | sites | score ps | tpLH / tpHL | skew % | rise / fall | "
+               "r/f % | Cin fF | E fJ |", "|" + "---|" * (15 if buf else 13)]
+        md += [_row(r, buf) for r in sorted(rows, key=lambda r: r["tp"])]
+        md.append("")
+    return "\n".join(md)
+
+
+def cmd_size(a):
+    out = Path(a.work)
+    results = {}
+    for cell in a.cell:
+        f = out / cell / "results.json"
+        if a.report_only:
+            if not f.is_file():
+                raise BeltError(f"no search results for {cell}: run `belt size {cell}` first", str(f))
+            results[cell] = json.loads(f.read_text())
+        else:
+            results[cell] = search_cell(cell, out, a.jobs)
+        w = winner(results[cell], balanced_required(cell))
+        print(f"{cell}: {len(results[cell])} candidates, winner {w['name']} "
+              f"{w['tp'] * 1e12:.1f} ps: {cell} : {w['rules']}")
+    kit = {}
+    for kind in FAMILIES:
+        ds = [int(c.rsplit("_", 1)[1]) for c in results if c.rsplit("_", 1)[0] == kind]
+        if ds:
+            r = kit_reference(ds, out / "kit" / kind, kind=kind, bench_of=bench_for)
+            kit.update({f"{kind}_{d}": v for d, v in r.items()})
+    if a.output:
+        Path(a.output).write_text(size_report(results, kit))
+        print(f"wrote {a.output}")
+    return 0
+
+
+def add_commands(sub):
+    s = sub.add_parser("size", help="best-delay sizing search of inv/buf/clkinv on extracted layouts")
+    s.add_argument("cell", nargs="*", default=list(SIZE_CELLS))
+    s.add_argument("--work", default=str(ROOT / "build/sizing/search"))
+    s.add_argument("-j", "--jobs", type=int)
+    s.add_argument("--report-only", action="store_true", help="rewrite the report from results.json")
+    s.add_argument("-o", "--output", default=str(ROOT / "reports/sizing.md"))
+    s.set_defaults(func=cmd_size)

@@ -366,3 +366,258 @@ def library_lef(gds_path, cdl_path):
         raise BeltError("no cells in GDS", str(gds_path))
     body = [macro_lef(layout, c, dirs.get(c.name, {})) for c in cells]
     return "\n".join(head) + "\n".join(body) + "END LIBRARY\n"
+
+
+# ---------------------------------------------------------------- Liberty (NLDM)
+# Table indices: input transition (ns, 20-80 %) x total output capacitance (pF), geometric.
+LIB_SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)
+LIB_LOADS = (0.0005, 0.0014, 0.0037, 0.01, 0.027, 0.074, 0.2)
+DELAY_TEMPLATE, POWER_TEMPLATE = "belt_delay_7x7", "belt_energy_7x7"
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _num(v):
+    return f"{v:.5g}"
+
+
+def _vec(vals):
+    return '"' + ", ".join(_num(v) for v in vals) + '"'
+
+
+def liberty_table(kind, template, values, slews=LIB_SLEWS, loads=LIB_LOADS):
+    """One 2-D table group: values[i][j] at slews[i], loads[j] (Liberty units)."""
+    rows = ", \\\n          ".join(_vec(r) for r in values)
+    return (f"        {kind} (\"{template}\") {{\n          index_1 ({_vec(slews)});\n"
+            f"          index_2 ({_vec(loads)});\n          values ({rows});\n        }}")
+
+
+def liberty_function(inputs, table):
+    """Liberty function string of a truth table (first input = MSB), e.g. "(!A)"."""
+    if all(v == table[0] for v in table):
+        return str(table[0])
+    terms = []
+    for k, v in enumerate(table):
+        if v:
+            bits = format(k, f"0{len(inputs)}b")
+            terms.append("&".join(p if b == "1" else f"!{p}" for p, b in zip(inputs, bits)))
+    return "(" + " | ".join(terms) + ")"
+
+
+def _pg_pins(pins):
+    kinds = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+             "VPB": ("nwell", None), "VNB": ("pwell", None)}
+    out = []
+    for p in POWER:
+        if p not in pins:
+            continue
+        typ, bias = kinds[p]
+        body = [f"      pg_type : \"{typ}\";", f"      voltage_name : \"{p}\";"]
+        if bias and bias in pins:
+            body.append(f"      related_bias_pin : \"{bias}\";")
+        if not bias:
+            body.append("      physical_connection : \"device_layer\";")
+        out += [f"    pg_pin (\"{p}\") {{", *body, "    }"]
+    return out
+
+
+def liberty_cell(name, area, pg, pins=(), leakage=None, dont_use=False):
+    """Text of one cell group. pins: [(pin name, [attribute lines], [group texts])];
+    leakage: (cell value, [(when, value)]) in nW."""
+    out = [f"  cell (\"{name}\") {{", f"    area : {_num(area)};"]
+    if dont_use:
+        out.append("    dont_use : true;")
+    if leakage:
+        out.append(f"    cell_leakage_power : {_num(leakage[0])};")
+        for when, v in leakage[1]:
+            out += ["    leakage_power () {", f"      when : \"{when}\";",
+                    f"      value : {_num(v)};", "    }"]
+    out += _pg_pins(pg)
+    for pin, attrs, groups in pins:
+        out += [f"    pin (\"{pin}\") {{"] + [f"      {a}" for a in attrs] + list(groups) + ["    }"]
+    return "\n".join(out + ["  }"])
+
+
+def logic_pins(inputs, output, function, sense, cin, timing, energy, max_load=LIB_LOADS[-1],
+               max_slew=LIB_SLEWS[-1]):
+    """Pins of a one-output cell. cin {input: (rise, fall) pF}; timing {input: {kind: table}};
+    energy {input: (rise table, fall table)} pJ; sense {input: 'positive_unate'|...}."""
+    rel = ['related_power_pin : "VPWR";', 'related_ground_pin : "VGND";']
+    pins = []
+    for i in inputs:
+        r, f = cin[i]
+        pins.append((i, ['direction : "input";', f"capacitance : {_num((r + f) / 2)};",
+                         f"rise_capacitance : {_num(r)};", f"fall_capacitance : {_num(f)};",
+                         f"max_transition : {_num(max_slew)};", *rel], []))
+    groups = []
+    for i in inputs:
+        rise, fall = energy[i]
+        groups.append("\n".join([
+            "      internal_power () {", f"        related_pin : \"{i}\";",
+            liberty_table("rise_power", POWER_TEMPLATE, rise),
+            liberty_table("fall_power", POWER_TEMPLATE, fall), "      }"]))
+        groups.append("\n".join([
+            "      timing () {", f"        related_pin : \"{i}\";",
+            f"        timing_sense : \"{sense[i]}\";", "        timing_type : \"combinational\";",
+            *(liberty_table(k, DELAY_TEMPLATE, timing[i][k]) for k in TABLE_KINDS), "      }"]))
+    pins.append((output, ['direction : "output";', f"function : \"{function}\";",
+                          f"max_capacitance : {_num(max_load)};",
+                          f"max_transition : {_num(max_slew)};", *rel], groups))
+    return pins
+
+
+def library_liberty(name, corner, cells, comment=()):
+    """Whole Liberty text. corner: (process name, vdd, temp); cells: cell group texts."""
+    proc, vdd, temp = corner
+    th = [f"  {k}_{e} : {v};" for k, v in (("slew_lower_threshold_pct", 20.0),
+                                            ("slew_upper_threshold_pct", 80.0),
+                                            ("input_threshold_pct", 50.0),
+                                            ("output_threshold_pct", 50.0)) for e in ("rise", "fall")]
+    tmpl = lambda kind, n: [  # noqa: E731
+        f"  {kind} (\"{n}\") {{", "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_vec(LIB_SLEWS)});",
+        f"    index_2 ({_vec(LIB_LOADS)});", "  }"]
+    head = [f"/* {c} */" for c in comment] + [
+        f"library (\"{name}\") {{", "  technology (cmos);", "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+        "  pulling_resistance_unit : \"1kohm\";", "  leakage_power_unit : \"1nW\";",
+        "  capacitive_load_unit (1, pf);", "  revision : 1.0;",
+        "  nom_process : 1.0;", f"  nom_voltage : {vdd:g};", f"  nom_temperature : {temp:g};",
+        f"  operating_conditions (\"{proc}\") {{", "    process : 1.0;", f"    voltage : {vdd:g};",
+        f"    temperature : {temp:g};", "  }", f"  default_operating_conditions : \"{proc}\";",
+        *[f"  voltage_map (\"{p}\", {vdd if p in ('VPWR', 'VPB') else 0:g});" for p in POWER],
+        *th, "  slew_derate_from_library : 1.0;", "  default_max_transition : "
+        f"{_num(LIB_SLEWS[-1])};", "  default_cell_leakage_power : 0;",
+        "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
+        *tmpl("lu_table_template", DELAY_TEMPLATE), *tmpl("power_lut_template", POWER_TEMPLATE)]
+    return "\n".join(head + list(cells) + ["}", ""])
+
+
+# ---- a small Liberty reader (enough for our files and the kit's) and STA-style interpolation
+
+class LibGroup:
+    def __init__(self, kind, args):
+        self.kind, self.args, self.attrs, self.groups = kind, args, {}, []
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+    def __repr__(self):
+        return f"LibGroup({self.kind}, {self.args})"
+
+
+_LIB_TOK = r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|\[\]*/\']+|[(){}:;,]'
+
+
+def read_liberty(text, path="<liberty>"):
+    """Parse Liberty text into a LibGroup tree (attrs: name -> value or list of args)."""
+    import re
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    toks, line = [], 1
+    for m in re.finditer(_LIB_TOK + r"|\n|\S", text):
+        t = m.group(0)
+        if t == "\n":
+            line += 1
+            continue
+        toks.append((t.strip('"') if t.startswith('"') else t, line, t.startswith('"')))
+    root, stack, k = LibGroup("<root>", []), [], 0
+    cur = root
+
+    def err(msg, n):
+        raise BeltError(f"Liberty: {msg}", path, toks[min(n, len(toks) - 1)][1] if toks else 0)
+    while k < len(toks):
+        t, _, _ = toks[k]
+        if t == "}":
+            if not stack:
+                err("unbalanced }", k)
+            cur = stack.pop()
+            k += 1
+            continue
+        if k + 1 >= len(toks):
+            err(f"unexpected end after `{t}`", k)
+        nxt = toks[k + 1][0]
+        if nxt == ":":
+            end = k + 2
+            while end < len(toks) and toks[end][0] != ";" and toks[end][0] != "}":
+                end += 1
+            cur.attrs[t] = " ".join(x[0] for x in toks[k + 2:end])
+            k = end + (1 if end < len(toks) and toks[end][0] == ";" else 0)
+        elif nxt == "(":
+            end, args = k + 2, []
+            while end < len(toks) and toks[end][0] != ")":
+                if toks[end][0] != ",":
+                    args.append(toks[end][0])
+                end += 1
+            if end >= len(toks):
+                err(f"unclosed ( after `{t}`", k)
+            if end + 1 < len(toks) and toks[end + 1][0] == "{":
+                g = LibGroup(t, args)
+                cur.groups.append(g)
+                stack.append(cur)
+                cur = g
+                k = end + 2
+            else:
+                cur.attrs.setdefault(t, []).append(args)
+                k = end + 1 + (1 if end + 1 < len(toks) and toks[end + 1][0] == ";" else 0)
+        else:
+            err(f"unexpected `{t}`", k)
+    if stack:
+        err("missing }", len(toks) - 1)
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise BeltError("Liberty: expected one library group", path)
+    return libs[0]
+
+
+def lib_table(group):
+    """(index_1, index_2, values rows) of a table group, as floats."""
+    vec = lambda s: [float(x) for x in s.replace(",", " ").split()]  # noqa: E731
+    i1 = vec(group.attrs["index_1"][0][0])
+    i2 = vec(group.attrs["index_2"][0][0])
+    rows = [vec(r) for r in group.attrs["values"][0]]
+    return i1, i2, rows
+
+
+def lib_arcs(lib):
+    """{(cell, output, related pin): {kind: (i1, i2, rows)}} of every timing and power table."""
+    out = {}
+    for c in lib.find("cell"):
+        for p in c.find("pin"):
+            for g in p.find("timing") + p.find("internal_power"):
+                rel = g.attrs.get("related_pin", "")
+                d = out.setdefault((c.args[0], p.args[0], rel), {})
+                for t in g.groups:
+                    if "index_2" in t.attrs:
+                        d[t.kind] = lib_table(t)
+    return out
+
+
+def interpolate(table, x, y):
+    """Bilinear interpolation (extrapolation at the edges) of a 2-D table, as STA does."""
+    i1, i2, v = table
+
+    def seg(idx, q):
+        k = max(0, min(len(idx) - 2, next((n for n in range(len(idx) - 1) if q <= idx[n + 1]),
+                                          len(idx) - 2)))
+        return k, (q - idx[k]) / (idx[k + 1] - idx[k])
+    a, fx = seg(i1, x)
+    b, fy = seg(i2, y)
+    return ((1 - fx) * (1 - fy) * v[a][b] + fx * (1 - fy) * v[a + 1][b] +
+            (1 - fx) * fy * v[a][b + 1] + fx * fy * v[a + 1][b + 1])
+
+
+def lef_macros(lef_path):
+    """{macro: {"size": (width, height), "pins": [pin, ...]}} from a LEF."""
+    import re
+    try:
+        text = open(lef_path).read()
+    except OSError as e:
+        raise BeltError(f"cannot read LEF: {e.strerror}", str(lef_path))
+    out = {}
+    for name, body in re.findall(r"^MACRO\s+(\S+)\n(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body, re.M)
+        if not m:
+            raise BeltError(f"MACRO {name} has no SIZE", str(lef_path))
+        out[name] = {"size": (float(m.group(1)), float(m.group(2))),
+                     "pins": re.findall(r"^\s*PIN\s+(\S+)", body, re.M)}
+    return out

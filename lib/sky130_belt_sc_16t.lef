@@ -31,7 +31,7 @@ MACRO sky130_belt_sc_16t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 2.495 2.615 2.665 ;
+        RECT 2.905 2.495 3.075 2.665 ;
     END
   END X
   PIN VGND
@@ -71,30 +71,32 @@ MACRO sky130_belt_sc_16t__buf_12
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 5.060 0.085 ;
-      RECT 0.195 0.085 0.365 1.780 ;
-      RECT 1.055 0.085 1.225 1.780 ;
-      RECT 1.895 0.085 2.065 1.785 ;
-      RECT 2.755 0.085 2.925 1.785 ;
-      RECT 3.615 0.085 3.785 1.785 ;
-      RECT 4.475 0.085 4.645 1.785 ;
-      RECT 2.325 0.435 2.495 2.495 ;
-      RECT 3.185 0.435 3.355 2.495 ;
-      RECT 4.045 0.435 4.215 2.495 ;
-      RECT 0.625 0.770 0.795 2.495 ;
+      RECT 0.195 0.085 0.365 1.680 ;
+      RECT 1.055 0.085 1.225 1.680 ;
+      RECT 2.045 0.085 2.215 1.785 ;
+      RECT 2.905 0.085 3.075 1.785 ;
+      RECT 3.765 0.085 3.935 1.785 ;
+      RECT 4.625 0.085 4.795 1.785 ;
+      RECT 2.475 0.435 2.645 2.495 ;
+      RECT 3.335 0.435 3.505 2.495 ;
+      RECT 4.195 0.435 4.365 2.495 ;
+      RECT 0.625 1.010 0.795 2.495 ;
+      RECT 1.485 1.010 1.655 2.495 ;
       RECT 1.985 1.995 2.155 2.495 ;
       RECT 0.625 2.495 2.155 2.665 ;
-      RECT 2.325 2.495 2.445 2.665 ;
-      RECT 2.615 2.495 4.215 2.665 ;
-      RECT 0.625 2.665 0.795 4.315 ;
-      RECT 2.325 2.665 2.495 4.910 ;
-      RECT 3.185 2.665 3.355 4.910 ;
-      RECT 4.045 2.665 4.215 4.910 ;
-      RECT 1.895 2.880 2.065 5.355 ;
-      RECT 2.755 2.880 2.925 5.355 ;
-      RECT 3.615 2.880 3.785 5.355 ;
-      RECT 4.475 2.880 4.645 5.355 ;
-      RECT 0.195 2.965 0.365 5.355 ;
-      RECT 1.055 2.965 1.225 5.355 ;
+      RECT 2.475 2.495 2.905 2.665 ;
+      RECT 3.075 2.495 4.365 2.665 ;
+      RECT 0.625 2.665 0.795 4.210 ;
+      RECT 1.485 2.665 1.655 4.210 ;
+      RECT 2.475 2.665 2.645 4.915 ;
+      RECT 3.335 2.665 3.505 4.915 ;
+      RECT 4.195 2.665 4.365 4.915 ;
+      RECT 0.195 2.860 0.365 5.355 ;
+      RECT 1.055 2.860 1.225 5.355 ;
+      RECT 2.045 2.885 2.215 5.355 ;
+      RECT 2.905 2.885 3.075 5.355 ;
+      RECT 3.765 2.885 3.935 5.355 ;
+      RECT 4.625 2.885 4.795 5.355 ;
       RECT 0.000 5.355 5.060 5.525 ;
   END
 END sky130_belt_sc_16t__buf_12
@@ -119,7 +121,7 @@ MACRO sky130_belt_sc_16t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 2.495 2.615 2.665 ;
+        RECT 2.905 2.495 3.075 2.665 ;
     END
   END X
   PIN VGND
@@ -159,34 +161,36 @@ MACRO sky130_belt_sc_16t__buf_16
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 5.980 0.085 ;
-      RECT 0.195 0.085 0.365 1.785 ;
-      RECT 1.055 0.085 1.225 1.785 ;
-      RECT 1.895 0.085 2.065 1.785 ;
-      RECT 2.755 0.085 2.925 1.785 ;
-      RECT 3.615 0.085 3.785 1.785 ;
-      RECT 4.475 0.085 4.645 1.785 ;
-      RECT 5.335 0.085 5.505 1.785 ;
-      RECT 0.625 0.435 0.795 2.495 ;
-      RECT 2.325 0.435 2.495 2.495 ;
-      RECT 3.185 0.435 3.355 2.495 ;
-      RECT 4.045 0.435 4.215 2.495 ;
-      RECT 4.905 0.435 5.075 2.495 ;
+      RECT 0.195 0.085 0.365 1.810 ;
+      RECT 1.055 0.085 1.225 1.810 ;
+      RECT 2.045 0.085 2.215 1.785 ;
+      RECT 2.905 0.085 3.075 1.785 ;
+      RECT 3.765 0.085 3.935 1.785 ;
+      RECT 4.625 0.085 4.795 1.785 ;
+      RECT 5.485 0.085 5.655 1.785 ;
+      RECT 2.475 0.435 2.645 2.495 ;
+      RECT 3.335 0.435 3.505 2.495 ;
+      RECT 4.195 0.435 4.365 2.495 ;
+      RECT 5.055 0.435 5.225 2.495 ;
+      RECT 0.625 0.460 0.795 2.495 ;
+      RECT 1.485 0.460 1.655 2.495 ;
       RECT 1.985 1.995 2.155 2.495 ;
       RECT 0.625 2.495 2.155 2.665 ;
-      RECT 2.325 2.495 2.445 2.665 ;
-      RECT 2.615 2.495 5.075 2.665 ;
-      RECT 0.625 2.665 0.795 4.910 ;
-      RECT 2.325 2.665 2.495 4.910 ;
-      RECT 3.185 2.665 3.355 4.910 ;
-      RECT 4.045 2.665 4.215 4.910 ;
-      RECT 4.905 2.665 5.075 4.910 ;
-      RECT 0.195 2.880 0.365 5.355 ;
-      RECT 1.055 2.880 1.225 5.355 ;
-      RECT 1.895 2.880 2.065 5.355 ;
-      RECT 2.755 2.880 2.925 5.355 ;
-      RECT 3.615 2.880 3.785 5.355 ;
-      RECT 4.475 2.880 4.645 5.355 ;
-      RECT 5.335 2.880 5.505 5.355 ;
+      RECT 2.475 2.495 2.905 2.665 ;
+      RECT 3.075 2.495 5.225 2.665 ;
+      RECT 0.625 2.665 0.795 4.875 ;
+      RECT 1.485 2.665 1.655 4.875 ;
+      RECT 2.475 2.665 2.645 4.900 ;
+      RECT 3.335 2.665 3.505 4.900 ;
+      RECT 4.195 2.665 4.365 4.900 ;
+      RECT 5.055 2.665 5.225 4.900 ;
+      RECT 0.195 2.845 0.365 5.355 ;
+      RECT 1.055 2.845 1.225 5.355 ;
+      RECT 2.045 2.870 2.215 5.355 ;
+      RECT 2.905 2.870 3.075 5.355 ;
+      RECT 3.765 2.870 3.935 5.355 ;
+      RECT 4.625 2.870 4.795 5.355 ;
+      RECT 5.485 2.870 5.655 5.355 ;
       RECT 0.000 5.355 5.980 5.525 ;
   END
 END sky130_belt_sc_16t__buf_16
@@ -251,17 +255,17 @@ MACRO sky130_belt_sc_16t__buf_2
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.515 0.085 0.685 1.780 ;
+      RECT 0.515 0.085 0.685 1.760 ;
       RECT 1.505 0.085 1.675 1.785 ;
       RECT 1.935 0.435 2.105 2.495 ;
-      RECT 0.945 1.110 1.115 2.495 ;
+      RECT 0.945 1.430 1.115 2.495 ;
       RECT 1.525 1.995 1.695 2.495 ;
       RECT 0.945 2.495 1.695 2.665 ;
       RECT 1.935 2.495 1.985 2.665 ;
-      RECT 0.945 2.665 1.115 3.890 ;
-      RECT 1.935 2.665 2.105 4.910 ;
-      RECT 0.515 2.880 0.685 5.355 ;
-      RECT 1.505 2.880 1.675 5.355 ;
+      RECT 0.945 2.665 1.115 3.660 ;
+      RECT 1.935 2.665 2.105 4.900 ;
+      RECT 1.505 2.870 1.675 5.355 ;
+      RECT 0.515 2.990 0.685 5.355 ;
       RECT 0.000 5.355 2.300 5.525 ;
   END
 END sky130_belt_sc_16t__buf_2
@@ -326,19 +330,19 @@ MACRO sky130_belt_sc_16t__buf_4
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.760 0.085 ;
-      RECT 0.515 0.085 0.685 1.780 ;
+      RECT 0.515 0.085 0.685 1.705 ;
       RECT 1.505 0.085 1.675 1.785 ;
       RECT 2.365 0.085 2.535 1.785 ;
       RECT 1.935 0.435 2.105 2.495 ;
-      RECT 0.945 1.110 1.115 2.495 ;
+      RECT 0.945 1.035 1.115 2.495 ;
       RECT 1.525 1.995 1.695 2.495 ;
       RECT 0.945 2.495 1.695 2.665 ;
       RECT 1.935 2.495 1.985 2.665 ;
-      RECT 0.945 2.665 1.115 3.890 ;
-      RECT 1.935 2.665 2.105 4.910 ;
-      RECT 0.515 2.880 0.685 5.355 ;
-      RECT 1.505 2.880 1.675 5.355 ;
-      RECT 2.365 2.880 2.535 5.355 ;
+      RECT 0.945 2.665 1.115 3.620 ;
+      RECT 1.935 2.665 2.105 4.900 ;
+      RECT 1.505 2.870 1.675 5.355 ;
+      RECT 2.365 2.870 2.535 5.355 ;
+      RECT 0.515 2.950 0.685 5.355 ;
       RECT 0.000 5.355 2.760 5.525 ;
   END
 END sky130_belt_sc_16t__buf_4
@@ -347,7 +351,7 @@ MACRO sky130_belt_sc_16t__buf_8
   CLASS CORE ;
   FOREIGN sky130_belt_sc_16t__buf_8 ;
   ORIGIN 0 0 ;
-  SIZE 3.680 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE belt_16t ;
   PIN A
@@ -355,7 +359,7 @@ MACRO sky130_belt_sc_16t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.995 0.775 2.325 ;
+        RECT 1.065 1.995 1.235 2.325 ;
     END
   END A
   PIN X
@@ -363,7 +367,7 @@ MACRO sky130_belt_sc_16t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 2.495 2.155 2.665 ;
+        RECT 2.445 2.495 2.615 2.665 ;
     END
   END X
   PIN VGND
@@ -372,7 +376,7 @@ MACRO sky130_belt_sc_16t__buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
   END VGND
   PIN VNB
@@ -397,31 +401,33 @@ MACRO sky130_belt_sc_16t__buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 3.680 5.680 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.680 0.085 ;
-      RECT 0.515 0.085 0.685 1.785 ;
-      RECT 1.505 0.085 1.675 1.785 ;
-      RECT 2.365 0.085 2.535 1.785 ;
-      RECT 3.225 0.085 3.395 1.785 ;
-      RECT 0.945 0.435 1.115 2.495 ;
-      RECT 1.935 0.435 2.105 2.495 ;
-      RECT 2.795 0.435 2.965 2.495 ;
-      RECT 1.525 1.995 1.695 2.495 ;
-      RECT 0.945 2.495 1.695 2.665 ;
-      RECT 1.935 2.495 1.985 2.665 ;
-      RECT 2.155 2.495 2.965 2.665 ;
-      RECT 0.945 2.665 1.115 4.910 ;
-      RECT 1.935 2.665 2.105 4.910 ;
-      RECT 2.795 2.665 2.965 4.910 ;
-      RECT 0.515 2.880 0.685 5.355 ;
-      RECT 1.505 2.880 1.675 5.355 ;
-      RECT 2.365 2.880 2.535 5.355 ;
-      RECT 3.225 2.880 3.395 5.355 ;
-      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.195 0.085 0.365 1.800 ;
+      RECT 1.055 0.085 1.225 1.800 ;
+      RECT 1.895 0.085 2.065 1.785 ;
+      RECT 2.755 0.085 2.925 1.785 ;
+      RECT 3.615 0.085 3.785 1.785 ;
+      RECT 2.325 0.435 2.495 2.495 ;
+      RECT 3.185 0.435 3.355 2.495 ;
+      RECT 0.625 0.790 0.795 2.495 ;
+      RECT 1.985 1.995 2.155 2.495 ;
+      RECT 0.625 2.495 2.155 2.665 ;
+      RECT 2.325 2.495 2.445 2.665 ;
+      RECT 2.615 2.495 3.355 2.665 ;
+      RECT 0.625 2.665 0.795 4.300 ;
+      RECT 2.325 2.665 2.495 4.900 ;
+      RECT 3.185 2.665 3.355 4.900 ;
+      RECT 1.895 2.870 2.065 5.355 ;
+      RECT 2.755 2.870 2.925 5.355 ;
+      RECT 3.615 2.870 3.785 5.355 ;
+      RECT 0.195 2.950 0.365 5.355 ;
+      RECT 1.055 2.950 1.225 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
   END
 END sky130_belt_sc_16t__buf_8
 
@@ -734,16 +740,18 @@ MACRO sky130_belt_sc_16t__clkinv_4
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.195 0.085 0.365 1.670 ;
-      RECT 1.055 0.085 1.225 1.670 ;
-      RECT 0.625 1.000 0.795 2.495 ;
-      RECT 1.485 1.000 1.655 2.495 ;
+      RECT 0.195 0.085 0.365 1.780 ;
+      RECT 1.055 0.085 1.225 1.780 ;
+      RECT 1.915 0.085 2.085 1.780 ;
+      RECT 0.625 1.110 0.795 2.495 ;
+      RECT 1.485 1.110 1.655 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
       RECT 1.235 2.495 1.655 2.665 ;
-      RECT 0.625 2.665 0.795 4.620 ;
-      RECT 1.485 2.665 1.655 4.620 ;
-      RECT 0.195 2.930 0.365 5.355 ;
-      RECT 1.055 2.930 1.225 5.355 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 1.485 2.665 1.655 4.900 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
+      RECT 1.915 2.870 2.085 5.355 ;
       RECT 0.000 5.355 2.300 5.525 ;
   END
 END sky130_belt_sc_16t__clkinv_4
@@ -752,7 +760,7 @@ MACRO sky130_belt_sc_16t__clkinv_8
   CLASS CORE ;
   FOREIGN sky130_belt_sc_16t__clkinv_8 ;
   ORIGIN 0 0 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE belt_16t ;
   PIN A
@@ -777,7 +785,7 @@ MACRO sky130_belt_sc_16t__clkinv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
   END VGND
   PIN VNB
@@ -802,29 +810,33 @@ MACRO sky130_belt_sc_16t__clkinv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 3.220 5.680 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.220 0.085 ;
-      RECT 0.195 0.085 0.365 1.670 ;
-      RECT 1.055 0.085 1.225 1.670 ;
-      RECT 1.915 0.085 2.085 1.670 ;
-      RECT 2.775 0.085 2.945 1.670 ;
-      RECT 0.625 1.000 0.795 2.495 ;
-      RECT 1.485 1.000 1.655 2.495 ;
-      RECT 2.345 1.000 2.515 2.495 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.195 0.085 0.365 1.780 ;
+      RECT 1.055 0.085 1.225 1.780 ;
+      RECT 1.915 0.085 2.085 1.780 ;
+      RECT 2.775 0.085 2.945 1.780 ;
+      RECT 3.635 0.085 3.805 1.780 ;
+      RECT 0.625 1.110 0.795 2.495 ;
+      RECT 1.485 1.110 1.655 2.495 ;
+      RECT 2.345 1.110 2.515 2.495 ;
+      RECT 3.205 1.110 3.375 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
-      RECT 1.235 2.495 2.515 2.665 ;
-      RECT 0.625 2.665 0.795 4.620 ;
-      RECT 1.485 2.665 1.655 4.620 ;
-      RECT 2.345 2.665 2.515 4.620 ;
-      RECT 0.195 2.930 0.365 5.355 ;
-      RECT 1.055 2.930 1.225 5.355 ;
-      RECT 1.915 2.930 2.085 5.355 ;
-      RECT 2.775 2.930 2.945 5.355 ;
-      RECT 0.000 5.355 3.220 5.525 ;
+      RECT 1.235 2.495 3.375 2.665 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 1.485 2.665 1.655 4.900 ;
+      RECT 2.345 2.665 2.515 4.900 ;
+      RECT 3.205 2.665 3.375 4.900 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
+      RECT 1.915 2.870 2.085 5.355 ;
+      RECT 2.775 2.870 2.945 5.355 ;
+      RECT 3.635 2.870 3.805 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
   END
 END sky130_belt_sc_16t__clkinv_8
 
@@ -1143,8 +1155,8 @@ MACRO sky130_belt_sc_16t__inv_1
       RECT 0.515 0.085 0.685 1.780 ;
       RECT 0.945 1.110 1.115 2.495 ;
       RECT 0.945 2.495 1.065 2.665 ;
-      RECT 0.945 2.665 1.115 3.890 ;
-      RECT 0.515 2.880 0.685 5.355 ;
+      RECT 0.945 2.665 1.115 4.225 ;
+      RECT 0.515 2.875 0.685 5.355 ;
       RECT 0.000 5.355 1.380 5.525 ;
   END
 END sky130_belt_sc_16t__inv_1
@@ -1218,13 +1230,13 @@ MACRO sky130_belt_sc_16t__inv_12
       RECT 2.345 0.435 2.515 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
       RECT 1.235 2.495 2.515 2.665 ;
-      RECT 0.625 2.665 0.795 4.910 ;
-      RECT 1.485 2.665 1.655 4.910 ;
-      RECT 2.345 2.665 2.515 4.910 ;
-      RECT 0.195 2.880 0.365 5.355 ;
-      RECT 1.055 2.880 1.225 5.355 ;
-      RECT 1.915 2.880 2.085 5.355 ;
-      RECT 2.775 2.880 2.945 5.355 ;
+      RECT 0.625 2.665 0.795 4.915 ;
+      RECT 1.485 2.665 1.655 4.915 ;
+      RECT 2.345 2.665 2.515 4.915 ;
+      RECT 0.195 2.885 0.365 5.355 ;
+      RECT 1.055 2.885 1.225 5.355 ;
+      RECT 1.915 2.885 2.085 5.355 ;
+      RECT 2.775 2.885 2.945 5.355 ;
       RECT 0.000 5.355 3.220 5.525 ;
   END
 END sky130_belt_sc_16t__inv_12
@@ -1300,15 +1312,15 @@ MACRO sky130_belt_sc_16t__inv_16
       RECT 3.205 0.435 3.375 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
       RECT 1.235 2.495 3.375 2.665 ;
-      RECT 0.625 2.665 0.795 4.910 ;
-      RECT 1.485 2.665 1.655 4.910 ;
-      RECT 2.345 2.665 2.515 4.910 ;
-      RECT 3.205 2.665 3.375 4.910 ;
-      RECT 0.195 2.880 0.365 5.355 ;
-      RECT 1.055 2.880 1.225 5.355 ;
-      RECT 1.915 2.880 2.085 5.355 ;
-      RECT 2.775 2.880 2.945 5.355 ;
-      RECT 3.635 2.880 3.805 5.355 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 1.485 2.665 1.655 4.900 ;
+      RECT 2.345 2.665 2.515 4.900 ;
+      RECT 3.205 2.665 3.375 4.900 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
+      RECT 1.915 2.870 2.085 5.355 ;
+      RECT 2.775 2.870 2.945 5.355 ;
+      RECT 3.635 2.870 3.805 5.355 ;
       RECT 0.000 5.355 4.140 5.525 ;
   END
 END sky130_belt_sc_16t__inv_16
@@ -1376,8 +1388,8 @@ MACRO sky130_belt_sc_16t__inv_2
       RECT 0.515 0.085 0.685 1.785 ;
       RECT 0.945 0.435 1.115 2.495 ;
       RECT 0.945 2.495 1.065 2.665 ;
-      RECT 0.945 2.665 1.115 4.910 ;
-      RECT 0.515 2.880 0.685 5.355 ;
+      RECT 0.945 2.665 1.115 4.900 ;
+      RECT 0.515 2.870 0.685 5.355 ;
       RECT 0.000 5.355 1.380 5.525 ;
   END
 END sky130_belt_sc_16t__inv_2
@@ -1446,9 +1458,9 @@ MACRO sky130_belt_sc_16t__inv_4
       RECT 1.055 0.085 1.225 1.785 ;
       RECT 0.625 0.435 0.795 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
-      RECT 0.625 2.665 0.795 4.910 ;
-      RECT 0.195 2.880 0.365 5.355 ;
-      RECT 1.055 2.880 1.225 5.355 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
       RECT 0.000 5.355 1.840 5.525 ;
   END
 END sky130_belt_sc_16t__inv_4
@@ -1520,11 +1532,11 @@ MACRO sky130_belt_sc_16t__inv_8
       RECT 1.485 0.435 1.655 2.495 ;
       RECT 0.625 2.495 1.065 2.665 ;
       RECT 1.235 2.495 1.655 2.665 ;
-      RECT 0.625 2.665 0.795 4.910 ;
-      RECT 1.485 2.665 1.655 4.910 ;
-      RECT 0.195 2.880 0.365 5.355 ;
-      RECT 1.055 2.880 1.225 5.355 ;
-      RECT 1.915 2.880 2.085 5.355 ;
+      RECT 0.625 2.665 0.795 4.900 ;
+      RECT 1.485 2.665 1.655 4.900 ;
+      RECT 0.195 2.870 0.365 5.355 ;
+      RECT 1.055 2.870 1.225 5.355 ;
+      RECT 1.915 2.870 2.085 5.355 ;
       RECT 0.000 5.355 2.300 5.525 ;
   END
 END sky130_belt_sc_16t__inv_8

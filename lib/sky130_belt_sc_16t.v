@@ -9,7 +9,7 @@
 
 `timescale 1ns / 1ps
 `default_nettype none
-// inv_1: A<9> => Y-
+// inv_1: A<9> -> Y- ; ~A<18> -> Y+
 `celldefine
 module sky130_belt_sc_16t__inv_1 (
     A,
@@ -42,7 +42,7 @@ module sky130_belt_sc_16t__inv_1 (
 endmodule
 `endcelldefine
 
-// inv_2: A<18> => Y-
+// inv_2: A<18> -> Y- ; ~A<27> -> Y+
 `celldefine
 module sky130_belt_sc_16t__inv_2 (
     A,
@@ -75,7 +75,7 @@ module sky130_belt_sc_16t__inv_2 (
 endmodule
 `endcelldefine
 
-// inv_4: A<36> => Y-{2}
+// inv_4: A<36> -> Y-{2} ; ~A<54> -> Y+{2}
 `celldefine
 module sky130_belt_sc_16t__inv_4 (
     A,
@@ -108,7 +108,7 @@ module sky130_belt_sc_16t__inv_4 (
 endmodule
 `endcelldefine
 
-// inv_8: A<72> => Y-{4}
+// inv_8: A<72> -> Y-{4} ; ~A<108> -> Y+{4}
 `celldefine
 module sky130_belt_sc_16t__inv_8 (
     A,
@@ -141,7 +141,7 @@ module sky130_belt_sc_16t__inv_8 (
 endmodule
 `endcelldefine
 
-// inv_12: A<108> => Y-{6}
+// inv_12: A<108> -> Y-{6} ; ~A<164> -> Y+{6}
 `celldefine
 module sky130_belt_sc_16t__inv_12 (
     A,
@@ -174,7 +174,7 @@ module sky130_belt_sc_16t__inv_12 (
 endmodule
 `endcelldefine
 
-// inv_16: A<144> => Y-{8}
+// inv_16: A<144> -> Y-{8} ; ~A<216> -> Y+{8}
 `celldefine
 module sky130_belt_sc_16t__inv_16 (
     A,
@@ -207,7 +207,7 @@ module sky130_belt_sc_16t__inv_16 (
 endmodule
 `endcelldefine
 
-// buf_2: A<9> => n1- ; n1<18> => X-
+// buf_2: A<5> -> n1- ; ~A<12> -> n1+ ; n1<18> -> X- ; ~n1<27> -> X+
 `celldefine
 module sky130_belt_sc_16t__buf_2 (
     A,
@@ -242,7 +242,7 @@ module sky130_belt_sc_16t__buf_2 (
 endmodule
 `endcelldefine
 
-// buf_4: A<9> => n1- ; n1<36> => X-{2}
+// buf_4: A<11> -> n1- ; ~A<11> -> n1+ ; n1<36> -> X-{2} ; ~n1<54> -> X+{2}
 `celldefine
 module sky130_belt_sc_16t__buf_4 (
     A,
@@ -277,7 +277,7 @@ module sky130_belt_sc_16t__buf_4 (
 endmodule
 `endcelldefine
 
-// buf_8: A<18> => n1- ; n1<72> => X-{4}
+// buf_8: A<26> -> n1-{2} ; ~A<40> -> n1+{2} ; n1<72> -> X-{4} ; ~n1<108> -> X+{4}
 `celldefine
 module sky130_belt_sc_16t__buf_8 (
     A,
@@ -312,7 +312,7 @@ module sky130_belt_sc_16t__buf_8 (
 endmodule
 `endcelldefine
 
-// buf_12: A<27> => n1-{2} ; n1<108> => X-{6}
+// buf_12: A<35> -> n1-{3} ; ~A<53> -> n1+{3} ; n1<108> -> X-{6} ; ~n1<164> -> X+{6}
 `celldefine
 module sky130_belt_sc_16t__buf_12 (
     A,
@@ -347,7 +347,7 @@ module sky130_belt_sc_16t__buf_12 (
 endmodule
 `endcelldefine
 
-// buf_16: A<36> => n1-{2} ; n1<144> => X-{8}
+// buf_16: A<52> -> n1-{3} ; ~A<79> -> n1+{3} ; n1<144> -> X-{8} ; ~n1<216> -> X+{8}
 `celldefine
 module sky130_belt_sc_16t__buf_16 (
     A,
@@ -382,7 +382,7 @@ module sky130_belt_sc_16t__buf_16 (
 endmodule
 `endcelldefine
 
-// clkinv_4: A<36> -> Y-{3} ; ~A<72> -> Y+{3}
+// clkinv_4: A<36> -> Y-{4} ; ~A<108> -> Y+{4}
 `celldefine
 module sky130_belt_sc_16t__clkinv_4 (
     A,
@@ -415,7 +415,7 @@ module sky130_belt_sc_16t__clkinv_4 (
 endmodule
 `endcelldefine
 
-// clkinv_8: A<72> -> Y-{6} ; ~A<144> -> Y+{6}
+// clkinv_8: A<72> -> Y-{8} ; ~A<216> -> Y+{8}
 `celldefine
 module sky130_belt_sc_16t__clkinv_8 (
     A,

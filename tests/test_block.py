@@ -60,9 +60,10 @@ def test_two_input_cell_is_a_clear_error(tmp_path):
 
 
 @needs_tools
-def test_block_routes_and_signs_off(tmp_path):
+def test_block_routes_and_signs_off(tmp_path, record):
     r = block.run(out=tmp_path)
     p = r["pnr"]
+    record(cells=[c for c, n in r["placed"].items() if n], errors=p["drvs"] + r["magic"]["count"] + r["klayout"]["count"])
     assert p["drvs"] == 0 and p["unrouted"] == [] and p["noap"] and set(p["noap"]) == {"0"}
     assert r["magic"]["count"] == 0, r["magic"]
     assert r["klayout"]["count"] == 0, r["klayout"]

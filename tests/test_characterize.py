@@ -34,7 +34,8 @@ def test_library_and_kit_sets(lib):
         assert k is not None and k.kind[0] == o.kind[0] and k.label == "hd:" + o.label
 
 
-def test_all_numbers_physical(lib):
+def test_all_numbers_physical(lib, record):
+    record(cells=[o.subckt for o, _ in lib[1]])
     for cname in ("tt", "ss"):
         v = ch.CORNERS[cname].vdd
         for (label, bench), r in lib[0][cname].results.items():

@@ -56,7 +56,8 @@ def test_wrong_row_height_is_a_belt_error(tmp_path):
 @tools
 @pytest.mark.parametrize("layer,magic_rule,klayout_rule",
                          [((67, 20), "li.3", "li.3"), ((66, 20), "poly.2", "poly.2")])
-def test_spacing_drill_caught_by_both_tools(tmp_path, layer, magic_rule, klayout_rule):
+def test_spacing_drill_caught_by_both_tools(tmp_path, layer, magic_rule, klayout_rule, record):
+    record(drills=1)
     gds = tmp_path / "t.gds"
     top = verify.test_layouts(verify.kit_hd_gds(), CELLS[:1], TAP, 2.72, gds)[0]
     clean_m = verify.magic_drc(gds, [top], tmp_path)[top]
@@ -100,12 +101,13 @@ def test_magic_without_a_count_is_a_failure(tmp_path):
 @pytest.mark.skipif(importlib.util.find_spec("belt.cells") is None,
                     reason="TEMPORARY: belt.cells (GDS builder, helper B1) not there yet; "
                            "the lead removes this skip once it lands")
-def test_full_library_drc_is_clean(tmp_path):
+def test_full_library_drc_is_clean(tmp_path, record):
     from belt import cells
     cells.build_library(tmp_path / "gds")
     gds = tmp_path / "gds" / f"{LIBRARY}.gds"
     problems, text = verify.check_library(gds, f"{LIBRARY}__tap", 5.44, tmp_path / "drc",
                                           tmp_path / "png")
+    record(cells=verify.library_cells(gds, LIBRARY + "__"), errors=len(problems))
     assert problems == []
     names = verify.library_cells(gds, LIBRARY + "__")
     assert len(names) >= 13

@@ -46,8 +46,9 @@ def test_deterministic(lib, tmp_path):
     assert (out / f"{LIBRARY}.gds").read_bytes() == (tmp_path / f"{LIBRARY}.gds").read_bytes()
 
 
-def test_every_cell_written(lib):
+def test_every_cell_written(lib, record):
     out, paths = lib
+    record(cells=paths)
     cfg = config.load(CONF)
     want = [c.name for c in spec.parse_file(ROOT / "cells" / "belt.prs", cfg)]
     want += [f"{LIBRARY}__{s}" for s in ("tap", "tiehi", "tielo", "fill_1", "fill_2", "fill_4",

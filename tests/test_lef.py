@@ -102,7 +102,8 @@ def test_every_pin_on_its_gds_shape_and_every_cdl_pin_present(gds):
         assert {p for m, p in have if m == f"{LIB}__{name}"} == {"VPWR", "VGND", "VPB", "VNB"}
 
 
-def test_drill_moved_or_swapped_pin_is_caught(gds):
+def test_drill_moved_or_swapped_pin_is_caught(gds, record):
+    record(drills=1)
     text = LEF.read_text()
     inv = f"MACRO {LIB}__inv_1"
     head, body = text.split(inv, 1)
@@ -137,7 +138,7 @@ def test_openroad_reads_lef_without_warnings(tmp_path):
 
 
 @needs_openroad
-def test_openroad_routes_every_cell_with_pin_access(tmp_path):
+def test_openroad_routes_every_cell_with_pin_access(tmp_path, record):
     """One instance of each logic and tie cell in a chain; tap cells by tapcell, decap and fill
     by filler_placement; detailed route must end with 0 violations and no pin without access."""
     text = LEF.read_text()
@@ -145,6 +146,7 @@ def test_openroad_routes_every_cell_with_pin_access(tmp_path):
     for m, p, _, _ in lef_pins(text):
         pins.setdefault(m, []).append(p)
     logic = [m for m in pins if set(pins[m]) - {"VPWR", "VGND", "VPB", "VNB", "HI", "LO"}]
+    record(cells=logic + [f"{LIB}__tiehi", f"{LIB}__tielo"])
     v = ["module top (a, y, hi, lo);", "input a; output y, hi, lo;"]
     net = "a"
     for k, m in enumerate(logic):

@@ -144,16 +144,22 @@ def belt_gds(tmp_path_factory):
     return out / f"{LIB}.gds"
 
 
-def test_belt_cells_pass(belt_gds, tmp_path):
+def test_belt_cells_pass(belt_gds, tmp_path, record):
     res, _ = lvs.run_lvs(belt_gds, LIB_CDL, None, tmp_path)
     bad = [(r["cell"], r["reason"]) for r in res if not r["ok"]]
+    record(cells=[r["cell"] for r in res], errors=len(bad))
     assert not bad
     by = {r["cell"].split("__")[1]: r for r in res}
     assert {"inv_1", "buf_16", "clkinv_8", "tiehi", "tielo", "decap_4", "fill_1", "tap"} <= set(by)
     for r in res:   # every CDL finger drawn as one extracted device
         assert r["layout_devices"] == r["ref_devices"], r
-    assert by["buf_16"]["ref_devices"] == 20
+    assert by["buf_16"]["ref_devices"] == cdl_devices("buf_16") >= 10
     assert by["tap"]["reason"].startswith("no devices")
+
+
+def cdl_devices(short):
+    """Fingers of a cell in the library CDL (the spec's sizes)."""
+    return lvs.device_count(lvs.split_subckts(LIB_CDL.read_text())[f"{LIB}__{short}"])
 
 
 def inter_stage_contacts(gds, cell):
@@ -171,7 +177,8 @@ def inter_stage_contacts(gds, cell):
     return [p.bbox().to_dtype(ly.dbu) for p in pcon.not_interacting(a_li).each()]
 
 
-def test_drill_belt_buf8_inter_stage_contact(belt_gds, tmp_path):
+def test_drill_belt_buf8_inter_stage_contact(belt_gds, tmp_path, record):
+    record(drills=1)
     """Drill (a) on our buf_8: its only inter-stage gate contact removed -> LVS fails."""
     cell = f"{LIB}__buf_8"
     found = inter_stage_contacts(belt_gds, cell)
@@ -181,10 +188,11 @@ def test_drill_belt_buf8_inter_stage_contact(belt_gds, tmp_path):
     assert cell_copy(belt_gds, cell, gds, ((66, 44), (b.left, b.bottom, b.right, b.top))) == 1
     r = one(lvs.run_lvs(gds, LIB_CDL, [cell], tmp_path / "w")[0])
     assert not r["ok"] and r["reason"] == "Netlists do not match"
-    assert r["layout_devices"] == r["ref_devices"] == 10
+    assert r["layout_devices"] == r["ref_devices"] == cdl_devices("buf_8")
 
 
-def test_drill_belt_buf8_one_finger_fewer(tmp_path):
+def test_drill_belt_buf8_one_finger_fewer(tmp_path, record):
+    record(drills=1)
     """Drill (b) on our buf_8: layout built with 3 output fingers, CDL says 4 -> W property error."""
     from belt import cells
     cells.build_library(tmp_path / "gds", spec=ROOT / "tests/cases/lvs_buf8_one_finger_fewer.prs")
@@ -192,5 +200,5 @@ def test_drill_belt_buf8_one_finger_fewer(tmp_path):
     r = one(lvs.run_lvs(tmp_path / "gds" / f"{LIB}.gds", LIB_CDL, [cell], tmp_path / "w")[0])
     assert "Circuits match uniquely" in Path(r["out"]).read_text()
     assert not r["ok"] and r["reason"].startswith("property errors")
-    assert r["layout_devices"] == 8 and r["ref_devices"] == 10
+    assert r["layout_devices"] == cdl_devices("buf_8") - 2 and r["ref_devices"] == cdl_devices("buf_8")
     assert "5.4" in r["reason"] and "4.05" in r["reason"]       # nfet total W, um

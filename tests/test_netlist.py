@@ -149,8 +149,8 @@ def test_netgen_reads_cdl_with_kit_setup(tmp_path):
     (tmp_path / "b.cdl").write_text(text)
     bad = text.replace("XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=2",
                        "XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.63 l=0.15 nf=2")
-    bad = bad.replace("XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 nf=1",
-                      "XM1 A Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 nf=1")
+    bad = re.sub(r"XM1 Y A VPWR VPB (sky130_fd_pr__pfet_01v8 w=[\d.]+ l=0.15 nf=1)",  # inv_1
+                 r"XM1 A Y VPWR VPB \1", bad, count=1)
     assert bad.count("w=2.63") == 1 and "XM1 A Y VPWR" in bad
     (tmp_path / "c.cdl").write_text(bad)
     cells = list(spec_cells())
@@ -215,8 +215,9 @@ def test_ngspice_transient_all_cells(tmp_path):
 
 
 # ---- independent netlist check ----------------------------------------------------------------
-def test_check_netlist_passes_on_library():
+def test_check_netlist_passes_on_library(record):
     r = belt("check-netlist", "cells/belt.prs", "lib/sky130_belt_sc_16t.cdl")
+    record(cells=len(spec_cells()), errors=int(r.returncode != 0))
     assert r.returncode == 0, r.stderr
     assert r.stdout.count("\n") == 1 and f"PASS, {len(spec_cells())} cells" in r.stdout
 
@@ -225,7 +226,7 @@ EDITS = [  # cell, old, new, fragment of the mismatch
     ("inv_2", "VNB sky130_fd_pr__nfet_01v8 w=1.35", "VNB sky130_fd_pr__nfet_01v8 w=1.3",
      "inv_2: missing nfet gate A sky130_fd_pr__nfet_01v8 w=1.35"),
     ("inv_4", "w=2.7 l=0.15 nf=2", "w=2.7 l=0.15 nf=1", "unexpected nfet gate A"),
-    ("inv_8", "w=8.16 l=0.15", "w=8.16 l=0.18", "unexpected pfet gate A sky130_fd_pr__pfet_01v8 w=8.16 l=0.18"),
+    ("inv_8", "w=5.4 l=0.15", "w=5.4 l=0.18", "unexpected nfet gate A sky130_fd_pr__nfet_01v8 w=5.4 l=0.18"),
     ("inv_1", "XM0 Y A VGND VNB", "XM0 Y A VGND VGND", "bulk VGND, expected VNB"),
     ("inv_1", "XM1 Y A VPWR VPB", "XM1 Y A VGND VPB", "p-network VPWR-Y does not conduct"),
     ("buf_2", "XM2 X n1 VGND", "XM2 X A VGND", "missing nfet gate n1"),
@@ -236,7 +237,8 @@ EDITS = [  # cell, old, new, fragment of the mismatch
 
 
 @pytest.mark.parametrize("cell,old,new,fragment", EDITS, ids=[f"{e[0]}-{i}" for i, e in enumerate(EDITS)])
-def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment):
+def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment, record):
+    record(drills=1)
     text = LIB.read_text()
     start = text.index(f"* {cell}:")
     block = text[start:text.index(".ends", start)]
@@ -267,7 +269,8 @@ def test_check_netlist_gate_order_and_note(tmp_path):
     assert len(mism) == 1 and "without a `* note:`" in mism[0]
 
 
-def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path):
+def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path, record):
+    record(drills=1)
     """Item 7: a copy of the package whose FLAVORS maps lvt to svt models netlists an lvt spec;
     the independent check fails on that CDL and passes on the undamaged package's CDL."""
     pkg = tmp_path / "pkg"

@@ -136,11 +136,12 @@ def test_module_set_and_specify():
 
 
 @pytest.mark.parametrize("pp", [False, True], ids=["nopower", "USE_POWER_PINS"])
-def test_library_function(tmp_path, pp):
+def test_library_function(tmp_path, pp, record):
     cells = spec_functions(SPEC)
     n_lines = sum(1 for l in SPEC.read_text().splitlines() if l.split('#')[0].strip())
     assert len(cells) == n_lines >= 13
     checks, errors, fails = simulate(LIBV, cells, tmp_path, pp)
+    record(cells=[f"{LIB}__{c}" for c in cells], errors=errors)
     n = sum(2 ** len(i) * len(t) for i, t in cells.values()) + len(TIES)
     assert checks == n + (len(cells) + len(TIES) if pp else 0)
     assert errors == 0, fails
@@ -164,7 +165,8 @@ def test_multi_input_derivation(tmp_path, pp):
     ("buf_8", "not g_n1 (n1, A);", "buf g_n1 (n1, A);"),        # buffer that inverts
     ("tielo", "? 1'b0 :", "? 1'b1 :"),                          # tie low that ties high
 ])
-def test_drill_damaged_model_is_caught(tmp_path, cell, old, new):
+def test_drill_damaged_model_is_caught(tmp_path, cell, old, new, record):
+    record(drills=1)
     text = LIBV.read_text()
     head, rest = text.split(f"module {LIB}__{cell} ", 1)
     body, tail = rest.split("endmodule", 1)

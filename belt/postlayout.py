@@ -1,0 +1,442 @@
+"""Post-layout characterization: our cells and the kit's, both Magic-extracted by one recipe,
+on the FO4 bench at tt and ss (reports/postlayout_<corner>.md/.csv); P/N strength of the extracted
+inverters; the cells without logic (reports/physical_cells.md)."""
+import csv
+import io
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import LIBRARY, characterize as ch, extract
+from .errors import BeltError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "postlayout"
+KIT = "sky130_fd_sc_hd"
+LOGIC = re.compile(r"__(inv|buf|clkinv|clkbuf)_\d+$")
+RC_CELLS = ("inv_16", "buf_16", "clkinv_8", "clkbuf_16")     # largest drives: also R extracted
+PHYSICAL = ("tap", "fill_1", "fill_2", "fill_4", "tiehi", "tielo", "decap_4", "decap_8")
+TIE_LOADS = (1e-6, 10e-6, 100e-6)   # A, sourced from tiehi / sunk into tielo
+AC_FREQ = 1e6                    # Hz, decap capacitance from the AC supply current
+CONFIG_PN = 1.512                # configs/sky130.conf p_n_ratio
+
+
+def _kit_lef():
+    return extract.pdk_root() / f"sky130A/libs.ref/{KIT}/lef/{KIT}.lef"
+
+
+def lef_sizes(path):
+    """{macro: (w, h)} um from a LEF's SIZE lines."""
+    text = Path(path).read_text()
+    return {m.group(1): (float(m.group(2)), float(m.group(3))) for m in re.finditer(
+        r"(?ms)^MACRO (\S+)\s.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)}
+
+
+def pr_sizes(gds):
+    """{cell: (w, h)} um of every cell's prBoundary (236/0) in a GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    pr = ly.layer(236, 0)
+    out = {}
+    for c in ly.each_cell():
+        b = c.dbbox_per_layer(pr)
+        if not b.empty():
+            out[c.name] = (round(b.width(), 3), round(b.height(), 3))
+    return out
+
+
+# ---------------------------------------------------------------- build + extract
+def extract_all(out=BUILD, spec=None, jobs=None):
+    """Build our GDS from the spec, extract our cells and the kit's same-name cells.
+    -> dict of {variant: {short: (path, subckt)}}, our areas, kit areas, lvs-mode device counts."""
+    from . import cells, lvs
+    out = Path(out)
+    paths = cells.build_library(out / "gds", spec=spec)
+    gds = out / "gds" / f"{LIBRARY}.gds"
+    ours = [n for n in paths if LOGIC.search(n)]
+    shorts = [n.split("__")[-1] for n in ours]
+    phys = [f"{LIBRARY}__{p}" for p in PHYSICAL]
+    kit = [f"{KIT}__{s}" for s in shorts] + [f"{KIT}__decap_4", f"{KIT}__decap_8"]
+    kit_gds = lvs.kit_paths()[0]
+    rc_ours = [n for n in ours if n.split("__")[-1] in RC_CELLS]
+    rc_kit = [f"{KIT}__{s}" for s in RC_CELLS if s in shorts]
+    tasks = [(gds, ours + phys, ("c", "lvs"), out / "ext"),
+             (kit_gds, kit, ("c",), out / "ext_kit"),
+             (gds, rc_ours, ("rc",), out / "ext_rc"),
+             (kit_gds, rc_kit, ("rc",), out / "ext_kit_rc")]
+    with ThreadPoolExecutor(len(tasks)) as ex:
+        res = list(ex.map(lambda t: extract.extract_cells(t[0], t[1], out_dir=t[3], modes=t[2]),
+                          tasks))
+    for r in res:
+        for m in ("c", "rc"):
+            for p, _, _ in r.get(m, {}).values():
+                canonical(p)
+    short = lambda n: n.split("__")[-1]  # noqa: E731
+    v = {"c": {short(n): (p, s) for n, (p, s, _) in res[0]["c"].items()},
+         "kit": {short(n): (p, s) for n, (p, s, _) in res[1]["c"].items()},
+         "rc": {short(n): (p, s) for n, (p, s, _) in res[2]["rc"].items()},
+         "kit_rc": {short(n): (p, s) for n, (p, s, _) in res[3]["rc"].items()}}
+    devices = {short(n): lvs.device_count(Path(p).read_text())
+               for n, (p, s, _) in res[0]["lvs"].items()}
+    ours_area = {short(n): wh for n, wh in pr_sizes(gds).items()}
+    kit_area = {short(n): wh for n, wh in lef_sizes(_kit_lef()).items() if n.startswith(KIT)}
+    return dict(variants=v, logic=shorts, area=ours_area, kit_area=kit_area, devices=devices)
+
+
+def canonical(path):
+    """Sort the parasitic R and C cards of an extracted netlist and renumber them: Magic writes
+    them in a varying order, which would defeat the session cache (same circuit, new deck)."""
+    path = Path(path)
+    lines = re.sub(r"\n\+", " ", path.read_text()).splitlines()
+    out, par = [], {"R": [], "C": []}
+    for ln in lines:
+        k = ln[:1].upper()
+        if k in par and re.match(r"[RC]\d+\s", ln, re.I):
+            _, a, b, rest = ln.split(None, 3)           # two-terminal: node order is free
+            par[k].append(" ".join(sorted((a, b))) + " " + rest)
+            continue
+        if ln.lower().startswith(".ends"):
+            for k in ("R", "C"):
+                out += [f"{k}{i} {x}" for i, x in enumerate(sorted(par[k]))]
+            par = {"R": [], "C": []}
+        out.append(ln)
+    path.write_text("\n".join(out) + "\n")
+
+
+# ---------------------------------------------------------------- FO4 sessions
+LABELS = {"c": "{}", "kit": "hd:{}", "cdl": "cdl:{}", "rc": "rc:{}", "kit_rc": "hd-rc:{}"}
+
+
+def fo4_jobs(ext, cdl=ch.OUR_CDL):
+    """{variant: [(Cell, FO4)]}: extracted ours, kit, RC ours/kit, and our CDL (pre-layout).
+    Variants sharing a sub-circuit name go to separate sessions."""
+    v = dict(ext["variants"])
+    logic = ext["logic"]
+    v["cdl"] = {s: (Path(cdl), f"{LIBRARY}__{s}") for s in logic}
+    out = {}
+    for var, cells in v.items():
+        out[var] = [(ch.cells_from(p, [sub], label=LABELS[var])[0], ch.FO4())
+                    for s, (p, sub) in cells.items() if s in logic]
+    return out
+
+
+def run_fo4(jobs_by_var, corners, out=BUILD, cache=True, jobs=None):
+    """{corner: {label: numbers}}; every (corner, variant) one ngspice session, nproc at a time."""
+    tasks = [(c, var, j) for c in corners for var, j in jobs_by_var.items() if j]
+    n = max(1, min(jobs or ch.cpus(), len(tasks)))
+    with ThreadPoolExecutor(n) as ex:
+        sess = list(ex.map(lambda t: ch.run_session(ch.CORNERS[t[0]], t[2],
+                                                    Path(out) / "sim" / t[0] / t[1], cache,
+                                                    threads=1), tasks))
+    res = {c: {} for c in corners}
+    for (c, _, _), s in zip(tasks, sess):
+        for (lab, _), r in s.results.items():
+            res[c][lab] = r
+    return res
+
+
+# ---------------------------------------------------------------- DC / AC deck (P/N, physical)
+def _inst(name, path, sub, nets):
+    """Instance of an extracted sub-circuit connected by pin name."""
+    ports = ch.read_subckts(path)[sub.lower()].ports
+    try:
+        return f"X{name} " + " ".join(nets[p.upper()] for p in ports) + f" {sub}"
+    except KeyError as e:
+        raise BeltError(f"{sub}: pin {e} not connected by the bench", str(path))
+
+
+def static_deck(corner, ext):
+    """Cards and {name: expression} of the DC/AC measurements of one corner."""
+    v = corner.vdd
+    subs, cards, meas, seen = [], [], {}, set()
+
+    def use(path, sub):
+        if sub.lower() not in seen:
+            seen.add(sub.lower())
+            subs.append(ch.subckt_text(path, sub))
+    # Saturation currents of the extracted inverters: Y held by a source at VDD (A high, nfets
+    # on) or at 0 (A low, pfets on); |Vgs| = |Vds| = VDD.
+    for var, lab in (("c", ""), ("kit", "hd_")):
+        for s, (path, sub) in ext["variants"][var].items():
+            if not re.fullmatch(r"(clk)?inv_\d+", s):
+                continue
+            use(path, sub)
+            for side, a, y in (("n", v, v), ("p", 0.0, 0.0)):
+                k = f"{lab}{s}_{side}"
+                cards += [f"V{k}_a {k}_a 0 {a}", f"V{k}_y {k}_y 0 {y}",
+                          _inst(k, path, sub, {"A": f"{k}_a", "Y": f"{k}_y", "VPWR": "vdd",
+                                               "VPB": "vdd", "VGND": "0", "VNB": "0"})]
+                meas[f"idsat_{k}"] = f"abs(i(V{k}_y))"
+    c = ext["variants"]["c"]
+    for s, pin, sign in (("tiehi", "HI", 1), ("tielo", "LO", -1)):
+        if s not in c:
+            continue
+        path, sub = c[s]
+        use(path, sub)
+        for il in (0.0,) + TIE_LOADS:
+            k = f"{s}_{round(il * 1e6)}u"
+            src = f"I{k} {k}_o 0 {il:g}" if sign > 0 else f"I{k} vdd {k}_o {il:g}"
+            cards += [src, _inst(k, path, sub, {pin: f"{k}_o", "VPWR": "vdd", "VPB": "vdd",
+                                                "VGND": "0", "VNB": "0"})]
+            meas[f"v_{k}"] = f"v({k}_o)"
+    for var, lab in (("c", ""), ("kit", "hd_")):
+        for s in ("decap_4", "decap_8"):
+            if s not in ext["variants"][var]:
+                continue
+            path, sub = ext["variants"][var][s]
+            use(path, sub)
+            k = f"{lab}{s}"
+            cards += [f"V{k} {k}_p 0 dc {v} ac 1",
+                      _inst(k, path, sub, {"VPWR": f"{k}_p", "VPB": f"{k}_p", "VGND": "0",
+                                           "VNB": "0"})]
+            meas[f"leak_{k}"] = f"abs(i(V{k})) * {v}"
+            meas[f"cap_{k}"] = f"abs(imag(i(V{k}))) / {2 * math.pi * AC_FREQ:g}"
+    return subs, cards, meas
+
+
+def run_static(corner, ext, out=BUILD):
+    """One ngspice process: `op` then `ac` at AC_FREQ. -> {measurement: value}."""
+    wd = Path(out) / "static" / corner.name
+    wd.mkdir(parents=True, exist_ok=True)
+    subs, cards, meas = static_deck(corner, ext)
+    lib = ch.model_lib(corner, ch._devices("\n".join(subs)), wd)
+    dc = [k for k in meas if not k.startswith("cap_")]
+    ac = [k for k in meas if k.startswith("cap_")]
+    text = "\n".join([
+        f"* BELT static deck, corner {corner.name}", f'.include "{lib}"', f".temp {corner.temp}",
+        f"Vdd vdd 0 {corner.vdd}", *subs, *cards, ".control", "op",
+        *[f"let {k} = {meas[k]}" for k in dc], *[f"print {k}" for k in dc],
+        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+        *[f"let {k} = {meas[k]}" for k in ac], *[f"print {k}" for k in ac],
+        "echo BELT_STATIC_DONE", ".endc", ".end", ""])
+    (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (wd / "static.sp").write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", "static.sp"], cwd=wd, capture_output=True,
+                           text=True, timeout=600)
+    except FileNotFoundError:
+        raise BeltError("ngspice not found on PATH")
+    log = p.stdout + p.stderr
+    (wd / "static.log").write_text(log)
+    got = {k.lower(): float(x) for k, x in re.findall(rf"^(\w+)\s*=\s*({ch._NUM})", log, re.M)}
+    missing = [k for k in meas if k.lower() not in got or not math.isfinite(got[k.lower()])]
+    if "BELT_STATIC_DONE" not in log or missing:
+        raise BeltError(f"corner {corner.name}: static deck gave no value for "
+                        f"{', '.join(missing) or 'anything'} (see {wd / 'static.log'})")
+    return {k: got[k.lower()] for k in meas}
+
+
+# ---------------------------------------------------------------- the whole run
+def run(corners=("tt", "ss"), out=BUILD, spec=None, cdl=ch.OUR_CDL, cache=True, jobs=None):
+    """Extract, simulate, return everything the reports need (one run at a time per `out`)."""
+    import fcntl
+    Path(out).mkdir(parents=True, exist_ok=True)
+    with open(Path(out) / ".lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        ext = extract_all(out, spec, jobs)
+        fo4 = run_fo4(fo4_jobs(ext, cdl), corners, out, cache, jobs)
+        with ThreadPoolExecutor(len(corners)) as ex:
+            st = dict(zip(corners, ex.map(lambda c: run_static(ch.CORNERS[c], ext, out),
+                                          corners)))
+    return dict(ext=ext, fo4=fo4, static=st)
+
+
+def pn_rows(data, corner):
+    """P/N strength per extracted inverter: drawn Wp/Wn, Idsat_n/Idsat_p, the Wp/Wn that would
+    equalize the saturation currents, tpHL/tpLH at FO4."""
+    rows = []
+    st, fo4 = data["static"][corner], data["fo4"][corner]
+    for s in data["ext"]["logic"]:
+        if not re.fullmatch(r"(clk)?inv_\d+", s):
+            continue
+        for lab, pre in (("", ""), ("hd:", "hd_")):
+            wn, wp = _drawn(data["ext"]["variants"]["c" if not pre else "kit"][s])
+            i_n, i_p = st[f"idsat_{pre}{s}_n"], st[f"idsat_{pre}{s}_p"]
+            f = fo4[f"{lab}{s}"]
+            rows.append(dict(cell=f"{lab}{s}", wn=wn, wp=wp, idn=i_n, idp=i_p,
+                             ratio=(i_n / wn) / (i_p / wp), hl_lh=f["tphl"] / f["tplh"]))
+    return rows
+
+
+def _drawn(entry):
+    """(total nfet W, total pfet W) um of an extracted netlist."""
+    path, sub = entry
+    w = {"n": 0.0, "p": 0.0}
+    for card in ch.read_subckts(path)[sub.lower()].body:
+        tok = card.split()
+        if card[:1] in "xX" and len(tok) > 5 and re.search(r"[np]fet", tok[5]):
+            p = dict(kv.split("=", 1) for kv in tok[6:] if "=" in kv)
+            w["n" if "nfet" in tok[5] else "p"] += float(p["w"])
+    return w["n"], w["p"]
+
+
+COLS = [("fo4", "FO4", 1e12), ("tplh", "tpLH", 1e12), ("tphl", "tpHL", 1e12),
+        ("trise", "rise", 1e12), ("tfall", "fall", 1e12), ("energy", "E", 1e15),
+        ("cin", "Cin", 1e15)]
+UNITS = {"fo4": "ps", "tplh": "ps", "tphl": "ps", "trise": "ps", "tfall": "ps", "energy": "fJ",
+         "cin": "fF"}
+
+
+def _f(x):
+    return f"{x:.1f}" if abs(x) >= 10 else f"{x:.2f}"
+
+
+def recipe(corner, command):
+    c = ch.CORNERS[corner]
+    return (f"Command: `{command}` (belt/postlayout.py). Corner {c.name}: `{c.lib.name}` section "
+            f"`{c.section}`, VDD {c.vdd:.2f} V, {c.temp:g} C. **Extraction**: Magic "
+            f"(`sky130A.magicrc`), `extract all` then `ext2spice format ngspice; cthresh 0; rthresh "
+            f"0; subcircuit top on; extresist off` -> every substrate and coupling capacitance, "
+            f"**no resistance** (the sky130 models carry the S/D series resistance). Our cells come "
+            f"from the GDS built from `cells/belt.prs`; the kit's cells of the same name and drive "
+            f"from `{KIT}.gds`, same recipe. The **RC** column (largest drives: "
+            f"{', '.join(RC_CELLS)}) adds `extresist all` (default tolerance; Magic's contact "
+            f"resistance comes on top of the models' own, so RC is an upper bound). **Bench** FO4 "
+            f"(belt.characterize.FO4): the cell drives 4 copies of itself, its input comes from "
+            f"a copy of itself (also loaded by 3 more) fed by a third copy from an ideal 100 ps "
+            f"ramp; every copy is the extracted netlist. Delays at 50 % of VDD, FO4 = (tpLH + "
+            f"tpHL) / 2, rise/fall 20-80 %, E = energy per output transition from the cell's own "
+            f"supply (mean of both edges, load charging included), Cin = input charge per swing / "
+            f"VDD. Area = prBoundary (ours, 5.44 um rows) and LEF SIZE (kit, 2.72 um rows). "
+            f"Pre-layout = the committed CDL `lib/{LIBRARY}.cdl` on the same bench. Max time step "
+            f"{ch.TSTEP_MAX * 1e12:g} ps.")
+
+
+def report(data, corner, command="belt postlayout"):
+    """(markdown, csv) of one corner."""
+    fo4, ext = data["fo4"][corner], data["ext"]
+    c = ch.CORNERS[corner]
+    md = [f"# Post-layout characterization, corner {corner} ({c.vdd:.2f} V, {c.temp:g} C)", "",
+          recipe(corner, command), "",
+          "## Ours beside the kit (both C-extracted)", "",
+          "Each entry: BELT / kit cell of the same name (`sky130_fd_sc_hd__<cell>`). "
+          "Ratios are ours / kit.", "",
+          "| cell | area um2 | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | "
+          "area ratio | FO4 ratio | E ratio |", "|" + "---|" * 12]
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    keys = [k for k, _, _ in COLS]
+    w.writerow(["corner", "cell", "area_um2", *[f"{k}_{UNITS[k]}" for k in keys], "kit_area_um2",
+                *[f"kit_{k}_{UNITS[k]}" for k in keys], "cdl_fo4_ps", "rc_fo4_ps",
+                "kit_rc_fo4_ps"])
+    for s in ext["logic"]:
+        a, b = fo4[s], fo4[f"hd:{s}"]
+        ao = ext["area"][s]
+        ak = ext["kit_area"][s]
+        aa, ka = ao[0] * ao[1], ak[0] * ak[1]
+        ent = [f"{_f(a[k] * m)} / {_f(b[k] * m)}" for k, _, m in COLS]
+        md.append(f"| {s} | {aa:.2f} / {ka:.2f} | " + " | ".join(ent) +
+                  f" | {aa / ka:.2f} | {a['fo4'] / b['fo4']:.2f} | {a['energy'] / b['energy']:.2f} |")
+        rc, krc = fo4.get(f"rc:{s}"), fo4.get(f"hd-rc:{s}")
+        w.writerow([corner, s, f"{aa:.4f}", *[f"{a[k] * m:.4g}" for k, _, m in COLS], f"{ka:.4f}",
+                    *[f"{b[k] * m:.4g}" for k, _, m in COLS], f"{fo4[f'cdl:{s}']['fo4'] * 1e12:.4g}",
+                    f"{rc['fo4'] * 1e12:.4g}" if rc else "", f"{krc['fo4'] * 1e12:.4g}" if krc else ""])
+    md += ["", "## Pre-layout, C-extracted and RC-extracted FO4", "",
+           "| cell | CDL FO4 ps | C-extracted FO4 ps | extracted / CDL | RC FO4 ps | RC / C | "
+           "kit C FO4 ps | kit RC FO4 ps |", "|" + "---|" * 8]
+    for s in ext["logic"]:
+        pre, e = fo4[f"cdl:{s}"]["fo4"], fo4[s]["fo4"]
+        rc, krc = fo4.get(f"rc:{s}"), fo4.get(f"hd-rc:{s}")
+        md.append(f"| {s} | {pre * 1e12:.1f} | {e * 1e12:.1f} | {e / pre:.2f} | "
+                  f"{rc['fo4'] * 1e12:.1f} | {rc['fo4'] / e:.2f} | " if rc else
+                  f"| {s} | {pre * 1e12:.1f} | {e * 1e12:.1f} | {e / pre:.2f} | - | - | ")
+        md[-1] += f"{fo4[f'hd:{s}']['fo4'] * 1e12:.1f} | " + \
+            (f"{krc['fo4'] * 1e12:.1f} |" if krc else "- |")
+    md += ["", "## P/N strength of the extracted inverters", "",
+           f"The config's p_n_ratio is {CONFIG_PN} (Wp/Wn of `=>` rules). Measured here: "
+           "**Idsat** = drain current of all fingers of one type with |Vgs| = |Vds| = VDD (A "
+           "and Y held by sources, extracted netlist). **Wp/Wn for equal Idsat** = "
+           "(Idsat_n / Wn) / (Idsat_p / Wp): the width ratio at which the pull-up would carry "
+           "the pull-down's saturation current (the strength ratio of the drawn devices). "
+           "**tpHL/tpLH** from the FO4 bench above (< 1: the pull-up is the weaker). The P/N "
+           "that balances tpLH = tpHL at FO4 (interpolated over the sizing search) is in "
+           "reports/sizing.md (tt).", "",
+           "| cell | drawn Wn / Wp um | drawn Wp/Wn | Idsat_n / Idsat_p mA | "
+           "Wp/Wn for equal Idsat | tpHL/tpLH at FO4 |", "|" + "---|" * 6]
+    for r in pn_rows(data, corner):
+        md.append(f"| {r['cell']} | {r['wn']:.2f} / {r['wp']:.2f} | {r['wp'] / r['wn']:.2f} | "
+                  f"{r['idn'] * 1e3:.3f} / {r['idp'] * 1e3:.3f} | {r['ratio']:.2f} | "
+                  f"{r['hl_lh']:.2f} |")
+    return "\n".join(md) + "\n", buf.getvalue()
+
+
+def physical_report(data, command="belt postlayout"):
+    """reports/physical_cells.md: stated tests for the cells without logic."""
+    ext, st = data["ext"], data["static"]
+    corners = list(st)
+    md = ["# Cells without logic: stated tests", "",
+          f"Command: `{command}` (belt/postlayout.py). Netlists: Magic extraction of the GDS built "
+          f"from the spec (C-only recipe of reports/postlayout_tt.md; device counts from the "
+          f"`ext2spice lvs` netlist). One ngspice `op` + `ac` deck per corner: "
+          + ", ".join(f"{c} = {ch.CORNERS[c].vdd:.2f} V, {ch.CORNERS[c].temp:g} C" for c in corners)
+          + ".", "",
+          "## fill and tap: no devices", "",
+          "DRC of each (tapped) is in reports/drc.md. Extracted device count:", "",
+          "| cell | devices |", "|---|---|"]
+    md += [f"| {s} | {ext['devices'][s]} |" for s in ("tap", "fill_1", "fill_2", "fill_4")]
+    md += ["", "## tiehi / tielo: output level under load", "",
+           "tiehi: a DC current source draws I from HI to ground; tielo: a source pushes I from "
+           "VDD into LO. Level in V and as the distance from the ideal rail; a level more than "
+           "VDD/2 off is reported as collapsed (the feedback pair lets go).", "",
+           "| cell | corner | VDD | 0 uA | " + " | ".join(f"{i * 1e6:g} uA" for i in TIE_LOADS)
+           + " |", "|" + "---|" * (4 + len(TIE_LOADS))]
+    for s in ("tiehi", "tielo"):
+        for c in corners:
+            v = ch.CORNERS[c].vdd
+            ent = []
+            for il in (0.0,) + TIE_LOADS:
+                x = st[c][f"v_{s}_{round(il * 1e6)}u"]
+                off = v - x if s == "tiehi" else x
+                ent.append(f"{x:.4f} V ({off * 1e3:.1f} mV off)" if off < v / 2 else
+                           "collapses (beyond the cell's current)")
+            md.append(f"| {s} | {c} | {v:.2f} | " + " | ".join(ent) + " |")
+    md += ["", "## decap: capacitance and leakage", "",
+           f"Capacitance = |Im(I)| / (2 pi f) of the supply source (1 V AC at {AC_FREQ / 1e6:g} MHz "
+           "on the VPWR/VPB node, DC at VDD); leakage = DC supply power at VDD (the sky130 models "
+           "carry no gate-tunnelling current, so what is left is junction leakage at the level of "
+           "numerical noise: read anything below 1 pW as zero). Kit decaps "
+           "(`sky130_fd_sc_hd__decap_<n>`, 2.72 um rows) extracted the same way.", "",
+           "| cell | corner | VDD | area um2 | C fF | C / area fF/um2 | leakage pW | kit C fF | "
+           "kit area um2 | kit leakage pW |", "|" + "---|" * 10]
+    for s in ("decap_4", "decap_8"):
+        a = ext["area"][s]
+        k = ext["kit_area"][s]
+        for c in corners:
+            x = st[c]
+            md.append(f"| {s} | {c} | {ch.CORNERS[c].vdd:.2f} | {a[0] * a[1]:.2f} | "
+                      f"{x[f'cap_{s}'] * 1e15:.2f} | {x[f'cap_{s}'] * 1e15 / (a[0] * a[1]):.2f} | "
+                      f"{x[f'leak_{s}'] * 1e12:.3g} | {x[f'cap_hd_{s}'] * 1e15:.2f} | "
+                      f"{k[0] * k[1]:.2f} | {x[f'leak_hd_{s}'] * 1e12:.3g} |")
+    return "\n".join(md) + "\n"
+
+
+def write_reports(data, out_dir, command="belt postlayout"):
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for c in data["fo4"]:
+        md, text = report(data, c, command)
+        (out / f"postlayout_{c}.md").write_text(md)
+        (out / f"postlayout_{c}.csv").write_text(text)
+        written += [out / f"postlayout_{c}.md", out / f"postlayout_{c}.csv"]
+    (out / "physical_cells.md").write_text(physical_report(data, command))
+    return written + [out / "physical_cells.md"]
+
+
+def cmd_postlayout(a):
+    data = run(a.corner, Path(a.work), cache=not a.no_cache)
+    for p in write_reports(data, a.out_dir):
+        print(f"wrote {p}")
+    return 0
+
+
+def add_commands(sub):
+    s = sub.add_parser("postlayout", help="extracted ours vs kit at tt/ss, P/N, physical cells")
+    s.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=sorted(ch.CORNERS))
+    s.add_argument("--out-dir", default=str(ROOT / "reports"))
+    s.add_argument("--work", default=str(BUILD))
+    s.add_argument("--no-cache", action="store_true", help="rerun ngspice even if the deck is unchanged")
+    s.set_defaults(func=cmd_postlayout)

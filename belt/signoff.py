@@ -1,0 +1,172 @@
+"""Sign-off helpers: logic function of extracted netlists (ngspice) vs the Verilog models
+(Icarus), and the inner-node-cut LVS drill."""
+import itertools
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import characterize as ch
+from .errors import BeltError
+from .views import pininfo
+
+PERIOD = 2e-9          # each input vector is held this long; outputs read 0.1 ns before its end
+RAMP = 0.1e-9
+TOL = 0.01             # a logic level must be within 1 % of VDD from its rail
+
+
+def cell_pins(cdl):
+    """{cell: (inputs, outputs)} from the CDL *.PININFO lines (cells with an output only)."""
+    out = {}
+    for cell, pins in pininfo(cdl).items():
+        ins = tuple(p for p, d in pins.items() if d == "I")
+        outs = tuple(p for p, d in pins.items() if d == "O")
+        if outs:
+            out[cell] = (ins, outs)
+    return out
+
+
+def vectors(inputs):
+    """Every input vector as a bit string, first input first."""
+    return ["".join(map(str, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def _run(cmd, cwd, what, timeout=600):
+    try:
+        r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise BeltError(f"{cmd[0]} not found on PATH")
+    except subprocess.TimeoutExpired:
+        raise BeltError(f"{what} did not finish in {timeout} s", str(cwd))
+    return r.stdout + r.stderr
+
+
+def verilog_truth(vfile, pins, work):
+    """{cell: {vector: {output: '0'|'1'|'x'|'z'}}} by simulating the Verilog models in Icarus."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tb, run = ["`timescale 1ns / 1ps", "module tb;"], []
+    for k, (cell, (ins, outs)) in enumerate(pins.items()):
+        tb += [f"reg c{k}_{p};" for p in ins] + [f"wire c{k}_{p};" for p in outs]
+        tb.append(f"{cell} u{k} (" + ", ".join(f".{p}(c{k}_{p})" for p in ins + outs) + ");")
+        for vec in vectors(ins):
+            run += [f"c{k}_{p} = 1'b{b};" for p, b in zip(ins, vec)] + ["#1;"]
+            run += [f'$display("T {cell} {vec or "-"} {o} %b", c{k}_{o});' for o in outs]
+    tb += ["initial begin", *run, '$display("BELT_DONE");', "$finish;", "end", "endmodule", ""]
+    (work / "tb.v").write_text("\n".join(tb))
+    (work / "tb.vvp").unlink(missing_ok=True)
+    log = _run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", str(Path(vfile).resolve()),
+                "tb.v"], work, "iverilog")
+    if not (work / "tb.vvp").is_file():
+        raise BeltError(f"iverilog failed:\n{log}", str(vfile))
+    log = _run(["vvp", "-n", "tb.vvp"], work, "vvp")
+    (work / "vvp.log").write_text(log)
+    if "BELT_DONE" not in log:
+        raise BeltError(f"vvp gave no verdict (see {work / 'vvp.log'})", str(vfile))
+    out = {}
+    for cell, vec, o, val in re.findall(r"^T (\S+) (\S+) (\S+) (\S+)$", log, re.M):
+        out.setdefault(cell, {}).setdefault("" if vec == "-" else vec, {})[o] = val
+    return out
+
+
+def spice_levels(netlists, pins, corner, work):
+    """{cell: {vector: {output: volts}}}: every cell of `netlists` ({cell: spice path}, e.g. Magic
+    C-only extractions) in one ngspice transient at `corner`, each input vector held PERIOD."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    v = corner.vdd
+    subs, cards, meas = [], [], {}
+    tstop = 0.0
+    for k, (cell, path) in enumerate(netlists.items()):
+        ins, outs = pins[cell]
+        ports = ch.read_subckts(path)[cell.lower()].ports
+        subs.append(ch.subckt_text(path, cell))
+        vecs = vectors(ins)
+        nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+        for i, p in enumerate(ins):
+            pts = ["0 " + ("%g" % (v * int(vecs[0][i])))]
+            for n in range(1, len(vecs)):
+                t, a, b = n * PERIOD, int(vecs[n - 1][i]) * v, int(vecs[n][i]) * v
+                pts += [f"{t:g} {a:g}", f"{t + RAMP:g} {b:g}"]
+            cards.append(f"V{k}_{p} c{k}_{p} 0 pwl(" + " ".join(pts) + ")")
+            nets[p] = f"c{k}_{p}"
+        for o in outs:
+            nets[o] = f"c{k}_{o}"
+        missing = [p for p in ports if p not in nets]
+        if missing:
+            raise BeltError(f"{cell}: extracted port(s) {missing} are not cell pins", str(path))
+        cards.append(f"X{k} " + " ".join(nets[p] for p in ports) + f" {cell}")
+        for n, vec in enumerate(vecs):
+            for o in outs:
+                meas[f"m{k}_{n}_{o}".lower()] = (cell, vec, o, f"find v(c{k}_{o}) at={(n + 1) * PERIOD - 0.1e-9:g}")
+        tstop = max(tstop, len(vecs) * PERIOD)
+    models = ch.model_lib(corner, ch._devices("\n".join(subs)), work)
+    deck = "\n".join([f"* BELT function check, corner {corner.name}", f'.include "{models}"',
+                      f".temp {corner.temp}", ".option itl1=400", f"Vdd vdd 0 {v}", *subs, *cards,
+                      *[f".meas tran {n} {b[3]}" for n, b in meas.items()],
+                      ".control", f"tran 10p {tstop:g}", "echo BELT_RAN", ".endc", ".end", ""])
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (work / "function.sp").write_text(deck)
+    log = _run(["ngspice", "-b", "function.sp"], work, f"ngspice corner {corner.name}")
+    (work / "function.log").write_text(log)
+    if "BELT_RAN" not in log:
+        raise BeltError(f"ngspice stopped before the end, corner {corner.name} "
+                        f"(see {work / 'function.log'})")
+    got = {n.lower(): float(x) for n, x in re.findall(rf"^(m\d+_\d+_\w+)\s*=\s*({ch._NUM})", log, re.M)}
+    out = {}
+    for n, (cell, vec, o, _) in meas.items():
+        if n not in got:
+            raise BeltError(f"cell {cell}, corner {corner.name}: no value for {o} at vector "
+                            f"{vec or '-'} (see {work / 'function.log'})")
+        out.setdefault(cell, {}).setdefault(vec, {})[o] = got[n]
+    return out
+
+
+def mismatches(volts, truth, vdd, tol=TOL):
+    """Every (cell, vector, output, volts, model value) where the simulated level is not the
+    model's 0/1 within tol * vdd of its rail (an x/z model value never matches)."""
+    bad = []
+    for cell, vecs in volts.items():
+        for vec, outs in vecs.items():
+            for o, x in outs.items():
+                want = truth.get(cell, {}).get(vec, {}).get(o)
+                ok = (want == "1" and abs(x - vdd) <= tol * vdd) or (want == "0" and abs(x) <= tol * vdd)
+                if not ok:
+                    bad.append((cell, vec, o, x, want))
+    return bad
+
+
+def cut_inner_node(gds, cell, out, gap=0.2):
+    """Write `cell` alone to `out` with the li1 of its inter-stage node (the li1 that holds a
+    poly gate contact but no input pin label) cut by a horizontal slit `gap` um high placed
+    just above the N diffusion. Returns the number of li1 pieces that node falls into."""
+    import klayout.db as db
+    from .rules import TEMPLATE
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise BeltError(f"cell {cell} not in GDS", str(gds))
+    li_l = ly.layer(67, 20)
+    reg = lambda l, d: db.Region(c.begin_shapes_rec(ly.layer(l, d)))
+    li = db.Region(c.begin_shapes_rec(li_l)).merged()
+    pcon = reg(66, 44).inside(reg(66, 20)).not_interacting(reg(65, 20))
+    labels = [t.text_pos for t in c.shapes(ly.layer(67, 5)).each() if t.is_text()]
+    inputs = db.Region([db.Box(p - db.Vector(1, 1), p + db.Vector(1, 1)) for p in labels])
+    node = li.interacting(pcon).not_interacting(inputs)
+    if node.count() != 1:
+        raise BeltError(f"{cell}: expected one inter-stage li1 node, found {node.count()}", str(gds))
+    b = node.bbox()
+    y0 = round(TEMPLATE.YN_TOP / ly.dbu)
+    slit = db.Region(db.Box(b.left, y0, b.right, y0 + round(gap / ly.dbu))) & node
+    c.shapes(li_l).clear()
+    c.shapes(li_l).insert(li - slit)
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(c.cell_index())
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out), opt)
+    return (node - slit).count()
+
+
+def tools_missing(*names):
+    return [n for n in names if not shutil.which(n)]

@@ -1,0 +1,165 @@
+"""Sign-off summary: one row per stage (test file -> stage), printed at the end of every run and
+written to build/signoff/summary.md (a selective run: summary_partial.md). Tests add counts with
+the `record` fixture."""
+import time
+from fnmatch import fnmatch
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SUMMARY = ROOT / "build" / "signoff" / "summary.md"
+STAGES = {  # stage -> test files, in table order
+    "netlist": ("test_spec.py", "test_config.py", "test_netlist.py"),
+    "layout": ("test_layout.py",),
+    "DRC": ("test_drc.py",),
+    "XOR": ("test_xor.py",),
+    "LVS": ("test_lvs.py",),
+    "extraction/char": ("test_characterize.py", "test_clkbuf.py", "test_postlayout.py"),
+    "function (ngspice vs Verilog)": ("test_function.py",),
+    "views LEF/Verilog/Liberty": ("test_lef.py", "test_verilog.py", "test_liberty.py",
+                                  "test_datasheet.py"),
+    "block": ("test_block.py",),
+    "sign-off gate": ("test_signoff.py",),
+}
+# Drills of issue 8 (fnmatch patterns on file::function); a test named *drill* that matches
+# none counts as a drill of its own. A pattern that no test matches is a drill NOT RUN.
+DRILLS = (
+    "test_netlist.py::test_check_netlist_catches_lvt_dropped_to_svt",
+    "test_netlist.py::test_check_netlist_catches_edits",
+    "test_drc.py::test_spacing_drill_caught_by_both_tools",
+    "test_lvs.py::test_drill_belt_buf8_inter_stage_contact",
+    "test_lvs.py::test_drill_belt_buf8_one_finger_fewer",
+    "test_lef.py::test_drill_moved_or_swapped_pin_is_caught",
+    "test_verilog.py::test_drill_damaged_model_is_caught",
+    "test_signoff.py::test_drill_inner_node_cut_fails_lvs",
+    "test_function.py::test_drill_damaged_model_is_caught",
+    "test_liberty.py::*drill*",            # delay halved (Liberty helper)
+)
+_KEY = "belt_record"
+
+
+def stage_of(nodeid):
+    f = nodeid.split("::")[0].rsplit("/", 1)[-1]
+    return next((s for s, files in STAGES.items() if f in files), "other")
+
+
+def drill_of(nodeid):
+    """The drill a test item belongs to (file::function), or None."""
+    f, _, rest = nodeid.rsplit("/", 1)[-1].partition("::")
+    func = rest.split("[")[0]
+    key = f"{f}::{func}"
+    return next((d for d in DRILLS if fnmatch(key, d)), key if "drill" in func else None)
+
+
+@pytest.fixture
+def record(request):
+    """record(stage=None, cells=0, errors=0, drills=0): counts for the sign-off table. `cells`
+    may be a number or the names of the cells checked. Stage defaults to the file's stage."""
+    def rec(stage=None, cells=0, errors=0, drills=0):
+        if not isinstance(cells, int):
+            cells = sorted(set(cells))
+        request.node.user_properties.append(
+            (_KEY, {"stage": stage or stage_of(request.node.nodeid), "cells": cells,
+                    "errors": int(errors), "drills": int(drills)}))
+    return rec
+
+
+def pytest_sessionstart(session):
+    session.config._belt_t0 = time.monotonic()
+
+
+def _collect(reports):
+    rows = {s: {"pass": 0, "fail": 0, "skip": 0, "time": 0.0, "names": set(), "ncells": 0,
+                "errors": 0, "drills": 0} for s in list(STAGES) + ["other"]}
+    drills = {d: [] for d in DRILLS}        # drill -> outcome of each of its items
+    for r in reports:
+        row = rows[stage_of(r.nodeid)]
+        row["time"] += getattr(r, "duration", 0.0) or 0.0
+        failed = r.failed
+        if r.when == "call" or failed or (r.when == "setup" and r.skipped):
+            row["pass" if r.passed else "fail" if failed else "skip"] += 1
+            d = drill_of(r.nodeid)
+            if d:
+                drills.setdefault(d, []).append("pass" if r.passed else "fail" if failed else "skip")
+        for key, v in getattr(r, "user_properties", ()):
+            if key == _KEY and r.when == "call":
+                tgt = rows.setdefault(v["stage"], dict(rows["other"], names=set(), time=0.0))
+                if isinstance(v["cells"], int):
+                    tgt["ncells"] = max(tgt["ncells"], v["cells"])
+                else:
+                    tgt["names"] |= set(v["cells"])
+                tgt["errors"] += v["errors"]
+                tgt["drills"] += v["drills"]
+    return rows, drills
+
+
+def summary(reports, wall, ncpu):
+    """Markdown table of the run -> (text, verdict): PASS (every stage passed, every drill
+    caught), FAIL, or INCOMPLETE (a stage or drill not run or skipped)."""
+    rows, drills = _collect(reports)
+    caught = sum(1 for o in drills.values() if o and all(x == "pass" for x in o))
+    lines = ["# BELT sign-off summary", "",
+             f"Whole run: **{wall:.1f} s** wall clock on {ncpu} CPUs "
+             f"(stage time = sum of its tests' durations, across workers).", "",
+             "| stage | verdict | tests pass/fail/skip | cells checked | errors found | "
+             "drills recorded | time s |", "|---|---|---|---|---|---|---|"]
+    fail = incomplete = False
+    for s, r in rows.items():
+        n = r["pass"] + r["fail"] + r["skip"]
+        if not n and s == "other":
+            continue
+        verdict = "NOT RUN" if not n else "FAIL" if r["fail"] else "PASS" if r["pass"] else "SKIP"
+        fail |= verdict == "FAIL"
+        incomplete |= verdict in ("NOT RUN", "SKIP")
+        cells = max(len(r["names"]), r["ncells"])
+        lines.append(f"| {s} | {verdict} | {r['pass']}/{r['fail']}/{r['skip']} | {cells or '-'} | "
+                     f"{r['errors']} | {r['drills'] or '-'} | {r['time']:.1f} |")
+    done = [o for o in drills.values() if o]
+    fail |= any("fail" in o for o in done)
+    incomplete |= caught < len(drills)
+    dv = "PASS" if caught == len(drills) else "FAIL" if any("fail" in o for o in done) else "INCOMPLETE"
+    lines.append(f"| **drills** | {dv} | caught "
+                 f"**{caught}/{len(drills)}** | | | | |")
+    lines += ["", "| drill | items | verdict |", "|---|---|---|"]
+    for d, o in drills.items():
+        v = "caught" if o and all(x == "pass" for x in o) else "NOT RUN" if not o else \
+            "SKIPPED" if "fail" not in o else "NOT CAUGHT"
+        lines.append(f"| {d} | {len(o)} | {v} |")
+    return "\n".join(lines) + "\n", "FAIL" if fail else "INCOMPLETE" if incomplete else "PASS"
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if hasattr(config, "workerinput"):
+        return
+    import os
+    reports = [r for v in terminalreporter.stats.values() for r in v
+               if hasattr(r, "when") and hasattr(r, "nodeid")]   # setup/teardown too: fixtures
+    wall = time.monotonic() - getattr(config, "_belt_t0", time.monotonic())
+    text, verdict = summary(reports, wall, len(os.sched_getaffinity(0)))
+    text += f"\nsign-off: {verdict}\n"
+    args = [Path(a).resolve() for a in config.option.file_or_dir or []]
+    full = all(a == ROOT / "tests" for a in args) and not (config.option.keyword or
+                                                           config.option.markexpr)
+    config._belt_fail = full and verdict != "PASS"
+    if full and verdict != "PASS":
+        text += "A whole run must sign off PASS: this run exits with status 1.\n"
+    terminalreporter.write_sep("=", "BELT sign-off summary")
+    terminalreporter.write(text)
+    try:
+        out = SUMMARY if full else SUMMARY.with_name("summary_partial.md")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        terminalreporter.write_line(f"written to {out}")
+    except OSError as e:
+        terminalreporter.write_line(f"could not write the summary: {e}")
+
+
+@pytest.hookimpl(wrapper=True, tryfirst=True)
+def pytest_sessionfinish(session):
+    """A whole run (no file, -k or -m selection) whose sign-off is not PASS exits with 1, e.g.
+    when a drill or stage was skipped or never ran."""
+    res = yield
+    if getattr(session.config, "_belt_fail", False) and session.exitstatus == 0:
+        session.exitstatus = 1
+    return res

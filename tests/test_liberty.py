@@ -1,0 +1,198 @@
+"""Liberty per corner: committed files equal a regeneration from the layouts (cached on the
+extracted netlists), re-simulated arcs land within 10 % of the tables at a table point and at an
+interpolated point, a halved table is caught, LEF and Liberty agree, and OpenSTA reads every
+file without warnings and times a chain of our cells exactly as the tables say."""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from belt import LIBRARY, cell_name, datasheet as ds, views
+from belt.config import load
+from belt.spec import parse_file
+
+CASES = ds.ROOT / "tests" / "cases" / "liberty"
+needs_sim = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "ngspice")),
+                               reason="magic or ngspice missing")
+needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
+
+
+def spec_cells():
+    return parse_file(str(ds.SPEC), load(str(ds.CONFIG)))
+
+
+def lib(corner):
+    p = ds.lib_path(corner)
+    return views.read_liberty(p.read_text(), str(p))
+
+
+@needs_sim
+def test_committed_liberty_equals_regenerated():
+    scells, sim, res, stats = ds.characterize_library()
+    for c in ds.DEFAULT_CORNERS:
+        assert ds.liberty_text(c, scells, sim, res[c]) == ds.lib_path(c).read_text(), \
+            f"{ds.lib_path(c).name} is stale: run `make liberty`"
+    assert stats["sessions"] == 14 * len(ds.DEFAULT_CORNERS)
+
+
+def test_every_cell_and_arc_is_there():
+    names = [c.name for c in spec_cells()]
+    macros = views.lef_macros(ds.LEF)
+    for corner, (eng, suffix) in ds.CORNERS.items():
+        lb = lib(corner)
+        assert lb.args == [f"{LIBRARY}__{suffix}"]
+        assert float(lb.attrs["nom_voltage"]) == eng.vdd
+        assert float(lb.attrs["nom_temperature"]) == eng.temp
+        assert lb.attrs["slew_lower_threshold_pct_rise"] == "20.0"
+        assert lb.attrs["slew_upper_threshold_pct_fall"] == "80.0"
+        cells = {g.args[0]: g for g in lb.find("cell")}
+        assert set(cells) == set(macros)                   # every LEF macro, nothing else
+        arcs = views.lib_arcs(lb)
+        for n in names:
+            c = cells[n]
+            pins = {p.args[0] for p in c.find("pin")} | {p.args[0] for p in c.find("pg_pin")}
+            assert pins == set(macros[n]["pins"]), n
+            w, h = macros[n]["size"]
+            assert float(c.attrs["area"]) == pytest.approx(w * h, rel=1e-4)
+            (arc,) = [a for (cell, _, rel), a in arcs.items() if cell == n and rel == "A"]
+            assert set(arc) == set(views.TABLE_KINDS) | {"rise_power", "fall_power"}
+            for k in views.TABLE_KINDS:
+                i1, i2, v = arc[k]
+                assert (i1, i2) == (list(views.LIB_SLEWS), list(views.LIB_LOADS))
+                # delay and transition grow with the load at every slew
+                assert all(r[-1] > r[0] for r in v), (n, k)
+            tr = arc["rise_transition"][2]
+            assert all(x > 0 for r in tr for x in r)
+            leak = [float(g.attrs["value"]) for g in c.find("leakage_power")]
+            assert len(leak) == 2 and all(x > 0 for x in leak)
+            a = next(p for p in c.find("pin") if p.args[0] == "A")
+            assert 0.0005 < float(a.attrs["capacitance"]) < 0.1        # pF
+        for short in ("tap", "fill_1", "decap_8"):
+            assert cells[cell_name(short)].attrs.get("dont_use") == "true"
+        for short, pin, f in (("tiehi", "HI", "1"), ("tielo", "LO", "0")):
+            c = cells[cell_name(short)]
+            assert "dont_use" not in c.attrs
+            assert next(p for p in c.find("pin") if p.args[0] == pin).attrs["function"] == f
+    # the corners are ordered as the models say: ss slower than tt slower than ff
+    d = {c: views.lib_arcs(lib(c))[(cell_name("inv_4"), "Y", "A")]["cell_fall"][2][3][3]
+         for c in ("ss", "tt", "ff")}
+    assert d["ss"] > d["tt"] > d["ff"]
+
+
+def halve(text, cell, kind="cell_rise"):
+    """A copy of Liberty text with one table of one cell halved."""
+    start = text.index(f'cell ("{cell}")')
+    k = text.index(f"{kind} (", start)
+    a = text.index("values (", k)
+    b = text.index(");", a)
+    vals = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", text[a + 8:b])
+    return text[:a + 8] + vals + text[b:]
+
+
+@pytest.fixture(scope="module")
+def resim(tmp_path_factory):
+    """Fresh ngspice runs (no cache) of one arc per cell per corner, table and mid-square."""
+    work = tmp_path_factory.mktemp("resim")
+    scells = spec_cells()
+    out = {}
+    for corner in ("tt", "ss"):
+        for interp in (False, True):
+            pts = ds.check_points(scells, interp)
+            out[(corner, interp)] = (pts, ds.resimulate(corner, pts, work / f"{corner}{interp:d}"))
+    return out
+
+
+@needs_sim
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("interp", [False, True], ids=["table", "interpolated"])
+def test_resimulated_arc_within_10_percent(resim, corner, interp):
+    pts, meas = resim[(corner, interp)]
+    assert len(pts) == len(spec_cells())
+    if interp:   # really between table points in both directions
+        s, l = next(iter(pts.values()))
+        assert s not in views.LIB_SLEWS and l not in views.LIB_LOADS
+    assert ds.compare(ds.lib_path(corner), pts, meas) == []
+
+
+@needs_sim
+def test_drill_halved_delay_table_is_caught(resim, tmp_path):
+    victim = cell_name("buf_8")
+    bad = tmp_path / "damaged.lib"
+    bad.write_text(halve(ds.lib_path("tt").read_text(), victim))
+    for interp in (False, True):
+        pts, meas = resim[("tt", interp)]
+        found = ds.compare(bad, pts, meas)
+        assert len(found) == 1 and found[0].startswith(f"{victim} cell_rise"), found
+        assert -56 <= int(re.search(r"\(([-+]\d+)%\)", found[0]).group(1)) <= -44, found
+
+
+def sta(tmp_path, libs, extra=""):
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text("".join(f"read_liberty {{{p}}}\n" for p in libs) +
+                   f"read_verilog {{{CASES / 'sta_chain.v'}}}\nlink_design belt_chain\n"
+                   f"read_sdc {{{CASES / 'sta_chain.sdc'}}}\n" + extra)
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=120)
+    return r.stdout + r.stderr
+
+
+def warnings(log):
+    return [ln for ln in log.splitlines() if re.match(r"\s*(\[?WARNING|Warning|Error|\[?ERROR)", ln)]
+
+
+@needs_sta
+def test_sta_reads_every_liberty_without_warnings(tmp_path):
+    for c in ds.CORNERS:
+        log = sta(tmp_path, [ds.lib_path(c)], "report_checks\n")
+        assert warnings(log) == [], log
+        assert "data arrival time" in log
+    # the warning parser is not blind: a Liberty whose pin was renamed warns
+    text = ds.lib_path("tt").read_text()
+    i = text.index(f'cell ("{cell_name("inv_1")}")')
+    j = text.index('pin ("A")', i)
+    (tmp_path / "bad.lib").write_text(text[:j] + 'pin ("B")' + text[j + 9:])
+    assert warnings(sta(tmp_path, [tmp_path / "bad.lib"]))
+
+
+def stage_delays(lb, chain, slew_in, load_out, first_edge):
+    """The chain's arrival by hand: per stage, the table at (input slew, output load) with the
+    load = the next input's rise/fall capacitance (or the port load), slews propagated."""
+    cells = {g.args[0]: g for g in lb.find("cell")}
+    arcs = views.lib_arcs(lb)
+    t, slew, edge = 0.0, slew_in, first_edge
+    for k, (cell, out) in enumerate(chain):
+        a = arcs[(cell, out, "A")]
+        inv = "negative" in next(p for p in cells[cell].find("pin") if p.args[0] == out) \
+            .find("timing")[0].attrs["timing_sense"]
+        edge = ("fall" if edge == "rise" else "rise") if inv else edge
+        if k + 1 < len(chain):
+            pin = next(p for p in cells[chain[k + 1][0]].find("pin") if p.args[0] == "A")
+            load = float(pin.attrs[f"{edge}_capacitance"])
+        else:
+            load = load_out
+        t += views.interpolate(a[f"cell_{edge}"], slew, load)
+        slew = views.interpolate(a[f"{edge}_transition"], slew, load)
+    return t
+
+
+@needs_sta
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_path_equals_the_tables(tmp_path, corner):
+    log = sta(tmp_path, [ds.lib_path(corner)],
+              "report_checks -rise_from [get_ports in] -digits 6\n"
+              "report_checks -fall_from [get_ports in] -digits 6\n")
+    assert warnings(log) == []
+    arrivals = [float(x) for x in re.findall(r"^\s*([\d.]+)\s+data arrival time", log, re.M)]
+    assert len(arrivals) == 2, log
+    chain = [(cell_name(c), o) for c, o in (("inv_1", "Y"), ("buf_4", "X"), ("clkinv_4", "Y"),
+                                            ("clkbuf_8", "X"), ("inv_16", "Y"))]
+    for c, _ in chain:
+        assert c in log
+    sdc = (CASES / "sta_chain.sdc").read_text()
+    slew = float(re.search(r"set_input_transition ([\d.]+)", sdc).group(1))
+    cap = float(re.search(r"set_load ([\d.]+)", sdc).group(1))
+    lb = lib(corner)
+    for got, edge in zip(arrivals, ("rise", "fall")):
+        assert got == pytest.approx(stage_delays(lb, chain, slew, cap, edge), rel=2e-3)
+    assert arrivals[0] > 0.1     # five stages, ns

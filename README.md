@@ -149,3 +149,60 @@ transitions 20-80 %, switching energy from the cell's own supply, input capacita
 input charge. `make bench` (`belt bench [--cpus 0,1]`) times the sessions (model load vs
 transient). The engine (`belt/characterize.py`: `Cell`, `Corner`, `FO4`, `Load`, `run_session`)
 connects cells by pin name, so it also runs on Magic-extracted netlists.
+
+## Post-layout characterization and sizing
+
+`make postlayout` (`belt postlayout`, ~20 s, cached reruns ~4 s) builds the GDS from the spec,
+C-extracts our inv/buf/clkinv/clkbuf cells and the kit's cells of the same name with one Magic
+recipe (cthresh 0, no R; RC also for inv_16, buf_16, clkinv_8, clkbuf_16), runs the FO4 bench at tt
+and ss and writes `reports/postlayout_{tt,ss}.md/.csv`: ours beside the kit (area, FO4, tpLH/tpHL,
+slews, energy, Cin, ratios), pre-layout vs extracted vs RC, and the measured P/N strength of the
+inverters. It also writes `reports/physical_cells.md` (tie levels under load, decap capacitance and
+leakage, no devices in fill/tap). `tests/test_postlayout.py` regenerates them and compares.
+
+`make size` (`belt size [CELL...]`, about 1 min on 8 cores; not part of `make test`) searches
+P/N, folds and the buffer first stage of every inv/buf/clkinv on extracted layouts (FO4 for
+inverters, delay at d x 10 fF for buffers, output nfet width fixed by the drive) and writes
+`reports/sizing.md`; `cells/belt.prs` holds the winners (`belt.sizing.CELL_WINNERS`).
+`belt size --report-only` rewrites the report from `build/sizing/search/*/results.json`.
+
+## Liberty and datasheets
+
+`make liberty` (`belt liberty [--corner tt ss ff] [--no-cache] [--bench] [--cpus 0,1]`) rebuilds the
+GDS from the spec, C-extracts every cell (Magic, cthresh 0, no R; card order canonicalised) and
+writes `lib/sky130_belt_sc_16t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` (kit sections tt
+1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C). NLDM 7x7 tables per arc: input transition
+0.01-1.5 ns (ideal ramp, measured 20-80 %) x load 0.0005-0.2 pF; cell_rise/cell_fall at 50 %,
+rise/fall_transition 20-80 % (`slew_*_threshold_pct` 20/80, `slew_derate_from_library` 1).
+Internal energy = energy from VPWR in the transition minus C_load V^2/2 (pJ, as the kit's files).
+Pin capacitance = input charge per swing / VDD (rise and fall separately). Leakage per input state
+at the DC point (nW). Units 1ns, 1pF, 1V, 1mA, 1kohm, 1nW. Area from the LEF SIZE (read
+`lib/*.lef`: run `make lef` first after a layout change). tap/fill/decap are `dont_use`; tiehi/tielo
+have functions "1"/"0". Each corner is 14 fixed ngspice sessions (per load, cells in two halves:
+the numbers do not depend on the core count), run nproc at a time, models loaded once per
+session; results are cached under `build/liberty/sim/` keyed on the deck text, i.e. on the
+extracted netlists, so an unchanged layout reruns in ~2 s and a changed one reruns everything.
+`belt liberty --bench` times an uncached run.
+
+`make datasheets` (`belt datasheet`) writes `docs/datasheets/<cell>.md` and `<cell>.png` (layout,
+320x420, ~7-16 KB) and an index: pins and capacitance, area, FO4 at tt and ss beside the kit's
+nearest cell (both extracted), the FO4 the Liberty tables predict, output-stage Wp/Wn read from
+the extracted netlist, tpHL/tpLH at FO4, skew and rise/fall difference at the rated load (the
+clock cells' 10 % target), cell_rise/cell_fall tables at tt and ss, and internal energy.
+
+`tests/test_liberty.py`: committed files equal a regeneration; one arc per cell re-simulated
+without cache at a table point and at a mid-square point (bilinear, as STA) within 10 % at tt and
+ss; a copy with one delay table halved is caught; LEF and Liberty agree (cells, pins, area);
+OpenSTA reads every file without warnings, and its path through a 5-cell chain
+(`tests/cases/liberty/`) equals the tables evaluated by hand. `tests/test_datasheet.py`: pages
+regenerate; FO4 within 10 % of the Liberty prediction; layout P/N = spec.
+
+## Sign-off gate
+
+`make test` ends with a sign-off table (stage, PASS/FAIL, tests, cells checked, errors found,
+time; drills caught / expected), also in `build/signoff/summary.md`; a whole run that is not PASS
+(a stage or drill failed, skipped or missing) exits 1. `tests/test_function.py`: ngspice on the
+C-extracted netlists gives each cell's Verilog function at tt and ss, ties within 1 % of their
+rail. `tests/test_signoff.py`: buf_8 inner-node cut fails LVS; the library has no multi-input
+cell (so no swapped-input drill yet). CI budget, fresh clone, 227 tests: `make test` 120 s on 8
+cores, 287 s with `taskset -c 0,1` (limit 60 min on 2 cores); see `reports/signoff.md`.

@@ -16,36 +16,39 @@ Netlist `tests/cases/block/belt_block.v` (generated from `cells/belt.prs`), Tcl 
 
 | figure | value |
 |---|---|
-| die | 99.75 x 99.75 um |
-| core | 86.02 x 81.60 um |
-| utilisation (logic + tie cells / core) | 52.9 % |
-| wirelength (detailed route) | 5289 um |
+| die | 100.88 x 100.88 um |
+| core | 86.94 x 81.60 um |
+| utilisation (logic + tie cells / core) | 53.7 % |
+| wirelength (detailed route) | 5069 um |
 | tap cells (tapcell -distance 14.72, and at both row ends) | 72 |
-| instances | 561 |
+| instances | 569 |
 
-Instances per cell: buf_12 13, buf_16 14, buf_2 13, buf_4 13, buf_8 13, clkbuf_16 13, clkbuf_4 13, clkbuf_8 13, clkinv_4 13, clkinv_8 13, decap_4 54, decap_8 98, fill_1 70, fill_2 54, inv_1 15, inv_12 13, inv_16 13, inv_2 13, inv_4 13, inv_8 13, tap 72, tiehi 1, tielo 1.
+Instances per cell: buf_12 13, buf_16 14, buf_2 13, buf_4 13, buf_8 13, clkbuf_16 13, clkbuf_4 13, clkbuf_8 13, clkinv_4 13, clkinv_8 13, decap_4 47, decap_8 97, fill_1 75, fill_2 65, inv_1 15, inv_12 13, inv_16 13, inv_2 13, inv_4 13, inv_8 13, tap 72, tiehi 1, tielo 1.
 
 | step | seconds |
 |---|---|
-| library views | 0.19 |
-| openroad read | 0.01 |
+| library views | 0.16 |
+| openroad read | 0.02 |
 | openroad floorplan | 0.00 |
 | openroad tapcell | 0.00 |
 | openroad pdn | 0.01 |
-| openroad place | 0.13 |
-| openroad global_route | 0.06 |
-| openroad detailed_route | 2.72 |
+| openroad place | 0.10 |
+| openroad global_route | 0.07 |
+| openroad detailed_route | 3.74 |
 | openroad parasitics | 0.02 |
 | openroad write | 0.02 |
-| openroad total | 3.12 |
-| merge GDS | 1.46 |
-| LVS | 1.06 |
-| Magic DRC | 1.89 |
-| KLayout DRC | 5.24 |
-| STA | 0.00 |
+| openroad total | 4.14 |
+| merge GDS | 1.92 |
+| LVS | 1.22 |
+| Magic DRC | 2.68 |
+| KLayout DRC | 5.45 |
+| STA | 0.11 |
 | picture | 0.29 |
-| total | 10.31 |
+| total | 12.09 |
 
 ## Timing (OpenSTA, OpenROAD-extracted SPEF, `tests/cases/block/belt_block.sdc`)
 
-Not run: no Liberty file in `lib/` yet (`sky130_belt_sc_16t__tt_025C_1v80.lib`, `sky130_belt_sc_16t__ss_100C_1v60.lib`).
+| corner | max arrival ns | min arrival ns | worst setup slack ns | worst hold slack ns |
+|---|---|---|---|---|
+| tt | 1.192 | 0.786 | 3.308 | 1.286 |
+| ss | 1.460 | 0.887 | 3.040 | 1.387 |

@@ -12,9 +12,12 @@ Last column: Magic on the cell alone, rules other than the tap rules (nwell.4, L
 | sky130_belt_sc_16t__buf_16 (5.98) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__buf_2 (2.30) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__buf_4 (2.76) | 0 | 0 | - | - |
-| sky130_belt_sc_16t__buf_8 (3.68) | 0 | 0 | - | - |
+| sky130_belt_sc_16t__buf_8 (4.14) | 0 | 0 | - | - |
+| sky130_belt_sc_16t__clkbuf_16 (5.06) | 0 | 0 | - | - |
+| sky130_belt_sc_16t__clkbuf_4 (2.76) | 0 | 0 | - | - |
+| sky130_belt_sc_16t__clkbuf_8 (4.14) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__clkinv_4 (2.30) | 0 | 0 | - | - |
-| sky130_belt_sc_16t__clkinv_8 (3.22) | 0 | 0 | - | - |
+| sky130_belt_sc_16t__clkinv_8 (4.14) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__decap_4 (1.84) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__decap_8 (3.68) | 0 | 0 | - | - |
 | sky130_belt_sc_16t__fill_1 (0.46) | 0 | 0 | - | - |
@@ -32,7 +35,7 @@ Last column: Magic on the cell alone, rules other than the tap rules (nwell.4, L
 
 ## Abutment arrays
 
-A walk of 442 cells in which all 441 ordered pairs (self-pairs included) stand side by side, cut into row segments of <= 20 um with a tap at each end; each segment placed as is and flipped (M0) in the row above, rows sharing rails; 8 segments per top: 9 tops, 1296 instances.
+A walk of 577 cells in which all 576 ordered pairs (self-pairs included) stand side by side, cut into row segments of <= 20 um with a tap at each end; each segment placed as is and flipped (M0) in the row above, rows sharing rails; 8 segments per top: 13 tops, 1776 instances.
 
 | array (um) | Magic | KLayout | reasons |
 |---|---|---|---|
@@ -42,9 +45,13 @@ A walk of 442 cells in which all 441 ordered pairs (self-pairs included) stand s
 | ARRAY_3 (22.00 x 87.52) | 0 | 0 | - |
 | ARRAY_4 (22.00 x 87.52) | 0 | 0 | - |
 | ARRAY_5 (22.00 x 87.52) | 0 | 0 | - |
-| ARRAY_6 (22.00 x 87.52) | 0 | 0 | - |
+| ARRAY_6 (21.08 x 87.52) | 0 | 0 | - |
 | ARRAY_7 (22.00 x 87.52) | 0 | 0 | - |
-| ARRAY_8 (21.54 x 54.88) | 0 | 0 | - |
+| ARRAY_8 (20.62 x 87.52) | 0 | 0 | - |
+| ARRAY_9 (22.00 x 87.52) | 0 | 0 | - |
+| ARRAY_10 (22.00 x 87.52) | 0 | 0 | - |
+| ARRAY_11 (22.00 x 87.52) | 0 | 0 | - |
+| ARRAY_12 (21.54 x 87.52) | 0 | 0 | - |
 
 ## Not a kit cell
 
@@ -52,13 +59,13 @@ diff 65/20, poly 66/20 and met1 68/20 XOR-ed against every sky130_fd_sc_hd cell 
 
 ## Wall times
 
-8 cores, 8 jobs. Slowest DRC jobs: klayout ALL 4.3 s, magic chunk1 2.1 s, magic chunk2 1.9 s.
+8 cores, 8 jobs. Slowest DRC jobs: klayout ALL 6.6 s, magic chunk2 2.6 s, magic chunk3 2.5 s.
 
 | step | s |
 |---|---|
 | test layouts | 0.0 |
-| DRC, Magic and KLayout in parallel | 4.3 |
-| kit XOR | 0.1 |
-| pictures | 0.8 |
+| DRC, Magic and KLayout in parallel | 6.6 |
+| kit XOR | 0.2 |
+| pictures | 1.2 |
 
-Pictures: 21 PNG files in `build/png`.
+Pictures: 24 PNG files in `build/png`.

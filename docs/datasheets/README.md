@@ -1,0 +1,35 @@
+# sky130_belt_sc_16t datasheets
+
+Written by `belt datasheet` (`make datasheets`) from the extracted layouts, `lib/*.lib` and the FO4 bench; layout pictures rendered with the kit's layer colours.
+
+| cell | function | area um2 | FO4 tt ps | kit cell | kit FO4 tt ps |
+|---|---|---|---|---|---|
+| [inv_1](inv_1.md) | (!A) | 7.507 | 83.8 | hd:inv_1 | 100.6 |
+| [inv_2](inv_2.md) | (!A) | 7.507 | 76.8 | hd:inv_2 | 94.9 |
+| [inv_4](inv_4.md) | (!A) | 10.01 | 73.9 | hd:inv_4 | 97.0 |
+| [inv_8](inv_8.md) | (!A) | 12.51 | 73.1 | hd:inv_8 | 97.0 |
+| [inv_12](inv_12.md) | (!A) | 17.52 | 73.0 | hd:inv_12 | 97.0 |
+| [inv_16](inv_16.md) | (!A) | 22.52 | 73.0 | hd:inv_16 | 95.9 |
+| [buf_2](buf_2.md) | (A) | 12.51 | 94.5 | hd:buf_2 | 126.0 |
+| [buf_4](buf_4.md) | (A) | 15.01 | 102.6 | hd:buf_4 | 124.7 |
+| [buf_8](buf_8.md) | (A) | 22.52 | 84.9 | hd:buf_8 | 110.3 |
+| [buf_12](buf_12.md) | (A) | 27.53 | 87.9 | hd:buf_12 | 110.1 |
+| [buf_16](buf_16.md) | (A) | 32.53 | 84.1 | hd:buf_16 | 109.5 |
+| [clkinv_4](clkinv_4.md) | (!A) | 12.51 | 80.9 | hd:clkinv_4 | 109.8 |
+| [clkinv_8](clkinv_8.md) | (!A) | 22.52 | 80.7 | hd:clkinv_8 | 109.4 |
+| [clkbuf_4](clkbuf_4.md) | (A) | 15.01 | 102.3 | hd:clkbuf_4 | 134.2 |
+| [clkbuf_8](clkbuf_8.md) | (A) | 22.52 | 110.5 | hd:clkbuf_8 | 127.7 |
+| [clkbuf_16](clkbuf_16.md) | (A) | 27.53 | 90.1 | hd:clkbuf_16 | 126.7 |
+
+Physical cells (no timing; `dont_use` except the tie cells):
+
+| cell | area um2 | Liberty |
+|---|---|---|
+| tap | 5.005 | dont_use |
+| fill_1 | 2.502 | dont_use |
+| fill_2 | 5.005 | dont_use |
+| fill_4 | 10.01 | dont_use |
+| decap_4 | 10.01 | dont_use |
+| decap_8 | 20.02 | dont_use |
+| tiehi | 10.01 | HI function "1" |
+| tielo | 10.01 | LO function "0" |

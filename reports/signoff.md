@@ -1,0 +1,82 @@
+# Sign-off gate (issue 8)
+
+`make test` ends with a sign-off table (`tests/conftest.py`, hook `pytest_terminal_summary`), also
+written to `build/signoff/summary.md` (a run of selected files or `-k`/`-m`: `summary_partial.md`).
+One row per stage (stage = test files, see `STAGES`), its verdict, tests passed/failed/skipped,
+cells checked and errors found (from the `record` fixture the main whole-library checks call),
+drills recorded, and the stage time (sum of its tests' setup+call+teardown durations over all
+workers), plus the wall clock of the whole run. A drills row shows **drills caught / drills
+expected**: the issue 8 drills listed in `DRILLS` (a Liberty pattern `test_liberty.py::*drill*`)
+plus any test named `*drill*`. A drill is caught when all its items pass.
+Verdict: PASS (every stage passed, every drill caught), FAIL, or INCOMPLETE (a stage or drill
+skipped or not run). **A whole run whose verdict is not PASS exits with status 1**, so a skipped
+tool or a deleted drill test fails CI even though no test failed.
+
+Table of a fresh clone, `make lib && make test`, 8 CPUs (227 tests):
+
+| stage | verdict | tests pass/fail/skip | cells checked | errors found | drills recorded | time s |
+|---|---|---|---|---|---|---|
+| netlist | PASS | 68/0/0 | 16 | 0 | 9 | 46.1 |
+| layout | PASS | 11/0/0 | 24 | 0 | - | 2.3 |
+| DRC | PASS | 15/0/0 | 24 | 0 | 2 | 59.3 |
+| XOR | PASS | 2/0/0 | - | 0 | - | 0.8 |
+| LVS | PASS | 9/0/0 | 24 | 0 | 2 | 22.0 |
+| extraction/char | PASS | 80/0/0 | 16 | 0 | - | 247.5 |
+| function (ngspice vs Verilog) | PASS | 6/0/0 | 18 | 0 | 1 | 3.5 |
+| views LEF/Verilog/Liberty | PASS | 29/0/0 | 18 | 0 | 4 | 237.6 |
+| block | PASS | 3/0/0 | 23 | 0 | - | 18.1 |
+| sign-off gate | PASS | 4/0/0 | 18 | 0 | 1 | 2.7 |
+| **drills** | PASS | caught **12/12** | | | | |
+
+## Drills added here
+
+- **Inner node cut (LVS)**, `tests/test_signoff.py::test_drill_inner_node_cut_fails_lvs`:
+  `belt.signoff.cut_inner_node` finds buf_8's inter-stage li1 (the li1 holding a poly gate contact
+  but no input label), cuts a 0.2 um slit across it just above the N diffusion (y 1.785-1.985) in
+  a GDS copy, and checks the node is now 2 li1 pieces (stage-1 nfet drain vs pfet drain + stage-2
+  gates). netgen: "Netlists do not match", 10/10 devices, one more extracted net; the same copy
+  with no slit matches.
+- **Two inputs of an asymmetric cell swapped**: not applicable. The library has no multi-input
+  cell (every cell has at most one input: 16 logic cells with A, tiehi/tielo with none; physical
+  cells none). `test_signoff.py::test_library_has_no_multi_input_cell` asserts this from the CDL
+  PININFO and the Verilog module ports, so it fails as soon as a multi-input cell appears,
+  the moment to write that drill.
+
+## Function of the extracted cells (issue 8 item 4)
+
+`tests/test_function.py`: the GDS is built, every cell with an output pin in the CDL (16 logic,
+tiehi, tielo) is Magic-extracted C-only (cthresh 0, no R: caps checked present, no R cards),
+and all go into one ngspice transient per corner (tt 1.80 V 25 C, ss 1.60 V 100 C), each input
+vector held 2 ns (0.1 ns ramps), outputs read 0.1 ns before the vector ends. The reference is
+the Verilog model, run in Icarus over the same vectors (`belt.signoff.verilog_truth`). A level
+passes only within 1 % of VDD of the model's rail (x/z never passes). Measured: all 34 logic
+points and both ties pass at both corners; worst logic low 0.44 uV (tt) / 3.8 uV (ss), highs at
+VDD to the printed digits; tiehi = 1.8 / 1.6 V, tielo ~1e-16 V. Drill: buf_8's model made
+inverting is caught on exactly buf_8's two vectors. Timing vs Liberty is test_liberty's job.
+Runtime ~4 s (extraction 0.5 s, each corner 0.7 s).
+
+## CI budget
+
+Fresh clone of the working tree (git clone + the uncommitted files of 2026-12-16 03:5x), 227
+tests, on this 8-core machine while other jobs were running (numbers vary by about 2x with load):
+
+| | make lib | make test | make test alone (no make lib) |
+|---|---|---|---|
+| 8 cores | 30 s | 120 s | 120 s (venv from PyPI included) |
+| 2 cores (`taskset -c 0,1`) | 31 s | 287 s | 318 s |
+
+An earlier 2-core run under heavier load took 538 s. Limit 60 min on 2 cores: met with a margin
+of about 6x. The biggest stage times are extraction/char (test_characterize, test_postlayout) and
+the Liberty re-simulations.
+
+`make test` alone on a fresh clone works: `test: setup` creates the venv and every test builds
+the GDS and extractions it needs under its own temp dir; the committed `lib/` views are the
+references. No Makefile change was needed.
+
+**Blocker found (not in my files):** on a fresh clone at 8 workers, `belt/characterize.py`
+`run_session` wrote the deck and the pruned model file (`_write_deck`) *before* taking the
+`.lock`, so two xdist workers sharing `build/char/<corner>` overwrote each other's files while
+ngspice read them ("unknown subckt ... nfet_01v8", "fatal error in ngspice"): 1-7 errors in 4 of
+4 fresh 8-core runs, never on 2 cores or a warm tree. Taking the lock before `_write_deck`
+(`build/signoff/characterize_lock.patch`, 6 lines) fixed it; the 8-core and 2-core figures above
+are with that patch applied in the clone.
