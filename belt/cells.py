@@ -17,20 +17,19 @@ from . import config as config_mod
 from . import spec as spec_mod
 from .errors import BeltError
 from .pcells import box, fet_geometry, insert, place
-from .rules import L, R, TEMPLATE, snap
+from .rules import DBU, GRID, L, R, TEMPLATE, snap
 
 T = TEMPLATE
 ROOT = Path(__file__).resolve().parent.parent
-DBU = 0.001
 PAD_HALF = snap(R["licon.1"] / 2 + R["licon.8"])      # poly pad half width in x: 0.135
-LI_HALF = snap(R["li.1"] / 2)                         # 0.085
+LI_HALF = T.LI_HALF                                   # 0.085
 PIN_CLEAR = snap(2 * LI_HALF + R["li.3"])             # li1 column centre to centre: 0.34
 YA = (snap(T.YN_TOP + T.A_LO), snap(T.YN_TOP + T.A_HI))  # A-track (gate pads)
 YY = (snap(T.YN_TOP + T.Y_LO), snap(T.YN_TOP + T.Y_HI))  # Y-track (outputs)
 YA_LICON = snap(T.YN_TOP + T.A_LICON)
 
 # Physical cells: name -> (sites, devices (name, d, g, s, b, model, w, l), pins).
-TIE_W = 0.42
+TIE_W, TIE_L = T.W_MIN, T.L_MIN
 DECAP_D = snap(R["poly.1a"] + R["poly.2"])            # N/P gate offset in a decap: 0.36
 
 
@@ -40,10 +39,10 @@ def _decap_l(sites):
 
 PHYSICAL = {
     "tap": (2, [], []), "fill_1": (1, [], []), "fill_2": (2, [], []), "fill_4": (4, [], []),
-    "tiehi": (4, [("XM0", "lo", "HI", "VGND", "VNB", "n", TIE_W, 0.15),
-                  ("XM1", "HI", "lo", "VPWR", "VPB", "p", TIE_W, 0.15)], ["HI"]),
-    "tielo": (4, [("XM0", "LO", "hi", "VGND", "VNB", "n", TIE_W, 0.15),
-                  ("XM1", "hi", "LO", "VPWR", "VPB", "p", TIE_W, 0.15)], ["LO"]),
+    "tiehi": (4, [("XM0", "lo", "HI", "VGND", "VNB", "n", TIE_W, TIE_L),
+                  ("XM1", "HI", "lo", "VPWR", "VPB", "p", TIE_W, TIE_L)], ["HI"]),
+    "tielo": (4, [("XM0", "LO", "hi", "VGND", "VNB", "n", TIE_W, TIE_L),
+                  ("XM1", "hi", "LO", "VPWR", "VPB", "p", TIE_W, TIE_L)], ["LO"]),
     "decap_4": (4, [("XM0", "VGND", "VPWR", "VGND", "VNB", "n", T.WN_MAX, _decap_l(4)),
                     ("XM1", "VPWR", "VGND", "VPWR", "VPB", "p", T.WP_MAX, _decap_l(4))], []),
     "decap_8": (8, [("XM0", "VGND", "VPWR", "VGND", "VNB", "n", T.WN_MAX, _decap_l(8)),
@@ -124,10 +123,11 @@ class _Draw:
             r = box(0, y - T.RAIL_W / 2, w, y + T.RAIL_W / 2)
             top.shapes(lab("met1_pin")).insert(r)
             top.shapes(lab("met1_label")).insert(db.DText(net, db.DTrans(db.DVector(T.SITE / 2, y))))
-        top.shapes(lab("nwell_pin")).insert(box(0.145, h - R["li.1"], 0.315, h))
-        top.shapes(lab("nwell_label")).insert(db.DText("VPB", db.DTrans(db.DVector(T.SITE / 2, h - 0.085))))
-        top.shapes(lab("pwell_pin")).insert(box(0.145, -0.085, 0.315, 0.085))
-        top.shapes(lab("pwell_label")).insert(db.DText("VNB", db.DTrans(db.DVector(T.SITE / 2, 0))))
+        px, ph = T.WELL_PIN_X, LI_HALF
+        top.shapes(lab("nwell_pin")).insert(box(px - ph, h - 2 * ph, px + ph, h))
+        top.shapes(lab("nwell_label")).insert(db.DText("VPB", db.DTrans(db.DVector(px, h - ph))))
+        top.shapes(lab("pwell_pin")).insert(box(px - ph, -ph, px + ph, ph))
+        top.shapes(lab("pwell_label")).insert(db.DText("VNB", db.DTrans(db.DVector(px, 0))))
         return top
 
 
@@ -224,12 +224,12 @@ def _logic_cell(layout, cell):
         li_min = T.EDGE_LI if prev is None else snap(prev["li"] + R["li.3"])
         s = max(diff_min, snap(poly_min - T.SD_END))
         found = None
-        for step in range(200):       # slide right on the 5 nm grid until a pad spot fits
-            x0 = snap(s + step * 0.005)
+        for step in range(round(T.PAD_SLIDE / GRID)):   # slide right on the grid until a pad fits
+            x0 = snap(s + step * GRID)
             sd = [snap(x0 + r) for r in sd_rel]
             drains = sd[1::2]
             g0, g1 = snap(x0 + T.SD_END), snap(x0 + width - T.SD_END)
-            for g in _grid_points(x0 - 1.0, x0 + width):
+            for g in _grid_points(x0 - T.PAD_SLIDE, x0 + width):
                 bar_l = min(g - PAD_HALF, g0)
                 if bar_l < poly_min - 1e-9 or g - LI_HALF < li_min - 1e-9:
                     continue

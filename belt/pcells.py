@@ -92,7 +92,7 @@ def cuts_geometry(layer, w, h, enc_x=-1.0, enc_y=-1.0):
     """Cut array (licon or mcon) filling a w x h landing, bottom-left at (0,0). Enclosures
     default to the layer below's (licon: licon.5a; mcon: ct.4 = 0); pass them for poly pads."""
     size, space, enc = {"licon": (R["licon.1"], R["licon.2"], R["licon.5a"]),
-                        "mcon": (R["ct.1"], R["ct.2"], 0.0)}[layer]
+                        "mcon": (R["ct.1"], R["ct.2"], R["ct.4"])}[layer]
     ex, ey = (enc if enc_x < 0 else enc_x), (enc if enc_y < 0 else enc_y)
     return [(layer, c) for c in cut_array(box(0, 0, w, h), size, space, ex, ey)], {}
 
@@ -139,7 +139,7 @@ S, D, I, B = (db.PCellDeclarationHelper.TypeString, db.PCellDeclarationHelper.Ty
 
 class FET(_Base):
     GEOM = staticmethod(fet_geometry)
-    PARAMS = (("typ", S, "n"), ("w", D, 0.42), ("l", D, 0.15), ("nf", I, 1), ("sd", D, T.SD_IN),
+    PARAMS = (("typ", S, "n"), ("w", D, T.W_MIN), ("l", D, T.L_MIN), ("nf", I, 1), ("sd", D, T.SD_IN),
               ("flavor", S, "svt"), ("poly_bot", D, R["poly.8"]), ("poly_top", D, R["poly.8"]),
               ("implant", B, True), ("well", B, False), ("contacts", B, True),
               ("end", D, T.SD_END))
@@ -153,8 +153,8 @@ class TAP(_Base):
 
 class CUTS(_Base):
     GEOM = staticmethod(cuts_geometry)
-    PARAMS = (("layer", S, "licon"), ("w", D, 0.17), ("h", D, 0.17), ("enc_x", D, -1.0),
-              ("enc_y", D, -1.0))
+    PARAMS = (("layer", S, "licon"), ("w", D, R["licon.1"]), ("h", D, R["licon.1"]),
+              ("enc_x", D, -1.0), ("enc_y", D, -1.0))
 
 
 class RAIL(_Base):

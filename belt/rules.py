@@ -6,6 +6,7 @@ and the KLayout sky130A_mr.drc deck; see /work/shared/notes/toolflow.md section 
 import math
 
 GRID = 0.005  # manufacturing grid
+DBU = 0.001   # GDS database unit (um)
 
 R = {
     # poly
@@ -18,6 +19,7 @@ R = {
     "difftap.1": 0.15,  # width
     "difftap.2": 0.36,  # transistor width inside areaid.sc (0.42 outside, and for lvt)
     "difftap.2.lvt": 0.42,
+    "difftap.2.out": 0.42,  # transistor width outside areaid.sc (general rule)
     "difftap.3": 0.27,  # diff/tap spacing
     "difftap.8": 0.18,  # nwell encloses pdiff
     "difftap.9": 0.34,  # ndiff to nwell
@@ -51,6 +53,7 @@ R = {
     # mcon / met1
     "ct.1": 0.17,
     "ct.2": 0.19,
+    "ct.4": 0.0,        # li1 enclosure of mcon
     "m1.1": 0.14,
     "m1.2": 0.14,
     "m1.4": 0.03,
@@ -128,6 +131,16 @@ class TEMPLATE:
     NWELL_EXT = 0.19
     TAP_H = 0.5                 # tap strip height (x 0.17 wide >= nsd.10b area)
     TAP_W = R["licon.1"]
+    # Default / tie-cell transistor: the general minimum W and L (FET PCell default).
+    W_MIN = R["difftap.2.out"]                                     # 0.42
+    L_MIN = R["poly.1a"]                                           # 0.15
+    LI_HALF = snap(R["li.1"] / 2)                                  # 0.085: half li1 column
+    # Well pins (VPB, VNB): one li1 column at the first rail mcon (x = SITE/2); VPB from the
+    # cell top down li.1, VNB centred on VGND.
+    WELL_PIN_X = SITE / 2                                          # 0.23
+    # Gate-pad search in a logic stage: the stage slides right on GRID by up to PAD_SLIDE,
+    # and pad grid points are tried from PAD_SLIDE left of the diff.
+    PAD_SLIDE = 1.0
 
 
 def _check_template():

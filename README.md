@@ -14,13 +14,28 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 
 | path | what |
 |---|---|
-| `cells/belt.prs` | the spec: one production-rule line per cell |
+| `cells/belt.prs` | the spec: one production-rule line per cell (inv, buf, clkinv, clkbuf) |
+| `cells/physical.cdl` | hand-written CDL of tiehi, tielo, decap_4, decap_8 (appended to the library CDL) |
 | `configs/sky130.conf` | prs2net-style config (lambda 75 nm, N 6 / P 10 lambda, L 2 lambda, p_n_ratio 1.512) |
-| `belt/` | the package: `config` (config file), `spec` (parser), `netlist` (CDL writer), `cli` |
-| `lib/` | committed views: `sky130_belt_sc_16t.cdl` (later .lef, .v, one .lib per corner) |
-| `reports/` | short committed reports (`config_check.md`, ...) |
-| `build/` | everything built (GDS in `build/gds/`); git-ignored |
+| `belt/` | the package, one module per flow step (below) |
+| `lib/` | committed views: `.cdl`, `.v`, `.lef`, one `sky130_belt_sc_16t__<corner>.lib` per corner |
+| `reports/` | short committed reports, each stating how its figures were obtained |
+| `docs/datasheets/` | one datasheet per cell with its layout picture |
+| `build/` | everything built (GDS in `build/gds/`, extraction, decks, routed block); git-ignored |
 | `tests/cases/` | inputs we wrote; `tests/fixtures/` files from elsewhere |
+
+| module | step |
+|---|---|
+| `config`, `spec`, `netlist`, `netcheck` | config file, spec parser, CDL writer, independent CDL-vs-spec check |
+| `rules`, `pcells`, `cells` | kit rule table and template, our klayout.db PCells, cell assembly and GDS |
+| `verify`, `extract`, `lvs`, `signoff` | DRC (Magic, KLayout), kit XOR, pictures; Magic extraction; netgen LVS; gate helpers |
+| `characterize`, `postlayout`, `sizing` | ngspice engine and FO4 reports; extracted ours vs kit; best-delay search |
+| `views`, `datasheet` | Verilog, LEF and Liberty writers; datasheets |
+| `block` | OpenROAD place and route of a block using every cell, and its sign-off |
+
+Flow steps are Makefile targets in order: `setup config netlist check-netlist verilog gds drc lvs
+lef pictures char postlayout liberty datasheets block` (`make lib` runs all of them); `make size`
+reruns the sizing search and `make bench` times the ngspice sessions.
 
 ## Spec syntax
 
