@@ -3,7 +3,6 @@ placed and routed by OpenROAD, merged to GDS and signed off with Magic/KLayout D
 and (when the Liberty files exist) OpenSTA."""
 import os
 import re
-import subprocess
 import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,8 @@ from pathlib import Path
 from . import LIBRARY, cell_name
 from . import config as config_mod
 from . import spec as spec_mod
+from . import tools
+from .tools import nproc
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,10 +36,6 @@ def flow_home():
     if not (p / "platforms/sky130hd").is_dir():
         raise BeltError(f"FLOW_HOME ({p}) has no platforms/sky130hd")
     return p
-
-
-def nproc():
-    return len(os.sched_getaffinity(0))
 
 
 # ---------------------------------------------------------------- the structural netlist
@@ -106,23 +103,8 @@ def verilog_counts(text):
 # ---------------------------------------------------------------- helpers
 def _run(cmd, what, cwd, log, env=None):
     t0 = time.monotonic()
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT,
-                           stdin=subprocess.DEVNULL, env=env)
-    except FileNotFoundError:
-        raise BeltError(f"{cmd[0]} not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise BeltError(f"{what} timed out after {TIMEOUT} s")
-    Path(log).write_text(p.stdout + p.stderr)
+    p = tools.run(cmd, cwd, what, TIMEOUT, log, env)
     return p.stdout + p.stderr, time.monotonic() - t0
-
-
-def _pdk(*parts):
-    root = os.environ.get("PDK_ROOT")
-    p = Path(root or "/nonexistent", "sky130A", *parts)
-    if not root or not p.exists():
-        raise BeltError(f"kit file missing (PDK_ROOT={root}): {p}")
-    return p
 
 
 # ---------------------------------------------------------------- steps
@@ -247,9 +229,9 @@ def lvs(out, gds, lib, ref_v):
     lay = d / f"{TOP}.spice"
     lay.unlink(missing_ok=True)
     (d / "ext.tcl").write_text(MAGIC_EXT.format(gds=gds, top=TOP, dir=d))
-    _, t1 = _run(["magic", "-dnull", "-noconsole", "-rcfile",
-                  str(_pdk("libs.tech/magic/sky130A.magicrc")), str(d / "ext.tcl")],
-                 "magic extraction", d, d / "ext.log")
+    t0 = time.monotonic()
+    tools.run_magic(d / "ext.tcl", d, TIMEOUT, d / "ext.log", "magic extraction")
+    t1 = time.monotonic() - t0
     if not lay.is_file():
         return False, f"Magic wrote no netlist (see {d}/ext.log)", t1
     ok, why, t2 = compare(d, lay, lib / "block_ref.cdl", ref_v)
@@ -308,7 +290,7 @@ def picture(gds, png, size=(1200, 1200)):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(_pdk("libs.tech/klayout/tech/sky130A.lyp")))
+    view.load_layer_props(str(tools.pdk_path("libs.tech/klayout/tech/sky130A.lyp")))
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), *size)

@@ -12,12 +12,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import tools
+from .netlist import Subckt, read_subckts  # noqa: F401 (re-exported)
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,60 +65,6 @@ CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 
 
 
 # ---------------------------------------------------------------- netlists
-@dataclass
-class Subckt:
-    name: str
-    ports: tuple
-    body: list                   # joined card lines (no .subckt/.ends)
-    file: Path
-    line: int
-
-
-_cache = {}
-
-
-def read_subckts(path) -> dict:
-    """All .subckt blocks of a SPICE/CDL file, keyed by lower-case name (continuations joined)."""
-    path = Path(path)
-    try:
-        st = path.stat()
-        key = (str(path), st.st_mtime_ns)
-        if key in _cache:
-            return _cache[key]
-        text = path.read_text(errors="replace")
-    except OSError as e:
-        raise BeltError(f"cannot read netlist: {e.strerror}", str(path))
-    cards = []                   # (line number, text)
-    for n, raw in enumerate(text.splitlines(), 1):
-        s = raw.strip()
-        if s.startswith("+") and cards:
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + s[1:].strip())
-        elif s and not s.startswith("*"):
-            cards.append((n, s))
-    out, cur = {}, None
-    for n, s in cards:
-        low = s.lower()
-        if low.startswith(".subckt"):
-            if cur:
-                raise BeltError(f"nested .subckt inside {cur.name}", str(path), n)
-            tok = s.split()
-            if len(tok) < 2:
-                raise BeltError(".subckt without a name", str(path), n)
-            ports = tuple(t for t in tok[2:] if "=" not in t)
-            cur = Subckt(tok[1], ports, [], path, n)
-        elif low.startswith(".ends"):
-            if not cur:
-                raise BeltError(".ends without .subckt", str(path), n)
-            out[cur.name.lower()] = cur
-            cur = None
-        elif cur:
-            cur.body.append(s)
-    if cur:
-        raise BeltError(f".subckt {cur.name} has no .ends", str(path), cur.line)
-    _cache[key] = out
-    return out
-
-
 _FET = re.compile(r"^(?:sky130_fd_pr__)?(?:special_)?[np]fet_\S+$", re.I)
 _KEEP = ("w", "l", "ad", "as", "pd", "ps")
 
@@ -541,14 +488,8 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
                 return _finish(corner, jobs, d["raw"], d["t_load"], d["t_sim"], d["t_wall"],
                                deck, cached=True)
         t = time.monotonic()
-        try:
-            p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True,
-                               text=True, timeout=timeout,
-                               env={**os.environ, "OMP_WAIT_POLICY": "PASSIVE"})
-        except FileNotFoundError:
-            raise BeltError("ngspice not found on PATH")
-        except subprocess.TimeoutExpired:
-            raise BeltError(f"corner {corner.name}: ngspice did not finish in {timeout} s ({deck})")
+        p = tools.run(["ngspice", "-b", deck.name], wd, f"corner {corner.name}: ngspice ({deck})",
+                      timeout, env={**os.environ, "OMP_WAIT_POLICY": "PASSIVE"})
         wall = time.monotonic() - t
         log = p.stdout + "\n" + p.stderr
         (wd / "char.log").write_text(log)

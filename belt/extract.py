@@ -1,11 +1,10 @@
 """Magic extraction of cells from a GDS: LVS netlists and C / RC parasitic netlists."""
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from .errors import BeltError
+from .netlist import read_subckts
+from .tools import magicrc, pdk_root, require, run_magic  # noqa: F401 (pdk_root, magicrc re-exported)
 
 MODES = ("lvs", "c", "rc")
 # ext2spice settings per mode; thresholds are stated in reports/lvs.md.
@@ -21,17 +20,6 @@ SETTINGS = {
     "c": "cthresh 0 (every substrate and coupling capacitance), no resistance",
     "rc": "extresist all (default tolerance), cthresh 0, rthresh 0",
 }
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "sky130A").is_dir():
-        raise BeltError("PDK_ROOT is not set or has no sky130A")
-    return Path(root)
-
-
-def magicrc():
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 def _tcl_str(s):
@@ -61,12 +49,10 @@ def _script(gds, cells, modes, out_dir):
 
 def subckt_header(path, cell):
     """(name, ports) of the .subckt line for `cell` in a SPICE file (continuations joined)."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    m = re.search(rf"(?im)^\.subckt\s+({re.escape(cell)})\b([^\n]*)$", text)
-    if not m:
+    s = read_subckts(path).get(cell.lower())
+    if not s:
         raise BeltError(f"no .subckt {cell} in extracted netlist", str(path))
-    ports = [p for p in m.group(2).split() if "=" not in p]
-    return m.group(1), ports
+    return s.name, list(s.ports)
 
 
 def extract_cells(gds, cells, mode="c", out_dir="build/extract", modes=None):
@@ -82,8 +68,7 @@ def extract_cells(gds, cells, mode="c", out_dir="build/extract", modes=None):
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise BeltError("GDS file not found", str(gds))
-    if not shutil.which("magic"):
-        raise BeltError("magic is not on PATH")
+    require("magic")
     cells = list(cells)
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -92,10 +77,9 @@ def extract_cells(gds, cells, mode="c", out_dir="build/extract", modes=None):
             (out_dir / m / f"{c}.spice").unlink(missing_ok=True)
     script = out_dir / "magic_extract.tcl"
     script.write_text(_script(gds, cells, modes_l, out_dir))
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                       cwd=out_dir, capture_output=True, text=True, timeout=3600)
+    r = run_magic(script, out_dir, timeout=3600, log=out_dir / "magic_extract.log",
+                  what="magic extraction")
     log = r.stdout + r.stderr
-    (out_dir / "magic_extract.log").write_text(log)
     missing = re.findall(r"^BELT_MISSING (\S+)", log, re.M)
     if missing:
         raise BeltError(f"cell(s) not in GDS: {', '.join(missing)}", str(gds))

@@ -1,12 +1,11 @@
 """netgen LVS of Magic-extracted cells against the CDL, with a verdict parsed from netgen's report."""
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import extract
+from . import extract, tools
 from .errors import BeltError
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?")
@@ -57,7 +56,7 @@ def parse_netgen(text):
 
 
 def setup_tcl():
-    return extract.pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    return tools.pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
 
 def _compare(cell, layout, ref_block, work):
@@ -75,10 +74,9 @@ def _compare(cell, layout, ref_block, work):
         ref.write_text(f"* {cell} from the reference CDL\n" + ref_block)
         out = work / "netgen" / f"{cell}.out"
         out.unlink(missing_ok=True)
-        r = subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{ref} {cell}",
-                            str(setup_tcl()), str(out)],
-                           cwd=work, capture_output=True, text=True, timeout=600)
-        (work / "netgen" / f"{cell}.log").write_text(r.stdout + r.stderr)
+        tools.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{ref} {cell}",
+                   str(setup_tcl()), str(out)], work, f"netgen LVS of {cell}", 600,
+                  work / "netgen" / f"{cell}.log")
         text = out.read_text() if out.is_file() else ""
         ok, reason = parse_netgen(text)
         res.update(ok=ok, reason=reason, out=str(out))
@@ -152,7 +150,7 @@ KIT_EXTRACT = tuple(f"{k}_{d}" for k, ds in (("inv", (1, 2, 4, 6, 8, 12, 16)),
 
 
 def kit_paths():
-    base = extract.pdk_root() / "sky130A/libs.ref" / KIT_LIB
+    base = tools.pdk_root() / "sky130A/libs.ref" / KIT_LIB
     return base / "gds" / f"{KIT_LIB}.gds", base / "cdl" / f"{KIT_LIB}.cdl"
 
 

@@ -1,9 +1,11 @@
-"""CDL writer: one .subckt per cell, kit model names, W/L in um, atomic file output."""
+"""CDL writer (one .subckt per cell, kit model names, W/L in um, atomic file output) and reader."""
 import os
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import LIBRARY
+from .errors import BeltError
 
 
 def cell_cdl(cell) -> str:
@@ -38,3 +40,57 @@ def write_atomic(path, text):
     except BaseException:
         os.unlink(tmp)
         raise
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: tuple
+    body: list                   # joined card lines (no .subckt/.ends)
+    file: Path
+    line: int
+
+
+_cache = {}
+
+
+def read_subckts(path) -> dict:
+    """All .subckt blocks of a SPICE/CDL file, keyed by lower-case name (continuations joined)."""
+    path = Path(path)
+    try:
+        st = path.stat()
+        key = (str(path), st.st_mtime_ns, st.st_size)
+        if key in _cache:
+            return _cache[key]
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise BeltError(f"cannot read netlist: {e.strerror}", str(path))
+    cards = []                   # (line number, text)
+    for n, raw in enumerate(text.splitlines(), 1):
+        s = raw.strip()
+        if s.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + s[1:].strip())
+        elif s and not s.startswith("*"):
+            cards.append((n, s))
+    out, cur = {}, None
+    for n, s in cards:
+        low = s.lower()
+        if low.startswith(".subckt"):
+            if cur:
+                raise BeltError(f"nested .subckt inside {cur.name}", str(path), n)
+            tok = s.split()
+            if len(tok) < 2:
+                raise BeltError(".subckt without a name", str(path), n)
+            ports = tuple(t for t in tok[2:] if "=" not in t)
+            cur = Subckt(tok[1], ports, [], path, n)
+        elif low.startswith(".ends"):
+            if not cur:
+                raise BeltError(".ends without .subckt", str(path), n)
+            out[cur.name.lower()] = cur
+            cur = None
+        elif cur:
+            cur.body.append(s)
+    if cur:
+        raise BeltError(f".subckt {cur.name} has no .ends", str(path), cur.line)
+    _cache[key] = out
+    return out

@@ -5,11 +5,10 @@ import csv
 import io
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import LIBRARY, characterize as ch, extract
+from . import LIBRARY, characterize as ch, extract, tools
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +23,7 @@ CONFIG_PN = 1.512                # configs/sky130.conf p_n_ratio
 
 
 def _kit_lef():
-    return extract.pdk_root() / f"sky130A/libs.ref/{KIT}/lef/{KIT}.lef"
+    return tools.pdk_root() / f"sky130A/libs.ref/{KIT}/lef/{KIT}.lef"
 
 
 def lef_sizes(path):
@@ -214,13 +213,9 @@ def run_static(corner, ext, out=BUILD):
         "echo BELT_STATIC_DONE", ".endc", ".end", ""])
     (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (wd / "static.sp").write_text(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", "static.sp"], cwd=wd, capture_output=True,
-                           text=True, timeout=600)
-    except FileNotFoundError:
-        raise BeltError("ngspice not found on PATH")
+    p = tools.run(["ngspice", "-b", "static.sp"], wd, f"corner {corner.name}: static deck", 600,
+                  wd / "static.log")
     log = p.stdout + p.stderr
-    (wd / "static.log").write_text(log)
     got = {k.lower(): float(x) for k, x in re.findall(rf"^(\w+)\s*=\s*({ch._NUM})", log, re.M)}
     missing = [k for k in meas if k.lower() not in got or not math.isfinite(got[k.lower()])]
     if "BELT_STATIC_DONE" not in log or missing:

@@ -3,10 +3,9 @@
 import itertools
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from . import characterize as ch
+from . import characterize as ch, tools
 from .errors import BeltError
 from .views import pininfo
 
@@ -32,12 +31,7 @@ def vectors(inputs):
 
 
 def _run(cmd, cwd, what, timeout=600):
-    try:
-        r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BeltError(f"{cmd[0]} not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise BeltError(f"{what} did not finish in {timeout} s", str(cwd))
+    r = tools.run(cmd, cwd, what, timeout)
     return r.stdout + r.stderr
 
 

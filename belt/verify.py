@@ -1,7 +1,6 @@
 """Layout verification: DRC test layouts, Magic/KLayout DRC runners, kit XOR, cell pictures."""
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .errors import BeltError
+from .tools import nproc, pdk_path, run, run_magic  # noqa: F401 (nproc, pdk_path re-exported)
 
 PR_BOUNDARY = (236, 0)
 XOR_LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
@@ -20,22 +20,8 @@ TAP_RULES = ("nwell.4", "LU.2", "LU.3")
 ARRAY_BLOCK = 8     # row segments per array top
 
 
-def pdk_path(*parts):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BeltError("PDK_ROOT is not set")
-    p = Path(root, "sky130A", *parts)
-    if not p.exists():
-        raise BeltError(f"kit file missing: {p}")
-    return p
-
-
 def kit_hd_gds():
     return pdk_path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
-
-
-def nproc():
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
 def read_gds(path):
@@ -196,18 +182,6 @@ quit -noprompt
 """
 
 
-def _run(cmd, what, cwd, log):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT,
-                           stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise BeltError(f"{cmd[0]} not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise BeltError(f"{what} timed out after {TIMEOUT} s")
-    Path(log).write_text(p.stdout + p.stderr)
-    return p.stdout
-
-
 def magic_drc(gds, tops, workdir, tag="magic"):
     """Magic drc(full) of each top in one session -> {top: {"count": n, "why": {msg: boxes}}}.
     count is `drc list count total` of the top (its flattened result)."""
@@ -215,10 +189,8 @@ def magic_drc(gds, tops, workdir, tag="magic"):
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{tag}.tcl"
     tcl.write_text(MAGIC_TCL.format(gds=Path(gds).resolve(), tops=" ".join(tops)))
-    rc = pdk_path("libs.tech", "magic", "sky130A.magicrc")
     log = workdir / f"{tag}.log"
-    out = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl.resolve())],
-               f"magic DRC {tcl}", workdir, log)
+    out = run_magic(tcl.resolve(), workdir, TIMEOUT, log, f"magic DRC {tcl}").stdout
     res = {}
     for line in out.splitlines():
         m = re.match(r"DRCCOUNT (\S+) (\d+)\s*$", line)
@@ -249,7 +221,7 @@ def klayout_drc(gds, top, workdir, thr=1, split=False):
            "-rd", f"top_cell={top}", "-rd", f"report={report.resolve()}", "-rd", "feol=1",
            "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1", "-rd", f"thr={thr}"]
     log = workdir / f"{top}.log"
-    _run(cmd, f"klayout DRC of {top}", workdir, log)
+    run(cmd, workdir, f"klayout DRC of {top}", TIMEOUT, log)
     if not report.exists():
         raise BeltError(f"klayout wrote no DRC report for {top} (see {log})")
     r = rdb.ReportDatabase()

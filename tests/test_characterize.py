@@ -163,3 +163,12 @@ def test_bad_netlist_is_belt_error(tmp_path):
     p.write_text(".subckt a A B VPWR VGND VPB VNB\n.ends\n")
     with pytest.raises(BeltError, match="exactly one output pin"):
         ch.cells_from(p)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_reports_regenerate(lib, corner):
+    """reports/char_<corner>.md/.csv are exactly what `belt char` writes from this run."""
+    md, text = ch.report(lib[0][corner], lib[1], "belt char")
+    reports = Path(__file__).resolve().parent.parent / "reports"
+    assert (reports / f"char_{corner}.csv").read_text() == text
+    assert (reports / f"char_{corner}.md").read_text() == md

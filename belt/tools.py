@@ -1,0 +1,62 @@
+"""Shared plumbing: kit paths under $PDK_ROOT, tool lookup, running a tool (Magic) with a log."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import BeltError
+
+TIMEOUT = 900
+
+
+def pdk_root():
+    """$PDK_ROOT (the folder holding sky130A)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise BeltError("PDK_ROOT is not set or has no sky130A")
+    return Path(root)
+
+
+def pdk_path(*parts):
+    """An existing file or folder under $PDK_ROOT/sky130A."""
+    p = pdk_root().joinpath("sky130A", *parts)
+    if not p.exists():
+        raise BeltError(f"kit file missing: {p}")
+    return p
+
+
+def magicrc():
+    return pdk_path("libs.tech", "magic", "sky130A.magicrc")
+
+
+def nproc():
+    """CPUs this process may use."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
+def require(tool):
+    """Full path of `tool`, or a BeltError if it is not on PATH."""
+    path = shutil.which(tool)
+    if not path:
+        raise BeltError(f"{tool} not found on PATH")
+    return path
+
+
+def run(cmd, cwd, what, timeout=TIMEOUT, log=None, env=None):
+    """Run `cmd` (stdin closed) -> CompletedProcess; stdout+stderr go to `log` when given."""
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                           stdin=subprocess.DEVNULL, env=env)
+    except FileNotFoundError:
+        raise BeltError(f"{cmd[0]} not found on PATH")
+    except subprocess.TimeoutExpired:
+        raise BeltError(f"{what} timed out after {timeout} s")
+    if log:
+        Path(log).write_text(p.stdout + p.stderr)
+    return p
+
+
+def run_magic(script, cwd, timeout=TIMEOUT, log=None, what=None):
+    """Magic in batch (-dnull -noconsole) with the kit magicrc, running Tcl `script`."""
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+               cwd, what or f"magic {script}", timeout, log)
