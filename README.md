@@ -220,4 +220,4 @@ time; drills caught / expected), also in `build/signoff/summary.md`; a whole run
 C-extracted netlists gives each cell's Verilog function at tt and ss, ties within 1 % of their
 rail. `tests/test_signoff.py`: buf_8 inner-node cut fails LVS; the library has no multi-input
 cell (so no swapped-input drill yet). CI budget, fresh clone, 227 tests: `make test` 120 s on 8
-cores, 287 s with `taskset -c 0,1` (limit 60 min on 2 cores); see `reports/signoff.md`.
+cores, 287 s with `taskset -c 0,1` (a later clean-clone `.ci/run` on 2 cores: 302 s including the venv, 229 tests; limit 60 min on 2 cores); see `reports/signoff.md`.
