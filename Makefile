@@ -2,17 +2,33 @@
 PY      ?= python3
 VENV    := .venv
 BELT    := $(VENV)/bin/python -m belt
-SPEC    := cells/belt.prs
 CONFIG  := configs/sky130.conf
-LIBNAME := sky130_belt_sc_16t
 STAMP   := $(VENV)/.installed
+# Row height: 16t (default) or 18t; every step works on that library (`make lib` and `make test`
+# run both). The 18-track library has its own spec, physical CDL, reports/18t and build/18t.
+BELT_LIB ?= 16t
+export BELT_LIB
+LIBNAME := sky130_belt_sc_$(BELT_LIB)
+ifeq ($(BELT_LIB),16t)
+SPEC    := cells/belt.prs
+REP     := reports
+else
+SPEC    := cells/belt_$(BELT_LIB).prs
+REP     := reports/$(BELT_LIB)
+endif
 
-.PHONY: lib setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
-        postlayout liberty resim kit-compare datasheets block orfs cts size bench test unmet release \
+.PHONY: lib lib-16t lib-18t setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
+        postlayout liberty resim kit-compare datasheets block repair orfs cts size bench test unmet release \
         remeasure mutate clean
 
-lib: setup config netlist check-netlist verilog gds drc lvs lef pictures char postlayout \
-     liberty resim kit-compare datasheets block
+# both heights: the 16-track library, then the 18-track one (inv/buf/clkinv/clkbuf, physical cells)
+lib: setup
+	$(MAKE) BELT_LIB=16t lib-16t
+	$(MAKE) BELT_LIB=18t lib-18t
+lib-16t: setup config netlist check-netlist verilog gds drc lvs lef pictures char postlayout \
+     liberty resim kit-compare datasheets block repair
+lib-18t: setup netlist check-netlist verilog gds drc lvs lef pictures postlayout liberty resim \
+     datasheets block repair
 
 # 0. set-up: a local venv from PyPI
 $(STAMP): pyproject.toml
@@ -35,15 +51,15 @@ verilog: setup
 
 # 2. layout and physical verification
 gds: setup
-	$(BELT) layout $(SPEC) -c $(CONFIG) -o build/gds
+	$(BELT) layout $(SPEC) -c $(CONFIG)
 drc: gds         # Magic drc(full) + KLayout mr deck, tapped cells and abutment arrays, kit XOR
-	$(BELT) drc -o reports/drc.md
+	$(BELT) drc -o $(REP)/drc.md
 lvs: gds         # Magic extraction + netgen against lib/*.cdl
-	$(BELT) lvs -o reports/lvs.md
+	$(BELT) lvs -o $(REP)/lvs.md
 lef: gds
 	$(BELT) lef -o lib/$(LIBNAME).lef
 pictures: gds
-	$(BELT) pictures -o build/png
+	$(BELT) pictures
 extract: gds     # C and RC netlists of ours and the kit's cells into build/extract/
 	$(BELT) extract
 	$(BELT) extract --kit
@@ -64,7 +80,10 @@ datasheets: liberty pictures  # docs/datasheets/<cell>.md + .png
 
 # 4. the library in a routed block (OpenROAD), DRC/LVS/STA sign-off
 block: lef liberty
-	$(BELT) block -o reports/block.md
+	$(BELT) block -o $(REP)/block.md
+
+repair: lef liberty  # OpenROAD repair_design on tests/cases/repair: 1 pF, fan-out 64, 1 pF port
+	$(BELT) repair -o $(REP)/repair.csv
 
 orfs: gds        # ORFS (platform/belt16) on the block through finish, into build/orfs/
 	$(BELT) orfs
@@ -84,8 +103,11 @@ remeasure: setup # independent re-measurement of every lib/*.lib (also part of m
 mutate: setup    # every source mutation of belt/mutate.py, incl. Liberty re-characterizations
 	$(BELT) mutate --all
 
+# both heights; the 18-track run collects the test files that check a library's cells and views
+# (tests/conftest.py TESTS_18T), each over that library's cells
 test: setup
-	$(VENV)/bin/python -m pytest -q -n $(shell nproc)
+	BELT_LIB=16t $(VENV)/bin/python -m pytest -q -n $(shell nproc)
+	BELT_LIB=18t $(VENV)/bin/python -m pytest -q -n $(shell nproc)
 
 # 5. targets and release (from the committed reports; see targets.toml)
 unmet: setup     # print every target not met: value, target, cell, corner

@@ -1,8 +1,37 @@
 """BELT: Buffer Engine for Large-drive Tracks, a SKY130 standard-cell generator."""
+import os
 import re
+import sys
+from pathlib import Path
 
-LIBRARY = "sky130_belt_sc_16t"
 __version__ = "0.1.0"
+ROOT = Path(__file__).resolve().parent.parent
+
+# Row heights: BELT_LIB=16t (default) or 18t selects the library every command works on. The 16-track
+# library keeps its folders; the 18-track one has its own spec, physical CDL, reports, datasheets,
+# block case and build folder (lib/ holds both, by library name).
+HEIGHTS = {"16t": 16, "18t": 18}
+LIB_KEY = os.environ.get("BELT_LIB", "16t") or "16t"
+if LIB_KEY not in HEIGHTS:
+    print(f"BELT_LIB: error: unknown library height {LIB_KEY!r} (one of {', '.join(HEIGHTS)})",
+          file=sys.stderr)
+    sys.exit(2)
+TRACKS = HEIGHTS[LIB_KEY]
+LIBRARY = f"sky130_belt_sc_{LIB_KEY}"
+_SUB = "" if LIB_KEY == "16t" else LIB_KEY
+
+
+def height_dir(*parts):
+    """ROOT/parts/<18t>: this height's folder of a tree (build, reports, docs/datasheets,
+    tests/cases/block); the 16-track library uses the folder itself."""
+    p = ROOT.joinpath(*parts)
+    return p / _SUB if _SUB else p
+
+
+BUILD = height_dir("build")
+REPORTS = height_dir("reports")
+SPEC = ROOT / "cells" / ("belt.prs" if LIB_KEY == "16t" else f"belt_{LIB_KEY}.prs")
+PHYS_CDL = ROOT / "cells" / ("physical.cdl" if LIB_KEY == "16t" else f"physical_{LIB_KEY}.cdl")
 
 # Low-leakage variants: <family>_hvt_<drive> (pfet_01v8_hvt pull-ups), e.g. inv_hvt_4 beside inv_4.
 # inv / buf / clkinv / clkbuf of any drive, standard or hvt (the cells the FO4 reports cover)
@@ -10,7 +39,7 @@ DRIVE_CELL = r"(inv|buf|clkinv|clkbuf)(?:_hvt)?_\d+"
 
 
 def cell_name(short: str) -> str:
-    """Full library name of a cell, e.g. inv_4 -> sky130_belt_sc_16t__inv_4."""
+    """Full library name of a cell, e.g. inv_4 -> sky130_belt_sc_16t__inv_4 (16t)."""
     return f"{LIBRARY}__{short}"
 
 

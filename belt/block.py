@@ -8,7 +8,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import LIBRARY, cell_name
+from . import BUILD, LIBRARY, PHYS_CDL, SPEC, cell_name, height_dir
 from . import config as config_mod
 from . import spec as spec_mod
 from . import tools
@@ -16,12 +16,13 @@ from .tools import nproc
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "block"
-OUT = ROOT / "build" / "block"
+TCL = ROOT / "tests" / "cases" / "block"     # pnr/pdn/route/netgen Tcl, shared by both heights
+CASES = height_dir("tests", "cases", "block")  # the netlist and SDC of this height's block
+OUT = BUILD / "block"
 TOP = "belt_block"
-SPEC = ROOT / "cells" / "belt.prs"
+SPEC = SPEC
 CONFIG = ROOT / "configs" / "sky130.conf"
-PHYS_CDL = ROOT / "cells" / "physical.cdl"
+PHYS_CDL = PHYS_CDL
 CORNERS = {"tt": ROOT / "lib" / f"{LIBRARY}__tt_025C_1v80.lib",
            "ss": ROOT / "lib" / f"{LIBRARY}__ss_100C_1v60.lib"}
 LU_SPAN = 28.98       # um of cells allowed between two taps in a row (README, Latch-up)
@@ -182,7 +183,7 @@ def build_views(out):
     lib.mkdir(parents=True, exist_ok=True)
     cells.build_library(lib)
     spec_cells = spec_mod.parse_file(SPEC, config_mod.load(CONFIG))
-    cdl = netlist.library_cdl(spec_cells, "cells/belt.prs", "configs/sky130.conf")
+    cdl = netlist.library_cdl(spec_cells, str(SPEC.relative_to(ROOT)), "configs/sky130.conf")
     cdl += "\n" + PHYS_CDL.read_text()
     (lib / f"{LIBRARY}.cdl").write_text(cdl)
     (lib / f"{LIBRARY}.lef").write_text(views.library_lef(lib / f"{LIBRARY}.gds",
@@ -200,13 +201,14 @@ def tap_distance():
 
 
 def place_and_route(out, lib, verilog, util, threads):
+    from .rules import TEMPLATE as T
     fh = flow_home()
     libs = [str(p) for p in CORNERS.values() if p.is_file()][:1]
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE",
                BELT_TLEF=str(fh / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
                BELT_LEF=str(lib / f"{LIBRARY}.lef"), BELT_LIBS=" ".join(libs),
                BELT_VERILOG=str(verilog), BELT_SDC=str(CASES / f"{TOP}.sdc"), BELT_TOP=TOP,
-               BELT_TRACKS=str(fh / "platforms/sky130hd/make_tracks.tcl"),
+               BELT_SITE=T.SITE_NAME, BELT_TRACKS=str(fh / "platforms/sky130hd/make_tracks.tcl"),
                BELT_THREADS=str(threads), BELT_UTIL=str(util), BELT_TAP=cell_name("tap"),
                BELT_TAP_DIST=str(tap_distance()),
                BELT_FILLERS=" ".join(cell_name(f) for f in FILLERS),
@@ -215,7 +217,7 @@ def place_and_route(out, lib, verilog, util, threads):
                BELT_CTS_ROOT=cell_name(CTS_BUFS[-1]),
                BELT_CTS_BUFS=" ".join(cell_name(b) for b in CTS_BUFS))
     (out / "drt.rpt").unlink(missing_ok=True)
-    text, secs = _run(["openroad", "-exit", "-no_init", str(CASES / "pnr.tcl")], "openroad",
+    text, secs = _run(["openroad", "-exit", "-no_init", str(TCL / "pnr.tcl")], "openroad",
                       out, out / "openroad.log", env)
     if "BELT_STEP done" not in text:
         err = re.findall(r"^\[ERROR.*$", text, re.M)
@@ -235,9 +237,32 @@ def place_and_route(out, lib, verilog, util, threads):
             "noap": re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", text)}
 
 
+# A routed point with an extension value inside its path (after another point or a via, before
+# another point or a via): "... ( x y 0 ) ( ...". OpenROAD writes the value for the segment that
+# ends there; KLayout's DEF reader applies it to the next segment too, which then starts flush at
+# the corner and leaves a notch 0.07 um wide (met2.1 in the 18-track block: Magic 2, KLayout 4,
+# where the router reported 0). Path ends (pins at the die edge) keep their value.
+_EXT_POINT = re.compile(r"\(\s*(\S+)\s+(\S+)\s+(-?\d+)\s*\)")
+
+
+def def_for_stream(text):
+    """The routed DEF with the extension values of inner path points dropped (each segment then
+    keeps its default half-width extension at the corner, as in the router's own geometry)."""
+    head, sep, nets = text.partition("\nNETS ")
+    out, last = [], 0
+    for m in _EXT_POINT.finditer(nets):
+        before = nets[:m.start()].rstrip().rsplit(None, 1)[-1]
+        after = nets[m.end():].lstrip()[:1]
+        inner = (before.endswith(")") or "_" in before) and (after == "(" or after.isalpha())
+        if inner:
+            out += [nets[last:m.start()], f"( {m.group(1)} {m.group(2)} )"]
+            last = m.end()
+    return head + sep + "".join(out) + nets[last:]
+
+
 def merge_gds(out, lib, top=TOP):
     """Routed DEF + our cell GDS -> <top>.gds with ORFS's util/def2stream.py (KLayout), using
-    the sky130hd .lyt with our LEFs."""
+    the sky130hd .lyt with our LEFs (the DEF as def_for_stream gives it)."""
     fh = flow_home()
     lyt = (fh / "platforms/sky130hd/sky130hd.lyt").read_text()
     lefs = [fh / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef", lib / f"{LIBRARY}.lef"]
@@ -247,7 +272,9 @@ def merge_gds(out, lib, top=TOP):
     (out / "belt.lyt").write_text(lyt)
     gds = out / f"{top}.gds"
     gds.unlink(missing_ok=True)
-    cmd = ["klayout", "-zz", "-rd", f"design_name={top}", "-rd", f"in_def={out / (top + '.def')}",
+    stream_def = out / f"{top}.stream.def"
+    stream_def.write_text(def_for_stream((out / f"{top}.def").read_text()))
+    cmd = ["klayout", "-zz", "-rd", f"design_name={top}", "-rd", f"in_def={stream_def}",
            "-rd", f"in_files={lib / (LIBRARY + '.gds')}", "-rd", f"out_file={gds}",
            "-rd", f"tech_file={out / 'belt.lyt'}", "-rd", "layer_map=", "-rd", "seal_file=",
            "-r", str(fh / "util/def2stream.py")]
@@ -311,7 +338,7 @@ def compare(d, lay, cdl, ref_v, tag="lvs", top=TOP):
     rpt = d / f"{tag}.out"
     rpt.unlink(missing_ok=True)
     (d / f"{tag}.tcl").write_text(NETGEN.format(lay=lay, cdl=cdl, ref=ref_v, top=top, out=rpt,
-                                                setup=CASES / "netgen_setup.tcl"))
+                                                setup=TCL / "netgen_setup.tcl"))
     _, t = _run(["netgen", "-batch", "source", str(d / f"{tag}.tcl")], "netgen", d,
                 d / f"{tag}.log")
     ok, why = parse_netgen(rpt.read_text() if rpt.is_file() else "")
@@ -441,15 +468,24 @@ def passed(r):
             and r["tap_gap"] <= LU_SPAN)
 
 
+def _rel(p):
+    return str(Path(p).relative_to(ROOT))
+
+
+def _site():
+    from .rules import TEMPLATE as T
+    return T.SITE_NAME
+
+
 def report(r):
     p = r["pnr"]
     ok = lambda b: "pass" if b else "**FAIL**"
     short = lambda m: m.split("__", 1)[1]
     lines = [f"# Routed block `{TOP}` (`belt block`)", "",
-             f"Generated by `make block`; all products in `build/block/` (picture `{TOP}.png`).",
-             f"Netlist `tests/cases/block/{TOP}.v` (generated from `cells/belt.prs`), Tcl "
-             "`tests/cases/block/pnr.tcl`, OpenROAD on site `belt_16t` with the sky130hd tech LEF "
-             "and tracks. Run times and the thread count: `build/timing/block.md` (they change "
+             f"Generated by `make block`; all products in `{_rel(OUT)}/` (picture `{TOP}.png`).",
+             f"Netlist `{_rel(CASES)}/{TOP}.v` (generated from `{_rel(SPEC)}`), Tcl "
+             f"`tests/cases/block/pnr.tcl`, OpenROAD on site `{_site()}` with the sky130hd tech LEF "
+             f"and tracks. Run times and the thread count: `{_rel(tools.TIMING)}/block.md` (they change "
              "from run to run; the placement and the fill/decap counts do not: measured equal with "
              "2, 4 and 8 threads).", "",
              f"**Verdict: {ok(passed(r))}.**", "",
@@ -476,7 +512,7 @@ def report(r):
              f"| instances | {sum(r['placed'].values())} |", "",
              "Instances per cell: " + ", ".join(f"{short(m)} {n}" for m, n in
                                                 sorted(r["placed"].items())) + "."]
-    lines += ["", "## Timing (OpenSTA, OpenROAD-extracted SPEF, `tests/cases/block/belt_block.sdc`)", ""]
+    lines += ["", f"## Timing (OpenSTA, OpenROAD-extracted SPEF, `{_rel(CASES)}/{TOP}.sdc`)", ""]
     if r["sta"]:
         lines += ["| corner | max arrival ns | min arrival ns | worst setup slack ns | "
                   "worst hold slack ns |", "|---|---|---|---|---|"]
@@ -514,7 +550,108 @@ def cmd_block(a):
     return 0 if passed(r) else 1
 
 
+# ---------------------------------------------------------------- repair_design (issue 11 item 6)
+REPAIR = ROOT / "tests" / "cases" / "repair"
+REPAIR_CASES = ("belt_repair", "belt_repair_port")     # 1 pF distributed + fan-out 64; 1 pF port
+REPAIR_CHECKS = {"max slew": "slew", "max capacitance": "cap", "max fanout": "fanout"}
+
+
+def repair_case(top, work, do_repair=True):
+    """OpenROAD repair_design (tests/cases/repair/repair.tcl) on case `top` of this library (the
+    18-track cases are <top>_18t.v), every corner Liberty of the library at once -> dict:
+    before/after {check: [violating pins]}, the worst pin of each check, instance counts and
+    masters after, buffers inserted; None values when OpenROAD gave no verdict."""
+    from . import LIB_KEY
+    from .rules import TEMPLATE as T
+    fh = flow_home()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    libs = sorted((ROOT / "lib").glob(f"{LIBRARY}__*.lib"))
+    suffix = "" if LIB_KEY == "16t" else f"_{LIB_KEY}"
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", BELT_TOP=top,
+               BELT_TLEF=str(fh / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
+               BELT_LEF=str(ROOT / "lib" / f"{LIBRARY}.lef"), BELT_LIBS=" ".join(map(str, libs)),
+               BELT_VERILOG=str(REPAIR / f"{top}{suffix}.v"), BELT_SDC=str(REPAIR / f"{top}.sdc"),
+               BELT_TRACKS=str(ROOT / "platform/belt16/make_tracks.tcl"),
+               BELT_RC=str(ROOT / "platform/belt16/setRC.tcl"), BELT_REPAIR=str(int(do_repair)),
+               BELT_SITE=T.SITE_NAME, BELT_ROW=str(T.ROW_H))
+    text, _ = _run(["openroad", "-exit", "-no_init", str(REPAIR / "repair.tcl")], "openroad",
+                   work, work / f"{top}.log", env)
+    return parse_repair(text)
+
+
+def _check_rows(text):
+    """{check: [(pin, MET|VIOLATED)]} from report_check_types text (sections it printed)."""
+    out, kind = {}, None
+    for line in text.splitlines():
+        s = line.strip()
+        if s in REPAIR_CHECKS:
+            kind = REPAIR_CHECKS[s]
+            out[kind] = []
+        elif kind and re.search(r"\((MET|VIOLATED)\)$", s):
+            out[kind].append((s.split()[0], s.rsplit("(", 1)[1].rstrip(")")))
+    return out
+
+
+def parse_repair(log):
+    r = {"done": "BELT_DONE" in log,
+         "errors": re.findall(r"^\[ERROR.*$|^Error:.*$", log, re.M)}
+    for tag in ("BEFORE", "AFTER"):
+        m = re.search(rf"^BELT_{tag}_BEGIN$(.*?)^BELT_{tag}_WORST$(.*?)^BELT_{tag}_END$", log,
+                      re.M | re.S)
+        # violators by check ([] when the report printed none), and the worst pin of each check
+        r[tag.lower()] = {k: [p for p, _ in v] for k, v in
+                          {**dict.fromkeys(REPAIR_CHECKS.values(), []), **_check_rows(m[1])}.items()} \
+            if m else None
+        r[f"{tag.lower()}_worst"] = _check_rows(m[2]) if m else None
+        n = re.search(rf"^BELT_INSTS_{tag} (\d+)$", log, re.M)
+        r[f"insts_{tag.lower()}"] = int(n[1]) if n else None
+    r["masters"] = Counter(m.split("__")[-1] for m in re.findall(r"^BELT_INST \S+ (\S+)$", log, re.M))
+    r["inserted"] = sum(int(n) for n in re.findall(r"RSZ-0038\] Inserted (\d+) buffers", log))
+    return r
+
+
+def repair_clean(r):
+    """The verdict: a run that ended without error, no violator listed, and each of the three
+    checks reported with its worst pin MET."""
+    w = r["after_worst"]
+    return (r["done"] and not r["errors"] and r["after"] is not None
+            and not any(r["after"].values()) and w is not None
+            and set(w) == set(REPAIR_CHECKS.values())
+            and all(len(v) == 1 and v[0][1] == "MET" for v in w.values()))
+
+
+def repair_csv(results):
+    """reports/repair.csv: one row per (case, check): violators after repair_design (the
+    `repair` target rows of targets.toml read it), the pins, buffers inserted."""
+    rows = ["corner,cell,check,violators_before,violators_after,pins_after,inserted"]
+    for case, r in results.items():
+        if not r["done"] or r["errors"] or r["after"] is None:
+            raise BeltError(f"repair_design case {case}: no verdict from OpenROAD "
+                            f"({(r['errors'] or ['no result lines'])[0]})")
+        for k in REPAIR_CHECKS.values():
+            rows.append(f"all,{case},{k},{len(r['before'][k])},{len(r['after'][k])},"
+                        f"{' '.join(r['after'][k])},{r['inserted']}")
+    return "\n".join(rows) + "\n"
+
+
+def cmd_repair(a):
+    from .netlist import write_atomic
+    out = Path(a.out)
+    res = {c: repair_case(c, out / c) for c in REPAIR_CASES}
+    text = repair_csv(res)
+    print(text, end="")
+    if a.output:
+        write_atomic(a.output, text)
+        print(f"wrote {a.output}")
+    return 0
+
+
 def add_commands(sub):
+    s = sub.add_parser("repair", help="OpenROAD repair_design on tests/cases/repair (1 pF, fan-out 64)")
+    s.add_argument("-o", "--output", help="write the CSV here (reports/repair.csv)")
+    s.add_argument("--out", default=str(BUILD / "repair"), help="build folder")
+    s.set_defaults(func=cmd_repair)
     s = sub.add_parser("block", help="place, route and sign off a block of every logic cell")
     s.add_argument("-o", "--output", help="write the markdown report here (reports/block.md)")
     s.add_argument("--out", default=str(OUT), help="build folder")

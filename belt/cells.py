@@ -1,4 +1,4 @@
-"""Cell assembly on the 16-track template and the GDS build (`belt layout`).
+"""Cell assembly on the row template (16 or 18 tracks) and the GDS build (`belt layout`).
 
 Logic cells are chains of inverter stages (N and P of a stage share the gate and the drain),
 placed left to right: FET PCells, a poly bar with the gate contact on the A-track, drains strapped
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import LIBRARY, cell_name
+from . import LIBRARY, PHYS_CDL, SPEC, cell_name
 from . import config as config_mod
 from . import spec as spec_mod
 from .errors import BeltError
@@ -66,9 +66,9 @@ DIODES = {"diode_2": _diode_box(PHYSICAL["diode_2"][0])}
 def physical_cdl() -> str:
     """CDL of the physical cells (the content of cells/physical.cdl); tap and fill hold no
     device and are empty subckts with their power pins, so the CDL has every cell of the LEF."""
-    out = ["* Physical cells of sky130_belt_sc_16t (tap, fill, tie, decap, diode), as drawn by "
+    out = [f"* Physical cells of {LIBRARY} (tap, fill, tie, decap, diode), as drawn by "
            "belt/cells.py.",
-           "* Regenerate: python -m belt layout --physical-cdl cells/physical.cdl (then make netlist)", ""]
+           f"* Regenerate: python -m belt layout --physical-cdl {PHYS_CDL.relative_to(ROOT)} (then make netlist)", ""]
     for short, (_, devs, pins) in PHYSICAL.items():
         if short in DIODES:
             continue
@@ -217,7 +217,7 @@ def _check_device(cell, d):
     wmin = R["difftap.2.lvt"] if d.flavor == "lvt" else R["difftap.2"]
     if d.wf > wmax + 1e-9:
         raise BeltError(f"cell {cell.short}: {d.name} finger W {d.wf} um exceeds the {region} "
-                        f"region of the 16-track template ({wmax} um); fold it (more fingers)")
+                        f"region of the {T.TRACKS}-track template ({wmax} um); fold it (more fingers)")
     if d.wf < wmin - 1e-9:
         raise BeltError(f"cell {cell.short}: {d.name} finger W {d.wf} um is below the kit minimum "
                         f"{wmin} um (difftap.2)")
@@ -463,7 +463,7 @@ def _diode(layout, short):
 
 def layouts(spec=None, config=None):
     """Build every cell in memory: returns (Layout, [full cell names in order])."""
-    spec = spec or ROOT / "cells" / "belt.prs"
+    spec = spec or SPEC
     cfg = config_mod.load(config or ROOT / "configs" / "sky130.conf")
     cells = spec_mod.parse_file(spec, cfg)
     layout = db.Layout()

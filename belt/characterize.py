@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import DRIVE_CELL, tools
+from . import BUILD, DRIVE_CELL, LIBRARY, REPORTS, tools
 from .netlist import Subckt, read_subckts  # noqa: F401 (re-exported)
 from .errors import BeltError
 
@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 MODEL_LIB = PDK / "libs.tech/combined/sky130.lib.spice"
 KIT_CDL = PDK / "libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
-OUR_CDL = ROOT / "lib/sky130_belt_sc_16t.cdl"
-BUILD = ROOT / "build/char"
+OUR_CDL = ROOT / "lib" / f"{LIBRARY}.cdl"
+BUILD = BUILD / "char"
 POWER = ("VPWR", "VGND", "VPB", "VNB")
 SLEW_LO, SLEW_HI = 0.2, 0.8      # output/input transition thresholds (fractions of VDD)
 DELAY_TH = 0.5                   # delay measured between 50 % crossings
@@ -823,7 +823,7 @@ def add_commands(sub):
         s.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=sorted(CORNERS))
         s.add_argument("--serial", action="store_true", help="corners one after the other")
         if name == "char":
-            s.add_argument("--out-dir", default=str(ROOT / "reports"))
+            s.add_argument("--out-dir", default=str(REPORTS))
             s.add_argument("--plot", default=str(BUILD / "delay_vs_drive.png"))
         else:
             s.add_argument("--cpus", help="run on these CPUs only, e.g. 0,1")

@@ -3,13 +3,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import config as config_mod
+from . import BUILD, LIBRARY, PHYS_CDL, SPEC, config as config_mod
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CONFIG = ROOT / "configs" / "sky130.conf"
-DEFAULT_SPEC = ROOT / "cells" / "belt.prs"
-DEFAULT_EXTRA = ROOT / "cells" / "physical.cdl"
+DEFAULT_SPEC = SPEC
+DEFAULT_EXTRA = PHYS_CDL
 
 
 def _rel(p):
@@ -107,7 +107,7 @@ def build_parser():
     s.set_defaults(func=cmd_config)
     s = sub.add_parser("check-netlist", help="independent check of a CDL against the spec")
     s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
-    s.add_argument("cdl", nargs="?", default=str(ROOT / "lib" / "sky130_belt_sc_16t.cdl"))
+    s.add_argument("cdl", nargs="?", default=str(ROOT / "lib" / f"{LIBRARY}.cdl"))
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
     s.set_defaults(func=cmd_check_netlist)
     s = sub.add_parser("verilog", help="spec file -> Verilog models with specify blocks")
@@ -118,14 +118,14 @@ def build_parser():
     s.set_defaults(func=cmd_verilog)
     s = sub.add_parser("layout", help="GDS of every cell (one per cell + the library GDS)")
     s.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
-    s.add_argument("-o", "--output", default=str(ROOT / "build" / "gds"), help="output folder")
+    s.add_argument("-o", "--output", default=str(BUILD / "gds"), help="output folder")
     s.add_argument("-c", "--config", default=str(DEFAULT_CONFIG))
     s.add_argument("--physical-cdl", help="only write the tie/decap CDL (cells/physical.cdl)")
     s.set_defaults(func=cmd_layout)
-    s = sub.add_parser("lef", help="library GDS -> cell LEF (SITE belt_16t + one MACRO per cell)")
+    s = sub.add_parser("lef", help="library GDS -> cell LEF (SITE belt_16t or belt_18t + one MACRO per cell)")
     s.add_argument("-o", "--output", required=True)
-    s.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sky130_belt_sc_16t.gds"))
-    s.add_argument("--cdl", default=str(ROOT / "lib" / "sky130_belt_sc_16t.cdl"),
+    s.add_argument("--gds", default=str(BUILD / "gds" / f"{LIBRARY}.gds"))
+    s.add_argument("--cdl", default=str(ROOT / "lib" / f"{LIBRARY}.cdl"),
                    help="pin directions from its *.PININFO lines")
     s.set_defaults(func=cmd_lef)
     from . import lvs

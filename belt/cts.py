@@ -16,12 +16,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import LIBRARY, block, tools
+from . import BUILD, LIBRARY, block, tools
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cts"
-OUT = ROOT / "build" / "cts"
+OUT = BUILD / "cts"
 TOP = "cts_trial"
 TIMEOUT = 3600
 # trial name -> (WIDTH, DEPTH) of cts_trial.v; flip-flops (DEPTH + 1) x WIDTH + DEPTH + 1

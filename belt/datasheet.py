@@ -3,7 +3,7 @@ energy) from the extracted layouts, lib/*.lib and the FO4 bench."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import LIBRARY, cell_name
+from . import BUILD, LIBRARY, SPEC, cell_name, height_dir
 from . import characterize as ch
 from . import views
 from .errors import BeltError
@@ -13,15 +13,18 @@ from .liberty import (CORNERS, LEF, MID, NS, PF, ROOT, _locked, corner_of,
 from .postlayout import canonical
 
 # ---------------------------------------------------------------- datasheets
-DOCS = ROOT / "docs" / "datasheets"
+DOCS = height_dir("docs", "datasheets")
 PNG_SIZE = (320, 420)            # px; a cell picture stays well under 50 KB
 
 
 def rated(sc):
-    """The sizing search's rated-load bench: 100 ps ramp into drive x 10 fF (reports/sizing.md)."""
-    from .sizing import C_PER_DRIVE, SLEW_IN
+    """The sizing search's load bench: 100 ps ramp into the rated load (drive x 50 fF, standard
+    drives >= 8, 3 ns window) or else drive x 10 fF (reports/sizing.md)."""
+    from .sizing import C_PER_DRIVE, SLEW_IN, rated_load
     drive = int(sc.short.rsplit("_", 1)[1])
-    return ch.Load(slew=SLEW_IN, cload=drive * C_PER_DRIVE)
+    c = rated_load(sc.short)
+    return ch.Load(slew=SLEW_IN, cload=c, half=3e-9) if c else \
+        ch.Load(slew=SLEW_IN, cload=drive * C_PER_DRIVE)
 
 
 def kit_extracted(names, work):
@@ -36,7 +39,7 @@ def kit_extracted(names, work):
 
 # the datasheets' own build folder: a Liberty run holds build/liberty for a long time, and two
 # processes extracting into one folder would read each other's half-written netlists
-WORK = ROOT / "build" / "datasheet"
+WORK = BUILD / "datasheet"
 
 
 def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
@@ -98,7 +101,7 @@ def datasheet_md(sc, cell, kit, res, libs, macros):
     pins = {c: next(p for p in next(g for g in lib.find("cell") if g.args[0] == name).find("pin")
                     if p.args[0] == inp) for c, lib in libs.items()}
     func = liberty_function(sc.inputs, views.truth_table(sc)[out])
-    md = [f"# {sc.short}", "", f"`{name}`: {out} = {func}. Spec (`cells/belt.prs`): "
+    md = [f"# {sc.short}", "", f"`{name}`: {out} = {func}. Spec (`{SPEC.relative_to(ROOT)}`): "
           f"`{sc.text.split(':', 1)[1].split('#')[0].strip()}`", "",
           f"![layout of {sc.short}]({sc.short}.png)", "",
           f"Area {w * h:.4g} um2 ({w:.2f} x {h:.2f} um, {round(w / views.SITE[1])} sites of "
@@ -209,7 +212,7 @@ def write_datasheets(out=DOCS, work=WORK, cache=True, pictures=True):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     kit = dict((c.label, k) for c, k in pairs)
-    index = ["# sky130_belt_sc_16t datasheets", "",
+    index = [f"# {LIBRARY} datasheets", "",
              "Written by `belt datasheet` (`make datasheets`) from the extracted layouts, "
              "`lib/*.lib` and the FO4 bench; layout pictures rendered with the kit's layer colours.",
              "", "| cell | function | area um2 | FO4 tt ps | kit cell | kit FO4 tt ps |",

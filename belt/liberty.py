@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import LIBRARY, __version__, cell_name
+from . import BUILD, LIBRARY, REPORTS, SPEC, __version__, cell_name
 from . import antenna, tools
 from . import characterize as ch
 from . import views
@@ -22,8 +22,8 @@ from .errors import BeltError
 from .postlayout import canonical
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "liberty"
-SPEC = ROOT / "cells" / "belt.prs"
+WORK = BUILD / "liberty"
+SPEC = SPEC
 CONFIG = ROOT / "configs" / "sky130.conf"
 LEF = ROOT / "lib" / f"{LIBRARY}.lef"
 
@@ -156,11 +156,24 @@ def _window(slew, t_out, delay=0.0):
     return slew / (ch.SLEW_HI - ch.SLEW_LO) + WINDOW_MARGIN + 1.5 * (delay + 3 * t_out)
 
 
-def _maxstep(t_out):
+STEP_FLOOR = (10e-12, 20e-12)    # s: the table points' step floor, ramp / RAMP_STEPS within it
+RAMP_STEPS = 50
+
+
+def _maxstep(t_out, slew=None):
     """Maximum time step: 0.4 x the fastest output transition of the transient, kept within
-    20-100 ps; the error control (characterize.SIM_OPTIONS) refines the edges (`belt liberty
-    --step-check` measures the error against 5 ps everywhere)."""
-    return min(100e-12, max(20e-12, 0.4 * t_out))
+    a floor and 100 ps; the error control (characterize.SIM_OPTIONS) refines the edges (`belt
+    liberty --step-check` measures the error against 5 ps everywhere). The floor is 20 ps, and
+    for a table point (its input `slew`) the 0-100 % ramp / RAMP_STEPS within 10-20 ps: a large
+    inverter's internal energy while its output falls is the small difference of its
+    short-circuit charge and the charge its input ramp couples back into VPWR, and with 20 ps
+    steps over a 0.47 ns ramp it came out +0.26 fJ where 9.4 ps and 2 ps steps give -0.29 and
+    -0.35 fJ (inv_20 at ff_n40C_1v95, 0.282 ns, 0.5 fF; the re-measurement: -0.22 fJ). Against a
+    2 ps floor, this floor keeps every energy of the 18-track inverters at ff_n40C_1v95 within
+    3 % of max(|E|, 3 fJ); the flat 20 ps one was 22 % off there."""
+    floor = STEP_FLOOR[1] if slew is None else \
+        min(STEP_FLOOR[1], max(STEP_FLOOR[0], slew / (ch.SLEW_HI - ch.SLEW_LO) / RAMP_STEPS))
+    return min(100e-12, max(floor, 0.4 * t_out))
 
 
 def _line(p, q):
@@ -425,7 +438,7 @@ def table_points(arcs, loads, probe, fine=False):
                   for p, ld in pr]
             t_lo = min(min(p["trans"][1], p["trans_fast"][1]) * ld for p, ld in pr)
             pts.append(ch.Point(s * NS, ls, _window(s * NS, max(tr), max(dl)),
-                                ch.TSTEP_MAX if fine else _maxstep(t_lo)))
+                                ch.TSTEP_MAX if fine else _maxstep(t_lo, s * NS)))
     return pts
 
 
@@ -433,20 +446,24 @@ def internal_energy(arc, r, half, leak_of, load, vdd):
     """(rise, fall) internal energy (J) of one table point, the Liberty convention: the energy
     the supply delivers while the output rises, minus C V^2 (what charging the load takes;
     the tool adds C V^2 / 2 per edge as switching energy), and while it falls, as it is;
-    each minus the leakage of the window's final state over the window, so a long settling
-    window adds nothing. r: the arc's bench result, half: the point's window (s),
-    leak_of(state) -> W, load (F). Combinational arcs: the windows of the input's rise
-    (Bench.t0 + half) and fall (half), their state the input at 1 / 0 with the side inputs;
-    clocked arcs: their own windows and (clock, data, output) states."""
+    each minus the leakage over the window of the state the cell is in: before the edge the
+    state it starts in, after it the state it ends in, so a long settling window adds nothing.
+    r: the arc's bench result, half: the point's window (s), leak_of(state) -> W, load (F).
+    Combinational arcs: the input's rise window runs from 0, Bench.t0 before the rise, in the
+    input-low state (a big inverter leaks differently in its two states: at ff_100C_1v65 the
+    final state's leakage over those 0.1 ns put inv_24's fall_power 0.6 fJ, 22 %, below the
+    re-measurement's), then half in the input-high state; the fall window is half long, in the
+    input-low state. Clocked arcs: their own windows and (clock, data, output) states."""
     if isinstance(arc, ch.ClockArc):
         (rl, rs), (fl, fs) = arc.windows(half)
+        rise, fall = leak_of(rs) * rl, leak_of(fs) * fl
     else:
         side = dict(arc.side)
         up, down = dict(side, **{arc.pin: 1}), dict(side, **{arc.pin: 0})
-        t_in_rise, t_in_fall = ch.Bench.t0 + half, half
-        (rl, rs), (fl, fs) = (((t_in_fall, down), (t_in_rise, up)) if arc.inverting else
-                              ((t_in_rise, up), (t_in_fall, down)))
-    return (r["e_rise"] - leak_of(rs) * rl - load * vdd * vdd, r["e_fall"] - leak_of(fs) * fl)
+        in_rise = leak_of(down) * ch.Bench.t0 + leak_of(up) * half
+        in_fall = leak_of(down) * half
+        rise, fall = (in_fall, in_rise) if arc.inverting else (in_rise, in_fall)
+    return (r["e_rise"] - rise - load * vdd * vdd, r["e_fall"] - fall)
 
 
 def dc_states(cell):
@@ -1115,17 +1132,16 @@ def step_check(corner, work=WORK / "stepcheck"):
     n = corner_of(corner)
     worst = {}
     for label, d in runs[0][2][n].items():
-        if label == "phys":
-            continue
-        for (i, j), r in d["tables"].items():
-            ref = runs[1][2][n][label]["tables"][(i, j)]
-            for q in ("tplh", "tphl", "trise", "tfall", "e_rise", "e_fall", "cin_r", "cin_f"):
-                if (q.startswith("tp") and i == len(LIB_SLEWS) - 1) or \
-                        (q.startswith("e_") and abs(ref[q]) < 1e-15):
-                    continue
-                err = abs(r[q] - ref[q]) / abs(ref[q])
-                if err > worst.get(q, (0,))[0]:
-                    worst[q] = (err, label, (i, j))
+        for pin, arc in (d.get("arcs", {}) if isinstance(d, dict) else {}).items():
+            for (i, j), r in arc["tables"].items():
+                ref = runs[1][2][n][label]["arcs"][pin]["tables"][(i, j)]
+                for q in ("tplh", "tphl", "trise", "tfall", "e_rise", "e_fall", "cin_r", "cin_f"):
+                    if q not in r or (q.startswith("tp") and i == len(LIB_SLEWS) - 1) or \
+                            (q.startswith("e_") and abs(ref[q]) < 1e-15):
+                        continue
+                    err = abs(r[q] - ref[q]) / abs(ref[q])
+                    if err > worst.get(q, (0,))[0]:
+                        worst[q] = (err, f"{label} {pin}", (i, j))
     t = [sum(x[3]["t_sim"]) for x in runs]
     lines = [f"step check at {n}: transient time {t[0]:.0f} s with the sweep's steps, {t[1]:.0f} s "
              "with 5 ps everywhere; largest difference per quantity:"]
@@ -1133,7 +1149,7 @@ def step_check(corner, work=WORK / "stepcheck"):
     return "\n".join(lines)
 
 
-BENCH_CSV = ROOT / "reports" / "liberty_time.csv"
+BENCH_CSV = REPORTS / "liberty_time.csv"
 
 
 def write_bench_csv(stats, path=BENCH_CSV):

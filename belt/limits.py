@@ -133,10 +133,27 @@ def latch_up(gds, work, start=8, limit=1024):
     return LatchUp(lo, hi, site, tap_w, fails_why, runs)
 
 
+H18 = "### 18-track template"      # README: the 18-track table and latch-up paragraph follow it
+
+
+def readme_section(readme=README):
+    """The README text that states this height's template: "## Template" up to H18 (16 tracks),
+    or from H18 to the next "## " heading (18 tracks)."""
+    from . import TRACKS
+    text = Path(readme).read_text()
+    if H18 not in text or "## Template" not in text:
+        raise BeltError(f"no `## Template` section with a `{H18}` part", str(readme))
+    if TRACKS == 16:
+        return text[text.index("## Template"):text.index(H18)]
+    rest = text[text.index(H18):]
+    end = re.search(r"^## ", rest, re.M)
+    return rest[:end.start()] if end else rest
+
+
 def readme_latch_up(readme=README):
     """(clean sites, clean um, failing sites, failing um) stated in the README's Latch-up
-    paragraph."""
-    text = Path(readme).read_text()
+    paragraph of this height."""
+    text = readme_section(readme)
     m = re.search(r"clean with up to (\d+) sites \(([\d.]+) um\).*?At (\d+)\s+sites \(([\d.]+) um\)"
                   r" it fails", text, re.S)
     if not m:
@@ -159,7 +176,7 @@ def tap_spacing_problems(lu, readme=README):
     if verify.TAP_SPAN > lu.clean_um + EPS:
         bad.append(f"belt/verify.py TAP_SPAN = {verify.TAP_SPAN} um, above the measured "
                    f"{lu.clean_um} um")
-    tcl = (ROOT / "tests" / "cases" / "block" / "pnr.tcl").read_text()
+    tcl = (block.TCL / "pnr.tcl").read_text()
     if not re.search(r"^tapcell\s.*-distance\s+\$::env\(BELT_TAP_DIST\)", tcl, re.M):
         bad.append("tests/cases/block/pnr.tcl: tapcell does not take -distance from "
                    "BELT_TAP_DIST (the value checked here)")
@@ -174,8 +191,8 @@ def tap_spacing_problems(lu, readme=README):
 
 # ---------------------------------------------------------------- template read-back
 def readme_template(readme=README):
-    """Template numbers as the README's Template table states them -> dict (um)."""
-    text = Path(readme).read_text()
+    """Template numbers as the README's Template table of this height states them -> dict (um)."""
+    text = readme_section(readme)
     rows = dict(re.findall(r"^\|\s*([^|]+?)\s*\|\s*(.+?)\s*\|\s*$", text, re.M))
 
     def get(item, pattern, n=1):

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import extract, tools
+from . import BUILD, LIBRARY, extract, tools
 from .errors import BeltError
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?")
@@ -149,7 +149,7 @@ def report(results, gds, cdl):
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 KIT_LIB = "sky130_fd_sc_hd"
 KIT_EXTRACT = tuple(f"{k}_{d}" for k, ds in (("inv", (1, 2, 4, 6, 8, 12, 16)),
                                                ("buf", (1, 2, 4, 6, 8, 12, 16)),
@@ -188,12 +188,12 @@ def cmd_extract(a):
     if a.kit:
         gds = kit_paths()[0]
         cells = [c if "__" in c else f"{KIT_LIB}__{c}" for c in cells or KIT_EXTRACT]
-        out = out or str(ROOT / "build/extract/kit")
+        out = out or str(BUILD / "extract" / "kit")
     if not cells:
         cells = list(split_subckts(Path(a.cdl).read_text())) if Path(a.cdl).is_file() else []
         if not cells:
             raise BeltError("no cells given and no CDL to list them", a.cdl)
-    out = out or str(ROOT / "build/extract/belt")
+    out = out or str(BUILD / "extract" / "belt")
     res = extract.extract_cells(gds, cells, out_dir=out, modes=a.mode or ["c", "rc"])
     for m, cellmap in res.items():
         print(f"{m}: {len(cellmap)} netlists in {Path(out) / m}")
@@ -209,14 +209,14 @@ def _rel(p):
 
 def add_commands(sub):
     """Register `belt lvs` and `belt extract` on an argparse subparsers object."""
-    gds = str(ROOT / "build/gds" / f"{LIB}.gds")
+    gds = str(BUILD / "gds" / f"{LIB}.gds")
     cdl = str(ROOT / "lib" / f"{LIB}.cdl")
     s = sub.add_parser("lvs", help="Magic extraction + netgen LVS of every cell against the CDL")
     s.add_argument("--gds", default=gds)
     s.add_argument("--cdl", default=cdl)
     s.add_argument("--cell", action="append", help="only this cell (repeatable)")
     s.add_argument("--kit", action="store_true", help="run on the kit's inv/buf/clk cells instead")
-    s.add_argument("--work", default=str(ROOT / "build/lvs/belt"))
+    s.add_argument("--work", default=str(BUILD / "lvs" / "belt"))
     s.add_argument("-j", "--jobs", type=int, default=None)
     s.add_argument("-o", "--output", help="write the markdown report here")
     s.set_defaults(func=cmd_lvs)

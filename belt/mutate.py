@@ -14,11 +14,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import LIBRARY
+from . import BUILD, LIBRARY
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "mutate"
+WORK = BUILD / "mutate"
 LIBV = f"lib/{LIBRARY}.v"
 TT = f"lib/{LIBRARY}__tt_025C_1v80.lib"
 
@@ -56,8 +56,8 @@ MUTATIONS = (
              (("liberty", "--corner", "tt", "--no-cache"),), ("-m", "belt", "remeasure"),
              r"MISMATCH tt_025C_1v80 \S+ leakage when A", cheap=False),
     Mutation("coverage-corner-dropped", "coverage accounting", "belt/remeasure.py",
-             'return sorted(Path(lib_dir).glob("*.lib"))',
-             'return sorted(Path(lib_dir).glob("*.lib"))[:-1]',
+             'return sorted(Path(lib_dir).glob(f"{LIBRARY}__*.lib"))',
+             'return sorted(Path(lib_dir).glob(f"{LIBRARY}__*.lib"))[:-1]',
              (), ("-m", "belt", "remeasure"), r"COVERAGE corner \S+: not covered", cheap=False),
     Mutation("verilog-ignores-vgnd", "Verilog power-pin states", "belt/views.py",
              "(VPWR === 1'b1 && VGND === 1'b0)", "(VPWR === 1'b1)",

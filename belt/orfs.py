@@ -8,14 +8,14 @@ import shutil
 import time
 from pathlib import Path
 
-from . import LIBRARY, block, cell_name, tools
+from . import BUILD, LIBRARY, block, cell_name, tools
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = "belt16"
 PLATFORM_DIR = ROOT / "platform" / PLATFORM
 DESIGN_CONFIG = block.CASES / "orfs.mk"
-OUT = ROOT / "build" / "orfs"
+OUT = BUILD / "orfs"
 TARGET = "finish"
 TIMEOUT = 1800
 # finish report line -> key; each must be present and 0
@@ -33,7 +33,7 @@ def run(out=OUT, threads=None, gds=None):
     """Fresh ORFS run into `out` (its WORK_HOME) -> verdict dict (see parse())."""
     fh = block.flow_home()
     out = Path(out).resolve()
-    gds = Path(gds or ROOT / "build" / "gds" / f"{LIBRARY}.gds").resolve()
+    gds = Path(gds or BUILD / "gds" / f"{LIBRARY}.gds").resolve()
     if not gds.is_file():
         raise BeltError("library GDS missing: run `make gds` first", str(gds))
     for d in dirs(out).values():

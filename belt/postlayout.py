@@ -11,16 +11,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DRIVE_CELL, LIBRARY, characterize as ch, extract, kit_short, tools
+from . import BUILD, DRIVE_CELL, LIBRARY, REPORTS, SPEC, characterize as ch, extract, kit_short, tools
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "postlayout"
+BUILD = BUILD / "postlayout"
 KIT = "sky130_fd_sc_hd"
 HS = "sky130_fd_sc_hs"           # the kit's high-speed library, from $FLOW_HOME/platforms/sky130hs
 LOGIC = re.compile(rf"__{DRIVE_CELL}$")
 INVERTER = re.compile(r"(clk)?inv(_hvt)?_\d+")    # the P/N table's cells
 RC_CELLS = ("inv_16", "buf_16", "clkinv_8", "clkbuf_16")     # largest drives: also R extracted
+# The kit's largest drives: every cell of drive >= 16 is compared with them into 0.5 and 1 pF
+# (the 18-track drives have no kit cell of their own name)
+REF_BIG = ("buf_16", "clkbuf_16")
 PHYSICAL = ("tap", "fill_1", "fill_2", "fill_4", "tiehi", "tielo", "decap_4", "decap_8")
 TIE_LOADS = (1e-6, 10e-6, 100e-6)   # A, sourced from tiehi / sunk into tielo
 AC_FREQ = 1e6                    # Hz, decap capacitance from the AC supply current
@@ -73,12 +76,16 @@ def extract_all(out=BUILD, spec=None, jobs=None):
     ours = [n for n in paths if LOGIC.search(n)]
     shorts = [n.split("__")[-1] for n in ours]
     phys = [f"{LIBRARY}__{p}" for p in PHYSICAL]
-    kit = list(dict.fromkeys(f"{KIT}__{kit_short(s)}" for s in shorts)) + \
+    kit_area = {n.split("__")[-1]: wh for n, wh in lef_sizes(_kit_lef()).items()
+                if n.startswith(KIT)}
+    kit = list(dict.fromkeys([f"{KIT}__{kit_short(s)}" for s in shorts if kit_short(s) in kit_area]
+                             + [f"{KIT}__{s}" for s in REF_BIG])) + \
         [f"{KIT}__decap_4", f"{KIT}__decap_8"]       # inv_hvt_4 is compared with hd inv_4
     kit_gds = lvs.kit_paths()[0]
     hs_gds, hs_lef = hs_paths()
     hs_area = {n.split("__")[-1]: wh for n, wh in lef_sizes(hs_lef).items() if n.startswith(HS)}
-    hs = [f"{HS}__{s}" for s in shorts if s in hs_area]       # where hs has the cell
+    hs = list(dict.fromkeys([f"{HS}__{s}" for s in shorts if s in hs_area] +   # where hs has it
+                            [f"{HS}__{s}" for s in REF_BIG]))
     rc_ours = [n for n in ours if n.split("__")[-1] in RC_CELLS]
     rc_kit = [f"{KIT}__{s}" for s in RC_CELLS if s in shorts]
     tasks = [(gds, ours + phys, ("c", "lvs"), out / "ext"),
@@ -87,8 +94,8 @@ def extract_all(out=BUILD, spec=None, jobs=None):
              (kit_gds, rc_kit, ("rc",), out / "ext_kit_rc"),
              (hs_gds, hs, ("c",), out / "ext_hs")]
     with ThreadPoolExecutor(len(tasks)) as ex:
-        res = list(ex.map(lambda t: extract.extract_cells(t[0], t[1], out_dir=t[3], modes=t[2]),
-                          tasks))
+        res = list(ex.map(lambda t: extract.extract_cells(t[0], t[1], out_dir=t[3], modes=t[2])
+                          if t[1] else {m: {} for m in t[2]}, tasks))
     for r in res:
         for m in ("c", "rc"):
             for p, _, _ in r.get(m, {}).values():
@@ -102,7 +109,6 @@ def extract_all(out=BUILD, spec=None, jobs=None):
     devices = {short(n): lvs.device_count(Path(p).read_text())
                for n, (p, s, _) in res[0]["lvs"].items()}
     ours_area = {short(n): wh for n, wh in pr_sizes(gds).items()}
-    kit_area = {short(n): wh for n, wh in lef_sizes(_kit_lef()).items() if n.startswith(KIT)}
     return dict(variants=v, logic=shorts, area=ours_area, kit_area=kit_area,
                 hs_area={s: hs_area[s] for s in v["hs"]}, devices=devices)
 
@@ -131,7 +137,15 @@ def canonical(path):
 LABELS = {"c": "{}", "kit": "hd:{}", "cdl": "cdl:{}", "rc": "rc:{}", "kit_rc": "hd-rc:{}",
           "hs": "hs:{}"}
 BIG_LOAD = 0.5e-12               # F, the drive-16 bench
-BIG_DRIVE = re.compile(r"_16$")
+HUGE_LOAD = 1e-12                # F, the second one
+BIG_DRIVE = re.compile(r"_(\d+)$")
+BIG_MIN = 16                     # drives >= this get the 0.5 and 1 pF benches
+
+
+def big(s):
+    """A cell of drive >= BIG_MIN (the 0.5 / 1 pF benches)."""
+    m = BIG_DRIVE.search(s)
+    return bool(m) and int(m.group(1)) >= BIG_MIN
 
 
 @dataclass(frozen=True)
@@ -157,6 +171,9 @@ class BigLoad(ch.Bench):
         return cards, self.measures(j, cell, corner)
 
 
+HUGE = BigLoad(cload=HUGE_LOAD, half=3.0e-9, name="d1000")     # the 1 pF bench
+
+
 def fo4_jobs(ext, cdl=ch.OUR_CDL):
     """{variant: [(Cell, bench)]}: FO4 of extracted ours, hd, hs, RC ours/hd, and our CDL
     (pre-layout); the 0.5 pF bench of the drive-16 cells of ours, hd and hs. Variants sharing a
@@ -168,12 +185,14 @@ def fo4_jobs(ext, cdl=ch.OUR_CDL):
     for var, cells in v.items():
         out[var] = []
         for s, (p, sub) in cells.items():
-            if s not in logic:
+            ref = var in ("kit", "hs") and s in REF_BIG
+            if s not in logic and not ref:
                 continue
             cell = ch.cells_from(p, [sub], label=LABELS[var])[0]
-            out[var].append((cell, ch.fo4_bench(cell)))
-            if var in ("c", "kit", "hs") and BIG_DRIVE.search(s):
-                out[var].append((cell, BigLoad()))
+            if s in logic:
+                out[var].append((cell, ch.fo4_bench(cell)))
+            if var in ("c", "kit", "hs") and big(s):
+                out[var] += [(cell, BigLoad()), (cell, HUGE)]
     return out
 
 
@@ -316,7 +335,8 @@ def pn_rows(data, corner):
     for s in data["ext"]["logic"]:
         if not INVERTER.fullmatch(s):
             continue
-        for lab, pre in (("", ""), ("hd:", "hd_")) if s == kit_short(s) else (("", ""),):
+        for lab, pre in (("", ""), ("hd:", "hd_")) if s == kit_short(s) and \
+                s in data["ext"]["variants"]["kit"] else (("", ""),):
             k = kit_short(s) if pre else s
             wn, wp = _drawn(data["ext"]["variants"]["c" if not pre else "kit"][k])
             i_n, i_p = st[f"idsat_{pre}{k}_n"], st[f"idsat_{pre}{k}_p"]
@@ -356,7 +376,7 @@ def recipe(corner, command):
             f"(`sky130A.magicrc`), `extract all` then `ext2spice format ngspice; cthresh 0; rthresh "
             f"0; subcircuit top on; extresist off` -> every substrate and coupling capacitance, "
             f"**no resistance** (the sky130 models carry the S/D series resistance). Our cells come "
-            f"from the GDS built from `cells/belt.prs`; the kit's cells of the same name and drive "
+            f"from the GDS built from `{SPEC.relative_to(ROOT)}`; the kit's cells of the same name and drive "
             f"from `{KIT}.gds`, same recipe. The **RC** column (largest drives: "
             f"{', '.join(RC_CELLS)}) adds `extresist all` (default tolerance; Magic's contact "
             f"resistance comes on top of the models' own, so RC is an upper bound). **Bench** FO4 "
@@ -396,7 +416,7 @@ def report(data, corner, command="belt postlayout"):
     w.writerow(["corner", "cell", "area_um2", *[f"{k}_{UNITS[k]}" for k in keys], "kit_area_um2",
                 *[f"kit_{k}_{UNITS[k]}" for k in keys], "cdl_fo4_ps", "rc_fo4_ps",
                 "kit_rc_fo4_ps", "hs_area_um2", *[f"hs_{k}_{UNITS[k]}" for k in keys],
-                "d500_ps", "kit_d500_ps", "hs_d500_ps",
+                "d500_ps", "kit_d500_ps", "hs_d500_ps", "d1000_ps", "kit_d1000_ps", "hs_d1000_ps",
                 *[f"{p}leak_a{lv}_nW" for p in ("", "kit_", "hs_") for lv in (0, 1)]])
     st = data["static"][corner]
     for s in ext["logic"]:
@@ -410,7 +430,8 @@ def report(data, corner, command="belt postlayout"):
                   f" | {aa / ka:.2f} | {a['fo4'] / b['fo4']:.2f} | {a['energy'] / b['energy']:.2f} |")
         rc, krc = fo4.get(f"rc:{s}"), fo4.get(f"hd-rc:{s}")
         h, ha = fo4.get(f"hs:{s}"), ext["hs_area"].get(s)
-        d5 = [fo4.get(f"d500@{p}{in_variant(p, s)}") for p in ("", "hd:", "hs:")]
+        d5 = [fo4.get(f"{b}@{p}{in_variant(p, s)}") for b in ("d500", "d1000")
+              for p in ("", "hd:", "hs:")]
         w.writerow([corner, s, f"{aa:.4f}", *[f"{a[k] * m:.4g}" for k, _, m in COLS], f"{ka:.4f}",
                     *[f"{b[k] * m:.4g}" for k, _, m in COLS], f"{fo4[f'cdl:{s}']['fo4'] * 1e12:.4g}",
                     f"{rc['fo4'] * 1e12:.4g}" if rc else "", f"{krc['fo4'] * 1e12:.4g}" if krc else "",
@@ -490,18 +511,21 @@ def hs_section(data, corner):
 
 def big_load_section(data, corner):
     fo4, ext = data["fo4"][corner], data["ext"]
-    md = ["", f"## Delay into {BIG_LOAD * 1e12:g} pF (drive-16 cells)", "",
-          "Delay = (tpLH + tpHL) / 2, input from a copy of the same cell; ratios ours / kit.", "",
-          "| cell | ours ps (tpLH / tpHL) | hd ps | hs ps | ours / hd | ours / hs |",
-          "|" + "---|" * 6]
-    for s in ext["logic"]:
-        if not BIG_DRIVE.search(s):
-            continue
-        a, b, h = (fo4.get(f"d500@{p}{in_variant(p, s)}") for p in ("", "hd:", "hs:"))
-        md.append(f"| {s} | {_f(a['fo4'] * 1e12)} ({_f(a['tplh'] * 1e12)} / "
-                  f"{_f(a['tphl'] * 1e12)}) | " +
-                  " | ".join(_f(x['fo4'] * 1e12) if x else "-" for x in (b, h)) + " | " +
-                  " | ".join(f"{a['fo4'] / x['fo4']:.2f}" if x else "-" for x in (b, h)) + " |")
+    md = []
+    for bench, load in (("d500", BIG_LOAD), ("d1000", HUGE_LOAD)):
+        md += ["", f"## Delay into {load * 1e12:g} pF (drive-16 cells)", "",
+               "Delay = (tpLH + tpHL) / 2, input from a copy of the same cell; ratios ours / kit.",
+               "", "| cell | ours ps (tpLH / tpHL) | hd ps | hs ps | ours / hd | ours / hs |",
+               "|" + "---|" * 6]
+        for s in ext["logic"]:
+            if not big(s):
+                continue
+            a, b, h = (fo4.get(f"{bench}@{p}{in_variant(p, s)}") for p in ("", "hd:", "hs:"))
+            md.append(f"| {s} | {_f(a['fo4'] * 1e12)} ({_f(a['tplh'] * 1e12)} / "
+                      f"{_f(a['tphl'] * 1e12)}) | " +
+                      " | ".join(_f(x['fo4'] * 1e12) if x else "-" for x in (b, h)) + " | " +
+                      " | ".join(f"{a['fo4'] / x['fo4']:.2f}" if x else "-" for x in (b, h)) +
+                      " |")
     return md
 
 
@@ -574,12 +598,97 @@ def physical_report(data, command="belt postlayout"):
     return "\n".join(md) + "\n"
 
 
+# ---------------------------------------------------------------- the 18-track library
+def ref_area_per_drive(s):
+    """Area per unit drive (um2) of the 16-track cell this 18-track drive is held against: the
+    16-track drive-16 cell of its family (clkinv: the largest 16-track clkinv, drive 8), from the
+    committed 16-track LEF."""
+    kind = s.rsplit("_", 1)[0]
+    sizes = lef_sizes(ROOT / "lib" / "sky130_belt_sc_16t.lef")
+    drives = sorted(int(n.rsplit("_", 1)[1]) for n in sizes
+                    if re.fullmatch(rf"sky130_belt_sc_16t__{kind}_\d+", n))
+    if not drives:
+        return None
+    d = 16 if 16 in drives else drives[-1]
+    w, h = sizes[f"sky130_belt_sc_16t__{kind}_{d}"]
+    return w * h / d, d
+
+
+def report_tall(data, corner, command="belt postlayout"):
+    """(markdown, csv) of one corner for a library whose large drives have no kit cell of their
+    own name (18 tracks): every cell of drive >= 16 beside the kit's largest hd and hs buf and
+    clkbuf into 0.5 and 1 pF, and its area per unit drive beside the 16-track drive-16 cell's."""
+    fo4, ext = data["fo4"][corner], data["ext"]
+    st = data["static"][corner]
+    c = ch.CORNERS[corner]
+    ref = {f"{v}_{r}_{b}": fo4.get(f"{b}@{p}{r}") for v, p in (("kit", "hd:"), ("hs", "hs:"))
+           for r in REF_BIG for b in ("d500", "d1000")}
+    md = [f"# Post-layout characterization of {LIBRARY}, corner {corner} ({c.vdd:.2f} V, "
+          f"{c.temp:g} C)", "", recipe(corner, command).replace("5.44 um rows", "6.12 um rows"),
+          "", "## Our cells (C-extracted)", "",
+          "Kit columns: the hd / hs cell of the same name where the kit has one, else `-`. Area per "
+          "drive: area / drive, beside the 16-track library's drive-16 cell of the same family "
+          "(clkinv: its largest, clkinv_8; area from the committed 16-track LEF).", "",
+          "| cell | area um2 | area / drive | 16t ref / drive | FO4 ps | tpLH / tpHL ps | "
+          "rise / fall ps | E fJ | Cin fF | hd FO4 ps | hs FO4 ps |", "|" + "---|" * 11]
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    keys = [k for k, _, _ in COLS]
+    w.writerow(["corner", "cell", "area_um2", "area_per_drive_um2", "ref16_cell",
+                "ref16_area_per_drive_um2", *[f"{k}_{UNITS[k]}" for k in keys], "kit_fo4_ps",
+                "hs_fo4_ps", "d500_ps", "d1000_ps", *[f"{k}_ps" for k in ref],
+                "leak_a0_nW", "leak_a1_nW"])
+    for s in ext["logic"]:
+        a = fo4[s]
+        wh = ext["area"][s]
+        d = int(s.rsplit("_", 1)[1])
+        area = wh[0] * wh[1]
+        r16 = ref_area_per_drive(s)
+        k, h = fo4.get(f"hd:{s}"), fo4.get(f"hs:{s}")
+        md.append(f"| {s} | {area:.2f} | {area / d:.3f} | "
+                  + (f"{r16[0]:.3f} ({s.rsplit('_', 1)[0]}_{r16[1]}) | " if r16 else "- | ")
+                  + f"{_f(a['fo4'] * 1e12)} | {_f(a['tplh'] * 1e12)} / {_f(a['tphl'] * 1e12)} | "
+                  f"{_f(a['trise'] * 1e12)} / {_f(a['tfall'] * 1e12)} | {_f(a['energy'] * 1e15)} | "
+                  f"{_f(a['cin'] * 1e15)} | " + " | ".join(_f(x["fo4"] * 1e12) if x else "-"
+                                                         for x in (k, h)) + " |")
+        dd = [fo4.get(f"{b}@{s}") for b in ("d500", "d1000")]
+        w.writerow([corner, s, f"{area:.4f}", f"{area / d:.4f}",
+                    f"{s.rsplit('_', 1)[0]}_{r16[1]}" if r16 else "",
+                    f"{r16[0]:.4f}" if r16 else "", *[f"{a[k_] * m:.4g}" for k_, _, m in COLS],
+                    f"{k['fo4'] * 1e12:.4g}" if k else "", f"{h['fo4'] * 1e12:.4g}" if h else "",
+                    *[f"{x['fo4'] * 1e12:.4g}" if x else "" for x in dd],
+                    *[f"{x['fo4'] * 1e12:.4g}" if x and big(s) else "" for x in ref.values()],
+                    _leak(st, "", s, 0), _leak(st, "", s, 1)])
+    for b, load in (("d500", BIG_LOAD), ("d1000", HUGE_LOAD)):
+        refs = [(f"{v} {r}", ref[f"{v}_{r}_{b}"]) for v in ("kit", "hs") for r in REF_BIG]
+        md += ["", f"## Delay into {load * 1e12:g} pF (drives >= {BIG_MIN})", "",
+               "Delay = (tpLH + tpHL) / 2, input from a copy of the same cell (belt.postlayout."
+               "BigLoad); beside the kit's largest buffers (hd = sky130_fd_sc_hd, hs = "
+               "sky130_fd_sc_hs) on the same bench; ratios ours / theirs.", "",
+               "| cell | ours ps (tpLH / tpHL) | " + " | ".join(f"/ {n.replace('kit', 'hd')}"
+                                                      for n, _ in refs) + " |",
+               "|" + "---|" * (2 + len(refs))]
+        md.append("| (reference ps) | | " + " | ".join(_f(x["fo4"] * 1e12) for _, x in refs) + " |")
+        for s in ext["logic"]:
+            if not big(s):
+                continue
+            a = fo4[f"{b}@{s}"]
+            md.append(f"| {s} | {_f(a['fo4'] * 1e12)} ({_f(a['tplh'] * 1e12)} / "
+                      f"{_f(a['tphl'] * 1e12)}) | " +
+                      " | ".join(f"{a['fo4'] / x['fo4']:.2f}" for _, x in refs) + " |")
+    md += ["", "## Leakage", "", "VPWR power at the DC point, nW, input low / high.", "",
+           "| cell | A0 | A1 |", "|---|---|---|"]
+    md += [f"| {s} | {_leak(st, '', s, 0)} | {_leak(st, '', s, 1)} |" for s in ext["logic"]]
+    return "\n".join(md) + "\n", buf.getvalue()
+
+
 def write_reports(data, out_dir, command="belt postlayout"):
+    from . import LIB_KEY
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for c in data["fo4"]:
-        md, text = report(data, c, command)
+        md, text = (report if LIB_KEY == "16t" else report_tall)(data, c, command)
         (out / f"postlayout_{c}.md").write_text(md)
         (out / f"postlayout_{c}.csv").write_text(text)
         written += [out / f"postlayout_{c}.md", out / f"postlayout_{c}.csv"]
@@ -597,7 +706,7 @@ def cmd_postlayout(a):
 def add_commands(sub):
     s = sub.add_parser("postlayout", help="extracted ours vs kit hd/hs at tt/ss, P/N, physical cells")
     s.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=sorted(ch.CORNERS))
-    s.add_argument("--out-dir", default=str(ROOT / "reports"))
+    s.add_argument("--out-dir", default=str(REPORTS))
     s.add_argument("--work", default=str(BUILD))
     s.add_argument("--no-cache", action="store_true", help="rerun ngspice even if the deck is unchanged")
     s.set_defaults(func=cmd_postlayout)

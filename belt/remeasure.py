@@ -33,11 +33,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import tools
+from . import BUILD, LIBRARY, tools
 from .errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "remeasure"
+WORK = BUILD / "remeasure"
 
 # quantity -> (relative tolerance, absolute floor in Liberty units, why)
 TOLERANCES = {
@@ -1030,7 +1030,7 @@ class Result:
 
 
 def lib_files(lib_dir=ROOT / "lib"):
-    return sorted(Path(lib_dir).glob("*.lib"))
+    return sorted(Path(lib_dir).glob(f"{LIBRARY}__*.lib"))
 
 
 def run(libs=None, gds=None, work=WORK, cpus=None, cells=None):

@@ -5,12 +5,12 @@ import csv
 import io
 from pathlib import Path
 
-from . import liberty as lb
+from . import BUILD, REPORTS, liberty as lb
 from .config import load
 from .spec import parse_file
 
 ROOT = lb.ROOT
-WORK = ROOT / "build" / "resim"
+WORK = BUILD / "resim"
 KINDS = lb.TABLE_KINDS + ("rise_power", "fall_power")
 CHECKS = (("table", False), ("interpolated", True))
 HEADER = ["corner", "check", "cell", "pin", "kind", "slew_ns", "load_pF", "table", "simulated",
@@ -121,5 +121,5 @@ def add_commands(sub):
     s = sub.add_parser("resim", help="re-simulate every Liberty arc against its tables")
     s.add_argument("--corner", nargs="+", default=list(lb.DEFAULT_CORNERS),
                    choices=sorted(lb.CORNERS))
-    s.add_argument("--out-dir", default=str(ROOT / "reports"))
+    s.add_argument("--out-dir", default=str(REPORTS))
     s.set_defaults(func=cmd_resim)

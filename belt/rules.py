@@ -1,4 +1,5 @@
-"""SKY130 layout rules (um, kit rule names) and the fixed 16-track template derived from them.
+"""SKY130 layout rules (um, kit rule names) and the row template derived from them, with the track
+count as its parameter (16 tracks: 5.44 um rows, 18 tracks: 6.12 um; BELT_LIB selects one).
 
 Values: Magic sky130A.tech drc(full) (checked against $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech)
 and the KLayout sky130A_mr.drc deck; see /work/shared/notes/toolflow.md section 5.
@@ -87,13 +88,15 @@ def snap(x):
     return round(round(x / GRID) * GRID, 4)
 
 
-class TEMPLATE:
-    """The 16-track row: every number is derived from R and stated in README "Template"."""
+def template(tracks):
+  class TEMPLATE:
+    """The row of `tracks` tracks: every number is derived from R and stated in README "Template".
+    The N region is the same at every height (WN_MAX); the extra height goes to the P fingers."""
     TRACK = 0.34
-    TRACKS = 16
-    ROW_H = snap(TRACKS * TRACK)            # 5.44
+    TRACKS = tracks
+    ROW_H = snap(TRACKS * TRACK)            # 5.44 (16), 6.12 (18)
     SITE = 0.46
-    SITE_NAME = "belt_16t"
+    SITE_NAME = f"belt_{tracks}t"
     RAIL_W = 0.48                           # met1 rails centred on y=0 (VGND) and y=ROW_H (VPWR)
     RAIL_LI_W = R["li.1"]                   # li1 under the rail, stitched by mcon at 0.23 + 0.46k
     # Half-spacings kept from the left/right cell edges (abutment with any cell, also mirrored).
@@ -115,9 +118,9 @@ class TEMPLATE:
     Y_LO = snap(A_HI + R["li.3"])                                  # 0.71
     Y_HI = snap(Y_LO + R["li.1"])                                  # 0.88
     GAP = snap(Y_HI + R["li.3"] + _src_over)                       # 1.09: YP_BOT - YN_TOP
-    W_SUM = snap(ROW_H - 2 * YN_BOT - GAP)                         # 3.76: WN_MAX + WP_MAX
+    W_SUM = snap(ROW_H - 2 * YN_BOT - GAP)                         # 3.76 (16): WN_MAX + WP_MAX
     WN_MAX = 1.49
-    WP_MAX = snap(W_SUM - WN_MAX)                                  # 2.27
+    WP_MAX = snap(W_SUM - WN_MAX)                                  # 2.27 (16), 2.95 (18)
     YN_TOP = snap(YN_BOT + WN_MAX)                                 # 1.785 (narrow N fingers hang here)
     YP_BOT = snap(YN_TOP + GAP)                                    # 2.875 (narrow P fingers sit here)
     YP_TOP = snap(YP_BOT + WP_MAX)                                 # 5.145
@@ -150,10 +153,10 @@ class TEMPLATE:
     # Gate-pad search in a logic stage: the stage slides right on GRID by up to PAD_SLIDE,
     # and pad grid points are tried from PAD_SLIDE left of the diff.
     PAD_SLIDE = 1.0
+  return TEMPLATE
 
 
-def _check_template():
-    t = TEMPLATE
+def _check_template(t):
     assert t.SD_END >= R["poly.7"]
     assert t.NWELL_Y - t.YN_TOP >= R["difftap.9"] and t.YP_BOT - t.NWELL_Y >= R["difftap.8"]
     assert t.IMP_Y - t.YN_TOP >= R["nsd.5a"] and t.YP_BOT - t.IMP_Y >= R["nsd.5a"]
@@ -163,7 +166,7 @@ def _check_template():
     assert t.NPC[0] - (t.YN_TOP - R["licon.5a"]) >= R["licon.4"]
     assert t.NPC[1] - t.NPC[0] >= R["npc.1"]
     assert 2 * (t.YN_BOT - R["poly.8"]) >= R["poly.2"]
-    assert t.ROW_H - t.YP_TOP >= t.YN_BOT and t.WP_MAX > 0
+    assert t.ROW_H - t.YP_TOP >= t.YN_BOT - 1e-9 and t.WP_MAX > 0
     assert t.ROW_H - t.NWELL_Y >= R["nwell.1"]
     assert t.YP_BOT - t.HVTP_Y >= R["lvtn.4b"] and t.HVTP_Y >= t.NWELL_Y   # gate enclosure
     assert t.HVTP_TOP - (t.YP_BOT + t.WP_MAX_HVT) >= R["lvtn.4b"] - 1e-9 and t.WP_MAX_HVT <= t.WP_MAX
@@ -171,4 +174,16 @@ def _check_template():
     assert t.EDGE_DIFF + t.NWELL_EXT >= R["difftap.8"]
 
 
-_check_template()
+
+TEMPLATES = {}
+for _n in (16, 18):
+    TEMPLATES[_n] = template(_n)
+    _check_template(TEMPLATES[_n])
+
+
+def _active():
+    from . import TRACKS
+    return TEMPLATES[TRACKS]
+
+
+TEMPLATE = _active()

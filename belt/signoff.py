@@ -281,16 +281,16 @@ def tools_missing(*names):
 
 # ---------------------------------------------------------------- coverage accounting
 def library_set(root=ROOT):
-    """(cells, corners): every MACRO of lib/*.lef and every .subckt of lib/*.cdl; every Liberty
-    file in lib/, named by its corner suffix (sky130_belt_sc_16t__tt_025C_1v80.lib -> tt_025C_1v80).
+    """(cells, corners): every MACRO of lib/<library>.lef and every .subckt of lib/<library>.cdl;
+    every Liberty file of the library in lib/, named by its corner suffix (sky130_belt_sc_16t__tt_025C_1v80.lib -> tt_025C_1v80).
     Read from the committed files themselves."""
     lib = Path(root) / "lib"
     cells = set()
-    for f in lib.glob("*.lef"):
+    for f in lib.glob(f"{LIBRARY}.lef"):
         cells |= set(re.findall(r"^\s*MACRO\s+(\S+)", f.read_text(), re.M))
-    for f in lib.glob("*.cdl"):
+    for f in lib.glob(f"{LIBRARY}.cdl"):
         cells |= set(re.findall(r"^\s*\.subckt\s+(\S+)", f.read_text(), re.M | re.I))
-    corners = {corner_of(f) for f in lib.glob("*.lib")}
+    corners = {corner_of(f) for f in lib.glob(f"{LIBRARY}__*.lib")}
     return cells, corners
 
 

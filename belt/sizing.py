@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize as ch
+from . import BUILD, LIBRARY, REPORTS, SPEC, characterize as ch
 from .config import snap
 from .errors import BeltError
 from .rules import TEMPLATE as T
@@ -27,7 +27,16 @@ ROOT = Path(__file__).resolve().parent.parent
 LAMBDA = 0.075                   # um, configs/sky130.conf
 W_MIN = 0.36                     # um, finger minimum in areaid.standardc
 WP_MIN = 0.42                    # um, svt pfet finger: the models have no bin below (no special_ pfet)
-C_PER_DRIVE = 10e-15             # rated load: drive x 10 fF
+C_PER_DRIVE = 10e-15             # search load of the small buffers: drive x 10 fF
+# Rated load of the large drives (standard Vt, drive >= RATED_MIN_DRIVE): drive x RATED_PER_DRIVE.
+# Their score weighs FO4 and the delay into the rated load (geometric mean), and a candidate counts
+# only if it can drive that load legally: its slower output transition (20-80 %) at the binding
+# corner of the max_capacitance rule (liberty.BINDING), with the slowest input (max_transition),
+# stays within LIMIT_FRAC x max_transition, so its max_capacitance is at least the rated load.
+RATED_PER_DRIVE = 50e-15
+RATED_MIN_DRIVE = 8
+LIMIT_FRAC = 0.98
+KIT_MAX_DRIVE = 16               # the kit's largest buf / clkbuf: beyond it, its W1 scaled by drive
 SLEW_IN = 100e-12                # input 20-80 % slew (linear ramp)
 BALANCE = 0.10                   # |tpLH-tpHL|/avg and |rise-fall|/avg limits
 TIE = 0.01                       # candidates within 1 % of the best delay: the narrowest wins
@@ -143,7 +152,10 @@ class Chain:
 
 
 def kit_w1(drive, kind="clkbuf"):
-    """Total gate width (N + P) on A of the kit's <kind>_<drive>, from its CDL (m x w)."""
+    """Total gate width (N + P) on A of the kit's <kind>_<drive>, from its CDL (m x w); beyond
+    the kit's largest drive (16), that cell's width x drive / 16."""
+    if drive > KIT_MAX_DRIVE:
+        return kit_w1(KIT_MAX_DRIVE, kind) * drive / KIT_MAX_DRIVE
     subs = ch.read_subckts(ch.KIT_CDL)
     s = subs.get(f"sky130_fd_sc_hd__{kind}_{drive}")
     if not s:
@@ -168,7 +180,9 @@ def candidates(drive, flavor=None):
     """The clkbuf_<drive> grid (reports/clkbuf.md); flavor "hvt": clkbuf_hvt_<drive>."""
     w1 = kit_w1(drive)
     grid = [(2, t) for t in (3, 3.5, 4, 4.5, 5, 6, 8)]
-    if not flavor:     # hvt: 2 stages only (HVT_NOTE: 4 balanced stages cost too much)
+    # hvt: 2 stages only (HVT_NOTE: 4 balanced stages cost too much); rated drives: 2 stages (a
+    # 4-stage chain never won at drive >= 8 and doubles the grid)
+    if not flavor and drive < RATED_MIN_DRIVE:
         grid += [(4, t) for t in (1.5, 2, 2.5, 3)]
     return [Candidate(drive, s, t, a, b, w1, flavor)
             for (s, t), a, b in itertools.product(grid, RATIOS_HVT if flavor else RATIOS, R_OUT)]
@@ -260,10 +274,27 @@ def family_candidates(cell):
     return list({c.lam: c for c in out}.values())
 
 
+def rated_load(cell):
+    """Rated load (F) of a standard-Vt cell of drive >= RATED_MIN_DRIVE, else None."""
+    kind, flavor, d = split_cell(cell)
+    return d * RATED_PER_DRIVE if not flavor and d >= RATED_MIN_DRIVE else None
+
+
 def bench_for(cell):
-    """inv / clkinv: FO4 (the candidate drives 4 copies of itself); buf, clkbuf: the rated load."""
+    """inv / clkinv: FO4 (the candidate drives 4 copies of itself); buf, clkbuf: the search load
+    (drive x 10 fF), or for a rated cell its rated load (window 3 ns)."""
     kind, _, d = split_cell(cell)
-    return ch.FO4() if kind in ("inv", "clkinv") else ch.Load(slew=SLEW_IN, cload=d * C_PER_DRIVE)
+    if kind in ("inv", "clkinv"):
+        return ch.FO4()
+    c = rated_load(cell)
+    return ch.Load(slew=SLEW_IN, cload=c, half=3e-9) if c else \
+        ch.Load(slew=SLEW_IN, cload=d * C_PER_DRIVE)
+
+
+def limit_bench(cload):
+    """The legality bench of a rated cell: max_transition input into the rated load."""
+    from .liberty import MAX_TRANSITION
+    return ch.Load(slew=MAX_TRANSITION * 1e-9, cload=cload, half=10e-9)
 
 
 def balanced_required(cell):
@@ -275,7 +306,7 @@ def simulate(netlists, cload, workdir, corner="tt", jobs=None, bench=None):
     """{label: (spice path, subckt)} -> {label: numbers} on `bench` (default characterize.Load,
     linear input ramp, lumped cload): tp = (tpLH + tpHL) / 2, skew and rf relative differences.
     nproc sessions."""
-    cor = ch.CORNERS[corner]
+    cor = corner if isinstance(corner, ch.Corner) else ch.CORNERS[corner]
     bench = bench or ch.Load(slew=SLEW_IN, cload=cload)
     cells = [ch.cells_from(p, [s], label=lab)[0] for lab, (p, s) in netlists.items()]
     n = max(1, min(jobs or len(os.sched_getaffinity(0)), len(cells)))
@@ -293,8 +324,10 @@ def simulate(netlists, cload, workdir, corner="tt", jobs=None, bench=None):
     return out
 
 
-def evaluate(cands, bench, out, jobs=None):
-    """Build, C-extract and simulate candidates (one temporary spec); rows sorted by delay."""
+def evaluate(cands, bench, out, jobs=None, rated=None):
+    """Build, C-extract and simulate candidates (one temporary spec); rows sorted by delay.
+    rated (F): also FO4 and the rated-load bench at tt and the legality bench at the binding
+    corner; the score `tp` is then sqrt(FO4 x delay into the rated load) (RATED_PER_DRIVE)."""
     from . import LIBRARY, cells, extract
     import klayout.db as db
     out = Path(out)
@@ -313,11 +346,24 @@ def evaluate(cands, bench, out, jobs=None):
             paths[names[k]].parent / f"{LIBRARY}.gds", names[k::n], "c", out / f"ext{k}"),
             range(n)))
     ext = {c: v for p in parts for c, v in p.items()}
-    res = simulate({c.name: (ext[f"{LIBRARY}__{c.name}"][0], f"{LIBRARY}__{c.name}")
-                    for c in cands}, None, out / "sim", jobs=jobs, bench=bench)
+    nets = {c.name: (ext[f"{LIBRARY}__{c.name}"][0], f"{LIBRARY}__{c.name}") for c in cands}
+    res = simulate(nets, None, out / "sim", jobs=jobs, bench=bench)
+    if rated:
+        from .liberty import BINDING, CORNERS, MAX_TRANSITION
+        fo4 = res if isinstance(bench, ch.FO4) else \
+            simulate(nets, None, out / "sim_fo4", jobs=jobs, bench=ch.FO4())
+        rb = ch.Load(slew=SLEW_IN, cload=rated, half=3e-9)
+        load = res if bench == rb else simulate(nets, None, out / "sim_rated", jobs=jobs, bench=rb)
+        lim = simulate(nets, None, out / "sim_limit", corner=CORNERS[BINDING], jobs=jobs,
+                       bench=limit_bench(rated))
     rows = []
     for c in cands:
         r = dict(res[c.name])
+        if rated:
+            lt = max(lim[c.name]["trise"], lim[c.name]["tfall"])
+            r.update(fo4_tp=fo4[c.name]["tp"], rated_tp=load[c.name]["tp"], rated=rated,
+                     tp=math.sqrt(fo4[c.name]["tp"] * load[c.name]["tp"]), limit_trans=lt,
+                     legal=lt <= LIMIT_FRAC * MAX_TRANSITION * 1e-9)
         wn, wp = c.total_w()
         r.update(name=c.name, wn=wn, wp=wp, sites=sites[f"{LIBRARY}__{c.name}"],
                  rules=c.spec_rules(), ok=r["skew"] <= BALANCE and r["rf"] <= BALANCE,
@@ -331,18 +377,20 @@ def evaluate(cands, bench, out, jobs=None):
 
 def search(drive, out_dir, jobs=None):
     """Build, extract and simulate every candidate of clkbuf_<drive>; rows sorted by delay."""
-    return evaluate(candidates(drive), ch.Load(slew=SLEW_IN, cload=drive * C_PER_DRIVE),
-                    Path(out_dir) / f"clkbuf_{drive}", jobs)
+    c = rated_load(f"clkbuf_{drive}")
+    return evaluate(candidates(drive), bench_for(f"clkbuf_{drive}"),
+                    Path(out_dir) / f"clkbuf_{drive}", jobs, rated=c)
 
 
 def search_cell(cell, out_dir, jobs=None):
     """The inv / buf / clkinv search of one cell -> rows (also <out_dir>/<cell>/results.json)."""
-    return evaluate(family_candidates(cell), bench_for(cell), Path(out_dir) / cell, jobs)
+    return evaluate(family_candidates(cell), bench_for(cell), Path(out_dir) / cell, jobs,
+                    rated=rated_load(cell))
 
 
 # The search's winners (reports/clkbuf.md): drive -> (stages, taper, P/N in, P/N out).
 # cells/belt.prs holds Candidate(drive, *WINNERS[drive], kit_w1(drive)).spec_rules().
-WINNERS = {4: (2, 4, 3.5, 2.75), 8: (2, 5, 2.5, 2.5), 16: (2, 3, 2.5, 2.75)}
+WINNERS = {4: (2, 4, 3.5, 2.75), 8: (2, 4, 2.5, 2.75), 16: (2, 4, 2.5, 2.75)}
 
 # The inv / buf / clkinv winners (reports/sizing.md): cell -> ((nf, n, p) lambda per stage).
 # cells/belt.prs holds rules_of(CELL_WINNERS[cell]).
@@ -350,16 +398,16 @@ CELL_WINNERS = {
     "inv_1": ((1, 9, 18),),
     "inv_2": ((1, 18, 27),),
     "inv_4": ((2, 36, 54),),
-    "inv_8": ((4, 72, 108),),
-    "inv_12": ((6, 108, 164),),
-    "inv_16": ((8, 144, 216),),
+    "inv_8": ((6, 72, 180),),
+    "inv_12": ((9, 108, 270),),
+    "inv_16": ((12, 144, 360),),
     "buf_2": ((1, 5, 12), (1, 18, 27)),
     "buf_4": ((1, 11, 11), (2, 36, 54)),
-    "buf_8": ((2, 26, 40), (4, 72, 108)),
-    "buf_12": ((3, 35, 53), (6, 108, 164)),
-    "buf_16": ((3, 52, 79), (8, 144, 216)),
+    "buf_8": ((2, 26, 40), (5, 72, 144)),
+    "buf_12": ((3, 35, 53), (9, 108, 216)),
+    "buf_16": ((3, 52, 79), (9, 144, 252)),
     "clkinv_4": ((4, 36, 108),),
-    "clkinv_8": ((8, 72, 216),),
+    "clkinv_8": ((15, 72, 288),),
 }
 
 
@@ -382,6 +430,38 @@ HVT_WINNERS = {
     "clkbuf_hvt_8": "A<9> -> n1- ; ~A<28,hvt> -> n1+ ; n1<34> -> X-{5} ; ~n1<118,hvt> -> X+{5}",
     "clkbuf_hvt_16": "A<15> -> n1-{3} ; ~A<63,hvt> -> n1+{3} ; n1<59> -> X-{8} ; ~n1<206,hvt> -> X+{8}",
 }
+
+
+# The 18-track winners (`BELT_LIB=18t belt size`, reports/18t/sizing.md; cells/belt_18t.prs holds
+# them); with BELT_LIB=18t they are this module's WINNERS / CELL_WINNERS (no hvt variant there).
+WINNERS_18T = {4: (2, 4, 3.5, 2.75), 8: (2, 4.5, 2.5, 2.75), 20: (2, 4, 3, 3), 24: (2, 4, 3, 3),
+               32: (2, 4, 3, 3)}
+CELL_WINNERS_18T = {
+    "inv_1": ((1, 9, 18),),
+    "inv_4": ((2, 36, 72),),
+    "inv_20": ((12, 180, 448),),
+    "inv_24": ((18, 216, 648),),
+    "inv_32": ((24, 288, 864),),
+    "buf_2": ((1, 5, 12), (1, 18, 31)),
+    "buf_4": ((1, 11, 11), (2, 36, 54)),
+    "buf_8": ((2, 26, 40), (4, 72, 144)),
+    "buf_20": ((3, 55, 110), (10, 180, 360)),
+    "buf_24": ((4, 56, 140), (12, 216, 432)),
+    "buf_32": ((5, 88, 176), (15, 288, 576)),
+    "clkinv_20": ((15, 180, 540),),
+    "clkinv_24": ((18, 216, 648),),
+    "clkinv_32": ((24, 288, 864),),
+}
+
+
+def _by_height():
+    from . import LIB_KEY
+    if LIB_KEY == "18t":
+        return WINNERS_18T, CELL_WINNERS_18T, {}
+    return WINNERS, CELL_WINNERS, HVT_WINNERS
+
+
+WINNERS, CELL_WINNERS, HVT_WINNERS = _by_height()
 
 
 def winner_rules(cell):
@@ -409,9 +489,14 @@ def kit_reference(drives, out_dir, jobs=None, kind="clkbuf", bench_of=None):
     res = {}
     for d, n in zip(drives, names):
         b = bench_of(f"{kind}_{d}") if bench_of else None
-        res[d] = simulate({f"hd:{kind}_{d}": (ext[n][0], n)}, d * C_PER_DRIVE,
-                          Path(out_dir) / "kit" / f"sim_{kind}{d}", jobs=1,
-                          bench=b)[f"hd:{kind}_{d}"]
+        lab, wd = f"hd:{kind}_{d}", Path(out_dir) / "kit" / f"sim_{kind}{d}"
+        res[d] = simulate({lab: (ext[n][0], n)}, d * C_PER_DRIVE, wd, jobs=1, bench=b)[lab]
+        c = rated_load(f"{kind}_{d}")
+        if c:      # the rated cells' score: sqrt(FO4 x delay into the rated load)
+            f = simulate({lab: (ext[n][0], n)}, None, wd / "fo4", jobs=1, bench=ch.FO4())[lab]
+            r = simulate({lab: (ext[n][0], n)}, None, wd / "rated", jobs=1,
+                         bench=ch.Load(slew=SLEW_IN, cload=c, half=3e-9))[lab]
+            res[d] = dict(res[d], fo4_tp=f["tp"], rated_tp=r["tp"], tp=math.sqrt(f["tp"] * r["tp"]))
     return res
 
 
@@ -423,6 +508,9 @@ def winner(rows, balanced=True):
     delay skew is within BALANCE_SLACK of the least such skew."""
     if not rows:
         raise BeltError("no candidate to choose from")
+    rows = [r for r in rows if r.get("legal", True)]     # rated cells: drives its rated load
+    if not rows:
+        raise BeltError("no candidate drives its rated load within max_transition")
     ok = [r for r in rows if r["ok"] or not balanced]
     if not ok:
         pool = [r for r in rows if r["rf"] <= BALANCE] or rows
@@ -450,7 +538,7 @@ def table(rows, top=None):
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m belt.sizing", description=__doc__.splitlines()[0])
     p.add_argument("drive", type=int, nargs="+")
-    p.add_argument("-o", "--out", default=str(ROOT / "build/clkbuf/search"))
+    p.add_argument("-o", "--out", default=str(BUILD / "clkbuf" / "search"))
     p.add_argument("-j", "--jobs", type=int)
     a = p.parse_args(argv)
     try:
@@ -472,10 +560,22 @@ if __name__ == "__main__":
 
 # ---------------------------------------------------------------- `belt size` and reports/sizing.md
 SIZE_CELLS = tuple(f"inv_{d}" for d in (1, 2, 4, 8, 12, 16)) + \
-    tuple(f"buf_{d}" for d in (2, 4, 8, 12, 16)) + ("clkinv_4", "clkinv_8")
+    tuple(f"buf_{d}" for d in (2, 4, 8, 12, 16)) + ("clkinv_4", "clkinv_8", "clkbuf_8", "clkbuf_16")
+# 18 tracks: drives 20, 24, 32 of every family and the smaller drives a block needs to feed them
+# (reports/18t/sizing.md; clock buffers in the same search)
+SIZE_CELLS_18T = ("inv_1", "inv_4", "buf_2", "buf_4", "buf_8", "clkbuf_4", "clkbuf_8") + tuple(
+    f"{k}_{d}" for k in FAMILIES for d in (20, 24, 32))
 # `belt size --hvt`: every low-leakage variant, clock buffers included (reports/sizing_hvt.md)
 HVT_CELLS = tuple(c.replace("_", "_hvt_") for c in SIZE_CELLS) + \
     tuple(f"clkbuf_hvt_{d}" for d in (4, 8, 16))
+
+
+def _sized():
+    from . import LIB_KEY
+    return SIZE_CELLS_18T if LIB_KEY == "18t" else SIZE_CELLS
+
+
+SIZED = _sized()      # the cells of reports/sizing.md of this library (BELT_LIB)
 
 
 def balance_ratio(rows):
@@ -495,7 +595,9 @@ def balance_ratio(rows):
 
 def _row(r, buf):
     ws = f"{r['wn']:.2f} / {r['wp']:.2f}"
-    lead = f"| {r['name']} | `{r['rules']}` | "
+    tag = "" if r.get("legal", True) else \
+        f" (not legal: {r['limit_trans'] * 1e12:.0f} ps into the rated load at ss_n40C_1v28)"
+    lead = f"| {r['name']}{tag} | `{r['rules']}` | "
     if buf:
         lead += f"{r['taper']:g} | {r['r_in']:g} | "
     return (lead + f"{r['r_out']:g} | {r['folds']} | {ws} | {r['sites']} | {r['tp'] * 1e12:.1f} | "
@@ -558,19 +660,32 @@ def size_report(results, kit, command="belt size"):
           f"{BUF_FOLDS} smallest). Taper = output (N+P) / first-stage (N+P). **Score: delay at the "
           f"rated load**: C = d x {C_PER_DRIVE * 1e15:g} fF on X, ideal input ramp of "
           f"{SLEW_IN * 1e12:g} ps (20-80 %), (tpLH + tpHL) / 2 at 50 %.",
+          f"- **Rated drives** (standard Vt, drive d >= {RATED_MIN_DRIVE}; clkbuf on the grid of "
+          "reports/clkbuf.md, 2 stages): each has a **rated load** C_r = d x "
+          f"{RATED_PER_DRIVE * 1e15:g} fF, what it is for. **Score: sqrt(FO4 x delay into C_r)** "
+          f"(the delay with the {SLEW_IN * 1e12:g} ps ramp, 3 ns window), so both the self-loaded "
+          "speed and the rated-load speed count. A candidate takes part only if it **drives C_r "
+          "legally**: its slower output transition (20-80 %) into C_r with a max_transition "
+          "(1.5 ns) input at ss_n40C_1v28, the corner that binds the max_capacitance rule "
+          f"(liberty.py), is <= {LIMIT_FRAC:g} x max_transition, so the cell's max_capacitance "
+          "is at least C_r. Drives beyond the kit's 16 bound the buffer's first stage by the kit's "
+          "buf_16 / clkbuf_16 input width x d / 16. Columns `FO4` and `rated` give the two delays.",
           f"- **Winner**: the fastest candidate; among those within {TIE:.0%} of it, the narrowest "
           "cell (fewest sites), then the fastest. clkinv must also be **balanced** "
           f"(|tpLH - tpHL| / tp and |rise - fall| / mean <= {BALANCE:.0%}), as for clkbuf.",
           "- **Kit reference**: the kit cell of the same name, C-extracted from its GDS, same bench.",
-          "", "## Winners (held by cells/belt.prs and lib/sky130_belt_sc_16t.cdl)", "",
-          "| cell | spec | P/N in | P/N out | folds | sites | score ps | tpLH / tpHL | "
-          "rise / fall | Cin fF | candidates | kit score ps | ours / kit |",
-          "|" + "---|" * 13]
+          "", f"## Winners (held by {SPEC.relative_to(ROOT)} and lib/{LIBRARY}.cdl)", "",
+          "| cell | spec | P/N in | P/N out | folds | sites | score ps | FO4 / rated ps | "
+          "rated load fF | tpLH / tpHL | rise / fall | Cin fF | candidates | kit score ps | "
+          "ours / kit |", "|" + "---|" * 15]
     for cell, rows in results.items():
         w = winner(rows, balanced_required(cell))
         k = kit.get(cell)
         md.append(f"| {cell} | `{w['rules']}` | {w['r_in']:g} | {w['r_out']:g} | {w['folds']} | "
-                  f"{w['sites']} | {w['tp'] * 1e12:.1f} | {w['tplh'] * 1e12:.1f} / "
+                  f"{w['sites']} | {w['tp'] * 1e12:.1f} | "
+                  + (f"{w['fo4_tp'] * 1e12:.1f} / {w['rated_tp'] * 1e12:.1f} | "
+                     f"{w['rated'] * 1e15:g} | " if 'rated' in w else "- | - | ")
+                  + f"{w['tplh'] * 1e12:.1f} / "
                   f"{w['tphl'] * 1e12:.1f} | {w['trise'] * 1e12:.1f} / {w['tfall'] * 1e12:.1f} | "
                   f"{w['cin'] * 1e15:.2f} | {len(rows)} | "
                   + (f"{k['tp'] * 1e12:.1f} | {w['tp'] / k['tp']:.2f} |" if k else "- | - |"))
@@ -590,7 +705,10 @@ def size_report(results, kit, command="belt size"):
                   + (f"{at[0]['tphl'] / at[0]['tplh']:.2f} |" if at else "- |"))
     md += ["", "## Every candidate", "",
            "Sorted by score. Wn / Wp: total um in the cell; skew = |tpLH - tpHL| / tp; r/f = "
-           "|rise - fall| / mean; E = energy per output transition from the cell's supply.", ""]
+           "|rise - fall| / mean; E = energy per output transition from the cell's supply. Rated "
+           "drives: score = sqrt(FO4 x rated-load delay), tpLH / tpHL, rise / fall and skew from "
+           "the rated-load bench (buf, clkbuf) or FO4 (inv, clkinv); a candidate that does not "
+           "drive its rated load legally is marked and cannot win.", ""]
     for cell, rows in results.items():
         buf = split_cell(cell)[0] in ("buf", "clkbuf")
         w = winner(rows, balanced_required(cell))
@@ -606,7 +724,7 @@ def size_report(results, kit, command="belt size"):
 def cmd_size(a):
     out = Path(a.work)
     results = {}
-    for cell in a.cell or (HVT_CELLS if a.hvt else SIZE_CELLS):
+    for cell in a.cell or (HVT_CELLS if a.hvt else SIZED):
         f = out / cell / "results.json"
         if a.report_only:
             if not f.is_file():
@@ -619,12 +737,13 @@ def cmd_size(a):
               f"{w['tp'] * 1e12:.1f} ps: {cell} : {w['rules']}")
     kit = {}
     for kind in FAMILIES:
-        mine = {split_cell(c)[2]: c for c in results if split_cell(c)[0] == kind}
+        mine = {split_cell(c)[2]: c for c in results
+                if split_cell(c)[0] == kind and split_cell(c)[2] <= KIT_MAX_DRIVE}
         if mine:
             r = kit_reference(sorted(mine), out / "kit" / kind, kind=kind,
                               bench_of=lambda k: bench_for(k))
             kit.update({mine[d]: v for d, v in r.items()})
-    output = a.output or str(ROOT / ("reports/sizing_hvt.md" if a.hvt else "reports/sizing.md"))
+    output = a.output or str((REPORTS / ("sizing_hvt.md" if a.hvt else "sizing.md")))
     Path(output).write_text(size_report(results, kit, "belt size --hvt" if a.hvt else "belt size"))
     print(f"wrote {output}")
     return 0
@@ -636,7 +755,7 @@ def add_commands(sub):
                    "with --hvt every hvt variant)")
     s.add_argument("--hvt", action="store_true",
                    help="the low-leakage variants (pfet_01v8_hvt pull-ups) -> reports/sizing_hvt.md")
-    s.add_argument("--work", default=str(ROOT / "build/sizing/search"))
+    s.add_argument("--work", default=str(BUILD / "sizing" / "search"))
     s.add_argument("-j", "--jobs", type=int)
     s.add_argument("--report-only", action="store_true", help="rewrite the report from results.json")
     s.add_argument("-o", "--output", help="report (default reports/sizing.md, "

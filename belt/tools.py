@@ -4,11 +4,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import BUILD
 from .errors import BeltError
 
 TIMEOUT = 900
 ROOT = Path(__file__).resolve().parent.parent
-TIMING = ROOT / "build" / "timing"   # run times and thread counts: they change run to run
+TIMING = BUILD / "timing"   # run times and thread counts: they change run to run
 
 
 def write_timing(name, text):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import BUILD
+from .rules import TEMPLATE
 from .errors import BeltError
 from .tools import nproc, pdk_path, run, run_magic, write_timing  # noqa: F401 (nproc, pdk_path re-exported)
 
@@ -491,10 +493,10 @@ def cmd_drc(a):
     from .netlist import write_atomic
     if a.kit:
         gds, tap, row_h, cells = kit_hd_gds(), "sky130_fd_sc_hd__tapvpwrvgnd_1", 2.72, KIT_CELLS
-        work, png, name = ROOT / "build/drc/kit", ROOT / "build/png/kit", "sky130_fd_sc_hd (subset)"
+        work, png, name = BUILD / "drc" / "kit", BUILD / "png" / "kit", "sky130_fd_sc_hd (subset)"
     else:
         gds, tap, row_h, cells = _our_gds(a.gds), f"{LIBRARY}__tap", a.row_height, None
-        work, png, name = ROOT / "build/drc/belt", ROOT / "build/png", LIBRARY
+        work, png, name = BUILD / "drc" / "belt", BUILD / "png", LIBRARY
     cells = a.cell or cells
     problems, text = check_library(gds, tap, row_h, work, png, cells, jobs=a.jobs, lib_name=name,
                                    timing_name="drc_kit" if a.kit else "drc")
@@ -514,16 +516,16 @@ def add_commands(sub):
     from . import LIBRARY
     s = sub.add_parser("drc", help="Magic + KLayout DRC of tapped cells and an abutment array, "
                                    "kit XOR, pictures")
-    s.add_argument("--gds", default=str(ROOT / "build/gds" / f"{LIBRARY}.gds"))
-    s.add_argument("--row-height", type=float, default=5.44)
+    s.add_argument("--gds", default=str(BUILD / "gds" / f"{LIBRARY}.gds"))
+    s.add_argument("--row-height", type=float, default=TEMPLATE.ROW_H)
     s.add_argument("--cell", action="append", help="only this cell (repeatable)")
     s.add_argument("--kit", action="store_true", help="run on a few sky130_fd_sc_hd cells instead")
     s.add_argument("-j", "--jobs", type=int, default=None)
     s.add_argument("-o", "--output", help="write the markdown report here")
     s.set_defaults(func=cmd_drc)
     s = sub.add_parser("pictures", help="PNG of every cell (kit layer colours)")
-    s.add_argument("--gds", default=str(ROOT / "build/gds" / f"{LIBRARY}.gds"))
-    s.add_argument("-o", "--output", default=str(ROOT / "build/png"))
+    s.add_argument("--gds", default=str(BUILD / "gds" / f"{LIBRARY}.gds"))
+    s.add_argument("-o", "--output", default=str(BUILD / "png"))
     s.set_defaults(func=cmd_pictures)
 
 

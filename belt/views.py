@@ -9,6 +9,7 @@ from itertools import product
 import klayout.db as db
 
 from . import LIBRARY, __version__, antenna, cell_name, switch
+from .rules import TEMPLATE as _T
 from .errors import BeltError
 
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
@@ -433,7 +434,7 @@ def library_verilog(cells, spec_name, cfg_name):
 
 # ---------------------------------------------------------------- LEF (read from the GDS)
 
-SITE = ("belt_16t", 0.46, 5.44)
+SITE = (_T.SITE_NAME, _T.SITE, _T.ROW_H)   # the row template of the library (BELT_LIB)
 # (pin layer, label layer, LEF layer): where pins are read from.
 LEF_PIN_LAYERS = [((67, 16), (67, 5), "li1"), ((68, 16), (68, 5), "met1"),
                   ((64, 16), (64, 5), "nwell"), ((122, 16), (64, 59), "pwell")]

@@ -22,25 +22,25 @@ XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=2
 XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 nf=2
 .ends
 
-* inv_8: inv_8    : A<72> -> Y-{4} ; ~A<108> -> Y+{4}
+* inv_8: inv_8    : A<72> -> Y-{6} ; ~A<180> -> Y+{6}
 .subckt sky130_belt_sc_16t__inv_8 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=4
-XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=4
+XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=6
+XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=6
 .ends
 
-* inv_12: inv_12   : A<108> -> Y-{6} ; ~A<164> -> Y+{6}
+* inv_12: inv_12   : A<108> -> Y-{9} ; ~A<270> -> Y+{9}
 .subckt sky130_belt_sc_16t__inv_12 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 nf=6
-XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=12.3 l=0.15 nf=6
+XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 nf=9
+XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=20.25 l=0.15 nf=9
 .ends
 
-* inv_16: inv_16   : A<144> -> Y-{8} ; ~A<216> -> Y+{8}
+* inv_16: inv_16   : A<144> -> Y-{12} ; ~A<360> -> Y+{12}
 .subckt sky130_belt_sc_16t__inv_16 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=8
-XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=8
+XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=12
+XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=12
 .ends
 
 * buf_2: buf_2    : A<5> -> n1- ; ~A<12> -> n1+ ; n1<18> -> X- ; ~n1<27> -> X+
@@ -61,31 +61,31 @@ XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=2
 XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 nf=2
 .ends
 
-* buf_8: buf_8    : A<26> -> n1-{2} ; ~A<40> -> n1+{2} ; n1<72> -> X-{4} ; ~n1<108> -> X+{4}
+* buf_8: buf_8    : A<26> -> n1-{2} ; ~A<40> -> n1+{2} ; n1<72> -> X-{5} ; ~n1<144> -> X+{5}
 .subckt sky130_belt_sc_16t__buf_8 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
 XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 nf=2
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
-XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=4
-XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=4
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=5
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=5
 .ends
 
-* buf_12: buf_12   : A<35> -> n1-{3} ; ~A<53> -> n1+{3} ; n1<108> -> X-{6} ; ~n1<164> -> X+{6}
+* buf_12: buf_12   : A<35> -> n1-{3} ; ~A<53> -> n1+{3} ; n1<108> -> X-{9} ; ~n1<216> -> X+{9}
 .subckt sky130_belt_sc_16t__buf_12 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
 XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 nf=3
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.975 l=0.15 nf=3
-XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 nf=6
-XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=12.3 l=0.15 nf=6
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 nf=9
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9
 .ends
 
-* buf_16: buf_16   : A<52> -> n1-{3} ; ~A<79> -> n1+{3} ; n1<144> -> X-{8} ; ~n1<216> -> X+{8}
+* buf_16: buf_16   : A<52> -> n1-{3} ; ~A<79> -> n1+{3} ; n1<144> -> X-{9} ; ~n1<252> -> X+{9}
 .subckt sky130_belt_sc_16t__buf_16 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
 XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=3
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=5.925 l=0.15 nf=3
-XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=8
-XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=8
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=9
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=18.9 l=0.15 nf=9
 .ends
 
 * clkinv_4: clkinv_4 : A<36> -> Y-{4} ; ~A<108> -> Y+{4}
@@ -95,11 +95,11 @@ XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=4
 XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=4
 .ends
 
-* clkinv_8: clkinv_8 : A<72> -> Y-{8} ; ~A<216> -> Y+{8}
+* clkinv_8: clkinv_8 : A<72> -> Y-{15} ; ~A<288> -> Y+{15}
 .subckt sky130_belt_sc_16t__clkinv_8 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=8
-XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=8
+XM0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=5.4 l=0.15 nf=15
+XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 nf=15
 .ends
 
 * clkbuf_4: clkbuf_4  : A<5> -> n1- ; ~A<15> -> n1+ ; n1<20> -> X-{2} ; ~n1<56> -> X+{2}
@@ -111,22 +111,22 @@ XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2
 XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2
 .ends
 
-* clkbuf_8: clkbuf_8  : A<11> -> n1- ; ~A<27> -> n1+ ; n1<54> -> X-{5} ; ~n1<135> -> X+{5}
+* clkbuf_8: clkbuf_8  : A<11> -> n1- ; ~A<27> -> n1+ ; n1<40> -> X-{4} ; ~n1<111> -> X+{4}
 .subckt sky130_belt_sc_16t__clkbuf_8 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
 XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.825 l=0.15 nf=1
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.025 l=0.15 nf=1
-XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=5
-XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=10.125 l=0.15 nf=5
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=4
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=8.32 l=0.15 nf=4
 .ends
 
-* clkbuf_16: clkbuf_16 : A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<62> -> X-{6} ; ~n1<168> -> X+{6}
+* clkbuf_16: clkbuf_16 : A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<81> -> X-{8} ; ~n1<222> -> X+{8}
 .subckt sky130_belt_sc_16t__clkbuf_16 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:P VGND:G VPB:P VNB:G
 XM0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 nf=2
 XM1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 nf=2
-XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 nf=6
-XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=6
+XM2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=8
+XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=16.64 l=0.15 nf=8
 .ends
 
 * inv_hvt_1: inv_hvt_1     : A<9> -> Y- ; ~A<22,hvt> -> Y+

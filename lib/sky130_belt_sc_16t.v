@@ -114,7 +114,7 @@ module sky130_belt_sc_16t__inv_4 (
 endmodule
 `endcelldefine
 
-// inv_8: A<72> -> Y-{4} ; ~A<108> -> Y+{4}
+// inv_8: A<72> -> Y-{6} ; ~A<180> -> Y+{6}
 `celldefine
 module sky130_belt_sc_16t__inv_8 (
     A,
@@ -149,7 +149,7 @@ module sky130_belt_sc_16t__inv_8 (
 endmodule
 `endcelldefine
 
-// inv_12: A<108> -> Y-{6} ; ~A<164> -> Y+{6}
+// inv_12: A<108> -> Y-{9} ; ~A<270> -> Y+{9}
 `celldefine
 module sky130_belt_sc_16t__inv_12 (
     A,
@@ -184,7 +184,7 @@ module sky130_belt_sc_16t__inv_12 (
 endmodule
 `endcelldefine
 
-// inv_16: A<144> -> Y-{8} ; ~A<216> -> Y+{8}
+// inv_16: A<144> -> Y-{12} ; ~A<360> -> Y+{12}
 `celldefine
 module sky130_belt_sc_16t__inv_16 (
     A,
@@ -293,7 +293,7 @@ module sky130_belt_sc_16t__buf_4 (
 endmodule
 `endcelldefine
 
-// buf_8: A<26> -> n1-{2} ; ~A<40> -> n1+{2} ; n1<72> -> X-{4} ; ~n1<108> -> X+{4}
+// buf_8: A<26> -> n1-{2} ; ~A<40> -> n1+{2} ; n1<72> -> X-{5} ; ~n1<144> -> X+{5}
 `celldefine
 module sky130_belt_sc_16t__buf_8 (
     A,
@@ -330,7 +330,7 @@ module sky130_belt_sc_16t__buf_8 (
 endmodule
 `endcelldefine
 
-// buf_12: A<35> -> n1-{3} ; ~A<53> -> n1+{3} ; n1<108> -> X-{6} ; ~n1<164> -> X+{6}
+// buf_12: A<35> -> n1-{3} ; ~A<53> -> n1+{3} ; n1<108> -> X-{9} ; ~n1<216> -> X+{9}
 `celldefine
 module sky130_belt_sc_16t__buf_12 (
     A,
@@ -367,7 +367,7 @@ module sky130_belt_sc_16t__buf_12 (
 endmodule
 `endcelldefine
 
-// buf_16: A<52> -> n1-{3} ; ~A<79> -> n1+{3} ; n1<144> -> X-{8} ; ~n1<216> -> X+{8}
+// buf_16: A<52> -> n1-{3} ; ~A<79> -> n1+{3} ; n1<144> -> X-{9} ; ~n1<252> -> X+{9}
 `celldefine
 module sky130_belt_sc_16t__buf_16 (
     A,
@@ -439,7 +439,7 @@ module sky130_belt_sc_16t__clkinv_4 (
 endmodule
 `endcelldefine
 
-// clkinv_8: A<72> -> Y-{8} ; ~A<216> -> Y+{8}
+// clkinv_8: A<72> -> Y-{15} ; ~A<288> -> Y+{15}
 `celldefine
 module sky130_belt_sc_16t__clkinv_8 (
     A,
@@ -511,7 +511,7 @@ module sky130_belt_sc_16t__clkbuf_4 (
 endmodule
 `endcelldefine
 
-// clkbuf_8: A<11> -> n1- ; ~A<27> -> n1+ ; n1<54> -> X-{5} ; ~n1<135> -> X+{5}
+// clkbuf_8: A<11> -> n1- ; ~A<27> -> n1+ ; n1<40> -> X-{4} ; ~n1<111> -> X+{4}
 `celldefine
 module sky130_belt_sc_16t__clkbuf_8 (
     A,
@@ -548,7 +548,7 @@ module sky130_belt_sc_16t__clkbuf_8 (
 endmodule
 `endcelldefine
 
-// clkbuf_16: A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<62> -> X-{6} ; ~n1<168> -> X+{6}
+// clkbuf_16: A<22> -> n1-{2} ; ~A<54> -> n1+{2} ; n1<81> -> X-{8} ; ~n1<222> -> X+{8}
 `celldefine
 module sky130_belt_sc_16t__clkbuf_16 (
     A,

@@ -7,8 +7,19 @@ from pathlib import Path
 
 import pytest
 
+from belt import BUILD, LIB_KEY
+
 ROOT = Path(__file__).resolve().parent.parent
-SUMMARY = ROOT / "build" / "signoff" / "summary.md"
+SUMMARY = BUILD / "signoff" / "summary.md"
+# BELT_LIB=18t: the files that check a library's cells and views run on the 18-track library
+# (every other file checks the 16-track library only: sequential cells, hvt variants, CTS, ORFS,
+# kit comparisons by cell name, the spec language). Inside them, tests marked `only16t` are about
+# cells the 18-track library does not have (the deselection is listed, not skipped).
+TESTS_18T = ("test_netlist.py", "test_layout.py", "test_drc.py", "test_xor.py", "test_lvs.py",
+             "test_function.py", "test_lef.py", "test_verilog.py", "test_liberty.py",
+             "test_datasheet.py", "test_views.py", "test_antenna.py", "test_block.py", "test_repair.py",
+             "test_postlayout.py", "test_remeasure.py", "test_powerpins.py", "test_limits.py",
+             "test_signoff.py")
 STAGES = {  # stage -> test files, in table order
     "netlist": ("test_spec.py", "test_config.py", "test_netlist.py"),
     "layout": ("test_layout.py",),
@@ -55,6 +66,13 @@ DRILLS = (
     "test_mutate.py::test_drill_source_mutation_is_caught",
     "test_signoff.py::test_drill_nand2_inputs_swapped",      # issue 15: netlist check + LVS
     "test_signoff.py::test_drill_flip_flop_keeper_removed",  # issue 15: check, LVS, retention
+)
+# Drills about cells the 18-track library does not have (hvt, lvt, nand2, the flip-flop)
+DRILLS_ONLY16T = (
+    "test_netlist.py::test_check_netlist_catches_lvt_dropped_to_svt",
+    "test_netlist.py::test_check_netlist_catches_hvt_dropped_to_svt",
+    "test_signoff.py::test_drill_nand2_inputs_swapped",
+    "test_signoff.py::test_drill_flip_flop_keeper_removed",
 )
 # Coverage accounting (issue 17): check name -> True when it runs per Liberty corner. Each must
 # record, through `record(check=..., covered=...)`, every cell of the LEF/CDL (and every corner
@@ -130,7 +148,31 @@ FIRST = ("test_liberty.py::test_committed_liberty_equals_regenerated",
          "test_liberty.py::test_resimulated_arc_within_10_percent")
 
 
+def pytest_ignore_collect(collection_path, config):
+    if LIB_KEY != "16t" and collection_path.suffix == ".py" and \
+            collection_path.name.startswith("test_") and collection_path.name not in TESTS_18T:
+        return True
+    return None
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "only16t: about cells only the 16-track library has "
+                            "(deselected when BELT_LIB=18t)")
+    global STAGES, DRILLS
+    if LIB_KEY != "16t":
+        STAGES = {s: tuple(f for f in fs if f in TESTS_18T) for s, fs in STAGES.items()}
+        STAGES = {s: fs for s, fs in STAGES.items() if fs}
+        DRILLS = tuple(d for d in DRILLS if d.split("::")[0] in TESTS_18T
+                       and d not in DRILLS_ONLY16T)
+
+
 def pytest_collection_modifyitems(session, config, items):
+    if LIB_KEY != "16t":
+        out = [i for i in items if i.get_closest_marker("only16t")]
+        if out:
+            config.hook.pytest_deselected(items=out)
+            items[:] = [i for i in items if not i.get_closest_marker("only16t")]
+
     def rank(item):
         key = item.nodeid.rsplit("/", 1)[-1].split("[")[0]
         return FIRST.index(key) if key in FIRST else len(FIRST)

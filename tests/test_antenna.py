@@ -11,8 +11,11 @@ from pathlib import Path
 
 import pytest
 
+from belt import LIB_KEY, LIBRARY
+from belt.rules import TEMPLATE as T
+
 ROOT = Path(__file__).resolve().parent.parent
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 LEF = ROOT / "lib" / f"{LIB}.lef"
 CDL = ROOT / "lib" / f"{LIB}.cdl"
 CASE = ROOT / "tests" / "cases" / "antenna" / "antenna.tcl"
@@ -171,7 +174,9 @@ def run_case(tmp_path, wire, lef=LEF, repair=None):
     """antenna.tcl with a wire of `wire` um -> (violations, {inst: (master, {pin: net})},
     detailed-route violations, output)."""
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", BELT_TLEF=str(TLEF), BELT_LEF=str(lef),
-               BELT_WIRE=str(wire), FLOW_HOME=str(FLOW))
+               BELT_WIRE=str(wire), FLOW_HOME=str(FLOW), BELT_SITE=T.SITE_NAME,
+               BELT_ROW=str(T.ROW_H),
+               BELT_TOPV="antenna_top.v" if LIB_KEY == "16t" else f"antenna_top_{LIB_KEY}.v")
     if repair:
         env["BELT_REPAIR"] = repair
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(CASE)],

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import block, cell_name
+from belt import LIB_KEY, REPORTS, block, cell_name
 from belt.errors import BeltError
 
 TOOLS = ("openroad", "magic", "netgen", "klayout")
@@ -34,6 +34,7 @@ def test_tree_regenerates_and_uses_every_logic_cell():
     assert {c.name for c in cells} <= set(counts)
     assert counts[cell_name("tiehi")] == counts[cell_name("tielo")] == 1
     assert 150 <= sum(counts.values()) <= 600      # 32 one-input cells (16 hvt) make the tree
+    #                                                (18 tracks: 19, no register)
     # every internal net has one driver (an output pin) and at least one load (an input pin)
     outs = {p for c in cells for p in c.outputs} | {"HI", "LO"}
     nq = len(re.findall(r"\(q\[\d+\]\)", text))
@@ -41,7 +42,7 @@ def test_tree_regenerates_and_uses_every_logic_cell():
     assert nout == len([c for c in cells if len(c.inputs) == 1]) * block.FANOUT
     ports = {"in", "clk"} | {f"out[{k}]" for k in range(nout)} | {f"q[{k}]" for k in range(nq)} \
         | {"spare_hi", "spare_lo"}
-    assert nq >= 5
+    assert nq >= 5 if LIB_KEY == "16t" else nq == 0
     for net, conns in nets(text).items():
         drivers = [c for c in conns if c[1] in outs]
         loads = [c for c in conns if c[1] not in outs]
@@ -58,6 +59,7 @@ def test_tree_regenerates_and_uses_every_logic_cell():
         assert any(p not in outs for _, p in n[net])
 
 
+@pytest.mark.only16t    # the 18-track library has no register or clock gate
 def test_registers_and_clock_gates_hang_off_the_tree():
     """Each two-input gate feeds a flip-flop's D from two tree nets; the clock gates take clk
     and clock the flip-flops; every flip-flop clock is a clock gate's output."""
@@ -71,6 +73,7 @@ def test_registers_and_clock_gates_hang_off_the_tree():
     assert ff and all(c.startswith("n_gclk_") and d.startswith("n_d_") for c, d in ff)
 
 
+@pytest.mark.only16t    # tests/cases input, checked once
 def test_a_cell_without_a_place_is_a_clear_error():
     cells = block.logic_cells(block.ROOT / "tests/cases/stacks.prs")
     with pytest.raises(BeltError) as e:
@@ -97,10 +100,10 @@ def test_block_routes_and_signs_off(tmp_path, record):
     assert block.passed(r)
     # reports/block.md is this run, word for word: no run times or thread count in it, and the
     # placement (fill/decap counts included) is the same from run to run
-    assert block.report(r) == (block.ROOT / "reports" / "block.md").read_text(), \
+    assert block.report(r) == (REPORTS / "block.md").read_text(), \
         "reports/block.md differs from a rerun: run `make block`, or it is not deterministic"
     # clock tree synthesis (Liberty read): clock buffers of ours on clk and the gated clocks
-    if r["sta"]:
+    if r["sta"] and LIB_KEY == "16t":     # 18 tracks: no clock port (no register)
         assert r["cts"] and all("clkbuf" in m for m in r["cts"]), r["cts"]
     # the same LVS run catches a netlist with two outputs swapped
     ref = (tmp_path / f"{block.TOP}.pwr.v").read_text()
@@ -116,3 +119,19 @@ def test_block_routes_and_signs_off(tmp_path, record):
         assert 0 < r["sta"]["tt"]["max_arrival"] < r["sta"]["ss"]["max_arrival"]
     else:
         assert r["sta"] == {}
+
+
+def test_stream_def_drops_inner_extensions_only():
+    """The DEF handed to def2stream: an extension value on an inner path point (the 18-track
+    block's met2 notch) is dropped; a path's first and last points keep theirs; nothing else
+    changes."""
+    text = ("VERSION 5.8 ;\nCOMPONENTS 1 ;\n - u ( 1 2 0 ) N ;\nEND COMPONENTS\nNETS 2 ;\n"
+            " - a ( PIN a ) + USE SIGNAL\n"
+            "   + ROUTED met2 ( 111550 150620 0 ) ( * 149940 ) M1M2_PR ( * 131100 0 ) ( 90850 * )\n"
+            "   ( * 150620 0 ) ;\n"
+            " - b + ROUTED li1 ( 10 20 ) L1M1_PR_MR ( 30 * 0 ) M1M2_PR ;\nEND NETS\n")
+    out = block.def_for_stream(text)
+    assert "( * 131100 ) ( 90850 * )" in out and "( 30 * ) M1M2_PR" in out
+    assert "( 111550 150620 0 )" in out and "( * 150620 0 ) ;" in out
+    assert "( 1 2 0 ) N" in out        # COMPONENTS are not routing
+    assert out.replace("( * 131100 )", "( * 131100 0 )").replace("( 30 * )", "( 30 * 0 )") == text

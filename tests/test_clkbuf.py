@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIBRARY, cells, config, extract, lvs, netcheck, sizing, spec, verify
+from belt import LIBRARY, SPEC, cells, config, extract, lvs, netcheck, sizing, spec, verify
+from belt.rules import TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "cells" / "belt.prs"
 CONF = ROOT / "configs" / "sky130.conf"
 CDL = ROOT / "lib" / f"{LIBRARY}.cdl"
 DRIVES = (4, 8, 16)
@@ -86,7 +86,7 @@ def test_lvs_passes(gds, tmp_path):
 
 @tools
 def test_drc_clean(gds, tmp_path):
-    problems, text = verify.check_library(gds, f"{LIBRARY}__tap", 5.44, tmp_path / "drc",
+    problems, text = verify.check_library(gds, f"{LIBRARY}__tap", TEMPLATE.ROW_H, tmp_path / "drc",
                                           tmp_path / "png", NAMES)
     assert problems == []
     for n in NAMES:   # the report has a zero Magic and KLayout count for each tapped cell
@@ -97,8 +97,9 @@ def test_drc_clean(gds, tmp_path):
 def test_extracted_cells_buffer_balanced(gds, tmp_path):
     ext = extract.extract_cells(gds, NAMES, "c", tmp_path / "ext")
     for d, n in zip(DRIVES, NAMES):
-        r = sizing.simulate({n: (ext[n][0], n)}, d * sizing.C_PER_DRIVE, tmp_path / f"sim{d}",
-                            jobs=1)[n]
+        # on the search's bench: d x 10 fF, or the rated load d x 50 fF for drives >= 8
+        r = sizing.simulate({n: (ext[n][0], n)}, None, tmp_path / f"sim{d}", jobs=1,
+                            bench=sizing.bench_for(f"clkbuf_{d}"))[n]
         # Load.reduce already raised if X did not follow A; a real, finite, balanced delay:
         assert 20e-12 < r["tplh"] < 1e-9 and 20e-12 < r["tphl"] < 1e-9
         assert r["skew"] <= sizing.BALANCE and r["rf"] <= sizing.BALANCE, (n, r)

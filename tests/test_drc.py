@@ -5,7 +5,8 @@ import shutil
 import klayout.db as db
 import pytest
 
-from belt import LIBRARY, verify
+from belt import BUILD, LIBRARY, REPORTS, ROOT, verify
+from belt.rules import TEMPLATE
 from belt.errors import BeltError
 
 HD = "sky130_fd_sc_hd__"
@@ -101,15 +102,15 @@ def test_full_library_drc_is_clean(tmp_path, record):
     from belt import cells
     cells.build_library(tmp_path / "gds")
     gds = tmp_path / "gds" / f"{LIBRARY}.gds"
-    problems, text = verify.check_library(gds, f"{LIBRARY}__tap", 5.44, tmp_path / "drc",
+    problems, text = verify.check_library(gds, f"{LIBRARY}__tap", TEMPLATE.ROW_H, tmp_path / "drc",
                                           tmp_path / "png")
     names = verify.library_cells(gds, LIBRARY + "__")
     record(cells=names, errors=len(problems), check="DRC (Magic, KLayout)", covered=names)
     assert problems == []
     # the committed report is this run's, word for word (`make drc` writes it)
     # (but for where the pictures went: build/png there)
-    assert text.replace(str(tmp_path / "png"), "build/png") == \
-        (verify.ROOT / "reports" / "drc.md").read_text(), "run `make drc`"
+    assert text.replace(str(tmp_path / "png"), f"{BUILD.relative_to(ROOT)}/png") == \
+        (REPORTS / "drc.md").read_text(), "run `make drc`"
 
     assert len(names) >= 13
     for n in names:

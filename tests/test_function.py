@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIBRARY, cells, config, extract, signoff, spec, views
+from belt import LIBRARY, SPEC, cells, config, extract, signoff, spec, views
 from belt import characterize as ch
 from conftest import shared
 
@@ -28,7 +28,7 @@ def pins():
 @pytest.fixture(scope="module")
 def seqs():
     """{cell: SEQ_STEPS} for the library's sequential cells."""
-    scells = spec.parse_file(ROOT / "cells/belt.prs", config.load(ROOT / "configs/sky130.conf"))
+    scells = spec.parse_file(SPEC, config.load(ROOT / "configs/sky130.conf"))
     return {c.name: signoff.SEQ_STEPS for c in scells if views.is_sequential(c)}
 
 
@@ -57,7 +57,7 @@ def truth(tmp_path_factory, pins, seqs):
 
 def test_every_logic_and_tie_cell_is_covered(pins, netlists, truth):
     short = {c.split("__")[1] for c in pins}
-    spec = {l.split(":")[0].strip() for l in (ROOT / "cells/belt.prs").read_text().splitlines()
+    spec = {l.split(":")[0].strip() for l in SPEC.read_text().splitlines()
             if l.split("#")[0].strip()}
     assert spec | {"tiehi", "tielo"} <= short
     assert set(truth) == set(pins)
@@ -85,6 +85,7 @@ def test_tie_cells_at_the_rails(levels, corner):
     assert abs(hi - vdd) <= 0.01 * vdd and abs(lo) <= 0.01 * vdd, (hi, lo)
 
 
+@pytest.mark.only16t    # no sequential cell at 18 tracks
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sequential_cells_hold_their_state(netlists, pins, seqs, corner, tmp_path, record):
     """Each flip-flop and clock gate set to 0 and 1, then held 1 ms with the clock low and high

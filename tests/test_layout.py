@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from belt import LIBRARY, cells, config, spec
+from belt import LIBRARY, PHYS_CDL, SPEC, cells, config, spec
 from belt.errors import BeltError
 from belt.rules import TEMPLATE as T
 
@@ -50,7 +50,7 @@ def test_every_cell_written(lib, record):
     out, paths = lib
     record(cells=paths)
     cfg = config.load(CONF)
-    want = [c.name for c in spec.parse_file(ROOT / "cells" / "belt.prs", cfg)]
+    want = [c.name for c in spec.parse_file(SPEC, cfg)]
     want += [f"{LIBRARY}__{s}" for s in ("tap", "tiehi", "tielo", "fill_1", "fill_2", "fill_4",
                                          "decap_4", "decap_8", "diode_2")]
     assert sorted(paths) == sorted(want)
@@ -162,7 +162,7 @@ def test_abut_edges(lib):
 
 
 def test_physical_cdl_is_current():
-    assert (ROOT / "cells" / "physical.cdl").read_text() == cells.physical_cdl()
+    assert PHYS_CDL.read_text() == cells.physical_cdl()
 
 
 @pytest.mark.parametrize("case, words", [
@@ -219,6 +219,7 @@ def test_magic_drc_tapped_buf_2(lib, tmp_path):
 
 @pytest.mark.skipif(not (shutil.which("magic") and shutil.which("klayout") and shutil.which("netgen")),
                     reason="magic/klayout/netgen not on PATH")
+@pytest.mark.only16t    # the stack template is the 16-track one; the 18-track library has no stacks
 def test_stack_cells_drc_and_lvs(tmp_path, record):
     """tests/cases/stacks.prs (NAND, NOR, AOI, C-elements with keeper / comb feedback / none, a
     flip-flop, a clock gate, a transmission-gate latch): every cell tapped, and all ordered pairs

@@ -10,10 +10,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from belt import cells, views
+from belt import LIBRARY, PHYS_CDL, SPEC, cells, views
+from belt.rules import TEMPLATE as T
 
 ROOT = Path(__file__).resolve().parent.parent
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 LEF = ROOT / "lib" / f"{LIB}.lef"
 CDL = ROOT / "lib" / f"{LIB}.cdl"
 TLEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
@@ -34,9 +35,9 @@ def gds(tmp_path_factory):
 
 def _n_cells():
     """Spec cells (one per non-comment line) plus the physical cells of cells/physical.cdl."""
-    spec = ROOT / "cells" / "belt.prs"
+    spec = SPEC
     n_spec = sum(1 for l in spec.read_text().splitlines() if l.split("#")[0].strip())
-    n_cdl_extra = len(re.findall(r"(?m)^\.subckt ", (ROOT / "cells" / "physical.cdl").read_text()))
+    n_cdl_extra = len(re.findall(r"(?m)^\.subckt ", PHYS_CDL.read_text()))
     return n_spec + n_cdl_extra
 
 
@@ -174,7 +175,7 @@ read_lef {TLEF}
 read_lef {LEF}
 read_verilog top.v
 link_design top
-initialize_floorplan -site belt_16t -utilization 40 -aspect_ratio 1 -core_space 2
+initialize_floorplan -site {T.SITE_NAME} -utilization 40 -aspect_ratio 1 -core_space 2
 source {TRACKS}
 tapcell -distance 14 -tapcell_master {LIB}__tap
 place_pins -hor_layers met3 -ver_layers met2

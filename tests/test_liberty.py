@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from belt import LIBRARY, cell_name, liberty as ds, views
+from belt import LIB_KEY, LIBRARY, cell_name, liberty as ds, views
 from belt.config import load
 from belt.spec import parse_file
 
@@ -89,7 +89,7 @@ def test_every_cell_and_arc_is_there():
             assert float(c.attrs["cell_leakage_power"]) == pytest.approx(
                 sum(leak.values()) / 2, rel=1e-3)
             a = next(p for p in c.find("pin") if p.args[0] == "A")
-            assert 0.0005 < float(a.attrs["capacitance"]) < 0.1        # pF
+            assert 0.0005 < float(a.attrs["capacitance"]) < 0.2        # pF (inv_32: 0.114)
         for short in ("tap", "fill_1", "decap_8"):
             assert cells[cell_name(short)].attrs.get("dont_use") == "true"
         for short, pin, f in (("tiehi", "HI", "1"), ("tielo", "LO", "0")):
@@ -141,7 +141,7 @@ def halve(text, cell, kind="cell_rise"):
 def resim(tmp_path_factory):
     """Fresh ngspice runs (no cache) of every arc of every cell in every corner file, at a table
     point and a mid-square point (belt resim, computed once per test run and shared with
-    tests/test_targets.py, which compares it with the committed reports/resim.*)."""
+    test_committed_resim_report_regenerates below, which compares it with reports/resim.*)."""
     from conftest import shared
     from belt import resim as rs
     rows = shared(tmp_path_factory, "resim", lambda work: rs.run(work=work))
@@ -169,6 +169,16 @@ def test_resimulated_arc_within_10_percent(resim, corner, interp):
 
 
 @needs_sim
+def test_committed_resim_report_regenerates(tmp_path_factory):
+    """Every corner file re-simulated (once per test run, shared with tests/test_liberty.py)."""
+    from belt import REPORTS, resim as rs
+    from conftest import shared
+    md, text = rs.report(shared(tmp_path_factory, "resim", lambda work: rs.run(work=work)))
+    assert (REPORTS / "resim.csv").read_text() == text, "run `make resim`"
+    assert (REPORTS / "resim.md").read_text() == md
+
+
+@needs_sim
 def test_drill_halved_delay_table_is_caught(resim, tmp_path):
     victim = cell_name("buf_8")
     bad = tmp_path / "damaged.lib"
@@ -185,10 +195,13 @@ def test_drill_halved_delay_table_is_caught(resim, tmp_path):
             assert -56 <= int(re.search(r"\(([-+]\d+)%\)", f).group(1)) <= -44, found
 
 
+CHAIN_V = "sta_chain.v" if LIB_KEY == "16t" else f"sta_chain_{LIB_KEY}.v"
+
+
 def sta(tmp_path, libs, extra=""):
     tcl = tmp_path / "sta.tcl"
     tcl.write_text("".join(f"read_liberty {{{p}}}\n" for p in libs) +
-                   f"read_verilog {{{CASES / 'sta_chain.v'}}}\nlink_design belt_chain\n"
+                   f"read_verilog {{{CASES / CHAIN_V}}}\nlink_design belt_chain\n"
                    f"read_sdc {{{CASES / 'sta_chain.sdc'}}}\n" + extra)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True, timeout=120)
@@ -243,8 +256,9 @@ def test_sta_path_equals_the_tables(tmp_path, corner):
     assert warnings(log) == []
     arrivals = [float(x) for x in re.findall(r"^\s*([\d.]+)\s+data arrival time", log, re.M)]
     assert len(arrivals) == 2, log
-    chain = [(cell_name(c), o) for c, o in (("inv_1", "Y"), ("buf_4", "X"), ("clkinv_4", "Y"),
-                                            ("clkbuf_8", "X"), ("inv_16", "Y"))]
+    big = ("clkinv_4", "inv_16") if LIB_KEY == "16t" else ("clkinv_20", "inv_32")
+    chain = [(cell_name(c), o) for c, o in (("inv_1", "Y"), ("buf_4", "X"), (big[0], "Y"),
+                                            ("clkbuf_8", "X"), (big[1], "Y"))]
     for c, _ in chain:
         assert c in log
     sdc = (CASES / "sta_chain.sdc").read_text()

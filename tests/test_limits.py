@@ -50,8 +50,9 @@ def test_drill_tap_spacing_beyond_the_experiment(lu, monkeypatch, tmp_path, reco
     assert any(b.startswith("tapcell -distance") for b in bad), bad
     monkeypatch.undo()
     # a README that states another span
-    text = limits.README.read_text()
-    (tmp_path / "README.md").write_text(text.replace(f"({lu.clean_um:.2f} um)", "(30.36 um)", 1))
+    text, sec = limits.README.read_text(), limits.readme_section()   # this height's statement
+    (tmp_path / "README.md").write_text(text.replace(
+        sec, sec.replace(f"({lu.clean_um:.2f} um)", "(30.36 um)", 1)))
     bad = limits.tap_spacing_problems(lu, tmp_path / "README.md")
     assert len(bad) == 1 and bad[0].startswith("README says clean up to"), bad
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import extract, lvs
+from belt import BUILD, LIB_KEY, LIBRARY, REPORTS, extract, lvs
 from belt.errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,7 +132,7 @@ def test_bad_inputs(tmp_path, kit):
 
 
 # ---- our cells (belt/cells.py layout vs lib/sky130_belt_sc_16t.cdl) ----
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 LIB_CDL = ROOT / "lib" / f"{LIB}.cdl"
 
 
@@ -151,16 +151,16 @@ def test_belt_cells_pass(belt_gds, tmp_path, record):
            covered=[r["cell"] for r in res if r["ok"]])
     assert not bad
     by = {r["cell"].split("__")[1]: r for r in res}
-    assert {"inv_1", "buf_16", "clkinv_8", "tiehi", "tielo", "decap_4", "fill_1", "tap",
-            "diode_2"} <= set(by)
+    big = "buf_16" if LIB_KEY == "16t" else "buf_32"
+    assert {"inv_1", big, "tiehi", "tielo", "decap_4", "fill_1", "tap", "diode_2"} <= set(by)
     assert by["diode_2"]["reason"] == "match uniquely" and by["diode_2"]["ref_devices"] == 1
     for r in res:   # every CDL finger drawn as one extracted device
         assert r["layout_devices"] == r["ref_devices"], r
-    assert by["buf_16"]["ref_devices"] == cdl_devices("buf_16") >= 10
+    assert by[big]["ref_devices"] == cdl_devices(big) >= 10
     assert by["tap"]["reason"].startswith("no devices")
     # reports/lvs.md is this run, word for word (no run times in it: they go to build/timing)
-    assert lvs.report(res, f"build/gds/{LIB}.gds", f"lib/{LIB}.cdl") == \
-        (lvs.ROOT / "reports" / "lvs.md").read_text(), "reports/lvs.md is stale: run `make lvs`"
+    assert lvs.report(res, f"{BUILD.relative_to(ROOT)}/gds/{LIB}.gds", f"lib/{LIB}.cdl") == \
+        (REPORTS / "lvs.md").read_text(), "reports/lvs.md is stale: run `make lvs`"
 
 
 def test_drill_diode_area_property(belt_gds, tmp_path, record):
@@ -176,6 +176,7 @@ def test_drill_diode_area_property(belt_gds, tmp_path, record):
     assert not r["ok"] and r["reason"].startswith("property errors") and "area" in r["reason"]
 
 
+@pytest.mark.only16t
 def test_drill_hvt_cell_without_hvtp(belt_gds, tmp_path, record):
     """Issue 13 drill: inv_hvt_4 with its hvtp (78/44) shapes deleted -> Magic extracts
     pfet_01v8 where the CDL has pfet_01v8_hvt -> LVS fails; the undamaged cell passes."""
@@ -225,12 +226,14 @@ def test_drill_belt_buf8_inter_stage_contact(belt_gds, tmp_path, record):
 
 def test_drill_belt_buf8_one_finger_fewer(tmp_path, record):
     record(drills=1)
-    """Drill (b) on our buf_8: layout built with 3 output fingers, CDL says 4 -> W property error."""
+    """Drill (b) on our buf_8: layout built with one output finger fewer than the CDL's -> W
+    property error (nfet total W: CDL 5.4 um, layout 4.2 (16 tracks) or 4.05 (18 tracks))."""
     from belt import cells
-    cells.build_library(tmp_path / "gds", spec=ROOT / "tests/cases/lvs_buf8_one_finger_fewer.prs")
+    case = "lvs_buf8_one_finger_fewer" + ("" if LIB_KEY == "16t" else f"_{LIB_KEY}")
+    cells.build_library(tmp_path / "gds", spec=ROOT / f"tests/cases/{case}.prs")
     cell = f"{LIB}__buf_8"
     r = one(lvs.run_lvs(tmp_path / "gds" / f"{LIB}.gds", LIB_CDL, [cell], tmp_path / "w")[0])
     assert "Circuits match uniquely" in Path(r["out"]).read_text()
     assert not r["ok"] and r["reason"].startswith("property errors")
     assert r["layout_devices"] == cdl_devices("buf_8") - 2 and r["ref_devices"] == cdl_devices("buf_8")
-    assert "5.4" in r["reason"] and "4.05" in r["reason"]       # nfet total W, um
+    assert "5.4" in r["reason"] and ("4.2" if LIB_KEY == "16t" else "4.05") in r["reason"]

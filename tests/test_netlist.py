@@ -11,14 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from belt import config, netcheck, netlist, spec
+from belt import LIB_KEY, LIBRARY, SPEC, config, netcheck, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "cells" / "belt.prs"
 CONF = ROOT / "configs" / "sky130.conf"
-LIB = ROOT / "lib" / "sky130_belt_sc_16t.cdl"
+LIB = ROOT / "lib" / f"{LIBRARY}.cdl"
 CASES = ROOT / "tests" / "cases"
-PREFIX = "sky130_belt_sc_16t__"
+PREFIX = f"{LIBRARY}__"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
@@ -117,13 +116,18 @@ def cdl_cells(text):
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     out = tmp_path_factory.mktemp("cdl") / "lib.cdl"
-    r = belt("netlist", "cells/belt.prs", "-c", "configs/sky130.conf", "-o", str(out))
+    r = belt("netlist", str(SPEC), "-c", "configs/sky130.conf", "-o", str(out))
     assert r.returncode == 0, r.stderr
     return out
 
 
 def test_spec_covers_the_library():
     names = set(spec_cells())
+    if LIB_KEY == "18t":     # drives beyond 16, and the small drives a block needs to feed them
+        for base, drives in (("inv", (1, 4, 20, 24, 32)), ("buf", (2, 4, 8, 20, 24, 32)),
+                             ("clkinv", (20, 24, 32)), ("clkbuf", (4, 8, 20, 24, 32))):
+            assert {f"{base}_{d}" for d in drives} <= names
+        return
     for base, drives in (("inv", (1, 2, 4, 8, 12, 16)), ("buf", (2, 4, 8, 12, 16)),
                          ("clkinv", (4, 8)), ("clkbuf", (4, 8, 16))):
         assert {f"{base}_{d}" for d in drives} <= names
@@ -246,7 +250,7 @@ def test_ngspice_transient_all_cells(tmp_path):
 
 # ---- independent netlist check ----------------------------------------------------------------
 def test_check_netlist_passes_on_library(record):
-    r = belt("check-netlist", "cells/belt.prs", "lib/sky130_belt_sc_16t.cdl")
+    r = belt("check-netlist", str(SPEC), str(LIB))
     record(cells=len(spec_cells()), errors=int(r.returncode != 0))
     assert r.returncode == 0, r.stderr
     assert r.stdout.count("\n") == 1 and f"PASS, {len(spec_cells())} cells" in r.stdout
@@ -266,6 +270,7 @@ EDITS = [  # cell, old, new, fragment of the mismatch
 ]
 
 
+@pytest.mark.only16t    # edits of 16-track cells (the checker is the same code for both heights)
 @pytest.mark.parametrize("cell,old,new,fragment", EDITS, ids=[f"{e[0]}-{i}" for i, e in enumerate(EDITS)])
 def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment, record):
     record(drills=1)
@@ -278,10 +283,11 @@ def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment, record)
     n, mism = netcheck.check(SPEC, bad, CONF)
     assert any(fragment in m for m in mism), mism
     assert all(m.startswith(f"{cell}:") for m in mism), mism
-    r = belt("check-netlist", "cells/belt.prs", str(bad))
+    r = belt("check-netlist", str(SPEC), str(bad))
     assert r.returncode == 2 and fragment in r.stderr and "FAIL" in r.stderr and not r.stdout
 
 
+@pytest.mark.only16t    # tests/cases inputs: the spec language, checked once
 def test_check_netlist_gate_order_and_note(tmp_path):
     """Swapped series gates keep the logic but break the order; a dropped note is reported."""
     cdl = tmp_path / "ref.cdl"
@@ -299,6 +305,7 @@ def test_check_netlist_gate_order_and_note(tmp_path):
     assert len(mism) == 1 and "without a `* note:`" in mism[0]
 
 
+@pytest.mark.only16t
 def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path, record):
     record(drills=1)
     """Item 7: a copy of the package whose FLAVORS maps lvt to svt models netlists an lvt spec;
@@ -333,6 +340,7 @@ def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path, record):
     assert r.returncode == 0 and "PASS, 4 cells" in r.stdout
 
 
+@pytest.mark.only16t
 def test_check_netlist_catches_hvt_dropped_to_svt(tmp_path, record):
     """Issue 13 drill: a copy of the package whose FLAVORS maps hvt to the svt pfet netlists the
     library spec; the independent check fails on exactly the hvt cells, naming the hvt model."""
@@ -383,6 +391,7 @@ def stacks_cdl(tmp_path_factory):
     return out
 
 
+@pytest.mark.only16t    # tests/cases inputs: the spec language, checked once
 def test_check_netlist_stacks_and_passes(stacks_cdl, tmp_path):
     assert netcheck.check(CASES / "stacks.prs", stacks_cdl, CONF)[1] == []
     out = tmp_path / "pass.cdl"
@@ -390,6 +399,7 @@ def test_check_netlist_stacks_and_passes(stacks_cdl, tmp_path):
     assert netcheck.check(CASES / "pass.prs", out, CONF)[1] == []
 
 
+@pytest.mark.only16t    # tests/cases inputs: the spec language, checked once
 @pytest.mark.parametrize("cell,old,new,fragment", STACK_EDITS,
                          ids=[f"{e[0]}-{i}" for i, e in enumerate(STACK_EDITS)])
 def test_check_netlist_catches_stack_edits(stacks_cdl, tmp_path, cell, old, new, fragment):

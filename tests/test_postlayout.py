@@ -9,12 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIBRARY, config, kit_short, postlayout as pl, sizing, spec
+from belt import LIB_KEY, LIBRARY, PHYS_CDL, REPORTS, SPEC, config, kit_short, postlayout as pl, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "cells" / "belt.prs"
 CONF = ROOT / "configs" / "sky130.conf"
-REPORTS = ROOT / "reports"
 CORNERS = ("tt", "ss")
 tools = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "ngspice")),
                            reason="magic/ngspice not on PATH")
@@ -56,7 +54,8 @@ def test_committed_report_matches_regenerated(regenerated, corner):
     assert set(new) == set(old) == set(logic_names())
     for cell, row in new.items():
         for k, v in row.items():
-            if k in ("corner", "cell") or not v:
+            if k in ("corner", "cell", "ref16_cell") or not v:
+                assert old[cell][k] == v, (cell, k)
                 continue
             assert float(old[cell][k]) == pytest.approx(float(v), rel=0.01, abs=1e-3), (cell, k)
 
@@ -68,6 +67,7 @@ def test_physical_report_matches_regenerated(regenerated):
 
 
 @tools
+@pytest.mark.only16t
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_cell_beside_kit(data, corner):
     fo4 = data["fo4"][corner]
@@ -90,6 +90,7 @@ def test_ss_slower_than_tt(data):
 
 
 @tools
+@pytest.mark.only16t    # (the RC cells are 16-track ones)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extraction_adds_delay(data, corner):
     """C-extracted slower than the CDL by a plausible margin; RC slower still."""
@@ -103,6 +104,7 @@ def test_extraction_adds_delay(data, corner):
 
 
 @tools
+@pytest.mark.only16t    # (with the hvt inverters)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_inverter_fo4_flat_with_drive(data, corner):
     fo4 = data["fo4"][corner]
@@ -126,6 +128,29 @@ def test_pn_strength_measured(data, corner):
         drawn = r["wp"] / r["wn"]
         if drawn < 0.8 * r["ratio"]:
             assert r["hl_lh"] < 1.0, r
+
+
+@tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_large_drives_beside_the_kits_largest(data, corner):
+    """Every drive >= 16 has the 0.5 and 1 pF delays, the kit's hd and hs buf_16 / clkbuf_16 on
+    the same benches; more load, more delay; the report lists them (18 tracks: with the area per
+    drive beside the 16-track drive-16 cell's)."""
+    fo4 = data["fo4"][corner]
+    big = [s for s in logic_names() if pl.big(s)]
+    assert big
+    for s in big + [f"{v}:{r}" for v in ("hd", "hs") for r in pl.REF_BIG]:
+        a, b = fo4[f"d500@{s}"], fo4[f"d1000@{s}"]
+        assert 50e-12 < a["fo4"] < b["fo4"] < 3e-9, s
+    if LIB_KEY == "18t":
+        rows = read_csv(REPORTS / f"postlayout_{corner}.csv")
+        for s in big:
+            r = rows[s]
+            assert float(r["d1000_ps"]) == pytest.approx(fo4[f"d1000@{s}"]["fo4"] * 1e12, rel=0.01)
+            assert float(r["kit_buf_16_d1000_ps"]) > 0 and float(r["hs_clkbuf_16_d1000_ps"]) > 0
+            d = int(s.rsplit("_", 1)[1])
+            assert float(r["area_per_drive_um2"]) == pytest.approx(float(r["area_um2"]) / d, rel=1e-3)
+            assert data["ext"]["area"][s][1] == pytest.approx(6.12)
 
 
 # ---------------------------------------------------------------- cells without logic
@@ -152,7 +177,7 @@ def test_tie_levels(data, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_decap_capacitance_is_gate_oxide(data, corner):
     """C within 0.7-1.5 x Cox x gate area (sky130 tox 4.1 nm: ~8.4 fF/um2), from the CDL's W x L."""
-    cdl = (ROOT / "cells" / "physical.cdl").read_text()
+    cdl = PHYS_CDL.read_text()
     st = data["static"][corner]
     for s in ("decap_4", "decap_8"):
         block = re.search(rf"(?ms)^\.subckt {LIBRARY}__{s} .*?^\.ends", cdl).group(0)
@@ -197,8 +222,8 @@ def sizing_tables(report="sizing.md"):
     return out
 
 
-@pytest.mark.parametrize("report,winners", [("sizing.md", sizing.CELL_WINNERS),
-                                            ("sizing_hvt.md", sizing.HVT_WINNERS)])
+@pytest.mark.parametrize("report,winners", [("sizing.md", sizing.SIZED)] + (
+    [("sizing_hvt.md", sizing.HVT_CELLS)] if sizing.HVT_WINNERS else []))
 def test_sizing_report_consistent_with_spec(report, winners):
     """Each cell's recorded winner: in the spec, and the narrowest of the candidates within the
     tie band of the fastest (balanced ones for clock cells; where none is balanced, those with
@@ -207,6 +232,9 @@ def test_sizing_report_consistent_with_spec(report, winners):
     assert set(tables) == set(winners)
     for cell, (win, cand) in tables.items():
         bal = sizing.balanced_required(cell)
+        legal = [c for c in cand if "(not legal" not in c[0]]      # rated cells: drive C_r
+        assert legal if sizing.rated_load(cell) else legal == cand
+        cand_all, cand = cand, legal
         ok = [c for c in cand if not bal or (c[2] <= 100 * sizing.BALANCE and
                                              c[3] <= 100 * sizing.BALANCE)]
         if not ok:
@@ -218,7 +246,7 @@ def test_sizing_report_consistent_with_spec(report, winners):
         w = next(c for c in cand if c[0] == win)
         assert w in band and w[4] == min(c[4] for c in band), cell
         assert w[5] == sizing.winner_rules(cell)
-        assert len(cand) == len(sizing.family_candidates(cell))
+        assert len(cand_all) == len(sizing.family_candidates(cell))
 
 
 def test_size_unknown_cell_is_a_clean_error(tmp_path):

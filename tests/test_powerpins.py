@@ -207,6 +207,7 @@ OPTIMISTIC = {
 }
 
 
+@pytest.mark.only16t    # flip-flop and clock gate models
 def test_drill_x_optimistic_sequential_models_are_caught(tmp_path, record):
     """A flip-flop that captures D on 0->x and x->1 as on 0->1, and a clock gate whose latch
     holds while the clock is x, pass every clean-edge check but are caught on uncertain edges."""

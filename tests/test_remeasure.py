@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from belt import LIBRARY, remeasure as rm, signoff
+from belt import LIB_KEY, LIBRARY, remeasure as rm, signoff
 from belt.errors import BeltError
 from conftest import shared
 
@@ -36,7 +36,8 @@ def test_every_quantity_within_tolerance(result, record):
     # every quantity class was compared at every corner
     for corner in res.covered:
         got = {r.quantity for r in res.rows if r.corner == corner}
-        assert got == set(rm.TOLERANCES), (corner, got)
+        want = set(rm.TOLERANCES) - ({"constraint", "seq_leakage"} if LIB_KEY == "18t" else set())
+        assert got == want, (corner, got)      # (18 tracks: no sequential cell)
     # every arc is measured at the highest load of its own table
     for corner, (_, insts, *_) in res.raw.items():
         timed = [x for x in insts if not x.bare]         # inputs with a timing arc
@@ -91,6 +92,7 @@ def test_drill_damaged_liberty_is_caught(result, tmp_path, what, record):
     assert all(0.2 < abs(r.dev) < 0.4 for r in found if r.what != "A capacitance")
 
 
+@pytest.mark.only16t    # the flip-flop
 @needs_sim
 @pytest.mark.parametrize("what", ["clock_to_q", "setup"])
 def test_drill_damaged_sequential_liberty_is_caught(result, tmp_path, what, record):

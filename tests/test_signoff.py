@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from belt import LIBRARY, cells, lvs, signoff, views
+from belt import LIBRARY, SPEC, cells, lvs, signoff, views
 from conftest import DRILLS, summary
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +58,7 @@ def _drill(tmp_path, case, short):
 
 
 @pytest.mark.skipif(bool(signoff.tools_missing("magic", "netgen")), reason="magic/netgen missing")
+@pytest.mark.only16t
 def test_drill_nand2_inputs_swapped(tmp_path, record):
     """nand2_1 with A (next to Y) and B (next to VGND) swapped in the series stack: the netlist
     check reports the gate order, and LVS of the swapped layout against the library CDL fails
@@ -66,9 +67,9 @@ def test_drill_nand2_inputs_swapped(tmp_path, record):
     from belt import netcheck
     cell = f"{LIBRARY}__nand2_1"
     bad_cdl, bad_gds = _drill(tmp_path, "drill_nand2_swapped.prs", "nand2_1")
-    _, mism = netcheck.check(ROOT / "cells" / "belt.prs", bad_cdl, ROOT / "configs" / "sky130.conf")
+    _, mism = netcheck.check(SPEC, bad_cdl, ROOT / "configs" / "sky130.conf")
     swapped = lvs.run_lvs(bad_gds, CDL, [cell], tmp_path / "w1")[0][0]
-    cells.build_library(tmp_path / "good", ROOT / "cells" / "belt.prs")
+    cells.build_library(tmp_path / "good", SPEC)
     good = lvs.run_lvs(tmp_path / "good" / f"{LIBRARY}.gds", CDL, [cell], tmp_path / "w2")[0][0]
     record(drills=1, cells=[cell])
     assert "nand2_1: gate order B & A from VGND to Y: no nfet on `B` at node VGND" in mism
@@ -81,6 +82,7 @@ def test_drill_nand2_inputs_swapped(tmp_path, record):
 
 @pytest.mark.skipif(bool(signoff.tools_missing("magic", "netgen", "ngspice", "iverilog")),
                     reason="magic/netgen/ngspice/iverilog missing")
+@pytest.mark.only16t
 def test_drill_flip_flop_keeper_removed(tmp_path, record):
     """dfxtp_1 without its master latch's feedback: the netlist check says the node no longer
     keeps its state, LVS against the library CDL fails on the 4 missing devices, and the
@@ -89,7 +91,7 @@ def test_drill_flip_flop_keeper_removed(tmp_path, record):
     from belt import characterize as ch, extract, netcheck
     cell = f"{LIBRARY}__dfxtp_1"
     bad_cdl, bad_gds = _drill(tmp_path, "drill_dff_no_keeper.prs", "dfxtp_1")
-    _, mism = netcheck.check(ROOT / "cells" / "belt.prs", bad_cdl, ROOT / "configs" / "sky130.conf")
+    _, mism = netcheck.check(SPEC, bad_cdl, ROOT / "configs" / "sky130.conf")
     res = lvs.run_lvs(bad_gds, CDL, [cell], tmp_path / "lvs")[0][0]
     ext = extract.extract_cells(bad_gds, [cell], mode="c", out_dir=tmp_path / "ext")
     pins = signoff.cell_pins(CDL)

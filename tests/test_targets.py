@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIBRARY, __version__, block, lvs, release, resim, targets
+from belt import LIBRARY, __version__, block, lvs, release, targets
 from belt.errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,8 +39,8 @@ def copy_tree(dst):
 def one_row(path, **kw):
     """A targets file with one row (TOML written by hand)."""
     row = dict(id="t", what="test row", source="reports/postlayout_{corner}.csv",
-               corners=["tt", "ss"], cells="^(inv_16|buf_16|clkinv_8|clkbuf_16)$", value="rc_fo4_ps",
-               reference="kit_rc_fo4_ps", ratio=0.9)
+               corners=["tt", "ss"], cells="^(inv|buf|clkinv|clkbuf)_16$", value="d500_ps",
+               reference="kit_d500_ps", ratio=0.9)
     row.update(kw)
     row = {k: v for k, v in row.items() if v is not None}
 
@@ -62,7 +62,9 @@ def test_every_row_evaluates_from_committed_reports(record):
     ids = [r.id for r in rows]
     assert ids == ["fo4-hd", "fo4-hs", "d500-hd", "d500-hs", "energy-hd", "area-hd",
                    "leak-hvt-hd", "fo4-hvt-hd", "energy-hvt-hd", "fo4-rc-hd", "resim-10pct",
-                   "char-time-8", "cts-skew", "cts-latency", "cts-power"]
+                   "char-time-8", "cts-skew", "cts-latency", "cts-power", "d1000-hd-buf16",
+                   "d1000-hd-clkbuf16", "area-per-drive", "resim-10pct-18t", "repair-16t",
+                   "repair-18t"]
     by = {r.id: r for r in rows}
     for r in rows:
         assert r.status in ("met", "not met", "pending")
@@ -77,6 +79,11 @@ def test_every_row_evaluates_from_committed_reports(record):
     assert by["d500-hd"].checked == by["d500-hs"].checked == 6
     assert by["area-hd"].checked == 9 and by["energy-hd"].checked == 16
     assert by["fo4-rc-hd"].checked == 8
+    # 18 tracks: the 12 cells of drive 20, 24, 32, at tt and ss (area: tt)
+    assert by["d1000-hd-buf16"].checked == by["d1000-hd-clkbuf16"].checked == 24
+    assert by["area-per-drive"].checked == 12
+    # repair_design: 2 cases x 3 checks per library
+    assert by["repair-16t"].checked == by["repair-18t"].checked == 6
     # CTS trials: every trial x setting at tt and ss (reports/cts.csv, belt cts)
     from belt import cts
     n_cts = len(cts.TRIALS) * len(cts.SETTINGS) * 2
@@ -117,29 +124,29 @@ def test_unmet_command_prints_the_list():
 
 
 def test_drill_damaged_csv_value_flips_a_row(tmp_path):
-    """fo4-rc-hd is met; inv_16's RC FO4 at tt raised above 0.9 x hd in a copy is caught, with
-    the cell, the corner, the value and the target."""
+    """d500-hd is met; inv_16's 0.5 pF delay at tt raised above 0.9 x hd in a copy is caught,
+    with the cell, the corner, the value and the target."""
     root = copy_tree(tmp_path)
     rows = targets.load()
     before = {r.id: r for r in targets.evaluate(rows, root)}
-    assert before["fo4-rc-hd"].status == "met"
+    assert before["d500-hd"].status == "met"
     path = root / "reports" / "postlayout_tt.csv"
     with open(path) as f:
         table = list(csv.DictReader(f))
     row = next(r for r in table if r["cell"] == "inv_16")
-    row["rc_fo4_ps"] = f"{float(row['kit_rc_fo4_ps']) * 0.95:.4g}"
+    row["d500_ps"] = f"{float(row['kit_d500_ps']) * 0.95:.4g}"
     with open(path, "w") as f:
         w = csv.DictWriter(f, fieldnames=list(table[0]), lineterminator="\n")
         w.writeheader()
         w.writerows(table)
     after = {r.id: r for r in targets.evaluate(rows, root)}
-    assert after["fo4-rc-hd"].status == "not met"
-    (m,) = after["fo4-rc-hd"].misses
-    assert m.startswith("inv_16 tt: rc_fo4_ps = ") and "target <= 0.90 x kit_rc_fo4_ps" in m
+    assert after["d500-hd"].status == "not met"
+    (m,) = after["d500-hd"].misses
+    assert m.startswith("inv_16 tt: d500_ps = ") and "target <= 0.90 x kit_d500_ps" in m
     assert "(measured 0.950 x)" in m
     # the other rows are untouched
-    assert {k: v.status for k, v in after.items() if k != "fo4-rc-hd"} == \
-        {k: v.status for k, v in before.items() if k != "fo4-rc-hd"}
+    assert {k: v.status for k, v in after.items() if k != "d500-hd"} == \
+        {k: v.status for k, v in before.items() if k != "d500-hd"}
 
 
 def test_empty_value_and_missing_source_are_not_met(tmp_path):
@@ -149,12 +156,12 @@ def test_empty_value_and_missing_source_are_not_met(tmp_path):
     k = next(i for i, ln in enumerate(text) if ln.startswith("ss,buf_16,"))
     cols = text[0].split(",")
     vals = text[k].split(",")
-    vals[cols.index("rc_fo4_ps")] = ""
+    vals[cols.index("d500_ps")] = ""
     text[k] = ",".join(vals)
     path.write_text("\n".join(text) + "\n")
     (r,) = targets.evaluate(targets.load(one_row(tmp_path / "t.toml")), root)
     assert r.status == "not met" and r.misses == [
-        f"buf_16 ss: no value in rc_fo4_ps (reports/postlayout_ss.csv:{k + 1})"]
+        f"buf_16 ss: no value in d500_ps (reports/postlayout_ss.csv:{k + 1})"]
     (r,) = targets.evaluate(targets.load(one_row(tmp_path / "t.toml", corners=["ff"])), root)
     assert r.status == "not met" and "source reports/postlayout_ff.csv missing" in r.misses[0]
 
@@ -167,7 +174,7 @@ def test_row_without_cells_pending_only_when_marked(tmp_path):
     marked = one_row(tmp_path / "b.toml", flavor="hvt", pending_without_cells=True)
     (r,) = targets.evaluate(targets.load(marked), root)
     assert r.status == "pending" and r.misses == []
-    # once a cell has an hvt device the row is evaluated (inv_16: RC value present, met)
+    # once a cell has an hvt device the row is evaluated (inv_16: 0.5 pF value present, met)
     cdl = root / "lib" / f"{LIBRARY}.cdl"
     text = cdl.read_text()
     a = text.index(f".subckt {LIBRARY}__inv_16 ")
@@ -228,7 +235,8 @@ def test_release_refused_while_targets_not_met(tmp_path):
 
 def test_release_tags_when_met_and_refuses_dirty_or_again(tmp_path):
     clone = scratch_clone(tmp_path)
-    one_row(clone / "met.toml")                     # fo4-rc-hd's definition: met today
+    one_row(clone / "met.toml", cells=r"^(inv|buf|clkinv|clkbuf)_\d+$", value="fo4_ps",
+            reference="kit_fo4_ps")                 # fo4-hd's definition: met today
     git(clone, "add", "met.toml")
     git(clone, "commit", "-q", "-m", "a targets file that is met")
     (clone / "stray.txt").write_text("x")
@@ -249,15 +257,6 @@ def test_release_tags_when_met_and_refuses_dirty_or_again(tmp_path):
 
 
 # ---------------------------------------------------------------- rebuilds leave the tree clean
-@needs_sim
-def test_committed_resim_report_regenerates(tmp_path_factory):
-    """Every corner file re-simulated (once per test run, shared with tests/test_liberty.py)."""
-    from conftest import shared
-    md, text = resim.report(shared(tmp_path_factory, "resim", lambda work: resim.run(work=work)))
-    assert (ROOT / "reports" / "resim.csv").read_text() == text, "run `make resim`"
-    assert (ROOT / "reports" / "resim.md").read_text() == md
-
-
 def test_report_writers_emit_no_run_times():
     res = [dict(cell="c1", ok=True, reason="match uniquely", layout_devices=2, ref_devices=2,
                 seconds=12.345)]

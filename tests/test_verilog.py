@@ -9,11 +9,12 @@ from pathlib import Path
 
 import pytest
 
+from belt import LIB_KEY, LIBRARY, SPEC
+
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "cells" / "belt.prs"
-LIBV = ROOT / "lib" / "sky130_belt_sc_16t.v"
+LIBV = ROOT / "lib" / f"{LIBRARY}.v"
 CASES = ROOT / "tests" / "cases"
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 PHYSICAL = ["tap", "fill_1", "fill_2", "fill_4", "decap_4", "decap_8"]
 TIES = {"tiehi": ("HI", 1), "tielo": ("LO", 0)}
 DIODES = {"diode_2": "DIODE"}          # input only, no function
@@ -293,9 +294,10 @@ LIB_SEQ = {  # the library's state-holding cells and the behaviour they were bui
     "dfxtp_1": ("CLK", "D", "Q", "posedge"), "dfxtp_2": ("CLK", "D", "Q", "posedge"),
     "dlclkp_1": ("CLK", "GATE", "GCLK", "icg"), "dlclkp_2": ("CLK", "GATE", "GCLK", "icg"),
     "dlclkp_4": ("CLK", "GATE", "GCLK", "icg"),
-}
+} if LIB_KEY == "16t" else {}         # the 18-track library has no state-holding cell
 
 
+@pytest.mark.only16t
 def test_library_sequential_models(tmp_path, record):
     """Every state-holding cell of the library is listed above and its committed model
     follows the behaviour through the clocked sequence."""

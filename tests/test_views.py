@@ -13,13 +13,16 @@ from pathlib import Path
 
 import pytest
 
+from belt import LIB_KEY, LIBRARY
+
 ROOT = Path(__file__).resolve().parent.parent
-LIB = "sky130_belt_sc_16t"
+LIB = LIBRARY
 MODELS = ROOT / "lib" / f"{LIB}.v"
 BLACKBOX = ROOT / "lib" / f"{LIB}__blackbox.v"
 LEF = ROOT / "lib" / f"{LIB}.lef"
-LIBERTY = sorted((ROOT / "lib").glob("*.lib"))
+LIBERTY = sorted((ROOT / "lib").glob(f"{LIBRARY}__*.lib"))
 POWER = ROOT / "tests" / "cases" / "power"
+POWER_V = POWER / ("belt_power.v" if LIB_KEY == "16t" else f"belt_power_{LIB_KEY}.v")
 
 needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="yosys missing")
 needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
@@ -100,7 +103,7 @@ puts BELT_STA_DONE
 def report_power(lib, tmp):
     """{group: total W} from OpenSTA report_power on the power case, and the log."""
     tcl = tmp / "power.tcl"
-    tcl.write_text(POWER_TCL.format(lib=lib, v=POWER / "belt_power.v", sdc=POWER / "belt_power.sdc"))
+    tcl.write_text(POWER_TCL.format(lib=lib, v=POWER_V, sdc=POWER / "belt_power.sdc"))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True, timeout=120)
     log = p.stdout + p.stderr
@@ -120,7 +123,7 @@ def test_report_power_every_corner(lib, tmp_path, record):
     assert math.isfinite(total) and total > 0
     assert groups["Clock"] > 0 and groups["Combinational"] > 0
     assert total == pytest.approx(sum(v for g, v in groups.items() if g != "Total"), rel=1e-3)
-    record(cells=re.findall(rf"({LIB}__\w+) \w+ \(", (POWER / "belt_power.v").read_text()))
+    record(cells=re.findall(rf"({LIB}__\w+) \w+ \(", POWER_V.read_text()))
 
 
 @needs_sta

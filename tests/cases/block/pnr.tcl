@@ -1,5 +1,5 @@
 # BELT block place and route (direct OpenROAD Tcl; run by belt/block.py, which sets the env).
-# Inputs: BELT_TLEF BELT_LEF BELT_LIBS BELT_VERILOG BELT_SDC BELT_TOP BELT_TRACKS BELT_THREADS
+# Inputs: BELT_TLEF BELT_LEF BELT_LIBS BELT_VERILOG BELT_SDC BELT_TOP BELT_SITE BELT_TRACKS BELT_THREADS
 #         BELT_UTIL BELT_TAP BELT_TAP_DIST BELT_FILLERS BELT_RCX BELT_OUT BELT_SETRC
 #         BELT_CTS_ROOT BELT_CTS_BUFS (clock tree synthesis when Liberty is read and port clk exists)
 # Every result line starts with BELT_ and is parsed by belt/block.py.
@@ -17,7 +17,7 @@ link_design $::env(BELT_TOP)
 if {$::env(BELT_LIBS) ne ""} { read_sdc $::env(BELT_SDC) }
 
 step floorplan
-initialize_floorplan -site belt_16t -utilization $::env(BELT_UTIL) -aspect_ratio 1 -core_space 6.8
+initialize_floorplan -site $::env(BELT_SITE) -utilization $::env(BELT_UTIL) -aspect_ratio 1 -core_space 6.8
 source $::env(BELT_TRACKS)
 
 step tapcell

@@ -3,7 +3,10 @@
 # with BELT_ and is parsed by belt/block.py and belt/cts.py.
 proc route_and_write {} {
   step global_route
-  set_routing_layers -signal met1-met5
+  # Signals on met1-met3 (met4/met5 carry the PDN straps): with met4 allowed, OpenROAD 26Q2's
+  # detailed router left a 0.19 um2 met3 piece between a via2 and a via3 0.23 um apart
+  # (met3.6 < 0.24 um2: Magic 5, KLayout 1 in the 16-track block) and reported 0 violations.
+  set_routing_layers -signal met1-met3
   global_route -congestion_iterations 30
 
   step detailed_route

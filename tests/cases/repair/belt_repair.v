@@ -1,5 +1,5 @@
 // repair_design case (tests/test_repair.py): two nets no cell may drive unrepaired.
-//  n_cap: inv_1 driving 28 inv_16 inputs (about 1.05 pF of pin capacitance);
+//  n_cap: inv_1 driving 28 inv_16 inputs (about 1.4 pF of pin capacitance);
 //  n_fo:  inv_1 driving 64 inv_1 inputs (fan-out 64; belt_repair.sdc sets max_fanout 16).
 module belt_repair (in_cap, in_fo, cap_out, fo_out);
   input in_cap, in_fo;

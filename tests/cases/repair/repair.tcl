@@ -2,6 +2,7 @@
 # tests/test_repair.py, which sets the env): place, estimate wire RC, report slew/cap/fan-out
 # violators, repair_design, legalize, report again. Result lines start with BELT_.
 # Inputs: BELT_TOP BELT_TLEF BELT_LEF BELT_LIBS BELT_VERILOG BELT_SDC BELT_TRACKS BELT_RC
+#         BELT_SITE BELT_ROW (the library's site and row height: the core is 13 rows, 2 rows in)
 #         BELT_REPAIR (0: skip repair_design, for the drill)
 set_thread_count 1
 read_lef $::env(BELT_TLEF)
@@ -14,7 +15,9 @@ read_verilog $::env(BELT_VERILOG)
 link_design $::env(BELT_TOP)
 read_sdc $::env(BELT_SDC)
 
-initialize_floorplan -site belt_16t -die_area {0 0 100 100} -core_area {6.9 10.88 93.38 89.76}
+set r $::env(BELT_ROW)
+initialize_floorplan -site $::env(BELT_SITE) -die_area {0 0 100 100} \
+  -core_area [list 6.9 [expr {2 * $r}] 93.38 [expr {min(2 * $r + 14.5 * 5.44, 100 - 2 * $r)}]]
 source $::env(BELT_TRACKS)
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density 0.5

@@ -4,12 +4,21 @@ A Python generator of SKY130 standard cells (library `sky130_belt_sc_16t`): inve
 clock inverters and clock buffers in many drives, each also as a low-leakage variant with
 `pfet_01v8_hvt` pull-ups (`inv_hvt_4` beside `inv_4`), two-input NAND/NOR gates, a positive-edge D
 flip-flop (`dfxtp_1/2`) and an integrated clock gate (`dlclkp_1/2/4`), from one-line
-production-rule specs.
+production-rule specs. For drives beyond 16, an **18-track library** `sky130_belt_sc_18t` (6.12 um
+rows, site `belt_18t`): inv, buf, clkinv and clkbuf in drives 20, 24 and 32, the smaller drives a
+block needs to feed them, and the tap, fill, decap, tie and diode cells (see *18-track template*).
+
+**Two heights, one flow.** `BELT_LIB=16t` (default) or `BELT_LIB=18t` selects the library every
+`belt` command and Makefile step works on; an unknown value stops with an error. The 18-track
+library has its own spec `cells/belt_18t.prs`, physical CDL `cells/physical_18t.cdl`, reports in
+`reports/18t/`, datasheets in `docs/datasheets/18t/`, block case `tests/cases/block/18t/` and build
+folder `build/18t/`; `lib/` holds the views of both, by library name. `make lib` and `make test`
+do both heights (`make lib-16t`, `BELT_LIB=18t make lib-18t` one).
 
 ## Set-up on a fresh machine: two commands
 
-    make lib     # creates .venv from PyPI, then builds and verifies every cell
-    make test    # runs the test suite (what .ci/run calls)
+    make lib     # creates .venv from PyPI, then builds and verifies every cell (both heights)
+    make test    # runs the test suite on both heights (what .ci/run calls)
 
 Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$PDK_ROOT` with sky130A.
 
@@ -18,13 +27,14 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 | path | what |
 |---|---|
 | `cells/belt.prs` | the spec: one production-rule line per cell (inv, buf, clkinv, clkbuf and their `_hvt_` variants; nand2, nor2, dfxtp, dlclkp) |
+| `cells/belt_18t.prs`, `cells/physical_18t.cdl` | the same for the 18-track library |
 | `cells/physical.cdl` | CDL of tap, fill_1/2/4 (empty subckts), tiehi, tielo, decap_4, decap_8, diode_2 (written by `belt layout --physical-cdl`, appended to the library CDL) |
 | `configs/sky130.conf` | prs2net-style config (lambda 75 nm, N 6 / P 10 lambda, L 2 lambda, p_n_ratio 1.512) |
 | `belt/` | the package, one module per flow step (below) |
-| `lib/` | committed views: `.cdl`, `.v`, `__blackbox.v`, `.lef`, one `sky130_belt_sc_16t__<corner>.lib` per corner |
+| `lib/` | committed views of both libraries: `.cdl`, `.v`, `__blackbox.v`, `.lef`, one `sky130_belt_sc_<16t/18t>__<corner>.lib` per corner |
 | `platform/belt16/` | ORFS platform of the library (see ORFS platform below) |
-| `reports/` | short committed reports, each stating how its figures were obtained |
-| `docs/datasheets/` | one datasheet per cell with its layout picture |
+| `reports/` | short committed reports, each stating how its figures were obtained (`reports/18t/`: the 18-track library's) |
+| `docs/datasheets/` | one datasheet per cell with its layout picture (`docs/datasheets/18t/`) |
 | `targets.toml` | the figures the library promises, one row each, computed from committed reports |
 | `docs/release.md` | the manifest of the last release (written by `make release`) |
 | `build/` | everything built (GDS in `build/gds/`, extraction, decks, routed block); git-ignored |
@@ -44,7 +54,9 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 | `remeasure`, `limits`, `kitrules`, `mutate` | checks that do not trust the writer: Liberty re-measured by an own bench, limits from experiments, rule table vs the kit, source mutations |
 
 Flow steps are Makefile targets in order: `setup config netlist check-netlist verilog gds drc lvs
-lef pictures char postlayout liberty resim kit-compare datasheets block` (`make lib` runs all of them); `make orfs`
+lef pictures char postlayout liberty resim kit-compare datasheets block` (`make lib` runs all of them
+for the 16-track library, then `netlist check-netlist verilog gds drc lvs lef pictures postlayout
+liberty resim datasheets block` with `BELT_LIB=18t`); `make orfs`
 runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` times the ngspice sessions. `make unmet` lists the
 targets not met and `make release` tags a release (see *Targets* below). `make remeasure` and
 `make mutate` run the independent checks below on their own.
@@ -264,6 +276,33 @@ Their CDL is in `cells/physical.cdl`, written by `belt layout --physical-cdl` fr
 `tap | inv_1 ... fill_1 | tap` is clean with up to 63 sites (28.98 um) between two tap cells. At 64
 sites (29.44 um) it fails. So place tap cells at most every 28.98 um + 0.92 um, i.e. about every 29 um.
 
+### 18-track template
+
+The same template with 18 tracks (`belt/rules.py` `template(18)`; `BELT_LIB=18t`), library
+`sky130_belt_sc_18t`. Every number is derived from `R` as above; the N region, the gap and its
+tracks, the nwell and implant edges keep their y, and the extra 0.68 um goes to the P fingers
+(the output stages of the large clock cells want P/N 2.5-4, so P is what runs out first). Before
+any re-sizing, the 16-track GDS, CDL, Verilog and LEF regenerated byte-identical from the
+parameterized template (`cmp` of all 53 GDS files and `git diff` of the views).
+
+| item | value |
+|---|---|
+| row height | 18 tracks x 0.34 = **6.12**; site `belt_18t` 0.46 x 6.12; cell width = a whole number of sites |
+| cell box | prBoundary 236/0 = areaid.sc 81/4 = (0, 0)-(W, 6.12) |
+| rails | met1 0.48 wide centred on y = 0 (VGND) and y = 6.12 (VPWR), full width; li1 0.17 under them, mcon at x = 0.23 + 0.46k; pins 68/16 on the rail, labels 68/5 |
+| N region | diff from y 0.295 to 1.785 (largest finger **1.49**), as at 16 tracks |
+| P region | diff from y 2.875 to 5.825 (largest finger **2.95**); narrower fingers sit on y 2.875 |
+| nwell | from **y = 2.41** to 6.12, full width plus 0.19 past the left and right edges |
+| implants | nsdm from -0.19 up to **y = 2.545**, psdm from there to 6.31, full width; bands at the rails as at 16 tracks |
+| hvtp (hvt cells) | band from y = 2.545 to 5.93 (hvt P fingers at most 2.875); the 18-track library has no hvt cell yet |
+| pins | signal pins on li1 (67/16 + 67/5 text), 0.17 wide, x centred on 0.23 + 0.46k, at least mcon-sized |
+
+Physical cells as at 16 tracks (`cells/physical_18t.cdl`); the decaps' pfet is 2.95 wide.
+
+**Latch-up, 18 tracks (LU.2/LU.3, measured with Magic drc(full)).** A row of the form
+`tap | inv_1 ... fill_1 | tap` is clean with up to 63 sites (28.98 um) between two tap cells. At 64
+sites (29.44 um) it fails, as at 16 tracks (the tap's diffusion reaches the same distance).
+
 ## Routed block
 
 `make block` (`belt block -o reports/block.md`) proves the library in a routed block: the
@@ -271,7 +310,7 @@ fan-out tree `tests/cases/block/belt_block.v` (every logic cell, tiehi/tielo on 
 regenerate with `belt block --verilog`) is placed and routed by OpenROAD with
 `tests/cases/block/pnr.tcl` (site `belt_16t`, sky130hd tech LEF and tracks, taps at both row ends
 and at most 28.98 um apart, met1 followpins + met4/met5 straps from `pdn.tcl`, fill/decap by
-`filler_placement`, routing, extraction and the result lines from `route.tcl`),
+`filler_placement`, routing on met1-met3, extraction and the result lines from `route.tcl`),
 merged to GDS with ORFS `util/def2stream.py`, and checked with Magic drc(full), the kit KLayout
 deck, netgen LVS (`tests/cases/block/netgen_setup.tcl` adds our tap/fill/decap rules to the kit's)
 and, once `lib/*.lib` exist, OpenSTA at tt and ss. Everything goes to `build/block/`.
@@ -284,17 +323,48 @@ the clock gates, recognised from their Liberty) and of each gated clock (its sin
 then `set_propagated_clock`; the buffers it adds are listed in the report and left out of the
 "netlist unchanged" check.
 
-**repair_design** (`tests/test_repair.py`, cases in `tests/cases/repair/`): OpenROAD reads every
-`lib/*.lib` as one corner each, places the case (sky130hd tech LEF, `platform/belt16` tracks and
-RC) and runs `repair_design -slew_margin 10 -cap_margin 10`, then legalizes and re-estimates the
-wires. `belt_repair.v`: an inv_1 driving 28 inv_16 inputs (about 1.05 pF) and an inv_1 driving 64
-inv_1 inputs (SDC `set_max_fanout 16`). Before the repair `report_check_types -max_slew
--max_capacitance -max_fanout -violators` lists both drivers; after it lists none, each check's
-worst pin is MET, and buffers of our library were inserted. `belt_repair_port.v`: inv_1 driving
-1 pF on an output port; once some cell declares `max_capacitance` >= 1 pF at every corner the same
-verdict is required; while none does (the largest today is buf_16's 0.79 pF, set at ss_n40C_1v28
-by the 1.5 ns max_transition) the one violator left must be that port's driver: **issue 11 item
-6 is not met** for the port load (the distributed 1.05 pF and fan-out 64 nets are). Drill: the run without `repair_design` is read as a failure.
+**Signals on met1-met3.** With met4 open to signals, OpenROAD 26Q2's detailed router left, after
+the issue-14 re-sizing moved the placement, a 0.19 um2 met3 piece between a via2 and a via3 0.23
+um apart (met3.6 needs 0.24 um2: Magic 5, KLayout 1) while reporting 0 violations; it is a
+router miss, not a conversion effect (the DEF holds the same two vias and 0.23 um wire). Signals
+now route on met1-met3 (met4/met5 carry the PDN straps; the CTS trials share `route.tcl`), and
+both blocks sign off clean. **DEF to GDS:** OpenROAD writes an extension value on a path's corner
+point for the segment that ends there (`M1M2_PR ( * 131100 0 ) ( 90850 * )`); KLayout's DEF
+reader applies it to the next segment as well, which then starts flush at the corner and leaves
+a 0.07 um notch (met2.1 in the 18-track block: Magic 2, KLayout 4, router 0). `block.merge_gds`
+hands def2stream the DEF with the values of inner path points dropped (`def_for_stream`: each
+segment keeps its default half-width extension there, as in the router's geometry; the first and
+last points, pins at the die edge among them, keep theirs; `tests/test_block.py` checks it).
+
+**The 18-track block** (`BELT_LIB=18t make block`, `reports/18t/block.md`): the same flow on site
+`belt_18t` (the Tcl is shared; the site comes from `BELT_SITE`) with the tree of the 19 logic
+cells of `cells/belt_18t.prs` (`tests/cases/block/18t/belt_block.v`, 252 logic and tie
+instances) and its SDC (`tests/cases/block/18t/belt_block.sdc`: the virtual clock only, as the
+18-track library has no register), the 18-track taps at most 28.98 um apart (the latch-up span
+measured for that row), fill and decap of the 18-track library; signed off like the 16-track
+one (0 route violations, Magic and KLayout DRC 0, LVS match, STA at tt and ss).
+
+**repair_design** (`make repair`: `belt repair -o reports/repair.csv`, `belt/block.py`
+`repair_case`; `tests/test_repair.py`; cases in `tests/cases/repair/`): OpenROAD reads every corner
+Liberty of the library as one corner each, places the case (sky130hd tech LEF, `platform/belt16`
+tracks and RC, the library's site) and runs `repair_design -slew_margin 10 -cap_margin 10`, then
+legalizes and re-estimates the wires; `report_check_types -max_slew -max_capacitance
+-max_fanout -violators` before and after is parsed, and `reports/repair.csv` (`reports/18t/`)
+lists per case and check the violators before and after and the buffers inserted; the
+`repair-16t` / `repair-18t` target rows require 0 after, and the test requires a rerun to leave
+exactly what the CSV says (clean where it says 0). Cases: `belt_repair.v`, an inv_1 driving 28
+inv_16 inputs (about 1.4 pF; 18 tracks `belt_repair_18t.v`: 17 inv_20, about 1.06 pF) and an inv_1
+driving 64 inv_1 inputs (SDC `set_max_fanout 16`); `belt_repair_port.v`, inv_1 driving 1 pF on an
+output port. Measured (**issue 11 item 6**): with the 16-track library the 1.4 pF net and the
+fan-out-64 net end clean (22 buffers, the hvt buf_8/16 among them), but the 1 pF port keeps one
+violator (the buffer OpenROAD puts there, by slew and capacitance): no 16-track buffer is rated
+for 1 pF (buf_16 0.921 pF, clkbuf_16 0.812 pF; inv_16's 1.31 pF does not help, repair_design
+inserts buffers). With the 18-track library the 1 pF port and the 1.06 pF net end clean (buf_20
+and up are rated 1.3-2.08 pF), but OpenROAD leaves the fan-out-64 net with three buffers at fan-out
+17-18 (its split counts the 16 loads, not the buffer it chains on; further `repair_design`
+passes find them and insert nothing). So each library meets two of the three cases: rows
+`repair-16t` and `repair-18t` stay in the unmet list. Drill: the run without `repair_design` is
+read as a failure.
 
 ## ORFS platform
 
@@ -405,11 +475,65 @@ extracted vs RC, the 0.5 pF delays, leakage per input state, and the measured P/
 inverters. It also writes `reports/physical_cells.md` (tie levels under load, decap capacitance and
 leakage, no devices in fill/tap). `tests/test_postlayout.py` regenerates them and compares.
 
-`make size` (`belt size [CELL...]`, about 1 min on 8 cores; `belt size --hvt` for the hvt variants; not part of `make test`) searches
-P/N, folds and the buffer first stage of every inv/buf/clkinv on extracted layouts (FO4 for
-inverters, delay at d x 10 fF for buffers, output nfet width fixed by the drive) and writes
-`reports/sizing.md`; `cells/belt.prs` holds the winners (`belt.sizing.CELL_WINNERS`).
-`belt size --report-only` rewrites the report from `build/sizing/search/*/results.json`.
+`make size` (`belt size [CELL...]`, about 6 min on 8 cores; `belt size --hvt` for the hvt variants; not part of `make test`) searches
+P/N, folds and the buffer first stage of every inv/buf/clkinv (and clkbuf_8/16) on extracted
+layouts (output nfet width fixed by the drive) and writes `reports/sizing.md`; `cells/belt.prs`
+holds the winners (`belt.sizing.CELL_WINNERS`, `WINNERS`). `belt size --report-only` rewrites
+the report from `build/sizing/search/*/results.json`. `BELT_LIB=18t belt size` does the same for
+the 18-track cells (`reports/18t/sizing.md`, winners in `cells/belt_18t.prs`).
+
+**Rated loads (issue 14).** Drives below 8 are scored as before (FO4 for inverters, delay into
+d x 10 fF for buffers). Every standard-Vt drive d >= 8 has a **rated load C_r = d x 50 fF**
+(400 fF for drive 8, 800 fF for drive 16, 1.6 pF for drive 32) and is scored by
+**sqrt(FO4 x delay into C_r)** (100 ps input ramp), so neither the self-loaded speed nor the
+loaded one is given up; a candidate takes part only if its slower output transition into C_r
+with a 1.5 ns (max_transition) input at ss_n40C_1v28, the corner that binds the max_capacitance
+rule, stays within 0.98 x max_transition, so its Liberty max_capacitance is at least C_r. The
+16-track drives 8-16 were re-sized by this objective (inverters went from P/N 1.5 to 2.5, 6-12
+folds; clkbuf_16's output stage from Wn 4.65 / Wp 12.6 um to 6.08 / 16.65 um); the hvt variants
+keep their FO4 sizing. The kit comparison in `reports/sizing.md` uses the same score on the
+kit's cell.
+
+## The 18-track library (issue 14)
+
+`sky130_belt_sc_18t` (`BELT_LIB=18t`): inv, buf, clkinv and clkbuf in drives **20, 24, 32**, the
+smaller drives a block needs to feed them (inv_1/4, buf_2/4/8, clkbuf_4/8), and tap, fill_1/2/4,
+tiehi, tielo, decap_4/8 and diode_2: 19 logic and 9 physical cells on the 6.12 um row of
+*18-track template* (spec `cells/belt_18t.prs`). Every cell was sized by `BELT_LIB=18t belt size`
+on its extracted 18-track layout with the rated-load objective above (`reports/18t/sizing.md`;
+the full grids: 21 inverter, 180 buffer and 245 clock-buffer candidates per cell; beyond the
+kit's drive 16 the buffer's first stage is bounded by the kit's buf_16 / clkbuf_16 input width x
+d / 16). The search made inv_24/32 and clkinv_24/32 the same cell (P/N 3, 18 and 24 folds);
+inv_20 took P/N 2.5 (12 folds), clkinv_20 P/N 3 (15 folds); the clock buffers are 2 stages of
+taper 4 and P/N 3 / 3 (clkbuf_20: Wn 7.1 / Wp 21.4 um output).
+
+Views: `lib/sky130_belt_sc_18t.{cdl,v,lef}`, `__blackbox.v` and the 16 corner Liberty files (the
+same engine and max_capacitance rule: inv_20 1.62, inv_24 2.36, inv_32 3.14, buf_20 1.3, buf_24
+1.56, buf_32 2.08, clkinv_20 1.96, clkbuf_20 1.03, clkbuf_24 1.23, clkbuf_32 1.64 pF, each at least
+its rated load), datasheets in `docs/datasheets/18t/`. Reports in `reports/18t/`: `drc.md`,
+`lvs.md`, `sizing.md`, `postlayout_{tt,ss}.{md,csv}` (below), `physical_cells.md`, `resim.*`,
+`block.md`, `repair.csv`.
+
+**Measured (C-extracted, `BELT_LIB=18t belt postlayout`, BigLoad bench: input from a copy of the
+same cell, delay (tpLH + tpHL) / 2 at 50 %):** into 1 pF at tt every drive >= 20 takes 108-361 ps,
+0.26-0.85 x the kit's hd buf_16 (423 ps) and 0.21-0.71 x its clkbuf_16 (512 ps); at ss 0.25-0.84 x
+and 0.20-0.66 x (rows `d1000-hd-buf16`, `d1000-hd-clkbuf16`: met; the slowest is clkbuf_20, 361 ps
+at tt). Against hs, clkbuf_20 and clkbuf_24 are 1.21 and 1.08 x its buf_16 at 1 pF, the others
+faster. Area per unit drive (row `area-per-drive`, against the 16-track drive-16 cell of the
+family, clkinv against clkinv_8): buf 0.88-0.96 x, clkbuf 0.74-0.90 x, clkinv 0.42-0.45 x,
+inv_20 0.90 x, but inv_24 1.10 x and inv_32 1.04 x (P/N 3 for their rated load, where the
+16-track inv_16 is P/N 2.5): **not met** for those two.
+
+**Checks.** `make test` runs a second pytest with `BELT_LIB=18t` over the files that check a
+library's cells and views (`tests/conftest.py` `TESTS_18T`: netlist, layout, DRC, XOR, LVS with
+property check and drills, extraction and ngspice function at tt and ss, LEF, Verilog and
+power pins, Liberty with the 10 % re-simulation and the independent re-measurement, datasheets,
+views in Yosys and OpenSTA `report_power`, antenna data and the diode in OpenROAD, limits and
+the template read-back, the routed 18-track block, repair_design, the sign-off gate). Tests
+about cells the 18-track library does not have (flip-flops, clock gates, NAND/NOR, hvt and lvt
+variants) and about the spec language on `tests/cases` inputs are marked `only16t` and
+deselected there (listed as deselected, not skipped); the drills they hold run in the 16-track
+pass.
 
 ## Low-leakage (hvt) variants
 
@@ -475,7 +599,8 @@ are aliases of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
   file, so no legal load at any corner breaks `max_transition` (`tests/test_liberty.py` reads the
   transition tables at the slowest input and the highest load of every cell in every file: all
   <= 1.5 ns, and >= 1.47 ns at the binding corner, so the limit is also tight). Today: inv_1
-  0.0666 pF ... buf_16 0.79 pF, clkbuf_16 0.615 pF. Tie cells: max_transition / (2.2 x R_out), the
+  0.0666 pF ... inv_16 1.31 pF, buf_16 0.921 pF, clkbuf_16 0.812 pF (18 tracks: up to 3.14 pF,
+  inv_32). Tie cells: max_transition / (2.2 x R_out), the
   10-90 % RC time of the tie's output resistance (measured with 10 uA at every corner, worst
   taken) into that load equal to max_transition (tiehi 0.013 pF, tielo 0.137 pF).
 - **Tables.** NLDM 9x7 per arc: input transition 0.01-1.5 ns (ideal ramp, measured 20-80 %): the
@@ -490,8 +615,11 @@ are aliases of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
   `input_transition_time` x `total_output_net_capacitance`, which OpenSTA's `report_power`
   accepts): the energy VPWR delivers while the output rises minus C_load V^2 (charging the load;
   STA adds C V^2/2 per edge as switching energy), and while it falls as it is, each minus the
-  leakage of the window's final input state over the window (so the settling window adds
-  nothing). **Pin capacitance** = input charge per swing / VDD at table point (3, 3) (rise and
+  leakage over the window of the state the cell is in: the first window starts 0.1 ns before
+  the input's rise, in the input-low state, the rest of each window is in the state the edge
+  ends in (so the settling window adds nothing; with the final state's leakage over the whole
+  window, inv_24's fall_power at ff_100C_1v65 was 0.6 fJ, 22 %, below the re-measurement's,
+  whose windows start at the edge). **Pin capacitance** = input charge per swing / VDD at table point (3, 3) (rise and
   fall separately). **Leakage** per input state = power from VPWR and from the inputs held high
   at the DC operating point (nW), and `cell_leakage_power` their mean. Units 1ns, 1pF, 1V, 1mA,
   1kohm, 1nW. Area from the LEF SIZE (run `make lef` first after a layout change).
@@ -502,7 +630,12 @@ are aliases of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
   loaded once; each table point is its own transient in the session's `.control` loop (sources
   and loads altered between runs), so every transient lasts only as long as its point needs:
   the window after each edge and the maximum time step come from the corner's max_capacitance
-  probes (0.4 x the point's fastest output transition, 20-100 ps) under a tight truncation-error
+  probes (0.4 x the point's fastest output transition, up to 100 ps and at least a floor: the
+  input ramp / 50 within 10-20 ps, `liberty.STEP_FLOOR`; with a flat 20 ps floor a large
+  inverter's internal energy while its output falls, the small difference of its short-circuit
+  charge and the charge its input ramp couples back into VPWR, came out +0.26 fJ where 9.4 ps
+  and 2 ps steps give -0.29 and -0.35 fJ: inv_20 at ff_n40C_1v95, 0.282 ns, 0.5 fF, caught by
+  the re-measurement at -0.22 fJ) under a tight truncation-error
   control (`trtol=0.3 reltol=1e-4`, `characterize.SIM_OPTIONS`): small steps on the edges, long
   ones between them. Against 1 ps steps everywhere this is within 2.1 % on delay and transition
   (the former `trtol=1` with 5-50 ps steps: 22 % on a 7 ps transition) and three times faster.

@@ -16,19 +16,19 @@ Netlist `tests/cases/block/belt_block.v` (generated from `cells/belt.prs`), Tcl 
 
 | figure | value |
 |---|---|
-| die | 142.38 x 142.38 um |
-| core | 128.34 x 119.68 um |
-| utilisation (logic + tie cells / core) | 56.3 % |
-| wirelength (detailed route) | 14774 um |
-| tap cells (tapcell -distance 14.72, and at both row ends) | 140 |
-| clock tree synthesis buffers (added to the netlist) | clkbuf_16 13 |
-| instances | 1183 |
+| die | 147.84 x 147.84 um |
+| core | 133.86 x 125.12 um |
+| utilisation (logic + tie cells / core) | 56.6 % |
+| wirelength (detailed route) | 15483 um |
+| tap cells (tapcell -distance 14.72, and at both row ends) | 158 |
+| clock tree synthesis buffers (added to the netlist) | clkbuf_16 13, clkbuf_4 3 |
+| instances | 1242 |
 
-Instances per cell: buf_12 13, buf_16 14, buf_2 13, buf_4 13, buf_8 13, buf_hvt_12 13, buf_hvt_16 13, buf_hvt_2 13, buf_hvt_4 13, buf_hvt_8 13, clkbuf_16 26, clkbuf_4 13, clkbuf_8 13, clkbuf_hvt_16 13, clkbuf_hvt_4 13, clkbuf_hvt_8 13, clkinv_4 13, clkinv_8 13, clkinv_hvt_4 13, clkinv_hvt_8 13, decap_4 109, decap_8 190, dfxtp_1 3, dfxtp_2 3, dlclkp_1 1, dlclkp_2 1, dlclkp_4 1, fill_1 145, fill_2 150, inv_1 15, inv_12 13, inv_16 13, inv_2 13, inv_4 13, inv_8 13, inv_hvt_1 13, inv_hvt_12 13, inv_hvt_16 13, inv_hvt_2 13, inv_hvt_4 13, inv_hvt_8 13, nand2_1 1, nand2_2 1, nand2_4 1, nor2_1 1, nor2_2 1, nor2_4 1, tap 140, tiehi 1, tielo 1.
+Instances per cell: buf_12 13, buf_16 14, buf_2 13, buf_4 13, buf_8 13, buf_hvt_12 13, buf_hvt_16 13, buf_hvt_2 13, buf_hvt_4 13, buf_hvt_8 13, clkbuf_16 26, clkbuf_4 16, clkbuf_8 13, clkbuf_hvt_16 13, clkbuf_hvt_4 13, clkbuf_hvt_8 13, clkinv_4 13, clkinv_8 13, clkinv_hvt_4 13, clkinv_hvt_8 13, decap_4 125, decap_8 204, dfxtp_1 3, dfxtp_2 3, dlclkp_1 1, dlclkp_2 1, dlclkp_4 1, fill_1 149, fill_2 154, inv_1 15, inv_12 13, inv_16 13, inv_2 13, inv_4 13, inv_8 13, inv_hvt_1 13, inv_hvt_12 13, inv_hvt_16 13, inv_hvt_2 13, inv_hvt_4 13, inv_hvt_8 13, nand2_1 1, nand2_2 1, nand2_4 1, nor2_1 1, nor2_2 1, nor2_4 1, tap 158, tiehi 1, tielo 1.
 
 ## Timing (OpenSTA, OpenROAD-extracted SPEF, `tests/cases/block/belt_block.sdc`)
 
 | corner | max arrival ns | min arrival ns | worst setup slack ns | worst hold slack ns |
 |---|---|---|---|---|
-| tt | 1.244 | 1.394 | 3.106 | 0.794 |
-| ss | 1.527 | 1.794 | 2.706 | 0.942 |
+| tt | 1.290 | 1.481 | 3.019 | 0.801 |
+| ss | 1.605 | 1.886 | 2.614 | 0.953 |

@@ -1,5 +1,13 @@
 # Clock buffers clkbuf_4 / clkbuf_8 / clkbuf_16: sizing search
 
+> **Superseded for clkbuf_8 and clkbuf_16 (issue 14).** This search sized every drive for a
+> drive x 10 fF load. clkbuf_8 and clkbuf_16 are now rated drives and were re-sized by `belt size`
+> for their rated load (drive x 50 fF) with the score sqrt(FO4 x rated-load delay) and the
+> legality condition of README *Rated loads*: winners and every candidate in
+> `reports/sizing.md` (clkbuf_8 `n1<40> -> X-{4} ; ~n1<111> -> X+{4}`, clkbuf_16
+> `n1<81> -> X-{8} ; ~n1<222> -> X+{8}`, both taper 4, P/N 2.5 / 2.75). The clkbuf_8/16 rows
+> and tables below are the earlier search, kept as its record; clkbuf_4 still holds this winner.
+
 Command: `.venv/bin/python -m belt.sizing 4 8 16` (belt/sizing.py). It takes about 1 min 10 s on 8 cores
 and writes `build/clkbuf/search/clkbuf_<N>/` (candidates.prs, GDS, extraction, decks, results.json).
 

@@ -1,0 +1,73 @@
+# clkinv_24
+
+`sky130_belt_sc_18t__clkinv_24`: Y = (!A). Spec (`cells/belt_18t.prs`): `A<216> -> Y-{18} ; ~A<648> -> Y+{18}`
+
+![layout of clkinv_24](clkinv_24.png)
+
+Area 53.49 um2 (8.74 x 6.12 um, 19 sites of belt_18t).
+
+## Pins
+
+| pin | direction | C tt rise / fall fF | C ss rise / fall fF |
+|---|---|---|---|
+| A | input | 85.51 / 85.49 | 84.22 / 84.29 |
+| Y | output | - | - |
+| VPWR, VGND | supply, ground (met1 rails) | | |
+| VPB, VNB | nwell, pwell bias | | |
+
+## FO4, ours beside the kit's nearest cell
+
+Both C-extracted (Magic, cthresh 0, no R) and simulated on the same bench (`belt.characterize.FO4`: the cell drives 4 copies of itself, its input comes from a copy of itself). Delays 50 %-50 %, transitions 20-80 %, E = energy per output transition from the cell's own supply (load charging included).
+
+Last column: the same FO4 read from our Liberty tables at the bench's measured input slew and 4 x Cin (bilinear, as STA does).
+
+| corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | clkinv_24 | 77.4 | 76.9 | 78.0 | 76.9 | 73.2 | 637.1 | 85.51 | 73.5 |
+| tt | hd:clkinv_16 | 107.7 | 118.4 | 96.9 | 105.9 | 99.7 | 328.1 | 43.75 | - |
+| ss | clkinv_24 | 111.3 | 107.7 | 115.0 | 102.7 | 108.6 | 500.8 | 84.29 | 105.5 |
+| ss | hd:clkinv_16 | 171.1 | 183.4 | 158.8 | 150.0 | 162.1 | 256.8 | 42.90 | - |
+
+## Balance and P/N
+
+- P/N measured on the layout: output-stage Wp / Wn = 48.60 / 16.20 um = **3.00** (devices on Y in the extracted netlist).
+- Delay ratio at FO4, tt: tpHL / tpLH = 78.0 / 76.9 = **1.01** (1 = balanced; < 1: the pull-down is faster).
+- Rated-load bench (tt, 100 ps input ramp, 1200 fF): tpLH / tpHL 182.3 / 196.8 ps, skew |tpLH - tpHL| / tp = 7.7%; rise / fall 203.4 / 198.8 ps, |rise - fall| / mean = 2.3%.
+- Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
+
+## Delay tables (Liberty)
+
+cell_rise / cell_fall in ps from `lib/*.lib` (ideal input ramp, 20-80 % transition in ns down, load in pF across; subset of the full table).
+
+**tt**
+
+| slew \ load | 0.0005 | 0.002048 | 0.008387 | 0.03435 | 0.1407 | 0.5762 | 2.36 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 10.5 / 12.3 | 10.7 / 12.5 | 11.5 / 13.5 | 14.8 / 17.2 | 27.5 / 31.3 | 76.7 / 85.8 | 277.2 / 307.4 |
+| 0.053 | 19.6 / 21.3 | 20.1 / 21.8 | 21.9 / 23.5 | 28.1 / 29.6 | 44.4 / 46.5 | 93.6 / 101.5 | 294.2 / 322.9 |
+| 0.122 | 25.5 / 27.0 | 26.2 / 27.7 | 29.0 / 30.5 | 38.6 / 39.9 | 64.4 / 66.1 | 121.5 / 127.4 | 321.5 / 349.2 |
+| 0.282 | 32.7 / 32.6 | 33.7 / 33.7 | 37.7 / 37.7 | 51.8 / 51.8 | 91.5 / 91.7 | 179.7 / 183.1 | 386.2 / 409.8 |
+| 0.493 | 38.4 / 35.3 | 39.7 / 36.7 | 44.7 / 41.9 | 62.3 / 60.0 | 113.6 / 111.8 | 232.5 / 233.3 | 472.2 / 491.0 |
+
+**ss**
+
+| slew \ load | 0.0005 | 0.002048 | 0.008387 | 0.03435 | 0.1407 | 0.5762 | 2.36 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 13.2 / 17.8 | 13.5 / 18.1 | 14.6 / 19.6 | 18.8 / 25.3 | 34.8 / 46.4 | 97.8 / 128.4 | 354.5 / 460.7 |
+| 0.053 | 25.3 / 32.0 | 25.8 / 32.4 | 27.8 / 34.5 | 34.6 / 41.3 | 52.3 / 62.8 | 115.5 / 145.9 | 372.3 / 479.0 |
+| 0.122 | 33.1 / 45.9 | 34.0 / 46.7 | 37.3 / 49.9 | 48.4 / 60.8 | 77.3 / 90.9 | 144.5 / 174.6 | 401.1 / 508.4 |
+| 0.282 | 39.6 / 66.3 | 41.0 / 67.6 | 46.2 / 72.5 | 64.0 / 89.9 | 111.6 / 137.4 | 210.9 / 243.1 | 468.8 / 576.2 |
+| 0.493 | 41.3 / 85.2 | 43.0 / 86.9 | 49.9 / 93.5 | 73.4 / 116.5 | 138.1 / 180.7 | 276.6 / 323.6 | 558.5 / 667.4 |
+
+## Energy
+
+Liberty internal energy at tt, 0.122 ns, 0.03435 pF: rise 238.17 fJ, fall -96.63 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
+
+## Leakage
+
+VPWR power at the DC point per input state, from the Liberty `leakage_power` groups (nW); the worst state is named.
+
+| corner | when !A | when A | worst |
+|---|---|---|---|
+| tt | 0.06429 | 14.4 | 14.4 (when A) |
+| ss | 0.1332 | 64.29 | 64.29 (when A) |

@@ -1,0 +1,43 @@
+# LVS report (Magic extraction + netgen)
+
+Layout `build/18t/gds/sky130_belt_sc_18t.gds` vs reference `lib/sky130_belt_sc_18t.cdl`; netgen setup `sky130A_setup.tcl`.
+Pass = `Final result: Circuits match uniquely` and no `Property errors were found` and no pin-matching failure; a cell with no devices (or no subckt) in the CDL passes only if Magic extracts no device.
+
+**28/28 pass.** Wall times: `build/timing/lvs.md` (they change from run to run).
+
+| cell | verdict | devices layout / CDL | detail |
+|---|---|---|---|
+| sky130_belt_sc_18t__inv_1 | pass | 2 / 2 | match uniquely |
+| sky130_belt_sc_18t__inv_4 | pass | 4 / 4 | match uniquely |
+| sky130_belt_sc_18t__buf_2 | pass | 4 / 4 | match uniquely |
+| sky130_belt_sc_18t__buf_4 | pass | 6 / 6 | match uniquely |
+| sky130_belt_sc_18t__buf_8 | pass | 12 / 12 | match uniquely |
+| sky130_belt_sc_18t__clkbuf_4 | pass | 6 / 6 | match uniquely |
+| sky130_belt_sc_18t__clkbuf_8 | pass | 10 / 10 | match uniquely |
+| sky130_belt_sc_18t__inv_20 | pass | 24 / 24 | match uniquely |
+| sky130_belt_sc_18t__inv_24 | pass | 36 / 36 | match uniquely |
+| sky130_belt_sc_18t__inv_32 | pass | 48 / 48 | match uniquely |
+| sky130_belt_sc_18t__buf_20 | pass | 26 / 26 | match uniquely |
+| sky130_belt_sc_18t__buf_24 | pass | 32 / 32 | match uniquely |
+| sky130_belt_sc_18t__buf_32 | pass | 40 / 40 | match uniquely |
+| sky130_belt_sc_18t__clkinv_20 | pass | 30 / 30 | match uniquely |
+| sky130_belt_sc_18t__clkinv_24 | pass | 36 / 36 | match uniquely |
+| sky130_belt_sc_18t__clkinv_32 | pass | 48 / 48 | match uniquely |
+| sky130_belt_sc_18t__clkbuf_20 | pass | 20 / 20 | match uniquely |
+| sky130_belt_sc_18t__clkbuf_24 | pass | 24 / 24 | match uniquely |
+| sky130_belt_sc_18t__clkbuf_32 | pass | 30 / 30 | match uniquely |
+| sky130_belt_sc_18t__tap | pass | 0 / 0 | no devices |
+| sky130_belt_sc_18t__fill_1 | pass | 0 / 0 | no devices |
+| sky130_belt_sc_18t__fill_2 | pass | 0 / 0 | no devices |
+| sky130_belt_sc_18t__fill_4 | pass | 0 / 0 | no devices |
+| sky130_belt_sc_18t__tiehi | pass | 2 / 2 | match uniquely |
+| sky130_belt_sc_18t__tielo | pass | 2 / 2 | match uniquely |
+| sky130_belt_sc_18t__decap_4 | pass | 2 / 2 | match uniquely |
+| sky130_belt_sc_18t__decap_8 | pass | 2 / 2 | match uniquely |
+| sky130_belt_sc_18t__diode_2 | pass | 1 / 1 | match uniquely |
+
+Extraction settings used by `belt extract` (build/extract/):
+
+- `lvs`: ext2spice lvs (no parasitics)
+- `c`: cthresh 0 (every substrate and coupling capacitance), no resistance
+- `rc`: extresist all (default tolerance), cthresh 0, rthresh 0

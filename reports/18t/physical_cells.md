@@ -1,0 +1,36 @@
+# Cells without logic: stated tests
+
+Command: `belt postlayout` (belt/postlayout.py). Netlists: Magic extraction of the GDS built from the spec (C-only recipe of reports/postlayout_tt.md; device counts from the `ext2spice lvs` netlist). One ngspice `op` + `ac` deck per corner: tt = 1.80 V, 25 C, ss = 1.60 V, 100 C.
+
+## fill and tap: no devices
+
+DRC of each (tapped) is in reports/drc.md. Extracted device count:
+
+| cell | devices |
+|---|---|
+| tap | 0 |
+| fill_1 | 0 |
+| fill_2 | 0 |
+| fill_4 | 0 |
+
+## tiehi / tielo: output level under load
+
+tiehi: a DC current source draws I from HI to ground; tielo: a source pushes I from VDD into LO. Level in V and as the distance from the ideal rail; a level more than VDD/2 off is reported as collapsed (the feedback pair lets go).
+
+| cell | corner | VDD | 0 uA | 1 uA | 10 uA | 100 uA |
+|---|---|---|---|---|---|---|
+| tiehi | tt | 1.80 | 1.8000 V (0.0 mV off) | 1.7909 V (9.1 mV off) | 1.7053 V (94.7 mV off) | collapses (beyond the cell's current) |
+| tiehi | ss | 1.60 | 1.6000 V (0.0 mV off) | 1.5877 V (12.3 mV off) | 1.4693 V (130.7 mV off) | collapses (beyond the cell's current) |
+| tielo | tt | 1.80 | 0.0000 V (0.0 mV off) | 0.0023 V (2.3 mV off) | 0.0233 V (23.3 mV off) | 0.2815 V (281.5 mV off) |
+| tielo | ss | 1.60 | -0.0000 V (-0.0 mV off) | 0.0039 V (3.9 mV off) | 0.0402 V (40.2 mV off) | collapses (beyond the cell's current) |
+
+## decap: capacitance and leakage
+
+Capacitance = |Im(I)| / (2 pi f) of the supply source (1 V AC at 1 MHz on the VPWR/VPB node, DC at VDD); leakage = DC supply power at VDD (the sky130 models carry no gate-tunnelling current, so what is left is junction leakage at the level of numerical noise: read anything below 1 pW as zero). Kit decaps (`sky130_fd_sc_hd__decap_<n>`, 2.72 um rows) extracted the same way.
+
+| cell | corner | VDD | area um2 | C fF | C / area fF/um2 | leakage pW | kit C fF | kit area um2 | kit leakage pW |
+|---|---|---|---|---|---|---|---|---|---|
+| decap_4 | tt | 1.80 | 11.26 | 24.95 | 2.22 | 1.25e-05 | 13.36 | 5.00 | 3.75e-05 |
+| decap_4 | ss | 1.60 | 11.26 | 24.55 | 2.18 | 2.22e-05 | 13.15 | 5.00 | 4.44e-05 |
+| decap_8 | tt | 1.80 | 22.52 | 89.13 | 3.96 | 1.25e-05 | 34.82 | 10.01 | 3.75e-05 |
+| decap_8 | ss | 1.60 | 22.52 | 87.66 | 3.89 | 0 | 34.24 | 10.01 | 3.33e-05 |
