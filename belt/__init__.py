@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Row heights: BELT_LIB=16t (default) or 18t selects the library every command works on. The 16-track
 # library keeps its folders; the 18-track one has its own spec, physical CDL, reports, datasheets,
 # block case and build folder (lib/ holds both, by library name).
-HEIGHTS = {"16t": 16, "18t": 18}
+from .rules import HEIGHTS  # noqa: E402  (BELT_LIB value -> tracks)
 LIB_KEY = os.environ.get("BELT_LIB", "16t") or "16t"
 if LIB_KEY not in HEIGHTS:
     print(f"BELT_LIB: error: unknown library height {LIB_KEY!r} (one of {', '.join(HEIGHTS)})",

@@ -210,7 +210,8 @@ def _outs(inst, dirs):
 
 def clock_tree(text, dirs, root="clk"):
     """Walk the clock network of a routed netlist from port `root`: buffers and inverters (one
-    input, one output, no state) are tree stages, clock gates (dlclkp: CLK -> GCLK) pass the
+    input, one output, no state; their hvt variants too: CTS picks inv_hvt_8 as a dummy load
+    since the re-sizing of issue 14) are tree stages, clock gates (dlclkp: CLK -> GCLK) pass the
     clock on, flip-flop CLK pins are the sinks. A stage whose output drives nothing is a dummy
     load (CTS adds them to balance loads). -> dict (see keys below)."""
     insts = read_netlist(text)
@@ -233,7 +234,7 @@ def clock_tree(text, dirs, root="clk"):
         for inst, pin in sorted(loads.get(net, [])):
             m = master[inst]
             kind = re.search(r"__(\w+?)_\d+$", m)
-            kind = kind[1] if kind else ""
+            kind = kind[1].replace("_hvt", "") if kind else ""    # inv_hvt_8: an inverter too
             if kind == "dlclkp" and pin == "CLK":
                 gates[m] += 1
                 arcs += [(inst, pin, p, m) for p, n in _outs(insts_by[inst], dirs) if n]

@@ -369,6 +369,11 @@ def _f(x):
     return f"{x:.1f}" if abs(x) >= 10 else f"{x:.2f}"
 
 
+def _row_h():
+    from .rules import TEMPLATE as T
+    return T.ROW_H
+
+
 def recipe(corner, command):
     c = ch.CORNERS[corner]
     return (f"Command: `{command}` (belt/postlayout.py). Corner {c.name}: `{c.lib.name}` section "
@@ -385,7 +390,7 @@ def recipe(corner, command):
             f"ramp; every copy is the extracted netlist. Delays at 50 % of VDD, FO4 = (tpLH + "
             f"tpHL) / 2, rise/fall 20-80 %, E = energy per output transition from the cell's own "
             f"supply (mean of both edges, load charging included), Cin = input charge per swing / "
-            f"VDD. Area = prBoundary (ours, 5.44 um rows) and LEF SIZE (kit, 2.72 um rows). "
+            f"VDD. Area = prBoundary (ours, {_row_h():g} um rows) and LEF SIZE (kit, 2.72 um rows). "
             f"Pre-layout = the committed CDL `lib/{LIBRARY}.cdl` on the same bench. **hs** = the "
             f"kit's high-speed cells `{HS}__<cell>` (GDS `$FLOW_HOME/platforms/sky130hs/gds/"
             f"{HS}.gds`, area from its merged LEF, 3.33 um rows), same extraction recipe and "
@@ -624,7 +629,7 @@ def report_tall(data, corner, command="belt postlayout"):
     ref = {f"{v}_{r}_{b}": fo4.get(f"{b}@{p}{r}") for v, p in (("kit", "hd:"), ("hs", "hs:"))
            for r in REF_BIG for b in ("d500", "d1000")}
     md = [f"# Post-layout characterization of {LIBRARY}, corner {corner} ({c.vdd:.2f} V, "
-          f"{c.temp:g} C)", "", recipe(corner, command).replace("5.44 um rows", "6.12 um rows"),
+          f"{c.temp:g} C)", "", recipe(corner, command),
           "", "## Our cells (C-extracted)", "",
           "Kit columns: the hd / hs cell of the same name where the kit has one, else `-`. Area per "
           "drive: area / drive, beside the 16-track library's drive-16 cell of the same family "

@@ -181,9 +181,14 @@ for _n in (16, 18):
     _check_template(TEMPLATES[_n])
 
 
+HEIGHTS = {"16t": 16, "18t": 18}     # BELT_LIB value -> tracks (belt/__init__.py checks it)
+
+
 def _active():
-    from . import TRACKS
-    return TEMPLATES[TRACKS]
+    """The template of BELT_LIB (read here, not from the package: belt/kitrules.py loads this
+    file on its own)."""
+    import os
+    return TEMPLATES[HEIGHTS.get(os.environ.get("BELT_LIB") or "16t", 16)]
 
 
 TEMPLATE = _active()

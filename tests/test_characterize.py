@@ -105,10 +105,14 @@ def test_ss_slower_than_tt(lib):
 
 
 def test_cin_and_energy_scale_with_drive(lib):
+    """Input capacitance and FO4 energy scale with the inverter's gate width (N + P, from the
+    sizing winners the spec holds; the rated drives >= 8 have P/N 2.5, the small ones 1.5)."""
+    from belt import sizing
     inv = {c.kind[1]: res(lib, "tt", c.label) for c in family(lib, "inv")}
+    width = {k: sum(n + p for _, n, p in sizing.CELL_WINNERS[f"inv_{k}"]) for k in inv}
     for k in (4, 8, 16):
-        assert inv[k]["cin"] / inv[2]["cin"] == pytest.approx(k / 2, rel=0.1)
-        assert inv[k]["energy"] / inv[2]["energy"] == pytest.approx(k / 2, rel=0.1)
+        assert inv[k]["cin"] / inv[2]["cin"] == pytest.approx(width[k] / width[2], rel=0.1)
+        assert inv[k]["energy"] / inv[2]["energy"] == pytest.approx(width[k] / width[2], rel=0.1)
 
 
 def test_kit_inv_1_matches_independent_figure(lib):

@@ -72,3 +72,14 @@ def test_bad_config(tmp_path, name, fragment, where):
     # the netlister refuses the same config
     r = belt("netlist", "cells/belt.prs", "-c", path, "-o", str(tmp_path / "x.cdl"))
     assert r.returncode == 2 and fragment in r.stderr and not (tmp_path / "x.cdl").exists()
+
+
+def test_unknown_library_height_is_a_clear_error(tmp_path):
+    """BELT_LIB selects the row height (16t, 18t); anything else stops every command with one
+    line naming the variable and the value, and writes nothing."""
+    import os
+    out = tmp_path / "x.cdl"
+    r = subprocess.run([sys.executable, "-m", "belt", "netlist", "-o", str(out)], cwd=ROOT,
+                       capture_output=True, text=True, env=dict(os.environ, BELT_LIB="20t"))
+    assert r.returncode == 2 and "Traceback" not in r.stderr and not out.exists()
+    assert r.stderr.strip() == "BELT_LIB: error: unknown library height '20t' (one of 16t, 18t)"

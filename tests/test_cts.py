@@ -57,6 +57,7 @@ HAND = """module t (clk, d, q);
  input clk; input d; output q;
  sky130_belt_sc_16t__clkbuf_16 root (.A(clk), .X(n1));
  sky130_belt_sc_16t__clkbuf_8 dummy (.A(n1));
+ sky130_belt_sc_16t__inv_hvt_8 dummy2 (.A(n1), .Y(nc));
  sky130_belt_sc_16t__dlclkp_1 \\g[0].icg  (.CLK(n1), .GATE(d), .GCLK(\\g[0].gclk ));
  sky130_belt_sc_16t__clkinv_4 i1 (.A(\\g[0].gclk ), .Y(n2));
  sky130_belt_sc_16t__dfxtp_1 f0 (.CLK(n1), .D(d), .Q(q0));
@@ -70,7 +71,7 @@ def test_clock_tree_walk_on_a_hand_netlist():
     dirs = cts.pin_directions(cts.sides()["belt"].libs["tt"])
     t = cts.clock_tree(HAND, dirs)
     assert t["tree"] == {f"{LIBRARY}__clkbuf_16": 1, f"{LIBRARY}__clkinv_4": 1}
-    assert t["dummy"] == {f"{LIBRARY}__clkbuf_8": 1}
+    assert t["dummy"] == {f"{LIBRARY}__clkbuf_8": 1, f"{LIBRARY}__inv_hvt_8": 1}   # hvt too
     assert t["gates"] == {f"{LIBRARY}__dlclkp_1": 1}
     assert t["sinks"] == {"f0": (1, 0, 0), "f1": (2, 1, 1)}
     assert t["inverted"] == 1 and t["levels"] == (1, 2)

@@ -61,7 +61,7 @@ cell_rise / cell_fall in ps from `lib/*.lib` (ideal input ramp, 20-80 % transiti
 
 ## Energy
 
-Liberty internal energy at tt, 0.122 ns, 0.0222 pF: rise 105.18 fJ, fall -39.04 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
+Liberty internal energy at tt, 0.122 ns, 0.0222 pF: rise 105.18 fJ, fall -39.03 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
 
 ## Leakage
 

@@ -24,10 +24,10 @@ Command: `belt resim` (belt/resim.py, using belt.liberty `check_points` and `res
 | ss_n40C_1v60 | interpolated | 114 | 114 | 4.4 % | inv_32 A rise_transition |
 | ss_n40C_1v76 | table | 228 | 228 | 4.5 % | clkinv_20 A fall_power |
 | ss_n40C_1v76 | interpolated | 114 | 114 | 4.5 % | buf_20 A fall_transition |
-| ff_100C_1v65 | table | 228 | 228 | 2.0 % | clkinv_20 A fall_power |
-| ff_100C_1v65 | interpolated | 114 | 114 | 8.3 % | clkinv_20 A fall_power |
+| ff_100C_1v65 | table | 228 | 228 | 2.1 % | clkinv_20 A fall_power |
+| ff_100C_1v65 | interpolated | 114 | 114 | 8.2 % | clkinv_20 A fall_power |
 | ff_100C_1v95 | table | 228 | 228 | 1.9 % | clkinv_20 A fall_power |
-| ff_100C_1v95 | interpolated | 114 | 114 | 9.7 % | inv_32 A fall_power |
+| ff_100C_1v95 | interpolated | 114 | 114 | 9.8 % | inv_32 A fall_power |
 | ff_n40C_1v56 | table | 228 | 228 | 4.1 % | clkinv_20 A fall_power |
 | ff_n40C_1v56 | interpolated | 114 | 114 | 5.6 % | clkinv_32 A rise_transition |
 | ff_n40C_1v65 | table | 228 | 228 | 1.4 % | buf_2 A rise_power |

@@ -61,7 +61,7 @@ cell_rise / cell_fall in ps from `lib/*.lib` (ideal input ramp, 20-80 % transiti
 
 ## Energy
 
-Liberty internal energy at tt, 0.122 ns, 0.0151 pF: rise 43.97 fJ, fall 48.82 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
+Liberty internal energy at tt, 0.122 ns, 0.0151 pF: rise 43.96 fJ, fall 48.82 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
 
 ## Leakage
 

@@ -61,7 +61,7 @@ cell_rise / cell_fall in ps from `lib/*.lib` (ideal input ramp, 20-80 % transiti
 
 ## Energy
 
-Liberty internal energy at tt, 0.122 ns, 0.03435 pF: rise 238.19 fJ, fall -96.65 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
+Liberty internal energy at tt, 0.122 ns, 0.03435 pF: rise 238.19 fJ, fall -96.64 fJ (supply energy minus C V^2 / 2). FO4 energy per transition above.
 
 ## Leakage
 
