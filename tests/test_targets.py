@@ -63,7 +63,7 @@ def test_every_row_evaluates_from_committed_reports(record):
     assert ids == ["fo4-hd", "fo4-hs", "d500-hd", "d500-hs", "energy-hd", "area-hd",
                    "leak-hvt-hd", "fo4-hvt-hd", "energy-hvt-hd", "fo4-rc-hd", "resim-10pct",
                    "char-time-8", "cts-skew", "cts-latency", "cts-power", "d1000-hd-buf16",
-                   "d1000-hd-clkbuf16", "area-per-drive", "resim-10pct-18t", "repair-16t",
+                   "d1000-hd-clkbuf16", "area-per-drive", "char-time-8-18t", "resim-10pct-18t", "repair-16t",
                    "repair-18t"]
     by = {r.id: r for r in rows}
     for r in rows:

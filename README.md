@@ -724,16 +724,24 @@ regenerate; FO4 within 10 % of the Liberty prediction; layout P/N = spec.
 ### Characterization time
 
 `make bench` (`belt liberty --bench [--cpus ...]`) characterizes all 16 corners uncached and
-writes one row per CPU count to `reports/liberty_time.csv` (read by the `char-time-8` target).
-Measured on this machine (Intel Xeon VM, 8 vCPUs); the 8-CPU row with nothing else running:
+writes one row per CPU count to `reports/liberty_time.csv` (`BELT_LIB=18t make bench`:
+`reports/18t/liberty_time.csv`; read by the `char-time-8` and `char-time-8-18t` targets).
+Measured on this machine (Intel Xeon VM, 8 vCPUs); the 8-CPU rows with nothing else running:
 
 | CPUs | library | wall | max_capacitance probes | table sweeps | sequential leakage, pin cap | setup/hold searches | ngspice time |
 |---|---|---|---|---|---|---|---|
-| 8 | 43 cells (hvt variants included), 9x7 tables: 12,096 transients | **466 s** | 27 s | 169 s | 12 s | 255 s | sessions 1293 s + searches 1812 s |
+| 8 | 16 tracks after issue 14 (re-sized drives 8-16, table step floor ramp / 50): 43 cells, 12,096 transients | **796 s** | 44 s | 288 s | 20 s | 440 s | sessions 2221 s + searches 3083 s |
+| 8 | 18 tracks: 19 logic cells, 4,032 transients | **254 s** | 28 s | 224 s | - | - | sessions ~1060 s |
+| 8 | 16 tracks before issue 14: 43 cells (hvt variants included), 9x7 tables: 12,096 transients | 466 s | 27 s | 169 s | 12 s | 255 s | sessions 1293 s + searches 1812 s |
 | 8 | 27 cells, 7x7 tables (commit 87f418c): 6,272 transients | 605 s | 26 s | 144 s | 14 s | 417 s | (CPU time 68.8 min) |
 | 2 (`--cpus 4,5`)* | 27 cells, 7x7 tables (commit 87f418c) | 1891 s | 66 s | 351 s | 45 s | 1426 s | searches 2682 s |
 
-So `char-time-8` (10 minutes on 8 cores, issue 11) is met: 466 s. \* the 2-CPU row ran while a
+So `char-time-8` (10 minutes on 8 cores, issue 11), met at 466 s before issue 14, is **not met**
+now: 796 s. The table sweeps grew by 119 s (the re-sized drives have 1.5-2 x the fingers; the
+ramp-tied step floor); the setup/hold searches of the unchanged flip-flops and clock gates took
+440 s against 255 s (the same 2880 searches and 23,801 transients: this VM's ngspice time varies
+by that much from run to run, see the 2-CPU row; an earlier uncached run today gave 287 s). The
+18-track library alone (254 s) meets its row. \* the 2-CPU row ran while a
 2-core CI run, a sizing search and OpenROAD runs shared the machine (8 vCPUs), so it is an upper
 bound; it was not rerun for the present library, whose 2-core cost shows in the CI run below. The
 searches are the largest part: 2880 searches
