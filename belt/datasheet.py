@@ -44,7 +44,10 @@ WORK = BUILD / "datasheet"
 
 def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
     """FO4 of our extracted cells and of the kit's nearest cells (extracted), plus our rated
-    load bench; one session per corner. -> (spec cells, sim, pairs, {corner: results})"""
+    load bench; one session per corner. -> (spec cells, sim, pairs, {corner: results},
+    {cell name: output-stage (Wn, Wp)}); the widths are read from the extracted netlists while
+    the lock is held (another process re-extracting in the same folder removes them for a
+    while: a page written after the lock failed on a missing netlist)."""
     work = Path(work)
     with _locked(work):           # held while simulating: other processes re-extract here
         from . import seqchar
@@ -62,7 +65,8 @@ def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
                                  cache, threads=1, isolate=False)
                     for c in corners}
             res = {c: f.result().results for c, f in futs.items()}
-    return scells, sim, pairs, res
+        widths = {sc.name: output_widths(sim[sc.name]) for sc in scells}
+    return scells, sim, pairs, res, widths
 
 
 def output_widths(cell):
@@ -92,7 +96,7 @@ def _ps(x):
     return f"{x * 1e12:.1f}"
 
 
-def datasheet_md(sc, cell, kit, res, libs, macros):
+def datasheet_md(sc, cell, kit, res, libs, macros, widths):
     """Markdown datasheet of one logic cell."""
     from .sizing import BALANCE
     name, out, inp = sc.name, cell.outputs[0], cell.inputs[0]
@@ -132,7 +136,7 @@ def datasheet_md(sc, cell, kit, res, libs, macros):
             md.append(f"| {c} | {lab} | {_ps(d['fo4'])} | {_ps(d['tplh'])} | {_ps(d['tphl'])} | "
                       f"{_ps(d['trise'])} | {_ps(d['tfall'])} | {d['energy'] * 1e15:.1f} | "
                       f"{d['cin'] * 1e15:.2f} | {lib} |")
-    wn, wp = output_widths(cell)
+    wn, wp = widths
     d = res["tt"][(cell.label, "fo4")]
     b = rated(sc)
     rb = res["tt"][(cell.label, b.name)]
@@ -207,7 +211,7 @@ def write_datasheets(out=DOCS, work=WORK, cache=True, pictures=True):
         if not p.is_file():
             raise BeltError(f"no Liberty for corner {c}: run `belt liberty` first", str(p))
         libs[c] = read_liberty(p.read_text(), str(p))
-    scells, sim, pairs, res = fo4_data(tuple(libs), work, cache)
+    scells, sim, pairs, res, widths = fo4_data(tuple(libs), work, cache)
     macros = views.lef_macros(LEF)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -221,7 +225,8 @@ def write_datasheets(out=DOCS, work=WORK, cache=True, pictures=True):
     for sc in scells:
         c = sim[sc.name]
         paths.append(out / f"{sc.short}.md")
-        write_atomic(paths[-1], datasheet_md(sc, c, kit[c.label], res, libs, macros))
+        write_atomic(paths[-1], datasheet_md(sc, c, kit[c.label], res, libs, macros,
+                                             widths[sc.name]))
         k = kit[c.label]
         w, h = macros[sc.name]["size"]
         index.append(f"| [{sc.short}]({sc.short}.md) | "

@@ -56,7 +56,7 @@ def test_every_logic_cell_has_a_page_and_a_small_picture():
 @needs_sim
 def test_fo4_agrees_with_the_liberty_tables(fo4):
     """An independent bench (real waveforms, loads of real cells) against the NLDM tables."""
-    scells, sim, _, res = fo4
+    scells, sim, _, res, _ = fo4
     for corner in ("tt", "ss"):
         arcs = lib_arcs(read_liberty(lib_path(corner).read_text()))
         for sc in scells:
@@ -68,13 +68,13 @@ def test_fo4_agrees_with_the_liberty_tables(fo4):
 
 @needs_sim
 def test_pn_on_the_layout_is_the_spec_and_kit_is_nearest(fo4):
-    scells, sim, pairs, _ = fo4
+    scells, sim, pairs, _, widths = fo4
     for sc in scells:
         out = sc.outputs[0]
         on = [d for d in sc.devices if out in (d.drain, d.source)]
         wn = sum(d.w for d in on if d.type == "n")
         wp = sum(d.w for d in on if d.type == "p")
-        got_n, got_p = ds.output_widths(sim[sc.name])
+        got_n, got_p = widths[sc.name]
         assert (got_n, got_p) == (pytest.approx(wn, abs=1e-3), pytest.approx(wp, abs=1e-3)), sc.short
         page = (ds.DOCS / f"{sc.short}.md").read_text()
         assert re.search(rf"= \*\*{wp / wn:.2f}\*\*", page), sc.short

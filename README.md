@@ -47,16 +47,16 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 | `verify`, `extract`, `lvs`, `signoff` | DRC (Magic, KLayout), kit XOR, pictures; Magic extraction; netgen LVS; gate helpers |
 | `characterize`, `postlayout`, `sizing` | ngspice engine and FO4 reports; extracted ours vs kit; best-delay search |
 | `views`, `antenna`, `liberty`, `seqchar`, `datasheet` | Verilog and LEF writers; antenna areas traced on the layout (and the diode's pin-capacitance bench); Liberty characterization, writer and reader; flip-flop and clock-gate benches, their Liberty groups and the kit comparison; datasheets |
-| `block` | OpenROAD place and route of a block using every cell, and its sign-off |
+| `block` | OpenROAD place and route of a block using every cell, and its sign-off; OpenROAD `repair_design` on the repair cases (`belt repair`) |
 | `orfs` | ORFS run of the same block on `platform/belt16` and its verdict |
 | `cts` | CTS trials: one register-heavy RTL on our library and on the kit's, OpenROAD CTS, route, RCX, STA; clock figures side by side |
 | `resim`, `targets`, `release` | Liberty arcs re-simulated; targets evaluated (`belt unmet`); release |
 | `remeasure`, `limits`, `kitrules`, `mutate` | checks that do not trust the writer: Liberty re-measured by an own bench, limits from experiments, rule table vs the kit, source mutations |
 
 Flow steps are Makefile targets in order: `setup config netlist check-netlist verilog gds drc lvs
-lef pictures char postlayout liberty resim kit-compare datasheets block` (`make lib` runs all of them
-for the 16-track library, then `netlist check-netlist verilog gds drc lvs lef pictures postlayout
-liberty resim datasheets block` with `BELT_LIB=18t`); `make orfs`
+lef pictures char postlayout liberty resim kit-compare datasheets block repair` (`make lib` runs all
+of them for the 16-track library, then `netlist check-netlist verilog gds drc lvs lef pictures
+postlayout liberty resim datasheets block repair` with `BELT_LIB=18t`); `make orfs`
 runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` times the ngspice sessions. `make unmet` lists the
 targets not met and `make release` tags a release (see *Targets* below). `make remeasure` and
 `make mutate` run the independent checks below on their own.
@@ -781,7 +781,8 @@ of it model load; measured under load, see `reports/signoff.md`).
 
 `make test` ends with a sign-off table (stage, PASS/FAIL, tests, cells checked, errors found,
 time; drills caught / expected; coverage of the independent checks against every cell and
-corner file), also in `build/signoff/summary.md`; a whole run that is not PASS
+corner file), also in `build/signoff/summary.md` (the 18-track pass: `build/18t/signoff/`,
+over that library's cells and corner files); a whole run that is not PASS
 (a stage or drill failed, skipped or missing) exits 1. `tests/test_function.py`: ngspice on the
 C-extracted netlists gives each cell's Verilog function at tt and ss, ties within 1 % of their
 rail; the flip-flops and clock gates follow a clocked step sequence and keep their state 1 ms
@@ -822,7 +823,11 @@ with the measured value, the target and the ratio; `.ci/run` prints this list af
 | `fo4-rc-hd` | RC-extracted FO4 <= 0.90 x hd (RC-extracted), inv_16 buf_16 clkinv_8 clkbuf_16 | `rc_fo4_ps` vs `kit_rc_fo4_ps` (Magic `extresist all` on both) |
 | `resim-10pct` | every timing and power arc within 10 % of its Liberty table, every corner file | `reports/resim.csv` `err_pct` (three points per arc, error relative to max(|simulated|, 20 ps / 3 fJ), see `make resim`) |
 | `cts-skew`, `cts-latency`, `cts-power` | CTS trials, every trial and setting, tt and ss: our clock skew <= the kit's, insertion latency (max) <= 0.90 x the kit's, clock power <= 1.00 x the kit's | `reports/cts.csv` `skew_ps` (max − min rising-edge latency over all flip-flops), `latency_max_ps`, `clk_power_uW` (`report_power` group Clock) vs the `kit_` columns (`make cts`) |
-| `char-time-8` | all 16 corners characterized uncached within 10 minutes on 8 cores (issue 11) | `reports/liberty_time.csv` `wall_s`, written by `make bench` (`belt liberty --bench`): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
+| `char-time-8`, `char-time-8-18t` | all 16 corners characterized uncached within 10 minutes on 8 cores (issue 11), each library | `reports/liberty_time.csv` and `reports/18t/liberty_time.csv` `wall_s`, written by `make bench` (`belt liberty --bench`): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
+| `d1000-hd-buf16`, `d1000-hd-clkbuf16` | 18 tracks: delay into 1 pF of every drive >= 20 <= 0.90 x the kit hd buf_16 and <= 0.90 x its clkbuf_16, tt and ss (issue 14) | `reports/18t/postlayout_<corner>.csv` `d1000_ps` vs `kit_buf_16_d1000_ps` / `kit_clkbuf_16_d1000_ps`: the BigLoad bench with 1 pF on ours and on the kit's cells |
+| `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt (issue 14) | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
+| `resim-10pct-18t` | as `resim-10pct`, the 18-track library | `reports/18t/resim.csv` |
+| `repair-16t`, `repair-18t` | no slew, capacitance or fan-out violator left by OpenROAD `repair_design` on the 1 pF, fan-out-64 and 1 pF-port cases (issue 11 item 6), each library | `reports/repair.csv`, `reports/18t/repair.csv` `violators_after` (`make repair`) |
 
 **Not met, pending, not compared.** A (cell, corner) whose value is over its target, whose value
 is empty, or whose source file is missing is *not met*. A row that selects no cell is not met as
