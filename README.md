@@ -63,8 +63,10 @@ targets not met and `make release` tags a release (see *Targets* below). `make r
 
 **Rebuilds leave the tree clean.** Every committed report is a function of the sources: run
 times, core and thread counts go to `build/timing/<step>.md` (DRC, LVS, block), never into
-`reports/`. After `make lib` on a clean clone, `git status` shows nothing (checked by running
-`make lib` twice on a clean clone and diffing); `tests/test_lvs.py` and `tests/test_block.py`
+`reports/`. After `make lib` on a clean clone, `git status` shows nothing (checked at commit
+5e26a02: a fresh `git clone`, `taskset -c 2-7 make lib`, both heights, venv from PyPI included,
+37 min 38 s on 6 cores while a 2-core CI run used the other two; exit 0, `git status --short`
+empty); `tests/test_lvs.py` and `tests/test_block.py`
 assert that `reports/lvs.md` and `reports/block.md` equal a rerun word for word (the block's
 placement, fill and decap counts included: OpenROAD gives the same result with 2, 4 and 8
 threads), and `tests/test_targets.py` that the report writers emit no run time.
@@ -308,7 +310,7 @@ sites (29.44 um) it fails, as at 16 tracks (the tap's diffusion reaches the same
 `make block` (`belt block -o reports/block.md`) proves the library in a routed block: the
 fan-out tree `tests/cases/block/belt_block.v` (every logic cell, tiehi/tielo on spare inverters;
 regenerate with `belt block --verilog`) is placed and routed by OpenROAD with
-`tests/cases/block/pnr.tcl` (site `belt_16t`, sky130hd tech LEF and tracks, taps at both row ends
+`tests/cases/block/pnr.tcl` (site `belt_16t`, or `belt_18t` through `BELT_SITE`; sky130hd tech LEF and tracks, taps at both row ends
 and at most 28.98 um apart, met1 followpins + met4/met5 straps from `pdn.tcl`, fill/decap by
 `filler_placement`, routing on met1-met3, extraction and the result lines from `route.tcl`),
 merged to GDS with ORFS `util/def2stream.py`, and checked with Magic drc(full), the kit KLayout
@@ -794,11 +796,20 @@ and B exchanged, then fails pin matching); **dfxtp_1 with its master keeper remo
 longer keeps its state), by LVS (4 devices fewer) and by the 1 ms retention bench at tt and ss.
 `tests/test_yosys.py`: Yosys maps `tests/cases/yosys/counter.v` (counter with synchronous reset
 and enable, shift register) with `dfflibmap -liberty` and `abc -liberty` on the tt Liberty; the
-mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset. CI budget: a clean clone running `.ci/run` with `CI=true` on 2 cores (`taskset -c 0,1`),
-nothing else running: 434 tests passed, sign-off PASS, **51 min 35 s** wall (commit d242c32: hvt
-variants and CTS trials included; limit 60 min); the run regenerates and compares every committed file, all 16 corner files
-included (the Liberty regeneration, uncached, is the longest test and starts first: `FIRST` in
-`tests/conftest.py`); see `reports/signoff.md`.
+mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset. CI budget: a clean clone running `.ci/run` with `CI=true` on 2 cores (`taskset -c 0,1`):
+before issue 14 (commit d242c32, one library) 434 tests passed, sign-off PASS, 51 min 35 s. With
+both heights (commit fe2b764): the 16-track pass 438 passed, sign-off PASS, **78 min 8 s**, then
+the 18-track pass (more than 19 min: at 12:55 it had run half its 205 tests; see
+`reports/signoff.md`); **over our 60-minute limit, and close to CI's 90**. The
+critical path is the uncached 16-track Liberty regeneration (its setup/hold searches last); on
+this machine that day the unchanged setup/hold searches of the flip-flops and clock gates took
+1.7 x their time at the d242c32 bench (3083 against 1812 ngspice-seconds for the same 2880
+searches), and a clean-clone `make lib` shared the machine's other six cores for the first 38
+minutes, so part of the growth is the machine; the rest is the re-sized 16-track drives (larger
+netlists), the ramp-tied step floor and the 18-track pass. The run regenerates and compares every
+committed file, all 16 corner files of both libraries included (the Liberty regeneration,
+uncached, is the longest test and starts first: `FIRST` in `tests/conftest.py`); see
+`reports/signoff.md`.
 
 ## Targets, `make unmet` and `make release`
 
