@@ -69,6 +69,7 @@ DRILLS = (
 )
 # Drills about cells the 18-track library does not have (hvt, lvt, nand2, the flip-flop)
 DRILLS_ONLY16T = (
+    "test_netlist.py::test_check_netlist_catches_edits",     # edits of 16-track cells
     "test_netlist.py::test_check_netlist_catches_lvt_dropped_to_svt",
     "test_netlist.py::test_check_netlist_catches_hvt_dropped_to_svt",
     "test_signoff.py::test_drill_nand2_inputs_swapped",

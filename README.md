@@ -799,8 +799,10 @@ and enable, shift register) with `dfflibmap -liberty` and `abc -liberty` on the 
 mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset. CI budget: a clean clone running `.ci/run` with `CI=true` on 2 cores (`taskset -c 0,1`):
 before issue 14 (commit d242c32, one library) 434 tests passed, sign-off PASS, 51 min 35 s. With
 both heights (commit fe2b764): the 16-track pass 438 passed, sign-off PASS, **78 min 8 s**, then
-the 18-track pass (more than 19 min: at 12:55 it had run half its 205 tests; see
-`reports/signoff.md`); **over our 60-minute limit, and close to CI's 90**. The
+the 18-track pass 205 passed in 26 min 24 s: **105 min in all (user CPU 199 min), over our
+60-minute limit and over CI's 90 on this machine**; its sign-off said INCOMPLETE because one
+hvt-free drill list entry was missing (`test_check_netlist_catches_edits`, 16-track cells only:
+now in `DRILLS_ONLY16T`; the 18-track pass then signs off PASS, 205 passed). The
 critical path is the uncached 16-track Liberty regeneration (its setup/hold searches last); on
 this machine that day the unchanged setup/hold searches of the flip-flops and clock gates took
 1.7 x their time at the d242c32 bench (3083 against 1812 ngspice-seconds for the same 2880

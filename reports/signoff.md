@@ -69,7 +69,7 @@ PyPI, `make test` with `pytest -n 2`, then `make unmet`), on this 8-vCPU machine
 | 87f418c | 386 passed | PASS | 40 min 25 s | other jobs (a Liberty run, sizing searches, OpenROAD) shared the machine's other 6 cores: an upper bound |
 | 2c6c818 (hvt variants) | 428 passed | PASS | 43 min 24 s | a CTS sweep ran on cores 2-7 for part of it |
 | d242c32 (hvt variants, CTS trials) | 434 passed | PASS | 51 min 35 s | nothing else running; limit 60 min |
-| fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t pass half done after 19 min | 16t PASS | 16t pass 78 min 8 s; total over 97 min | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit |
+| fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
 
 The suite regenerates and compares every committed file, all 16 corner files included; the
 uncached Liberty regeneration (16 corners, setup/hold searches included) is the longest test and
