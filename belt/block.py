@@ -20,9 +20,7 @@ TCL = ROOT / "tests" / "cases" / "block"     # pnr/pdn/route/netgen Tcl, shared 
 CASES = height_dir("tests", "cases", "block")  # the netlist and SDC of this height's block
 OUT = BUILD / "block"
 TOP = "belt_block"
-SPEC = SPEC
 CONFIG = ROOT / "configs" / "sky130.conf"
-PHYS_CDL = PHYS_CDL
 CORNERS = {"tt": ROOT / "lib" / f"{LIBRARY}__tt_025C_1v80.lib",
            "ss": ROOT / "lib" / f"{LIBRARY}__ss_100C_1v60.lib"}
 LU_SPAN = 28.98       # um of cells allowed between two taps in a row (README, Latch-up)
