@@ -28,10 +28,16 @@ def height_dir(*parts):
     return p / _SUB if _SUB else p
 
 
+def height_file(name):
+    """This height's variant of a file name: belt.prs (16t), belt_18t.prs (18t)."""
+    stem, dot, ext = name.partition(".")
+    return name if not _SUB else f"{stem}_{_SUB}{dot}{ext}"
+
+
 BUILD = height_dir("build")
 REPORTS = height_dir("reports")
-SPEC = ROOT / "cells" / ("belt.prs" if LIB_KEY == "16t" else f"belt_{LIB_KEY}.prs")
-PHYS_CDL = ROOT / "cells" / ("physical.cdl" if LIB_KEY == "16t" else f"physical_{LIB_KEY}.cdl")
+SPEC = ROOT / "cells" / height_file("belt.prs")
+PHYS_CDL = ROOT / "cells" / height_file("physical.cdl")
 
 # Low-leakage variants: <family>_hvt_<drive> (pfet_01v8_hvt pull-ups), e.g. inv_hvt_4 beside inv_4.
 # inv / buf / clkinv / clkbuf of any drive, standard or hvt (the cells the FO4 reports cover)

@@ -559,17 +559,16 @@ def repair_case(top, work, do_repair=True):
     18-track cases are <top>_18t.v), every corner Liberty of the library at once -> dict:
     before/after {check: [violating pins]}, the worst pin of each check, instance counts and
     masters after, buffers inserted; None values when OpenROAD gave no verdict."""
-    from . import LIB_KEY
+    from . import height_file
     from .rules import TEMPLATE as T
     fh = flow_home()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     libs = sorted((ROOT / "lib").glob(f"{LIBRARY}__*.lib"))
-    suffix = "" if LIB_KEY == "16t" else f"_{LIB_KEY}"
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", BELT_TOP=top,
                BELT_TLEF=str(fh / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
                BELT_LEF=str(ROOT / "lib" / f"{LIBRARY}.lef"), BELT_LIBS=" ".join(map(str, libs)),
-               BELT_VERILOG=str(REPAIR / f"{top}{suffix}.v"), BELT_SDC=str(REPAIR / f"{top}.sdc"),
+               BELT_VERILOG=str(REPAIR / height_file(f"{top}.v")), BELT_SDC=str(REPAIR / f"{top}.sdc"),
                BELT_TRACKS=str(ROOT / "platform/belt16/make_tracks.tcl"),
                BELT_RC=str(ROOT / "platform/belt16/setRC.tcl"), BELT_REPAIR=str(int(do_repair)),
                BELT_SITE=T.SITE_NAME, BELT_ROW=str(T.ROW_H))

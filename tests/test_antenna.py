@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIB_KEY, LIBRARY
+from belt import LIBRARY, height_file
 from belt.rules import TEMPLATE as T
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,7 +176,7 @@ def run_case(tmp_path, wire, lef=LEF, repair=None):
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", BELT_TLEF=str(TLEF), BELT_LEF=str(lef),
                BELT_WIRE=str(wire), FLOW_HOME=str(FLOW), BELT_SITE=T.SITE_NAME,
                BELT_ROW=str(T.ROW_H),
-               BELT_TOPV="antenna_top.v" if LIB_KEY == "16t" else f"antenna_top_{LIB_KEY}.v")
+               BELT_TOPV=height_file("antenna_top.v"))
     if repair:
         env["BELT_REPAIR"] = repair
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(CASE)],

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from belt import LIB_KEY, LIBRARY, cell_name, liberty as ds, views
+from belt import LIB_KEY, LIBRARY, cell_name, height_file, liberty as ds, views
 from belt.config import load
 from belt.spec import parse_file
 
@@ -195,7 +195,7 @@ def test_drill_halved_delay_table_is_caught(resim, tmp_path):
             assert -56 <= int(re.search(r"\(([-+]\d+)%\)", f).group(1)) <= -44, found
 
 
-CHAIN_V = "sta_chain.v" if LIB_KEY == "16t" else f"sta_chain_{LIB_KEY}.v"
+CHAIN_V = height_file("sta_chain.v")
 
 
 def sta(tmp_path, libs, extra=""):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIB_KEY, LIBRARY
+from belt import LIBRARY, height_file
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = LIBRARY
@@ -22,7 +22,7 @@ BLACKBOX = ROOT / "lib" / f"{LIB}__blackbox.v"
 LEF = ROOT / "lib" / f"{LIB}.lef"
 LIBERTY = sorted((ROOT / "lib").glob(f"{LIBRARY}__*.lib"))
 POWER = ROOT / "tests" / "cases" / "power"
-POWER_V = POWER / ("belt_power.v" if LIB_KEY == "16t" else f"belt_power_{LIB_KEY}.v")
+POWER_V = POWER / height_file("belt_power.v")
 
 needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="yosys missing")
 needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
