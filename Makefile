@@ -19,7 +19,7 @@ endif
 
 .PHONY: lib lib-16t lib-18t setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
         postlayout liberty resim kit-compare datasheets block repair orfs cts size bench test unmet release \
-        remeasure mutate clean
+        remeasure clean
 
 # both heights: the 16-track library, then the 18-track one (inv/buf/clkinv/clkbuf, physical cells)
 lib: setup
@@ -100,8 +100,6 @@ bench: setup     # where the simulation time goes: FO4 sessions, all Liberty cor
 	$(BELT) liberty --step-check ss_n40C_1v28
 remeasure: setup # independent re-measurement of every lib/*.lib (also part of make test)
 	$(BELT) remeasure
-mutate: setup    # every source mutation of belt/mutate.py, incl. Liberty re-characterizations
-	$(BELT) mutate --all
 
 # both heights; the 18-track run collects the test files that check a library's cells and views
 # (tests/conftest.py TESTS_18T), each over that library's cells

@@ -554,7 +554,7 @@ REPAIR_CASES = ("belt_repair", "belt_repair_port")     # 1 pF distributed + fan-
 REPAIR_CHECKS = {"max slew": "slew", "max capacitance": "cap", "max fanout": "fanout"}
 
 
-def repair_case(top, work, do_repair=True):
+def repair_case(top, work):
     """OpenROAD repair_design (tests/cases/repair/repair.tcl) on case `top` of this library (the
     18-track cases are <top>_18t.v), every corner Liberty of the library at once -> dict:
     before/after {check: [violating pins]}, the worst pin of each check, instance counts and
@@ -570,7 +570,7 @@ def repair_case(top, work, do_repair=True):
                BELT_LEF=str(ROOT / "lib" / f"{LIBRARY}.lef"), BELT_LIBS=" ".join(map(str, libs)),
                BELT_VERILOG=str(REPAIR / height_file(f"{top}.v")), BELT_SDC=str(REPAIR / f"{top}.sdc"),
                BELT_TRACKS=str(ROOT / "platform/belt16/make_tracks.tcl"),
-               BELT_RC=str(ROOT / "platform/belt16/setRC.tcl"), BELT_REPAIR=str(int(do_repair)),
+               BELT_RC=str(ROOT / "platform/belt16/setRC.tcl"),
                BELT_SITE=T.SITE_NAME, BELT_ROW=str(T.ROW_H))
     text, _ = _run(["openroad", "-exit", "-no_init", str(REPAIR / "repair.tcl")], "openroad",
                    work, work / f"{top}.log", env)

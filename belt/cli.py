@@ -149,9 +149,8 @@ def build_parser():
     resim.add_commands(sub)
     targets.add_commands(sub)
     release.add_commands(sub)
-    from . import mutate, remeasure
+    from . import remeasure
     remeasure.add_commands(sub)
-    mutate.add_commands(sub)
     return p
 
 

@@ -27,6 +27,8 @@ TIMEOUT = 3600
 # trial name -> (WIDTH, DEPTH) of cts_trial.v; flip-flops (DEPTH + 1) x WIDTH + DEPTH + 1
 TRIALS = {"ff289": (16, 16), "ff1617": (32, 48)}
 SMALL = "ff289"
+# sides of a sweep: ours (signed off), the kit's, and the clock-inverter probe (ours, small trial)
+SIDES = ("belt", "hd", "probe")
 # CTS setting name -> clock_tree_synthesis options beside -root_buf/-buf_list
 SETTINGS = {"plain": [], "cluster": ["-sink_clustering_enable"]}
 UTIL, DENSITY, CORE_SPACE, THREADS = 50, 0.6, 6.8, 2
@@ -449,13 +451,23 @@ def save(out, r):
     (out / "result.json").write_text(json.dumps(r, default=list))
 
 
-def load(out, trials=None, settings=None, which=("belt", "hd"), probe=True):
+def _sides(which):
+    """The sides asked for, each known -> tuple; BeltError otherwise."""
+    which = tuple(dict.fromkeys(which or SIDES))
+    for s in which:
+        if s not in SIDES:
+            raise BeltError(f"unknown side {s} (have {', '.join(SIDES)})")
+    return which
+
+
+def load(out, trials=None, settings=None, which=SIDES):
     """Results saved by earlier runs in `out` -> [result]; BeltError when one is missing."""
     import json
     res = []
+    which = _sides(which)
     names = [f"{s}_{t}_{st}" for t in (trials or TRIALS) for st in (settings or SETTINGS)
-             for s in which]
-    if probe and "belt" in which and SMALL in (trials or TRIALS):
+             for s in which if s != "probe"]
+    if "probe" in which and SMALL in (trials or TRIALS):
         names[:0] = [f"probe_clkinv_{st}" for st in (settings or SETTINGS)]
     for n in names:
         p = Path(out) / n / "result.json"
@@ -465,11 +477,11 @@ def load(out, trials=None, settings=None, which=("belt", "hd"), probe=True):
     return res
 
 
-def run(out=OUT, trials=None, settings=None, which=("belt", "hd"), threads=THREADS, jobs=1,
-        signoff_belt=True, probe=True):
-    """Every (side, trial, setting) into out/<side>_<trial>_<setting>/, and (our side, small
-    trial, every setting) the clock-inverter probe into out/probe_clkinv_<setting>/ ->
-    [result]."""
+def run(out=OUT, trials=None, settings=None, which=SIDES, threads=THREADS, jobs=1):
+    """Every (side, trial, setting) of the sides `belt` (ours, signed off) and `hd` (the kit's)
+    into out/<side>_<trial>_<setting>/, and for the side `probe` (ours with clock inverters in
+    the CTS list; the small trial only, every setting) out/probe_clkinv_<setting>/ -> [result]."""
+    which = _sides(which)
     trials = list(trials or TRIALS)
     settings = list(settings or SETTINGS)
     for n in trials:
@@ -481,24 +493,26 @@ def run(out=OUT, trials=None, settings=None, which=("belt", "hd"), threads=THREA
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     all_sides = sides()
-    for s in which:
+    regular = [s for s in which if s != "probe"]
+    probe = "probe" in which and SMALL in trials      # the probe runs on our side's views
+    for s in set(regular) | ({"belt"} if probe else set()):
         for c, p in all_sides[s].libs.items():
             if not Path(p).is_file():
                 raise BeltError(f"{s} {c} Liberty missing", str(p))
     lib = None
     lefs = {"hd": block.flow_home() / "platforms" / "sky130hd" / "lef" /
             "sky130_fd_sc_hd_merged.lef"}
-    if "belt" in which:
+    if "belt" in regular or probe:
         lib = block.build_views(out)
         lefs["belt"] = lib / f"{LIBRARY}.lef"
     nets = {}
-    for s in which:
-        for tr in trials:
+    for s, tr in [(s, tr) for s in regular for tr in trials] + ([("belt", SMALL)] if probe else []):
+        if (s, tr) not in nets:
             d = out / f"{s}_{tr}"
             d.mkdir(parents=True, exist_ok=True)
             nets[s, tr] = synth(all_sides[s], tr, d)
-    jobs_ = [(s, tr, st) for tr in trials for st in settings for s in which]
-    if probe and "belt" in which and SMALL in trials:
+    jobs_ = [(s, tr, st) for tr in trials for st in settings for s in regular]
+    if probe:
         jobs_[:0] = [("probe", SMALL, st) for st in settings]
 
     def one(job):
@@ -507,7 +521,7 @@ def run(out=OUT, trials=None, settings=None, which=("belt", "hd"), threads=THREA
             return run_probe(out / f"probe_clkinv_{st}", nets["belt", tr], lefs["belt"], st,
                              threads)
         return run_one(all_sides[s], tr, st, out / f"{s}_{tr}_{st}", nets[s, tr], lefs[s],
-                       lib if (s == "belt" and signoff_belt) else None, threads)
+                       lib if s == "belt" else None, threads)
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         return list(ex.map(one, jobs_))
@@ -1196,16 +1210,16 @@ def cmd_cts(a):
     from .netlist import write_atomic
     tools.pin_cpus(a.cpus)
     t0 = time.monotonic()
+    which = _sides(a.side)
     if a.report_only:
-        res = load(a.out, a.trial, a.setting, a.side or ("belt", "hd"), not a.no_probe)
+        res = load(a.out, a.trial, a.setting, which)
     else:
-        res = run(a.out, a.trial, a.setting, a.side or ("belt", "hd"), a.threads, a.jobs,
-                  signoff_belt=not a.no_signoff, probe=not a.no_probe)
+        res = run(a.out, a.trial, a.setting, which, a.threads, a.jobs)
         text = timing_report(res, a.threads, a.jobs, time.monotonic() - t0)
         print(f"run times -> {tools.write_timing('cts', text)}")
     if a.csv:
         write_atomic(a.csv, csv_text(csv_rows(res)))
-    text = report(res) if len(set(a.side or ("belt", "hd"))) == 2 else signoff_text(res)
+    text = report(res) if {"belt", "hd"} <= set(which) else signoff_text(res)
     if a.output:
         write_atomic(a.output, text)
     print(text, end="")
@@ -1225,13 +1239,13 @@ def add_commands(sub):
                    help="trial(s) to run (default: all)")
     s.add_argument("--setting", action="append", choices=list(SETTINGS),
                    help="CTS setting(s) to run (default: all)")
-    s.add_argument("--side", action="append", choices=["belt", "hd"],
-                   help="side(s) to run (default: both)")
+    s.add_argument("--side", action="append", choices=list(SIDES),
+                   help="side(s) to run (default: all three): belt = ours, signed off; hd = the "
+                        "kit's; probe = ours with clkinv cells in the CTS list, small trial only "
+                        "(an experiment for the report, not a check)")
     s.add_argument("--threads", type=int, default=THREADS, help="OpenROAD threads per run")
     s.add_argument("--jobs", type=int, default=1, help="runs at a time")
     s.add_argument("--cpus", help="run on these CPUs, e.g. 6,7")
-    s.add_argument("--no-signoff", action="store_true", help="skip DRC/LVS of our side")
-    s.add_argument("--no-probe", action="store_true", help="skip the clock-inverter probe")
     s.add_argument("--report-only", action="store_true",
                    help="rewrite the report from the results saved in --out")
     s.set_defaults(func=cmd_cts)

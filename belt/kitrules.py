@@ -166,15 +166,13 @@ def kit_sources():
             tools.pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc"))
 
 
-def check(rules=None, tech=None, deck=None):
-    """Compare R with the kit. rules: an R dict or a path to a rules.py (default belt/rules.py).
+def check(tech=None, deck=None):
+    """Compare R of belt/rules.py with the kit.
     -> (compared [(key, KitRule)], mismatches [text], no kit counterpart {key: reason})."""
-    if rules is None or isinstance(rules, (str, Path)):
-        path = Path(rules or RULES_PY)
-        try:
-            rules = runpy.run_path(str(path))["R"]
-        except Exception as e:          # a broken scratch copy: say where
-            raise BeltError(f"cannot load R: {e}", str(path))
+    try:
+        rules = runpy.run_path(str(RULES_PY))["R"]
+    except Exception as e:          # a rules.py that does not load: say where
+        raise BeltError(f"cannot load R: {e}", str(RULES_PY))
     t, d = kit_sources()
     kit = {"magic": magic_rules(tech or t), "klayout": klayout_rules(deck or d)}
     compared, bad = [], []

@@ -477,35 +477,66 @@ def dc_states(cell):
 FAMILY_WEIGHT = {"dfxtp": 4, "dlclkp": 2}
 
 
+def select_cells(names, scells, lef=LEF):
+    """The cells `belt liberty --cell` names (short names, or full library names) -> their
+    short names in spec order, physical cells last; BeltError, before anything is simulated, for
+    a name that is neither a spec cell nor a physical cell of this library's LEF."""
+    strip = lambda s: s[len(LIBRARY) + 2:] if s.startswith(f"{LIBRARY}__") else s  # noqa: E731
+    logic = [sc.short for sc in scells]
+    macros = views.lef_macros(lef)
+    phys = [s for s in views.PHYSICAL if cell_name(s) in macros]
+    want = {strip(n) for n in names}
+    bad = [n for n in dict.fromkeys(names) if strip(n) not in logic and strip(n) not in phys]
+    if bad:
+        raise BeltError(f"--cell {', '.join(bad)}: no such cell in {LIBRARY} (spec cells: "
+                        f"{', '.join(logic)}; physical cells: {', '.join(phys)})", str(SPEC))
+    return tuple(s for s in logic + phys if s in want)
+
+
 def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SPEC,
-                         config=CONFIG, fine=False):
+                         config=CONFIG, fine=False, cells=None):
     """-> (spec cells, sim cells, data, stats); data = {"limits": {label: pF}, "loads":
-    {label: (pF, ...)}, corner: {label: {"arcs": {pin: {"tables": {(i, j): numbers}}},
-    "leak": [W per input state] (combinational) | "seq_leak", "dcap", "con" (sequential)}}}."""
+    {label: (pF, ...)}, "only": None or the short names of `cells`, corner: {label: {"arcs":
+    {pin: {"tables": {(i, j): numbers}}}, "leak": [W per input state] (combinational) |
+    "seq_leak", "dcap", "con" (sequential)}}}.
+    cells: short names (`belt liberty --cell`): data for these cells only (liberty_text writes
+    them alone), with the numbers of a run of the whole library, because everything they share
+    a simulation with runs as in that run: every cell of their families (one sweep session per
+    (corner, family); its windows and time steps come from all the family's arcs), the
+    max_capacitance probes of those families at every shipped corner, the physical cells'
+    session per corner (tie resistance and diode together) when one of them is named, and the
+    leakage and pin-capacitance sessions of every sequential cell when a sequential family is
+    in; setup/hold searches (one per cell and corner) for the named sequential cells only."""
     from . import seqchar
     work = Path(work)
     corners = [corner_of(c) for c in corners]
     t0 = time.monotonic()
     with _locked(work):
         scells, sim = extracted_library(work, spec, config)
+        only = select_cells(cells, scells) if cells is not None else None
         t_ext = time.monotonic() - t0
-        cell_arcs = {sc.name: arcs_of(sc, sim[sc.name]) for sc in scells}
+        keep = None if only is None else {family(sim[sc.name]) for sc in scells
+                                          if sc.short in only}
+        part = [sc for sc in scells if keep is None or family(sim[sc.name]) in keep]
+        cell_arcs = {sc.name: arcs_of(sc, sim[sc.name]) for sc in part}
         fams = {}
-        for sc in scells:
+        for sc in part:
             c = sim[sc.name]
             fams.setdefault(family(c), []).extend(
                 (f"{c.label}:{pin}", a) for pin, a in cell_arcs[sc.name])
+        phys_on = only is None or any(v or s in views.PHYSICAL_INPUTS for s, v in
+                                      views.PHYSICAL.items() if s in only)
         ties = [sim[cell_name(s)] for s, v in views.PHYSICAL.items()
-                if v and cell_name(s) in sim]
-        pins = [sim[cell_name(s)] for s in views.PHYSICAL_INPUTS if cell_name(s) in sim]
+                if v and cell_name(s) in sim and phys_on]
+        pins = [sim[cell_name(s)] for s in views.PHYSICAL_INPUTS if cell_name(s) in sim and phys_on]
         limits, probes, phys = derive_limits(fams, ties, pins, work, cache)
         t_lim = time.monotonic() - t0 - t_ext
-        loads = {sim[sc.name].label: table_loads(limits[sim[sc.name].label]) for sc in scells}
+        loads = {sim[sc.name].label: table_loads(limits[sim[sc.name].label]) for sc in part}
         tasks = [(n, f, fa) for n in corners for f, fa in fams.items()]
         # longest first (flip-flops, then the families with the most arcs), so that no CPU is
         # left with a long session at the end
         tasks.sort(key=lambda t: (-(FAMILY_WEIGHT.get(t[1], 1) * len(t[2]))))
-        comb = {sim[sc.name].label for sc in scells if seqchar.kind(sc)[0] == "comb"}
+        comb = {sim[sc.name].label for sc in part if seqchar.kind(sc)[0] == "comb"}
 
         def one(t):
             n, f, fa = t
@@ -521,10 +552,15 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
             runs = list(ex.map(one, tasks))
         done = [sw for _, sw in runs]
         t_tab = time.monotonic()
-        seqs = [sc for sc in scells if seqchar.kind(sc)[0] != "comb"]
-        extra = seqchar.characterize(corners, seqs, sim, work / "seq", cache) if seqs else {}
+        seqs = [sc for sc in part if seqchar.kind(sc)[0] != "comb"]
+        # the sequential cells share their leakage and pin-capacitance sessions: all of them
+        every_seq = [sc for sc in scells if seqchar.kind(sc)[0] != "comb"]
+        extra = seqchar.characterize(corners, every_seq, sim, work / "seq", cache) \
+            if seqs else {}
+        if only is not None:                      # searches: one per cell, the named ones
+            seqs = [sc for sc in seqs if sc.short in only]
         t_tab, t_seq = t_tab - t0 - t_ext - t_lim, time.monotonic() - t_tab
-    data = {"limits": limits, "loads": loads}
+    data = {"limits": limits, "loads": loads, "only": only}
     for n in corners:
         data[n] = {"phys": phys[n]}
     for (n, f, fa), (pts, sw) in zip(tasks, runs):
@@ -585,8 +621,10 @@ def when(state):
 
 
 def liberty_text(corner, scells, sim, data, lef=LEF):
-    """Liberty of one corner from the characterization data."""
+    """Liberty of one corner from the characterization data (of the cells data["only"] names
+    when it names any: `belt liberty --cell`)."""
     n = corner_of(corner)
+    only = data.get("only")
     eng = CORNERS[n]
     v = eng.vdd
     macros = views.lef_macros(lef)
@@ -600,6 +638,8 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
     from . import seqchar
     seq = False
     for sc in scells:
+        if only is not None and sc.short not in only:
+            continue
         c = sim[sc.name]
         d, loads, limit = data[n][c.label], data["loads"][c.label], data["limits"][c.label]
         if seqchar.kind(sc)[0] != "comb":
@@ -627,7 +667,7 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
                                    (sum(x for _, x in lk) / len(lk), lk)))
     for short, consts in views.PHYSICAL.items():
         name = cell_name(short)
-        if name not in macros:
+        if name not in macros or (only is not None and short not in only):
             continue
         pins = [(o, ['direction : "output";', f'function : "{val}";',
                      f"max_capacitance : {_num(data['limits'][short])};",
@@ -667,18 +707,28 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
         f"Pin capacitance = input charge per swing / VDD at table point {MID} (Miller included).",
         "Leakage (nW) = power from VPWR and from the inputs held high at the DC operating point, "
         "per input state (logic cells and the antenna diode)."]
+    if only is not None:
+        comment.append(f"Cells: {', '.join(only)} only (`belt liberty --cell`), not the whole "
+                       "library; their numbers are those of a run of the whole library.")
     return library_liberty(f"{LIBRARY}__{n}", (n, v, eng.temp), groups, comment,
                            seqchar.templates() if seq else ())
 
 
-def write_liberty(corners=DEFAULT_CORNERS, out_dir=ROOT / "lib", work=WORK, cache=True):
-    """Characterize and write one Liberty per corner -> ({corner: path}, stats)."""
+def write_liberty(corners=DEFAULT_CORNERS, out_dir=ROOT / "lib", work=WORK, cache=True,
+                  cells=None):
+    """Characterize and write one Liberty per corner -> ({corner: path}, stats). cells: short
+    names: files holding only those cells (characterize_library), never into lib/ (the
+    library's own files hold every cell)."""
     from .netlist import write_atomic
-    scells, sim, data, stats = characterize_library(corners, work, cache)
+    if cells is not None and Path(out_dir).resolve() == (ROOT / "lib").resolve():
+        raise BeltError("--cell writes Liberty files holding only the named cells: give an "
+                        "--out-dir other than lib/ (lib/ holds the whole library)")
+    scells, sim, data, stats = characterize_library(corners, work, cache, cells=cells)
+    texts = {c: liberty_text(c, scells, sim, data) for c in corners}     # all, then write
     paths = {}
     for c in corners:
         paths[c] = Path(out_dir) / lib_path(c).name
-        write_atomic(paths[c], liberty_text(c, scells, sim, data))
+        write_atomic(paths[c], texts[c])
     return paths, stats
 
 
@@ -1098,6 +1148,10 @@ def _estimate_text(probes):
 
 def bench_text(stats, corners):
     n = stats["sessions"]
+    if not n:                   # `--cell` of physical cells only: no table sweep
+        return (f"belt liberty: no table sweep; build + extract {stats['t_extract']:.2f} s, "
+                f"physical cells' sessions {stats['t_limits']:.1f} s; total "
+                f"{stats['t_total']:.1f} s")
     slow = sorted(stats["where"], key=lambda x: -x[2])[:5]
     fam = {}
     for _, f, t in stats["where"]:
@@ -1123,12 +1177,13 @@ def bench_text(stats, corners):
                if stats.get("con_circuits") else ""))
 
 
-def step_check(corner, work=WORK / "stepcheck"):
+def step_check(corner, work=WORK / "stepcheck", cells=None):
     """Largest relative difference, per quantity, between the tables of one corner with the
     sweep's time steps and with 5 ps everywhere (both uncached). Left out: delays at the slowest
-    input (they cross zero) and internal energies below 1 fJ (differences of large numbers)."""
-    runs = [characterize_library([corner], Path(work) / k, cache=False, fine=k == "fine")
-            for k in ("sweep", "fine")]
+    input (they cross zero) and internal energies below 1 fJ (differences of large numbers).
+    cells: those cells' families only (characterize_library)."""
+    runs = [characterize_library([corner], Path(work) / k, cache=False, fine=k == "fine",
+                                 cells=cells) for k in ("sweep", "fine")]
     n = corner_of(corner)
     worst = {}
     for label, d in runs[0][2][n].items():
@@ -1179,18 +1234,23 @@ def write_bench_csv(stats, path=BENCH_CSV):
 
 def cmd_liberty(a):
     tools.pin_cpus(a.cpus)
+    if a.cell:                # a name error before anything is built or simulated
+        from . import spec as spec_mod
+        from .config import load
+        select_cells(a.cell, spec_mod.parse_file(str(SPEC), load(str(CONFIG))))
     if a.step_check:
-        print(step_check(a.step_check))
+        print(step_check(a.step_check, cells=a.cell))
         return 0
     if a.bench:
         import shutil
         shutil.rmtree(WORK / "bench", ignore_errors=True)
-        _, _, _, stats = characterize_library(a.corner, WORK / "bench", cache=False)
+        _, _, _, stats = characterize_library(a.corner, WORK / "bench", cache=False,
+                                              cells=a.cell)
         print(bench_text(stats, a.corner))
-        if sorted(corner_of(c) for c in a.corner) == sorted(CORNER_NAMES):
+        if sorted(corner_of(c) for c in a.corner) == sorted(CORNER_NAMES) and not a.cell:
             print(f"wrote {write_bench_csv(stats)}")
         return 0
-    paths, stats = write_liberty(a.corner, a.out_dir, cache=not a.no_cache)
+    paths, stats = write_liberty(a.corner, a.out_dir, cache=not a.no_cache, cells=a.cell)
     for c, p in paths.items():
         print(f"wrote {p}")
     print(bench_text(stats, a.corner))
@@ -1202,6 +1262,13 @@ def add_commands(sub):
     s.add_argument("--corner", nargs="+", default=list(DEFAULT_CORNERS),
                    choices=sorted(CORNERS) + sorted(ALIASES))
     s.add_argument("--out-dir", default=str(ROOT / "lib"))
+    s.add_argument("--cell", action="append", metavar="SHORT",
+                   help="only this cell (short name, e.g. inv_4; repeat for more): the files "
+                        "hold only the named cells (spec or physical), with the numbers of a "
+                        "whole-library run, since what they share a simulation with runs too "
+                        "(every cell of their families; max_capacitance from all 16 corners); "
+                        "needs an --out-dir other than lib/; with --bench or --step-check, "
+                        "those cells' families only. An unknown name is an error (exit 2)")
     s.add_argument("--no-cache", action="store_true", help="rerun every simulation")
     s.add_argument("--bench", action="store_true",
                    help="time a full uncached characterization (writes nothing in lib/)")

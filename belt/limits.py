@@ -136,13 +136,13 @@ def latch_up(gds, work, start=8, limit=1024):
 H18 = "### 18-track template"      # README: the 18-track table and latch-up paragraph follow it
 
 
-def readme_section(readme=README):
+def readme_section():
     """The README text that states this height's template: "## Template" up to H18 (16 tracks),
     or from H18 to the next "## " heading (18 tracks)."""
     from . import TRACKS
-    text = Path(readme).read_text()
+    text = README.read_text()
     if H18 not in text or "## Template" not in text:
-        raise BeltError(f"no `## Template` section with a `{H18}` part", str(readme))
+        raise BeltError(f"no `## Template` section with a `{H18}` part", str(README))
     if TRACKS == 16:
         return text[text.index("## Template"):text.index(H18)]
     rest = text[text.index(H18):]
@@ -150,19 +150,19 @@ def readme_section(readme=README):
     return rest[:end.start()] if end else rest
 
 
-def readme_latch_up(readme=README):
+def readme_latch_up():
     """(clean sites, clean um, failing sites, failing um) stated in the README's Latch-up
     paragraph of this height."""
-    text = readme_section(readme)
+    text = readme_section()
     m = re.search(r"clean with up to (\d+) sites \(([\d.]+) um\).*?At (\d+)\s+sites \(([\d.]+) um\)"
                   r" it fails", text, re.S)
     if not m:
         raise BeltError("no latch-up statement (`clean with up to N sites (X um) ... At M sites "
-                        "(Y um) it fails`)", str(readme))
+                        "(Y um) it fails`)", str(README))
     return int(m.group(1)), float(m.group(2)), int(m.group(3)), float(m.group(4))
 
 
-def tap_spacing_problems(lu, readme=README):
+def tap_spacing_problems(lu):
     """Every place a tap spacing is used or stated, against the measured limit -> [text]."""
     from . import block, verify
     bad = []
@@ -180,7 +180,7 @@ def tap_spacing_problems(lu, readme=README):
     if not re.search(r"^tapcell\s.*-distance\s+\$::env\(BELT_TAP_DIST\)", tcl, re.M):
         bad.append("tests/cases/block/pnr.tcl: tapcell does not take -distance from "
                    "BELT_TAP_DIST (the value checked here)")
-    cs, cu, fs, fu = readme_latch_up(readme)
+    cs, cu, fs, fu = readme_latch_up()
     if (cs, fs) != (lu.clean_sites, lu.fail_sites) or abs(cu - lu.clean_um) > EPS or \
             abs(fu - lu.fail_um) > EPS:
         bad.append(f"README says clean up to {cs} sites ({cu} um), failing at {fs} sites ({fu} "
@@ -190,17 +190,17 @@ def tap_spacing_problems(lu, readme=README):
 
 
 # ---------------------------------------------------------------- template read-back
-def readme_template(readme=README):
+def readme_template():
     """Template numbers as the README's Template table of this height states them -> dict (um)."""
-    text = readme_section(readme)
+    text = readme_section()
     rows = dict(re.findall(r"^\|\s*([^|]+?)\s*\|\s*(.+?)\s*\|\s*$", text, re.M))
 
     def get(item, pattern, n=1):
         if item not in rows:
-            raise BeltError(f"README Template table has no `{item}` row", str(readme))
+            raise BeltError(f"README Template table has no `{item}` row", str(README))
         m = re.search(pattern, rows[item])
         if not m:
-            raise BeltError(f"README Template table, `{item}`: cannot read `{pattern}`", str(readme))
+            raise BeltError(f"README Template table, `{item}`: cannot read `{pattern}`", str(README))
         return [float(x) for x in m.groups()] if n > 1 else float(m.group(1))
     t = {}
     t["row_h"] = get("row height", r"=\s*\*\*([\d.]+)\*\*")
@@ -293,10 +293,10 @@ def lef_template(lef=LEF):
     return site, macros
 
 
-def template_problems(gds, lef=LEF, readme=README):
+def template_problems(gds, lef=LEF):
     """Every disagreement between the README's Template numbers and the built GDS / committed
     LEF -> ([text], cells checked)."""
-    t = readme_template(readme)
+    t = readme_template()
     bad, checked = [], []
     near = lambda a, b: abs(a - b) <= EPS  # noqa: E731
     if not near(t["row_h"], t["site_h"]):

@@ -370,14 +370,29 @@ def _check_state(exp, gates, by_type, fb):
     inv = exp["inverse"]
     for x, mode in exp.get("state", {}).items():
         xb = fb.get(x)
+        codes = exp["rule_code"][x]
         if mode == "none":
             if xb and any(d[2] == xb and x in (d[1], d[3]) for t in "np" for d in by_type[t]):
                 bad.append(f"`{x}` is marked [keeper=0] but has feedback from `{xb}`")
+                continue
+            # no feedback anywhere in a stack: whenever its rules float, nothing drives the node
+            for vals in itertools.product((False, True), repeat=len(gates)):
+                v = dict(zip(gates, vals), VPWR=True, VGND=False)
+                if any(a in v and b in v and v[a] == v[b] for a, b in inv.items()):
+                    continue
+                if _eval(codes.get("p"), v) or _eval(codes.get("n"), v):
+                    continue
+                up = _conducts(by_type["p"], "p", "VPWR", x, v)
+                dn = _conducts(by_type["n"], "n", "VGND", x, v)
+                if up or dn:
+                    what = " ".join(f"{g}={int(b)}" for g, b in v.items() if g in gates)
+                    bad.append(f"`{x}` is marked [keeper=0] but is driven to "
+                               f"{'VPWR' if up else 'VGND'} when its rules float ({what})")
+                    break
             continue
         if xb is None:
             bad.append(f"state node `{x}` has no inverter for its {mode}")
             continue
-        codes = exp["rule_code"][x]
         for vals in itertools.product((False, True), repeat=len(gates)):
             v = dict(zip(gates, vals), VPWR=True, VGND=False)
             if v.get(xb) == v.get(x) or any(a in v and b in v and v[a] == v[b]

@@ -1035,7 +1035,7 @@ def lib_files(lib_dir=ROOT / "lib"):
 
 def run(libs=None, gds=None, work=WORK, cpus=None, cells=None):
     """Re-measure every Liberty file in `libs` (default: every lib/*.lib) -> Result.
-    cells: only these cells (a drill's damaged copy; the coverage is then partial)."""
+    cells: only these cells (the coverage is then partial)."""
     from . import remeasure_seq
     t0 = time.monotonic()
     work = Path(work)

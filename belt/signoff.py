@@ -1,6 +1,6 @@
 """Sign-off helpers: logic function of extracted netlists (ngspice) vs the Verilog models
-(Icarus), the inner-node-cut LVS drill, and coverage accounting (which cells and corners a check
-covered against the library's full set)."""
+(Icarus), state retention of sequential cells, and coverage accounting (which cells and corners a
+check covered against the library's full set)."""
 import itertools
 import re
 import shutil
@@ -241,38 +241,6 @@ def retention(netlists, pins, corner, work, vfile):
         if not ok:
             bad.append((cell, name, o, x, w))
     return bad
-
-
-def cut_inner_node(gds, cell, out, gap=0.2):
-    """Write `cell` alone to `out` with the li1 of its inter-stage node (the li1 that holds a
-    poly gate contact but no input pin label) cut by a horizontal slit `gap` um high placed
-    just above the N diffusion. Returns the number of li1 pieces that node falls into."""
-    import klayout.db as db
-    from .rules import TEMPLATE
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise BeltError(f"cell {cell} not in GDS", str(gds))
-    li_l = ly.layer(67, 20)
-    reg = lambda l, d: db.Region(c.begin_shapes_rec(ly.layer(l, d)))
-    li = db.Region(c.begin_shapes_rec(li_l)).merged()
-    pcon = reg(66, 44).inside(reg(66, 20)).not_interacting(reg(65, 20))
-    labels = [t.text_pos for t in c.shapes(ly.layer(67, 5)).each() if t.is_text()]
-    inputs = db.Region([db.Box(p - db.Vector(1, 1), p + db.Vector(1, 1)) for p in labels])
-    node = li.interacting(pcon).not_interacting(inputs)
-    if node.count() != 1:
-        raise BeltError(f"{cell}: expected one inter-stage li1 node, found {node.count()}", str(gds))
-    b = node.bbox()
-    y0 = round(TEMPLATE.YN_TOP / ly.dbu)
-    slit = db.Region(db.Box(b.left, y0, b.right, y0 + round(gap / ly.dbu))) & node
-    c.shapes(li_l).clear()
-    c.shapes(li_l).insert(li - slit)
-    opt = db.SaveLayoutOptions()
-    opt.add_cell(c.cell_index())
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out), opt)
-    return (node - slit).count()
 
 
 def tools_missing(*names):

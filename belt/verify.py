@@ -146,22 +146,6 @@ def test_layouts(lib_gds, cells, tap, row_h, out_gds, site=SITE, span=TAP_SPAN, 
     return [c.name for c in tops]
 
 
-def damage(gds, top, out_gds, layer=(67, 20), gap=0.10, new_top=None):
-    """Copy of `top` with two 0.5 x 0.5 um shapes on `layer`, `gap` um apart, right of the row."""
-    ly = read_gds(gds)
-    c = _cell(ly, top, gds)
-    new_top = new_top or top + "_DMG"
-    d = ly.create_cell(new_top)
-    d.insert(db.CellInstArray(c.cell_index(), db.Trans()))
-    b = c.dbbox()
-    x, y = b.right + 2.0, b.bottom + 1.0
-    li = ly.layer(*layer)
-    d.shapes(li).insert(db.DBox(x, y, x + 0.5, y + 0.5))
-    d.shapes(li).insert(db.DBox(x + 0.5 + gap, y, x + 1.0 + gap, y + 0.5))
-    ly.write(str(out_gds))
-    return new_top
-
-
 # ---------------------------------------------------------------- Magic
 # `gds drccheck no`: a GDS read does not queue every cell for DRC; `drc check` then checks only
 # the loaded top (with its subcells). With the default, the first `drc catchup` checks all tops.

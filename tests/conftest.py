@@ -19,7 +19,7 @@ TESTS_18T = ("test_netlist.py", "test_layout.py", "test_drc.py", "test_xor.py", 
              "test_function.py", "test_lef.py", "test_verilog.py", "test_liberty.py",
              "test_datasheet.py", "test_views.py", "test_antenna.py", "test_block.py", "test_repair.py",
              "test_postlayout.py", "test_remeasure.py", "test_powerpins.py", "test_limits.py",
-             "test_signoff.py")
+             "test_signoff.py", "test_kitrules.py", "test_drills.py")
 STAGES = {  # stage -> test files, in table order
     "netlist": ("test_spec.py", "test_config.py", "test_netlist.py"),
     "layout": ("test_layout.py",),
@@ -35,46 +35,23 @@ STAGES = {  # stage -> test files, in table order
     "block": ("test_block.py", "test_repair.py", "test_cts.py"),
     "ORFS": ("test_orfs.py",),
     "independent checks": ("test_remeasure.py", "test_powerpins.py", "test_limits.py",
-                           "test_kitrules.py", "test_mutate.py"),
+                           "test_kitrules.py"),
+    "planted faults (tests/drills)": ("test_drills.py",),
     "sign-off gate": ("test_signoff.py",),
     "targets/release": ("test_targets.py",),
 }
-# Drills of issue 8 (fnmatch patterns on file::function); a test named *drill* that matches
-# none counts as a drill of its own. A pattern that no test matches is a drill NOT RUN.
-DRILLS = (
-    "test_netlist.py::test_check_netlist_catches_lvt_dropped_to_svt",
-    "test_netlist.py::test_check_netlist_catches_hvt_dropped_to_svt",
-    "test_netlist.py::test_check_netlist_catches_edits",
-    "test_drc.py::test_spacing_drill_caught_by_both_tools",
-    "test_lvs.py::test_drill_belt_buf8_inter_stage_contact",
-    "test_lvs.py::test_drill_belt_buf8_one_finger_fewer",
-    "test_lef.py::test_drill_moved_or_swapped_pin_is_caught",
-    "test_verilog.py::test_drill_damaged_model_is_caught",
-    "test_signoff.py::test_drill_inner_node_cut_fails_lvs",
-    "test_function.py::test_drill_damaged_model_is_caught",
-    "test_liberty.py::*drill*",            # delay halved (Liberty helper)
-    "test_antenna.py::test_drill_damaged_antenna_area_is_caught",
-    "test_antenna.py::test_drill_lef_without_gate_area_misses_the_violation",
-    "test_lvs.py::test_drill_diode_area_property",
-    "test_targets.py::test_drill_damaged_csv_value_flips_a_row",
-    # issue 17: checks that do not trust the writer
-    "test_remeasure.py::test_drill_damaged_liberty_is_caught",
-    "test_remeasure.py::test_drill_coverage_cut_short_is_caught",
-    "test_powerpins.py::test_drill_model_ignoring_vgnd_is_caught",
-    "test_limits.py::test_drill_*",
-    "test_kitrules.py::test_drill_wrong_rule_entry_is_caught",
-    "test_mutate.py::test_drill_source_mutation_is_caught",
-    "test_signoff.py::test_drill_nand2_inputs_swapped",      # issue 15: netlist check + LVS
-    "test_signoff.py::test_drill_flip_flop_keeper_removed",  # issue 15: check, LVS, retention
-)
-# Drills about cells the 18-track library does not have (hvt, lvt, nand2, the flip-flop)
-DRILLS_ONLY16T = (
-    "test_netlist.py::test_check_netlist_catches_edits",     # edits of 16-track cells
-    "test_netlist.py::test_check_netlist_catches_lvt_dropped_to_svt",
-    "test_netlist.py::test_check_netlist_catches_hvt_dropped_to_svt",
-    "test_signoff.py::test_drill_nand2_inputs_swapped",
-    "test_signoff.py::test_drill_flip_flop_keeper_removed",
-)
+# Drills: the fixed list tests/drills/drills.toml (tests/drill_runner.py), this library's entries.
+# A patch drill is caught when its item of tests/test_drills.py passes; a data drill when every
+# item of its test function passes. A listed drill with no item is NOT RUN (the run is then not
+# PASS); a test named *drill* outside the list counts as a drill of its own (and
+# tests/test_drills.py fails on it).
+from drill_runner import ListError, load as _load_drills  # noqa: E402
+try:
+    DRILL_LIST = _load_drills()
+except ListError as e:
+    raise pytest.UsageError(str(e))
+DRILLS = {d.name: d for d in DRILL_LIST if LIB_KEY in d.libs}
+PATCH_TEST = "test_drills.py::test_patch_drill_is_caught"
 # Coverage accounting (issue 17): check name -> True when it runs per Liberty corner. Each must
 # record, through `record(check=..., covered=...)`, every cell of the LEF/CDL (and every corner
 # file of lib/); less than that, or no record at all, fails the sign-off.
@@ -87,6 +64,7 @@ COVERAGE = {
     "Liberty regeneration": True,
 }
 _KEY = "belt_record"
+DRILL_SAID = "belt_drill_said"     # (drill, what its checks printed): user property of a patch drill
 
 
 def stage_of(nodeid):
@@ -94,12 +72,22 @@ def stage_of(nodeid):
     return next((s for s, files in STAGES.items() if f in files), "other")
 
 
+def drill_nodeid(d):
+    """A test node id that belongs to drill `d` (the sign-off tests fake such items)."""
+    return f"tests/{PATCH_TEST}[{d.name}]" if d.patch else f"tests/{d.test.replace('*', '')}"
+
+
 def drill_of(nodeid):
-    """The drill a test item belongs to (file::function), or None."""
+    """The name of the drill a test item belongs to, or None (a test named *drill* outside the
+    list: its file::function)."""
     f, _, rest = nodeid.rsplit("/", 1)[-1].partition("::")
     func = rest.split("[")[0]
     key = f"{f}::{func}"
-    return next((d for d in DRILLS if fnmatch(key, d)), key if "drill" in func else None)
+    for d in DRILLS.values():
+        if (d.patch and f"{f}::{rest}" == f"{PATCH_TEST}[{d.name}]") or \
+                (d.test and fnmatch(key, d.test)):
+            return d.name
+    return key if "drill" in func and f != "test_drills.py" else None
 
 
 @pytest.fixture
@@ -159,12 +147,10 @@ def pytest_ignore_collect(collection_path, config):
 def pytest_configure(config):
     config.addinivalue_line("markers", "only16t: about cells only the 16-track library has "
                             "(deselected when BELT_LIB=18t)")
-    global STAGES, DRILLS
+    global STAGES
     if LIB_KEY != "16t":
         STAGES = {s: tuple(f for f in fs if f in TESTS_18T) for s, fs in STAGES.items()}
         STAGES = {s: fs for s, fs in STAGES.items() if fs}
-        DRILLS = tuple(d for d in DRILLS if d.split("::")[0] in TESTS_18T
-                       and d not in DRILLS_ONLY16T)
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -189,6 +175,7 @@ def _collect(reports):
                 "errors": 0, "drills": 0} for s in list(STAGES) + ["other"]}
     drills = {d: [] for d in DRILLS}        # drill -> outcome of each of its items
     cover = {}                              # check -> {corner: set of cells}
+    said = {}                               # patch drill -> what its checks printed
     for r in reports:
         row = rows[stage_of(r.nodeid)]
         row["time"] += getattr(r, "duration", 0.0) or 0.0
@@ -199,6 +186,8 @@ def _collect(reports):
             if d:
                 drills.setdefault(d, []).append("pass" if r.passed else "fail" if failed else "skip")
         for key, v in getattr(r, "user_properties", ()):
+            if key == DRILL_SAID and r.when == "call":
+                said[v[0]] = v[1]
             if key == _KEY and r.when == "call":
                 tgt = rows.setdefault(v["stage"], dict(rows["other"], names=set(), time=0.0))
                 if isinstance(v["cells"], int):
@@ -211,7 +200,7 @@ def _collect(reports):
                     c = cover.setdefault(v["check"], {})
                     for corner, cells in v["covered"].items():
                         c.setdefault(corner, set()).update(cells)
-    return rows, drills, cover
+    return rows, drills, cover, said
 
 
 def coverage_rows(cover):
@@ -240,7 +229,7 @@ def coverage_rows(cover):
 def summary(reports, wall, ncpu):
     """Markdown table of the run -> (text, verdict): PASS (every stage passed, every drill
     caught), FAIL, or INCOMPLETE (a stage or drill not run or skipped)."""
-    rows, drills, cover = _collect(reports)
+    rows, drills, cover, said = _collect(reports)
     caught = sum(1 for o in drills.values() if o and all(x == "pass" for x in o))
     lines = ["# BELT sign-off summary", "",
              f"Whole run: **{wall:.1f} s** wall clock on {ncpu} CPUs "
@@ -264,11 +253,16 @@ def summary(reports, wall, ncpu):
     dv = "PASS" if caught == len(drills) else "FAIL" if any("fail" in o for o in done) else "INCOMPLETE"
     lines.append(f"| **drills** | {dv} | caught "
                  f"**{caught}/{len(drills)}** | | | | |")
-    lines += ["", "| drill | items | verdict |", "|---|---|---|"]
+    lines += ["", "| drill | kind | must be caught by | items | verdict | the check said |",
+              "|---|---|---|---|---|---|"]
     for d, o in drills.items():
         v = "caught" if o and all(x == "pass" for x in o) else "NOT RUN" if not o else \
             "SKIPPED" if "fail" not in o else "NOT CAUGHT"
-        lines.append(f"| {d} | {len(o)} | {v} |")
+        entry = DRILLS.get(d)
+        kind = "-" if entry is None else "patch" if entry.patch else "data"
+        by = "not in tests/drills/drills.toml" if entry is None else entry.catches
+        msg = said.get(d, "-").replace("|", "\\|").replace("\n", "<br>")
+        lines.append(f"| {d} | {kind} | {by} | {len(o)} | {v} | {msg} |")
     cov, cfail, cinc = coverage_rows(cover)
     lines += cov
     fail |= cfail

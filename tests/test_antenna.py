@@ -170,15 +170,15 @@ def test_lef_diff_areas_match_magic_extraction(tmp_path, record):
 
 
 # ---------------------------------------------------------------- OpenROAD
-def run_case(tmp_path, wire, lef=LEF, repair=None):
+def run_case(tmp_path, wire, lef=LEF, diode=None):
     """antenna.tcl with a wire of `wire` um -> (violations, {inst: (master, {pin: net})},
     detailed-route violations, output)."""
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", BELT_TLEF=str(TLEF), BELT_LEF=str(lef),
                BELT_WIRE=str(wire), FLOW_HOME=str(FLOW), BELT_SITE=T.SITE_NAME,
                BELT_ROW=str(T.ROW_H),
                BELT_TOPV=height_file("antenna_top.v"))
-    if repair:
-        env["BELT_REPAIR"] = repair
+    if diode:     # repair_antennas with this diode master
+        env["BELT_ANTENNA_DIODE"] = diode
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(CASE)],
                        cwd=tmp_path, capture_output=True, text=True, timeout=600, env=env)
     out = r.stdout + r.stderr
@@ -203,7 +203,7 @@ def test_long_wire_flagged_and_repaired_with_our_diode(tmp_path, record):
     assert viol == ["met1"], out[-3000:]
     assert "Net: a" in out and "u1/A" in out
     (tmp_path / "repair").mkdir()
-    n, insts, drvs, out = run_case(tmp_path / "repair", LONG, repair=DIODE)
+    n, insts, drvs, out = run_case(tmp_path / "repair", LONG, diode=DIODE)
     assert n == 0 and drvs == 0, out[-3000:]
     diodes = {k: v for k, v in insts.items() if v[0] == DIODE}
     assert len(diodes) >= 1 and all(v[1] == {"DIODE": "a"} for v in diodes.values()), insts

@@ -6,6 +6,7 @@ finite, and the rows of the committed reports/cts.csv equal to the rerun (OpenRO
 are deterministic at a fixed thread count; the tolerance below only absorbs the last printed
 digit)."""
 import csv
+import json
 import math
 import re
 import shutil
@@ -96,6 +97,28 @@ def test_unknown_trial_is_a_clear_error():
     assert r.returncode == 2 and "Traceback" not in r.stderr and "result.json" in r.stderr
 
 
+def test_sides_are_chosen_not_switched_off(tmp_path):
+    """`--side`: ours, the kit's and the clock-inverter probe (an experiment, no check) are each
+    chosen by name, all three by default; no flag switches a side or its sign-off off."""
+    names = {"belt": f"belt_{cts.SMALL}_{CI_SETTING}", "hd": f"hd_{cts.SMALL}_{CI_SETTING}",
+             "probe": f"probe_clkinv_{CI_SETTING}"}
+    for n in names.values():
+        (tmp_path / n).mkdir()
+        (tmp_path / n / "result.json").write_text(json.dumps({"name": n}))
+
+    def got(which):
+        return [r["name"] for r in cts.load(tmp_path, [cts.SMALL], [CI_SETTING], which)]
+    assert cts.SIDES == ("belt", "hd", "probe")
+    assert got(cts.SIDES) == [names["probe"], names["belt"], names["hd"]]
+    assert got(("belt", "hd")) == [names["belt"], names["hd"]]
+    assert got(("probe",)) == [names["probe"]]
+    with pytest.raises(BeltError, match="unknown side xx"):
+        cts.load(tmp_path, which=("xx",))
+    helptext = subprocess.run([sys.executable, "-m", "belt", "cts", "--help"], cwd=ROOT,
+                              capture_output=True, text=True).stdout
+    assert "--no-" not in helptext and "{belt,hd,probe}" in helptext
+
+
 def _close(a, b):
     try:
         x, y = float(a), float(b)
@@ -107,7 +130,7 @@ def _close(a, b):
 @needs_tools
 def test_smallest_trial_routes_signs_off_and_matches_the_committed_rows(tmp_path, record):
     res = cts.run(out=tmp_path, trials=[cts.SMALL], settings=[CI_SETTING], jobs=2,
-                  threads=cts.THREADS, probe=False)
+                  threads=cts.THREADS, which=("belt", "hd"))     # the probe is no check
     by = {r["side"]: r for r in res}
     assert set(by) == {"belt", "hd"}
     n, gates = ffs(cts.SMALL)

@@ -1,4 +1,5 @@
-"""DRC runners: test layouts, damage drills caught by Magic and KLayout, the full library DRC."""
+"""DRC runners: test layouts, damage in a test layout's cell reaching every layout using it, the
+full library DRC. (Spacing faults of the generator are patch drills: tests/drills/layout-*.patch.)"""
 import itertools
 import shutil
 
@@ -51,23 +52,6 @@ def test_array_segments_keep_every_pair_and_the_span(tmp_path):
 def test_wrong_row_height_is_a_belt_error(tmp_path):
     with pytest.raises(BeltError, match="row height"):
         verify.test_layouts(verify.kit_hd_gds(), CELLS, TAP, 5.44, tmp_path / "t.gds")
-
-
-@tools
-@pytest.mark.parametrize("layer,magic_rule,klayout_rule",
-                         [((67, 20), "li.3", "li.3"), ((66, 20), "poly.2", "poly.2")])
-def test_spacing_drill_caught_by_both_tools(tmp_path, layer, magic_rule, klayout_rule, record):
-    record(drills=1)
-    gds = tmp_path / "t.gds"
-    top = verify.test_layouts(verify.kit_hd_gds(), CELLS[:1], TAP, 2.72, gds)[0]
-    clean_m = verify.magic_drc(gds, [top], tmp_path)[top]
-    clean_k = verify.klayout_drc(gds, top, tmp_path)
-    assert clean_m["count"] == 0 and clean_k["count"] == 0
-    bad = verify.damage(gds, top, tmp_path / "bad.gds", layer, gap=0.10)
-    m = verify.magic_drc(tmp_path / "bad.gds", [bad], tmp_path)[bad]
-    k = verify.klayout_drc(tmp_path / "bad.gds", bad, tmp_path)
-    assert m["count"] > 0 and any(magic_rule in w for w in m["why"])
-    assert k["count"] > 0 and klayout_rule in k["why"]
 
 
 @tools

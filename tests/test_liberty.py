@@ -1,15 +1,18 @@
 """Liberty per corner: committed files equal a regeneration from the layouts (cached on the
 extracted netlists), re-simulated arcs land within 10 % of the tables at a table point and at an
 interpolated point, a halved table is caught, LEF and Liberty agree, and OpenSTA reads every
-file without warnings and times a chain of our cells exactly as the tables say."""
+file without warnings and times a chain of our cells exactly as the tables say. `--cell` writes
+the named cells alone with the numbers of the whole library."""
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from belt import LIB_KEY, LIBRARY, cell_name, height_file, liberty as ds, views
 from belt.config import load
+from belt.errors import BeltError
 from belt.spec import parse_file
 
 CASES = ds.ROOT / "tests" / "cases" / "liberty"
@@ -47,6 +50,49 @@ def test_committed_liberty_equals_regenerated(record):
     assert stats["sessions"] == len(families) * len(ds.CORNER_NAMES) == len(families) * 16
     assert sorted(p.name for p in ds.ROOT.glob(f"lib/{LIBRARY}__*.lib")) == \
         sorted(ds.lib_path(c).name for c in ds.CORNER_NAMES)      # every kit corner, no other
+
+
+def cell_group(text, name):
+    """The text of one cell group of a Liberty file."""
+    i = text.index(f'  cell ("{name}")')
+    j = text.find("\n  cell (", i + 1)
+    return text[i:j if j >= 0 else text.rindex("\n}")]
+
+
+@needs_sim
+def test_cell_option_writes_the_named_cells_with_the_library_numbers(tmp_path):
+    """`belt liberty --cell`: a file holding only the named cells, whose groups equal the
+    committed (whole-library) file's: the families and sessions they share run as in a full
+    run (with the cache: the full run's own sessions, so this costs seconds after it)."""
+    paths, _ = ds.write_liberty(["tt"], tmp_path, cells=["inv_1", "tiehi"])
+    text = paths["tt"].read_text()
+    assert re.findall(r'(?m)^  cell \("([^"]+)"\)', text) == [cell_name("inv_1"),
+                                                               cell_name("tiehi")]
+    assert "Cells: inv_1, tiehi only (`belt liberty --cell`)" in text
+    full = ds.lib_path("tt").read_text()
+    for c in ("inv_1", "tiehi"):
+        assert cell_group(text, cell_name(c)) == cell_group(full, cell_name(c)), \
+            f"{c}: --cell differs from lib/ (run `make liberty` if lib/ is stale)"
+    assert sorted(p.name for p in tmp_path.iterdir()) == [ds.lib_path("tt").name]
+
+
+def test_cell_option_unknown_name_or_lib_folder_is_an_error(tmp_path, monkeypatch):
+    """An unknown --cell is a clear error before anything is simulated (exit 2, nothing
+    written); a file of a few cells is never written into lib/."""
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "belt", "liberty", "--corner", "tt", "--cell",
+                        "inv_1", "--cell", "no_such_9", "--out-dir", str(out)], cwd=ds.ROOT,
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert re.search(rf"{re.escape(ds.SPEC.name)}: error: --cell no_such_9: no such cell in "
+                     rf"{LIBRARY} \(spec cells: inv_1, ", r.stderr), r.stderr
+    assert "Traceback" not in r.stderr and not out.exists()
+
+    def never(*a, **k):
+        raise AssertionError("characterized although the output folder is lib/")
+    monkeypatch.setattr(ds, "characterize_library", never)
+    with pytest.raises(BeltError, match=r"--cell .* give an --out-dir other than lib/"):
+        ds.write_liberty(["tt"], ds.ROOT / "lib", cells=["inv_1"])
 
 
 def test_every_cell_and_arc_is_there():

@@ -1,7 +1,8 @@
 """Limits from experiments in the same run, not from the constants that drew them: the latch-up
 span measured with Magic drc(full) against the block flow's tap spacing and the README; the
-README's Template numbers against the freshly built GDS and the committed LEF. Drills: a tap
-spacing, README statement, GDS or LEF off the measured value is caught."""
+README's Template numbers against the freshly built GDS and the committed LEF. Drills: a GDS or
+LEF off the README is caught here; LU_SPAN, the nwell edge in rules.py and the README's statements
+moved are patch drills (tests/drills/)."""
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ import sys
 
 import pytest
 
-from belt import LIBRARY, block, limits, signoff
+from belt import LIBRARY, limits, signoff
 from conftest import shared
 
 needs_magic = pytest.mark.skipif(not shutil.which("magic"), reason="magic missing")
@@ -41,22 +42,6 @@ def test_tap_spacing_within_the_measured_latch_up_span(lu, record):
     assert bad == [], bad
 
 
-@needs_magic
-def test_drill_tap_spacing_beyond_the_experiment(lu, monkeypatch, tmp_path, record):
-    record(drills=1)
-    monkeypatch.setattr(block, "LU_SPAN", lu.fail_um)
-    bad = limits.tap_spacing_problems(lu)
-    assert any(b.startswith(f"belt/block.py LU_SPAN = {lu.fail_um}") for b in bad), bad
-    assert any(b.startswith("tapcell -distance") for b in bad), bad
-    monkeypatch.undo()
-    # a README that states another span
-    text, sec = limits.README.read_text(), limits.readme_section()   # this height's statement
-    (tmp_path / "README.md").write_text(text.replace(
-        sec, sec.replace(f"({lu.clean_um:.2f} um)", "(30.36 um)", 1)))
-    bad = limits.tap_spacing_problems(lu, tmp_path / "README.md")
-    assert len(bad) == 1 and bad[0].startswith("README says clean up to"), bad
-
-
 def test_template_numbers_read_back_from_gds_and_lef(gds, record):
     bad, checked = limits.template_problems(gds)
     record(cells=checked, errors=len(bad), check="template read-back (GDS, LEF)", covered=checked)
@@ -64,14 +49,11 @@ def test_template_numbers_read_back_from_gds_and_lef(gds, record):
     assert bad == [], "\n".join(bad)
 
 
-def test_drill_template_readme_gds_lef(gds, tmp_path, record):
+def test_drill_template_gds_lef(gds, tmp_path, record):
+    """Data drills: a damaged copy of the built GDS and of the committed LEF (the README and
+    source faults are patch drills in tests/drills/)."""
     record(drills=1)
     import klayout.db as db
-    # README states another nwell edge: every cell disagrees
-    text = limits.README.read_text()
-    (tmp_path / "README.md").write_text(text.replace("from **y = 2.41** to", "from **y = 2.45** to"))
-    bad, checked = limits.template_problems(gds, readme=tmp_path / "README.md")
-    assert len(bad) == len(checked) >= 24 and all("nwell bottom edge" in b for b in bad), bad[:3]
     # one cell's nwell drawn 0.05 higher in the GDS
     ly = db.Layout()
     ly.read(str(gds))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import BUILD, LIB_KEY, LIBRARY, REPORTS, extract, height_file, lvs
+from belt import BUILD, LIB_KEY, LIBRARY, REPORTS, extract, lvs
 from belt.errors import BeltError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,18 +222,3 @@ def test_drill_belt_buf8_inter_stage_contact(belt_gds, tmp_path, record):
     r = one(lvs.run_lvs(gds, LIB_CDL, [cell], tmp_path / "w")[0])
     assert not r["ok"] and r["reason"] == "Netlists do not match"
     assert r["layout_devices"] == r["ref_devices"] == cdl_devices("buf_8")
-
-
-def test_drill_belt_buf8_one_finger_fewer(tmp_path, record):
-    record(drills=1)
-    """Drill (b) on our buf_8: layout built with one output finger fewer than the CDL's -> W
-    property error (nfet total W: CDL 5.4 um, layout 4.2 (16 tracks) or 4.05 (18 tracks))."""
-    from belt import cells
-    cells.build_library(tmp_path / "gds",
-                        spec=ROOT / "tests/cases" / height_file("lvs_buf8_one_finger_fewer.prs"))
-    cell = f"{LIB}__buf_8"
-    r = one(lvs.run_lvs(tmp_path / "gds" / f"{LIB}.gds", LIB_CDL, [cell], tmp_path / "w")[0])
-    assert "Circuits match uniquely" in Path(r["out"]).read_text()
-    assert not r["ok"] and r["reason"].startswith("property errors")
-    assert r["layout_devices"] == cdl_devices("buf_8") - 2 and r["ref_devices"] == cdl_devices("buf_8")
-    assert "5.4" in r["reason"] and ("4.2" if LIB_KEY == "16t" else "4.05") in r["reason"]

@@ -1,5 +1,6 @@
 """The CDL release: every device against the spec text, regeneration, netgen, ngspice, and the
-independent netlist check (including the lvt -> svt fault it must catch)."""
+independent netlist check: edits of a CDL copy are caught here (data drills); the lvt -> svt and
+hvt -> svt faults of belt/spec.py are patch drills (tests/drills/spec-*-dropped-to-svt.patch)."""
 import os
 import re
 import shutil
@@ -256,7 +257,7 @@ def test_check_netlist_passes_on_library(record):
     assert r.stdout.count("\n") == 1 and f"PASS, {len(spec_cells())} cells" in r.stdout
 
 
-EDITS = [  # cell, old, new, fragment of the mismatch
+EDITS_16T = [  # cell, old, new, fragment of the mismatch
     ("inv_2", "VNB sky130_fd_pr__nfet_01v8 w=1.35", "VNB sky130_fd_pr__nfet_01v8 w=1.3",
      "inv_2: missing nfet gate A sky130_fd_pr__nfet_01v8 w=1.35"),
     ("inv_4", "w=2.7 l=0.15 nf=2", "w=2.7 l=0.15 nf=1", "unexpected nfet gate A"),
@@ -264,13 +265,23 @@ EDITS = [  # cell, old, new, fragment of the mismatch
     ("inv_1", "XM0 Y A VGND VNB", "XM0 Y A VGND VGND", "bulk VGND, expected VNB"),
     ("inv_1", "XM1 Y A VPWR VPB", "XM1 Y A VGND VPB", "p-network VPWR-Y does not conduct"),
     ("buf_2", "XM2 X n1 VGND", "XM2 X A VGND", "missing nfet gate n1"),
-    ("buf_4", "sky130_belt_sc_16t__buf_4 A X", "sky130_belt_sc_16t__buf_4 X A", "ports X A"),
-    ("clkinv_8", ".subckt sky130_belt_sc_16t__clkinv_8", ".subckt sky130_belt_sc_16t__clkinv8",
-     "no .subckt sky130_belt_sc_16t__clkinv_8"),
+    ("buf_4", f"{PREFIX}buf_4 A X", f"{PREFIX}buf_4 X A", "ports X A"),
+    ("clkinv_8", f".subckt {PREFIX}clkinv_8", f".subckt {PREFIX}clkinv8",
+     f"no .subckt {PREFIX}clkinv_8"),
 ]
+# 18 tracks: the same edits of the cells it has (inv_1, inv_4, buf_2, buf_4), and each kind of
+# edit made above on a 16-track-only cell (a W, an L, a renamed subcircuit) on inv_20 / clkinv_20
+EDITS_18T = [e for e in EDITS_16T if e[0] in ("inv_1", "inv_4", "buf_2", "buf_4")] + [
+    ("inv_20", "VNB sky130_fd_pr__nfet_01v8 w=13.5", "VNB sky130_fd_pr__nfet_01v8 w=13.4",
+     "inv_20: missing nfet gate A sky130_fd_pr__nfet_01v8 w=13.5"),
+    ("clkinv_20", "w=13.5 l=0.15", "w=13.5 l=0.18",
+     "unexpected nfet gate A sky130_fd_pr__nfet_01v8 w=13.5 l=0.18"),
+    ("clkinv_20", f".subckt {PREFIX}clkinv_20", f".subckt {PREFIX}clkinv20",
+     f"no .subckt {PREFIX}clkinv_20"),
+]
+EDITS = EDITS_18T if LIB_KEY == "18t" else EDITS_16T
 
 
-@pytest.mark.only16t    # edits of 16-track cells (the checker is the same code for both heights)
 @pytest.mark.parametrize("cell,old,new,fragment", EDITS, ids=[f"{e[0]}-{i}" for i, e in enumerate(EDITS)])
 def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment, record):
     record(drills=1)
@@ -303,68 +314,6 @@ def test_check_netlist_gate_order_and_note(tmp_path):
     cdl.write_text(text.replace("* note: a: pfet_01v8_lvt L 0.15 um raised to 0.35 um\n", "", 1))
     _, mism = netcheck.check(ref, cdl, CONF)
     assert len(mism) == 1 and "without a `* note:`" in mism[0]
-
-
-@pytest.mark.only16t
-def test_check_netlist_catches_lvt_dropped_to_svt(tmp_path, record):
-    record(drills=1)
-    """Item 7: a copy of the package whose FLAVORS maps lvt to svt models netlists an lvt spec;
-    the independent check fails on that CDL and passes on the undamaged package's CDL."""
-    pkg = tmp_path / "pkg"
-    shutil.copytree(ROOT / "belt", pkg / "belt", ignore=shutil.ignore_patterns("__pycache__"))
-    src = (pkg / "belt" / "spec.py").read_text()
-    damaged = src
-    for t in "np":
-        old = f'("{t}", "lvt"): "sky130_fd_pr__{t}fet_01v8_lvt"'
-        assert src.count(old) == 1
-        damaged = damaged.replace(old, f'("{t}", "lvt"): "sky130_fd_pr__{t}fet_01v8"')
-    (pkg / "belt" / "spec.py").write_text(damaged)
-    lvt = CASES / "lvt.prs"
-    env = dict(os.environ, PYTHONPATH=str(pkg))
-    r = belt("netlist", str(lvt), "-c", str(CONF), "-o", str(tmp_path / "bad.cdl"), cwd=pkg,
-             env=env)
-    assert r.returncode == 0, r.stderr
-    good = tmp_path / "good.cdl"
-    assert belt("netlist", str(lvt), "-o", str(good)).returncode == 0
-    assert "01v8_lvt" not in (tmp_path / "bad.cdl").read_text() and "01v8_lvt" in good.read_text()
-
-    n, mism = netcheck.check(lvt, tmp_path / "bad.cdl", CONF)
-    assert n == 4 and {m.split(":")[0] for m in mism} == {"inv_lvt", "buf_lvt", "nand_lvt",
-                                                           "lvtl_4"}
-    assert any("missing nfet gate A sky130_fd_pr__nfet_01v8_lvt" in m for m in mism)
-    assert any("missing pfet gate n1 sky130_fd_pr__pfet_01v8_lvt" in m for m in mism)
-    r = belt("check-netlist", str(lvt), str(tmp_path / "bad.cdl"))
-    assert r.returncode == 2 and "FAIL" in r.stderr
-    assert netcheck.check(lvt, good, CONF) == (4, [])
-    r = belt("check-netlist", str(lvt), str(good))
-    assert r.returncode == 0 and "PASS, 4 cells" in r.stdout
-
-
-@pytest.mark.only16t
-def test_check_netlist_catches_hvt_dropped_to_svt(tmp_path, record):
-    """Issue 13 drill: a copy of the package whose FLAVORS maps hvt to the svt pfet netlists the
-    library spec; the independent check fails on exactly the hvt cells, naming the hvt model."""
-    record(drills=1)
-    pkg = tmp_path / "pkg"
-    shutil.copytree(ROOT / "belt", pkg / "belt", ignore=shutil.ignore_patterns("__pycache__"))
-    src = (pkg / "belt" / "spec.py").read_text()
-    old = '("p", "hvt"): "sky130_fd_pr__pfet_01v8_hvt"'
-    assert src.count(old) == 1
-    (pkg / "belt" / "spec.py").write_text(src.replace(old, '("p", "hvt"): "sky130_fd_pr__pfet_01v8"'))
-    bad = tmp_path / "bad.cdl"
-    r = belt("netlist", str(SPEC), "-c", str(CONF), "-o", str(bad), cwd=pkg,
-             env=dict(os.environ, PYTHONPATH=str(pkg)))
-    assert r.returncode == 0, r.stderr
-    assert "01v8_hvt" not in bad.read_text() and "01v8_hvt" in LIB.read_text()
-    hvt = {s for s in spec_cells() if "_hvt_" in s}
-    assert len(hvt) == 16
-    n, mism = netcheck.check(SPEC, bad, CONF)
-    assert n == len(spec_cells()) and {m.split(":")[0] for m in mism} == hvt
-    for c in hvt:   # each names the hvt device it lost and the svt one it got instead
-        assert any(m.startswith(f"{c}: missing pfet gate") and "pfet_01v8_hvt" in m for m in mism)
-        assert any(m.startswith(f"{c}: unexpected pfet gate") and "__pfet_01v8 " in m for m in mism)
-    r = belt("check-netlist", str(SPEC), str(bad))
-    assert r.returncode == 2 and "FAIL" in r.stderr
 
 
 # ---- stacks, state holding and pass transistors (tests/cases/stacks.prs, pass.prs) ------------

@@ -4,7 +4,8 @@ the library at once: a net with about 1 pF of pin load and a net with fan-out 64
 (report_check_types -violators, parsed) after buffers were inserted; a 1 pF output-port load is
 repaired when the library rates a buffer for it. What OpenROAD leaves is exactly what the
 committed reports/repair.csv says (`make repair`), and the `repair-*` target rows list it as not
-met. Drill: the same run without repair_design is read as a failure."""
+met. Drill (tests/drills/repair-design-dropped.patch): repair.tcl without repair_design fails
+test_repair_design_clears_1pF_and_fanout_64 against the committed CSV."""
 import csv
 import re
 import shutil
@@ -22,9 +23,9 @@ BIG, N_BIG = ("inv_16", 28) if LIB_KEY == "16t" else ("inv_20", 17)   # the n_ca
 pytestmark = pytest.mark.skipif(not shutil.which("openroad"), reason="openroad missing")
 
 
-def repair(top, tmp, do_repair=True):
+def repair(top, tmp):
     """belt.block.repair_case, the log kept in tmp."""
-    return block.repair_case(top, tmp, do_repair)
+    return block.repair_case(top, tmp)
 
 
 clean = block.repair_clean
@@ -97,15 +98,13 @@ def left_behind(r, case):
     case (rerun with `make repair`); clean when the CSV says 0."""
     rows = committed_rows()
     for k in block.REPAIR_CHECKS.values():
-        row = rows[(case, k)]
-        assert r["after"][k] == row["pins_after"].split(), (case, k, r["after"][k], row)
+        row, got = rows[(case, k)], r["after"][k]
+        csv_rel = (REPORTS / "repair.csv").relative_to(ROOT)
+        assert got == row["pins_after"].split(), (
+            f"{case} {k}: {len(got)} violator(s) left after repair_design "
+            f"({' '.join(got[:8])}{' ...' if len(got) > 8 else ''}), but the committed {csv_rel} "
+            f"says {row['violators_after']} ({row['pins_after'] or 'none'}); rerun `make repair`")
         assert len(r["before"][k]) == int(row["violators_before"]), (case, k)
     if all(int(rows[(case, k)]["violators_after"]) == 0 for k in block.REPAIR_CHECKS.values()):
         assert clean(r), r["after"]
 
-
-def test_drill_unrepaired_run_is_caught(tmp_path, record):
-    record(drills=1)
-    r = repair("belt_repair", tmp_path, do_repair=False)
-    assert r["done"] and not clean(r)
-    assert r["after"]["cap"] and r["after"]["fanout"] and r["inserted"] == 0

@@ -27,11 +27,14 @@ def belt(*args, cwd=ROOT):
 
 
 def copy_tree(dst):
-    """The committed files the targets read: reports/*.csv and the library CDL."""
-    (dst / "reports").mkdir(parents=True)
+    """The committed files the targets read: reports/*.csv and reports/18t/*.csv (the rows of
+    both libraries) and the library CDL."""
+    (dst / "reports" / "18t").mkdir(parents=True)
     (dst / "lib").mkdir()
     for p in (ROOT / "reports").glob("*.csv"):
         shutil.copy(p, dst / "reports" / p.name)
+    for p in (ROOT / "reports" / "18t").glob("*.csv"):
+        shutil.copy(p, dst / "reports" / "18t" / p.name)
     shutil.copy(ROOT / "lib" / f"{LIBRARY}.cdl", dst / "lib")
     return dst
 
@@ -123,30 +126,37 @@ def test_unmet_command_prints_the_list():
     assert ci.index("make test") < ci.index("make -s unmet") and "exit $rc" in ci
 
 
-def test_drill_damaged_csv_value_flips_a_row(tmp_path):
-    """d500-hd is met; inv_16's 0.5 pF delay at tt raised above 0.9 x hd in a copy is caught,
-    with the cell, the corner, the value and the target."""
+@pytest.mark.parametrize("row_id,csv_file,cell,col,ref,target", [
+    ("d500-hd", "reports/postlayout_tt.csv", "inv_16", "d500_ps", "kit_d500_ps", "0.90"),
+    ("d1000-hd-buf16", "reports/18t/postlayout_tt.csv", "buf_20", "d1000_ps", "kit_buf_16_d1000_ps",
+     "0.90"),
+], ids=["16t", "18t"])
+def test_drill_damaged_csv_value_flips_a_row(tmp_path, row_id, csv_file, cell, col, ref, target):
+    """A met row of each library (16 tracks: d500-hd, 18 tracks: d1000-hd-buf16): one cell's
+    value at tt raised above the target in a copy of the committed CSV is caught, with the cell,
+    the corner, the value and the target; every other row keeps its status. (targets.toml reads
+    both libraries' reports in one run, whatever BELT_LIB says.)"""
     root = copy_tree(tmp_path)
     rows = targets.load()
     before = {r.id: r for r in targets.evaluate(rows, root)}
-    assert before["d500-hd"].status == "met"
-    path = root / "reports" / "postlayout_tt.csv"
+    assert before[row_id].status == "met"
+    path = root / csv_file
     with open(path) as f:
         table = list(csv.DictReader(f))
-    row = next(r for r in table if r["cell"] == "inv_16")
-    row["d500_ps"] = f"{float(row['kit_d500_ps']) * 0.95:.4g}"
+    row = next(r for r in table if r["cell"] == cell and r["corner"] == "tt")
+    row[col] = f"{float(row[ref]) * 0.95:.4g}"
     with open(path, "w") as f:
         w = csv.DictWriter(f, fieldnames=list(table[0]), lineterminator="\n")
         w.writeheader()
         w.writerows(table)
     after = {r.id: r for r in targets.evaluate(rows, root)}
-    assert after["d500-hd"].status == "not met"
-    (m,) = after["d500-hd"].misses
-    assert m.startswith("inv_16 tt: d500_ps = ") and "target <= 0.90 x kit_d500_ps" in m
+    assert after[row_id].status == "not met"
+    (m,) = after[row_id].misses
+    assert m.startswith(f"{cell} tt: {col} = ") and f"target <= {target} x {ref}" in m, m
     assert "(measured 0.950 x)" in m
     # the other rows are untouched
-    assert {k: v.status for k, v in after.items() if k != "d500-hd"} == \
-        {k: v.status for k, v in before.items() if k != "d500-hd"}
+    assert {k: v.status for k, v in after.items() if k != row_id} == \
+        {k: v.status for k, v in before.items() if k != row_id}
 
 
 def test_empty_value_and_missing_source_are_not_met(tmp_path):

@@ -1,7 +1,7 @@
 # Antenna case for tests/test_antenna.py (OpenROAD). Environment:
 #   BELT_TLEF  tech LEF (sky130hd: holds the antenna ratios), BELT_LEF  our cell LEF,
 #   BELT_WIRE  um from the left edge (input pin `a`) to the inv_1 (the wire into its A pin),
-#   BELT_REPAIR  if set: repair_antennas with this diode master after global routing.
+#   BELT_ANTENNA_DIODE  if set: repair_antennas with this diode master after global routing.
 #   BELT_SITE, BELT_ROW  the library's site and row height (16 or 18 tracks);
 #   BELT_TOPV  antenna_top.v (16 tracks) or antenna_top_18t.v.
 # Signal routing on met1 and met2 only; the row is one site high, so the route from `a` to
@@ -24,8 +24,8 @@ set_io_pin_constraint -pin_names y -region right:*
 place_pins -hor_layers met1 -ver_layers met2
 set_routing_layers -signal met1-met2
 global_route
-if {[info exists ::env(BELT_REPAIR)]} {
-  repair_antennas $::env(BELT_REPAIR) -iterations 5
+if {[info exists ::env(BELT_ANTENNA_DIODE)]} {
+  repair_antennas $::env(BELT_ANTENNA_DIODE) -iterations 5
   check_placement
 }
 detailed_route -droute_end_iter 16

@@ -1,9 +1,9 @@
 # repair_design on a case of tests/cases/repair (BELT_TOP) at every corner Liberty at once (run by
-# tests/test_repair.py, which sets the env): place, estimate wire RC, report slew/cap/fan-out
-# violators, repair_design, legalize, report again. Result lines start with BELT_.
+# belt/block.py repair_case, which sets the env, for `belt repair` and tests/test_repair.py): place,
+# estimate wire RC, report slew/cap/fan-out violators, repair_design, legalize, report again.
+# Result lines start with BELT_.
 # Inputs: BELT_TOP BELT_TLEF BELT_LEF BELT_LIBS BELT_VERILOG BELT_SDC BELT_TRACKS BELT_RC
 #         BELT_SITE BELT_ROW (the library's site and row height: the core is 13 rows, 2 rows in)
-#         BELT_REPAIR (0: skip repair_design, for the drill)
 set_thread_count 1
 read_lef $::env(BELT_TLEF)
 read_lef $::env(BELT_LEF)
@@ -33,9 +33,7 @@ proc check {tag} {   ;# every violator (none printed when clean), then the worst
 }
 check BEFORE
 puts "BELT_INSTS_BEFORE [llength [get_cells *]]"
-if {$::env(BELT_REPAIR)} {
-  repair_design -slew_margin 10 -cap_margin 10   ;# aim 10 % inside the limits: legalizing moves cells
-}
+repair_design -slew_margin 10 -cap_margin 10   ;# aim 10 % inside the limits: legalizing moves cells
 detailed_placement
 check_placement
 estimate_parasitics -placement

@@ -39,6 +39,7 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 | `docs/release.md` | the manifest of the last release (written by `make release`) |
 | `build/` | everything built (GDS in `build/gds/`, extraction, decks, routed block); git-ignored |
 | `tests/cases/` | inputs we wrote; `tests/fixtures/` files from elsewhere (the prs2net reference page, see its README) |
+| `tests/drills/` | the planted faults: deliberate test bugs as patch files and the fixed list `drills.toml` (see *Planted faults*); `tests/drill_runner.py` applies one to a scratch copy |
 
 | module | step |
 |---|---|
@@ -51,15 +52,16 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 | `orfs` | ORFS run of the same block on `platform/belt16` and its verdict |
 | `cts` | CTS trials: one register-heavy RTL on our library and on the kit's, OpenROAD CTS, route, RCX, STA; clock figures side by side |
 | `resim`, `targets`, `release` | Liberty arcs re-simulated; targets evaluated (`belt unmet`); release |
-| `remeasure`, `limits`, `kitrules`, `mutate` | checks that do not trust the writer: Liberty re-measured by an own bench, limits from experiments, rule table vs the kit, source mutations |
+| `remeasure`, `limits`, `kitrules` | checks that do not trust the writer: Liberty re-measured by an own bench, limits from experiments, rule table vs the kit |
 
 Flow steps are Makefile targets in order: `setup config netlist check-netlist verilog gds drc lvs
 lef pictures char postlayout liberty resim kit-compare datasheets block repair` (`make lib` runs all
 of them for the 16-track library, then `netlist check-netlist verilog gds drc lvs lef pictures
 postlayout liberty resim datasheets block repair` with `BELT_LIB=18t`); `make orfs`
 runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` times the ngspice sessions. `make unmet` lists the
-targets not met and `make release` tags a release (see *Targets* below). `make remeasure` and
-`make mutate` run the independent checks below on their own.
+targets not met and `make release` tags a release (see *Targets* below). `make remeasure` runs the
+Liberty re-measurement on its own; the planted faults run in `make test`
+(`tests/test_drills.py`), one at a time with `tests/drill_runner.py` (see *Planted faults*).
 
 **Rebuilds leave the tree clean.** Every committed report is a function of the sources: run
 times, core and thread counts go to `build/timing/<step>.md` (DRC, LVS, block), never into
@@ -365,8 +367,9 @@ inserts buffers). With the 18-track library the 1 pF port and the 1.06 pF net en
 and up are rated 1.3-2.08 pF), but OpenROAD leaves the fan-out-64 net with three buffers at fan-out
 17-18 (its split counts the 16 loads, not the buffer it chains on; further `repair_design`
 passes find them and insert nothing). So each library meets two of the three cases: rows
-`repair-16t` and `repair-18t` stay in the unmet list. Drill: the run without `repair_design` is
-read as a failure.
+`repair-16t` and `repair-18t` stay in the unmet list. Planted fault `repair-design-dropped`
+(`tests/drills/`): `repair.tcl` without its `repair_design` line; the test comparing the run with
+the committed `reports/repair.csv` fails, naming the case, the check and the violators left.
 
 ## ORFS platform
 
@@ -420,7 +423,8 @@ Trials (`belt.cts.TRIALS`): `ff289` (WIDTH 16, DEPTH 16) and `ff1617` (32 x 48);
 tt (`tt_025C_1v80`, both sides) and ss (`ss_100C_1v60`: ours from `lib/`, the kit's from
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`). Our routed trials are signed off like the
 block (merged GDS, Magic drc(full), KLayout deck, netgen LVS against the netlist after CTS).
-A probe run per setting gives CTS our clkinv cells too (`build/cts/probe_clkinv_<setting>`):
+A probe run per setting gives CTS our clkinv cells too (`build/cts/probe_clkinv_<setting>`; the
+side `probe` of `belt cts --side`, an experiment for the report, not a check):
 OpenROAD takes every list cell as a buffer (with `cluster` it inverts the clock of 256 of 289
 flip-flops), so the trials use clkbufs only.
 Rerun the sweep: `make cts` (all trials, settings and sides; `--jobs N` runs N at a time,
@@ -535,7 +539,8 @@ the template read-back, the routed 18-track block, repair_design, the sign-off g
 about cells the 18-track library does not have (flip-flops, clock gates, NAND/NOR, hvt and lvt
 variants) and about the spec language on `tests/cases` inputs are marked `only16t` and
 deselected there (listed as deselected, not skipped); the drills they hold run in the 16-track
-pass.
+pass. The planted faults (`tests/drills/drills.toml`) name their libraries: each runs on every
+library that has the cells it touches.
 
 ## Low-leakage (hvt) variants
 
@@ -575,14 +580,14 @@ kit hs cell (standard Vt both, section "Ours beside the kit's high-speed cells")
 buf_hvt_16 0.94 x hd [0.91 x], clkbuf_hvt_16 1.08 x [1.08 x]. Targets (rows of `make unmet`):
 `leak-hvt-hd` (worst state <= 1.00 x hd, tt and ss), `fo4-hvt-hd` (<= 0.90 x hd, tt and ss),
 `energy-hvt-hd` (<= 1.00 x, tt).
-**Drills**: `tests/test_netlist.py::test_check_netlist_catches_hvt_dropped_to_svt` (a package
-whose FLAVORS maps hvt to the svt pfet netlists the spec: `check-netlist` fails on exactly the
-16 variants) and `tests/test_lvs.py::test_drill_hvt_cell_without_hvtp` (inv_hvt_4 with its hvtp
-deleted: Magic extracts pfet_01v8, LVS fails).
+**Drills**: the planted fault `spec-hvt-dropped-to-svt` (`tests/drills/`: `belt/spec.py`'s
+flavor table maps hvt to the svt pfet; the CDL regenerated from it fails `belt check-netlist` on
+the hvt variants) and `tests/test_lvs.py::test_drill_hvt_cell_without_hvtp` (inv_hvt_4 with its
+hvtp deleted: Magic extracts pfet_01v8, LVS fails).
 
 ## Liberty and datasheets
 
-`make liberty` (`belt liberty [--corner C ...] [--no-cache] [--bench] [--step-check C] [--cpus 0,1]`)
+`make liberty` (`belt liberty [--corner C ...] [--cell SHORT ...] [--out-dir D] [--no-cache] [--bench] [--step-check C] [--cpus 0,1]`)
 rebuilds the GDS from the spec, C-extracts every cell (Magic, cthresh 0, no R; card order
 canonicalised) and writes one `lib/sky130_belt_sc_16t__<corner>.lib` for **every PVT corner the
 kit ships for sky130_fd_sc_hd**, named like the kit's: `tt_025C_1v80`, `tt_100C_1v80`;
@@ -649,7 +654,12 @@ are aliases of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
   at -40 C about 1 fJ per decade of window until its DC point after ~10 us (nor2_4 A falling
   at ff_n40C_1v95: -3.9 fJ when the edge is over, -2.1 fJ at the 1.5 ns window, +0.5 fJ at
   DC), so a stack's internal energy is a convention within that range. A family
-  never shares a session with another, so adding cells does not move existing numbers.
+  never shares a session with another, so adding a family does not move another family's
+  numbers; adding a cell to a family can (the session's windows and time steps come from all
+  its arcs). `--cell SHORT` (repeatable, with an `--out-dir` other than `lib/`) writes files
+  holding only the named cells, with the numbers of a whole-library run: it simulates every
+  cell of their families and those families' max_capacitance probes at every shipped corner
+  (inv_1 alone at tt: 25-40 s; the planted Liberty faults use it).
   Results are cached under `build/liberty/` keyed on the deck text (the extracted netlists), so
   an unchanged layout reruns in seconds. `belt liberty --bench` times an uncached run of every
   corner and says where the time goes (per family, slowest sessions); `belt liberty
@@ -762,22 +772,24 @@ sweeps moved transitions by up to 5 %.
 
 ## Independent checks (checks that do not trust the writer)
 
-A regeneration test says the files match the code; these say the code is right. Each has a drill
-(a damaged copy it must catch) and each class has a source mutation (below).
+A regeneration test says the files match the code; these say the code is right. Each is the
+check of one or more planted faults (see *Planted faults*): a damaged view in a test function or
+a patch of the source applied to a scratch copy.
 
 | check | what it measures | tolerance / criterion | test |
 |---|---|---|---|
-| Liberty re-measurement (`belt remeasure`, `belt/remeasure.py`) | every `lib/*.lib`, every cell, with its own Liberty reader, own Magic C-extraction (cthresh 0, no R) of a fresh `belt layout`, own ngspice deck; no code shared with `belt.liberty`/`belt.characterize`/`belt.views`. Corner from each file's header: library name suffix `<section>_<temp>C_<v>v<vv>` (model section of `sky130.lib.spice`), cross-checked with `nom_voltage`/`nom_temperature`; axes and thresholds from each table and the file. Per arc: **delay** (50 %) and **transition** (file thresholds, 20-80 %) at (2nd slew, **highest load**) and (middle slew, lowest load); **internal energy** of both edges at (middle slew, lowest load) = energy from VPWR (VPB on the same source) over the window minus the settled supply current at its end over the window, minus C V^2 when the output rises (the file's definition); **pin capacitance** rise, fall and mean = input charge of a full edge / VDD; **leakage** of every `when` state (power from VPWR and the inputs held high at the DC operating point) and `cell_leakage_power` = their mean; inputs without a timing arc (the antenna diode) get their pin capacitance from a ramp of their own. One ngspice session per corner file (models loaded once), all edges at the same two instants; cells with no value in the file (tap, fill, decap, ties) are listed as such. Flip-flops and clock gates (`belt/remeasure_seq.py`, own benches): clock-to-output delay and transition at the highest load, internal energy of the clock edge, clock and data pin capacitance, leakage of every `when` state (the state set through the clock and held 1 ms, gear), and setup/hold: each checked table point (the middle and one corner of every table) as two transients from the DC point, tau = table + margin must pass and table - margin fail | delay and transition 10 % (floor 2 ps); pin capacitance 5 % (floor 0.1 fF); energy 10 % (floor 0.3 fJ), accepted within the interval between the energy over the edge (output settled and input ramp over) and over the full window, because a series stack's inner node relaxes for microseconds at -40 C (`TOLERANCES['energy']`); leakage 10 % (floor 0.01 nW; flip-flops and clock gates 0.05 nW: gmin currents of 50-70 junctions); setup/hold margin max(5 % of the value, 10 ps) against a search resolution of 4 ps (the two benches agree within 2 ps). Why: the two benches agree far closer (worst measured: delay 0.4 %, transition 5.7 % = 0.8 ps, pin cap 0.3 %, energy 1.4 %, leakage 0.01 %, printed by `belt remeasure`), so an error above the limit is the writer's; 10 % is the accuracy the tables claim; the floors are below which values are step or gmin noise (reasons printed with the list of points) | `tests/test_remeasure.py`: all within limits; copies of the tt file with one `rise_capacitance`, one `rise_power` table, one leakage value x1.3 are each caught (drill); a header contradicting its name or an unknown section is a `file:line` error |
-| Verilog power pins (`tests/test_powerpins.py`) | every module of `lib/*.v` with `-DUSE_POWER_PINS` in Icarus: VPWR, VGND, VPB, VNB each at 0, 1, x (81 states) x every input at 0, 1, x (flip-flops and clock gates: old value x data/enable at 0, 1, x x clock edge 0->1, 0->x, x->1) | outputs = the spec's function (read from the spec text) when VPWR = 1 and VGND = 0 (x when a needed input is x; ties 1/0), x in every other VPWR/VGND state; VPB/VNB never change an output (body pins: thresholds, not logic, as in the kit's models); flip-flops and clock gates: from an old value 0/1/x, data/enable at 0/1/x, a clean (0->1) edge gives the data, an uncertain one (0->x, x->1) the old value if the data equals it, else x (x unless VPWR = 1 and VGND = 0); cells without outputs must elaborate | drills: a model that ignores VGND is caught, only in the VPWR = 1, VGND != 0 states; X-optimistic flip-flop and clock-gate models (`q <= D` on any posedge, a latch that holds at CLK = x) are caught, only on uncertain edges with the data unlike the old value |
-| Latch-up span (`belt/limits.py`) | rows tap, inv_1 ... fill_1, tap with n sites between the taps, Magic drc(full) in the same run: n doubled from 8 until it fails, then every n in between (5 Magic runs, ~9 s) | `belt/block.py` LU_SPAN, the in-row gap of `tapcell -distance` (2 x distance - tap width), `belt/verify.py` TAP_SPAN <= the last clean span; `pnr.tcl` takes the distance from BELT_TAP_DIST; the README's Latch-up sentence states the measured spans (today: clean 63 sites = 28.98 um, fails at 64 = 29.44 um, LU.2 and LU.3) | `tests/test_limits.py`; drills: LU_SPAN or the README sentence moved |
-| Template read-back (`belt/limits.py`) | the Template table above (row height, site, rail width and centre, nwell bottom edge, nsdm/psdm boundary and extents, li1 pin width and x grid), parsed from this README, against a freshly built GDS (every cell: prBoundary, met1 rails, full-width nwell/implant edges, li1 pin shapes) and the committed LEF (SITE, SIZE, VPWR/VGND met1, li1 pin RECTs) | exact on the 5 nm grid (0.5 nm) | drills: README nwell edge changed (24 cells flagged), one cell's nwell moved in the GDS, one LEF pin moved |
-| Rule table vs kit (`belt/kitrules.py`) | every entry of `belt/rules.py` R mapped to its kit rule in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (DRC statement value, units from the file's scalefactors) and/or `klayout/drc/sky130A_mr.drc` (value in the rule message); 60 comparisons for the 44 entries with a kit counterpart (49 in all) | equal; a mismatch names the entry, both values, the kit file:line and rule; the 5 entries without a kit counterpart (nsd.1, licon.9.psdm, licon.15, ct.4, lvtn.4b) are listed with the reason in `NO_KIT`; an entry in neither list is an error | drill: a wrong entry in a scratch copy of rules.py |
-| Coverage accounting (`tests/conftest.py`, `belt/signoff.py`) | the re-measurement, power-pin, template, DRC (Magic and KLayout), LVS and Liberty-regeneration checks record which cells (and, for the Liberty ones, corners) they covered; the sign-off table "Coverage" compares with the library's full set: every MACRO of the LEF and subckt of the CDL, every Liberty file in `lib/` | less than the full set, or a check that recorded nothing, fails the sign-off | drill: a corner or a cell removed from a re-measurement result |
-| Source mutations (`belt mutate`, `belt/mutate.py`) | one bad commit per class, applied to a scratch copy under `build/mutate/<name>/` with the views regenerated there: Verilog model ignoring VGND, a cell left out of the power-pin check, LU_SPAN 35 um, nwell edge moved in `rules.py`, `poly.2` 0.20 (cheap: in `make test`); pin capacitance, internal energy and leakage x1.3 in the Liberty writer (tt re-characterized, ~3 min each) and a corner dropped from the re-measurement loop (`make mutate`) | each must make its check fail for the stated reason | `tests/test_mutate.py` (cheap ones) |
+| Liberty re-measurement (`belt remeasure`, `belt/remeasure.py`) | every `lib/*.lib`, every cell, with its own Liberty reader, own Magic C-extraction (cthresh 0, no R) of a fresh `belt layout`, own ngspice deck; no code shared with `belt.liberty`/`belt.characterize`/`belt.views`. Corner from each file's header: library name suffix `<section>_<temp>C_<v>v<vv>` (model section of `sky130.lib.spice`), cross-checked with `nom_voltage`/`nom_temperature`; axes and thresholds from each table and the file. Per arc: **delay** (50 %) and **transition** (file thresholds, 20-80 %) at (2nd slew, **highest load**) and (middle slew, lowest load); **internal energy** of both edges at (middle slew, lowest load) = energy from VPWR (VPB on the same source) over the window minus the settled supply current at its end over the window, minus C V^2 when the output rises (the file's definition); **pin capacitance** rise, fall and mean = input charge of a full edge / VDD; **leakage** of every `when` state (power from VPWR and the inputs held high at the DC operating point) and `cell_leakage_power` = their mean; inputs without a timing arc (the antenna diode) get their pin capacitance from a ramp of their own. One ngspice session per corner file (models loaded once), all edges at the same two instants; cells with no value in the file (tap, fill, decap, ties) are listed as such. Flip-flops and clock gates (`belt/remeasure_seq.py`, own benches): clock-to-output delay and transition at the highest load, internal energy of the clock edge, clock and data pin capacitance, leakage of every `when` state (the state set through the clock and held 1 ms, gear), and setup/hold: each checked table point (the middle and one corner of every table) as two transients from the DC point, tau = table + margin must pass and table - margin fail | delay and transition 10 % (floor 2 ps); pin capacitance 5 % (floor 0.1 fF); energy 10 % (floor 0.3 fJ), accepted within the interval between the energy over the edge (output settled and input ramp over) and over the full window, because a series stack's inner node relaxes for microseconds at -40 C (`TOLERANCES['energy']`); leakage 10 % (floor 0.01 nW; flip-flops and clock gates 0.05 nW: gmin currents of 50-70 junctions); setup/hold margin max(5 % of the value, 10 ps) against a search resolution of 4 ps (the two benches agree within 2 ps). Why: the two benches agree far closer (worst measured: delay 0.4 %, transition 5.7 % = 0.8 ps, pin cap 0.3 %, energy 1.4 %, leakage 0.01 %, printed by `belt remeasure`), so an error above the limit is the writer's; 10 % is the accuracy the tables claim; the floors are below which values are step or gmin noise (reasons printed with the list of points) | `tests/test_remeasure.py`: all within limits; data drill: copies of the tt file with one `rise_capacitance`, one `rise_power` table, one leakage value x1.3 are each caught; planted faults: the Liberty writer's rise pin capacitance, internal energy and leakage x1.3 (`liberty-pin-cap`, `liberty-energy`, `liberty-leakage`: inv_1 re-characterized at tt with `belt liberty --cell`, then `belt remeasure --lib` on that file); a header contradicting its name or an unknown section is a `file:line` error |
+| Verilog power pins (`tests/test_powerpins.py`) | every module of `lib/*.v` with `-DUSE_POWER_PINS` in Icarus: VPWR, VGND, VPB, VNB each at 0, 1, x (81 states) x every input at 0, 1, x (flip-flops and clock gates: old value x data/enable at 0, 1, x x clock edge 0->1, 0->x, x->1) | outputs = the spec's function (read from the spec text) when VPWR = 1 and VGND = 0 (x when a needed input is x; ties 1/0), x in every other VPWR/VGND state; VPB/VNB never change an output (body pins: thresholds, not logic, as in the kit's models); flip-flops and clock gates: from an old value 0/1/x, data/enable at 0/1/x, a clean (0->1) edge gives the data, an uncertain one (0->x, x->1) the old value if the data equals it, else x (x unless VPWR = 1 and VGND = 0); cells without outputs must elaborate | planted fault `verilog-ignores-vgnd` (the Verilog writer's power guard without VGND, views regenerated) and data drill (the same damage in a copy of `lib/*.v`): caught only in the VPWR = 1, VGND != 0 states; X-optimistic flip-flop and clock-gate models (`q <= D` on any posedge, a latch that holds at CLK = x) are caught, only on uncertain edges with the data unlike the old value |
+| Latch-up span (`belt/limits.py`) | rows tap, inv_1 ... fill_1, tap with n sites between the taps, Magic drc(full) in the same run: n doubled from 8 until it fails, then every n in between (5 Magic runs, ~9 s) | `belt/block.py` LU_SPAN, the in-row gap of `tapcell -distance` (2 x distance - tap width), `belt/verify.py` TAP_SPAN <= the last clean span; `pnr.tcl` takes the distance from BELT_TAP_DIST; the README's Latch-up sentence states the measured spans (today: clean 63 sites = 28.98 um, fails at 64 = 29.44 um, LU.2 and LU.3) | `tests/test_limits.py`; planted faults: LU_SPAN at the failing span (`tap-spacing-moved`), the README sentence moved (`readme-latch-up-span-16t`, `-18t`) |
+| Template read-back (`belt/limits.py`) | the Template table above (row height, site, rail width and centre, nwell bottom edge, nsdm/psdm boundary and extents, li1 pin width and x grid), parsed from this README, against a freshly built GDS (every cell: prBoundary, met1 rails, full-width nwell/implant edges, li1 pin shapes) and the committed LEF (SITE, SIZE, VPWR/VGND met1, li1 pin RECTs) | exact on the 5 nm grid (0.5 nm) | planted faults: the README nwell edge changed (`readme-nwell-edge-16t`, `-18t`: every cell flagged), `NWELL_Y` moved in `rules.py` (`template-nwell-moved`); data drill: one cell's nwell moved in the GDS, one LEF pin moved |
+| Rule table vs kit (`belt/kitrules.py`) | every entry of `belt/rules.py` R mapped to its kit rule in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (DRC statement value, units from the file's scalefactors) and/or `klayout/drc/sky130A_mr.drc` (value in the rule message); 60 comparisons for the 44 entries with a kit counterpart (49 in all) | equal; a mismatch names the entry, both values, the kit file:line and rule; the 5 entries without a kit counterpart (nsd.1, licon.9.psdm, licon.15, ct.4, lvtn.4b) are listed with the reason in `NO_KIT`; an entry in neither list is an error | planted faults: `poly.2`, `li.6`, `LU.2`, `difftap.2` wrong in `rules.py` and an entry with no kit rule (`rule-*`) |
+| Coverage accounting (`tests/conftest.py`, `belt/signoff.py`) | the re-measurement, power-pin, template, DRC (Magic and KLayout), LVS and Liberty-regeneration checks record which cells (and, for the Liberty ones, corners) they covered; the sign-off table "Coverage" compares with the library's full set: every MACRO of the LEF and subckt of the CDL, every Liberty file in `lib/` | less than the full set, or a check that recorded nothing, fails the sign-off | data drill: a corner or a cell removed from a re-measurement result; planted faults: a cell left out of the power-pin check (`coverage-cell-dropped`), the re-measurement's loop over corner files cut short (`coverage-corner-dropped`) |
 
-Time of `belt remeasure` (3 corner files, 32 transient instances per file, leakage read at their
-DC points): 18.7 s on 8 cores, 25.9 s with `taskset -c 0,1` (about 16 s of ngspice per file, 7 s
-of it model load; measured under load, see `reports/signoff.md`).
+Time of `belt remeasure --lib lib/sky130_belt_sc_16t__tt_025C_1v80.lib` (one corner file: 89
+combinational transient instances, 90 leakage states, 5 sequential cells): 28 s wall, of which
+the one ngspice session 22.7 s and build + extract 4.6 s (8 CPUs, commit 1708d1e). One session
+runs per corner file, single-threaded, so the 16 files of a library cost about 16 such
+sessions of CPU (an estimate from this one file, not a measurement of all 16).
 
 ## Sign-off gate
 
@@ -788,12 +800,9 @@ over that library's cells and corner files); a whole run that is not PASS
 (a stage or drill failed, skipped or missing) exits 1. `tests/test_function.py`: ngspice on the
 C-extracted netlists gives each cell's Verilog function at tt and ss, ties within 1 % of their
 rail; the flip-flops and clock gates follow a clocked step sequence and keep their state 1 ms
-with the clock stopped low and high (data flipped). `tests/test_signoff.py`: buf_8 inner-node
-cut fails LVS; **nand2_1 with its inputs swapped in the stack** (`tests/cases/drill_nand2_swapped.prs`)
-is caught by the netlist check (gate order) and by LVS (netgen matches the transistors with A
-and B exchanged, then fails pin matching); **dfxtp_1 with its master keeper removed**
-(`tests/cases/drill_dff_no_keeper.prs`, `[keeper=0]`) is caught by the netlist check (the node no
-longer keeps its state), by LVS (4 devices fewer) and by the 1 ms retention bench at tt and ss.
+with the clock stopped low and high (data flipped). The planted faults (below) are the gate's
+drills: the table lists each with its kind, what it must be caught by, how many test items it had
+and what the check printed.
 `tests/test_yosys.py`: Yosys maps `tests/cases/yosys/counter.v` (counter with synchronous reset
 and enable, shift register) with `dfflibmap -liberty` and `abc -liberty` on the tt Liberty; the
 mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset. CI budget: a clean clone running `.ci/run` with `CI=true` on 2 cores (`taskset -c 0,1`):
@@ -812,6 +821,91 @@ netlists), the ramp-tied step floor and the 18-track pass. The run regenerates a
 committed file, all 16 corner files of both libraries included (the Liberty regeneration,
 uncached, is the longest test and starts first: `FIRST` in `tests/conftest.py`); see
 `reports/signoff.md`.
+
+## Planted faults
+
+A planted fault is a deliberate test bug that one check must catch. `tests/drills/drills.toml` is
+the one list of them, each with the check that must catch it and the libraries it runs on (every
+library that has the cells it touches); CI runs every entry on every landing, none chosen by
+commit, count or chance. Two kinds:
+
+- **Patch drills**: a bug in the source (generator, writers, checks, spec, README limits, test
+  cases) kept as a `git diff` file in `tests/drills/`, whose first lines say that it is a
+  deliberate test bug, which check must catch it and the message expected.
+  `tests/drill_runner.py` copies the tree's files to a scratch folder, applies the patch there
+  with `git apply` (never to the tree), runs the listed regeneration steps (e.g. `belt layout`,
+  `belt verilog`, `belt liberty --cell inv_1 --corner tt`) and then each check (a `belt` command
+  or one pytest test); each must exit non-zero and print its stated reason. A check that passes,
+  crashes or fails for another reason is a miss. `tests/test_drills.py` runs each patch drill of
+  the library under test (both pytest passes of `make test`) and fails when a patch no longer
+  applies (`git apply --check`, naming the patch), when a patch file is not listed or lacks the
+  header, or when a test named `*drill*` is not in the list. One drill by hand:
+  `.venv/bin/python tests/drill_runner.py --lib 18t layout-inner-node-cut` (log in
+  `build/drills/`).
+- **Data drills**: a test function that damages a generated view (LEF, Liberty, Verilog, CDL, a
+  GDS built in the run, a report CSV, a tool log) or kit data in a temporary copy; the list says
+  why each is data (`tests/drills/README.md`).
+
+Nothing in `belt/` exists to plant a fault: no mutation command, no switch that turns a step
+off for a drill. The table (`tests/drill_runner.py --table`; `tests/test_drills.py` checks that
+this README holds it as printed):
+
+| drill | kind | libraries | the fault | must be caught by |
+|---|---|---|---|---|
+| `spec-lvt-dropped-to-svt` | patch | 16t, 18t | the spec reader's FLAVORS maps the lvt flavor to the svt nfet and pfet models, so lvt gates are netlisted as svt. | independent netlist check |
+| `spec-hvt-dropped-to-svt` | patch | 16t | the spec reader's FLAVORS maps the hvt flavor to the svt pfet model, so the library's hvt cells are netlisted as svt. | independent netlist check |
+| `layout-inner-node-cut` | patch | 16t, 18t | the inverter-chain template draws an inner stage's drain li1 as an N pad and a P column stopping at the Y-track, so every two-stage cell's inner node (buf_8's n1) is cut in li1 between its nfet and pfet drains. | LVS of buf_8 against the library CDL |
+| `layout-li3-spacing` | patch | 16t, 18t | the li1 column clearance PIN_CLEAR (gate contact to drain, centre to centre) adds li.3 to one li1 half width instead of two, so inv_1 and buf_8 (and other inverter-chain cells) get a gate contact's li1 0.085 um from a drain column. | DRC of inv_1, Magic and KLayout both naming li.3 |
+| `layout-poly2-spacing` | patch | 16t, 18t | the inverter-chain template spaces a stage's poly from the previous stage's by poly.1a (0.15 um, the width rule) instead of poly.2 (0.21 um), so buf_8's two stages are drawn with their poly 0.19 um apart. | DRC of buf_8, Magic and KLayout both naming poly.2 |
+| `layout-buf8-one-finger-fewer` | patch | 16t | cells/belt.prs gives buf_8 one output finger fewer (n1<56> -> X-{4} ; ~n1<112> -> X+{4}: 4 fingers of 14 / 28 lambda instead of 5 fingers of n1<72> / ~n1<144>), so the layout's output stage is narrower than the committed library CDL's. | LVS of buf_8 against the committed library CDL, W property error |
+| `layout-buf8-one-finger-fewer-18t` | patch | 18t | cells/belt_18t.prs gives buf_8 one output finger fewer (n1<54> -> X-{3} ; ~n1<108> -> X+{3}: 3 fingers of 18 / 36 lambda instead of 4 fingers of n1<72> / ~n1<144>), so the layout's output stage is narrower than the committed library CDL's. | LVS of buf_8 against the committed library CDL, W property error |
+| `layout-nand2-inputs-swapped` | patch | 16t | cells/belt.prs swaps nand2_1's inputs in its nfet stack (A & B: A next to VGND, B next to Y, where the library has B next to VGND), so the drawn cell has the gate order the committed CDL does not. | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it |
+| `layout-dff-keeper-removed` | patch | 16t | cells/belt.prs removes the keeper of dfxtp_1's master latch ([keeper=0] on node m where the library has [comb=1]), so the drawn flip-flop lacks the 4 feedback devices of the committed CDL and its node m floats whenever the master latch is closed. | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL |
+| `verilog-ignores-vgnd` | patch | 16t, 18t | the Verilog writer's power-good condition ignores VGND, so a model drives its output when VPWR is 1 and VGND is 1 or x. | Verilog power-pin states |
+| `liberty-pin-cap` | patch | 16t, 18t | the Liberty writer multiplies the rise_capacitance of every input of the combinational logic cells by 1.3. | Liberty re-measurement |
+| `liberty-energy` | patch | 16t, 18t | the Liberty writer multiplies every internal-energy table (rise_power, fall_power) of the combinational logic cells by 1.3. | Liberty re-measurement |
+| `liberty-leakage` | patch | 16t, 18t | the Liberty writer multiplies every leakage_power value (per input state) of the combinational logic cells by 1.3. | Liberty re-measurement |
+| `tap-spacing-moved` | patch | 16t, 18t | the block flow's tap spacing LU_SPAN is 29.44 um, the shortest span at which Magic drc(full) fails latch-up. | limits from experiments |
+| `template-nwell-moved` | patch | 16t, 18t | the template's nwell bottom edge NWELL_Y moves from 2.41 to 2.445 um while the README still says 2.41. | limits from experiments |
+| `readme-latch-up-span-16t` | patch | 16t | the README's Template section's Latch-up paragraph states a clean span of 30.36 um where Magic measures 28.98 um. | limits from experiments |
+| `readme-latch-up-span-18t` | patch | 18t | the README's 18-track template's Latch-up paragraph states a clean span of 30.36 um where Magic measures 28.98 um. | limits from experiments |
+| `readme-nwell-edge-16t` | patch | 16t | the README's Template table states the nwell bottom edge at y = 2.45; the cells draw it at 2.41. | limits from experiments |
+| `readme-nwell-edge-18t` | patch | 18t | the README's 18-track template table states the nwell bottom edge at y = 2.45; the cells draw it at 2.41. | limits from experiments |
+| `rule-poly2-wrong` | patch | 16t, 18t | the rule table's poly.2 (poly spacing) entry says 0.20 um; the kit says 0.21. | rule table vs kit |
+| `rule-li6-wrong` | patch | 16t, 18t | the rule table's li.6 (li1 minimum area) entry says 0.05 um^2; the kit says 0.0561. | rule table vs kit |
+| `rule-lu2-wrong` | patch | 16t, 18t | the rule table's LU.2 (diff to tap contact, latch-up) entry says 18.0 um; the kit says 15.0. | rule table vs kit |
+| `rule-difftap2-wrong` | patch | 16t, 18t | the rule table's difftap.2 (transistor width inside areaid.sc) entry says 0.42 um; the kit says 0.36. | rule table vs kit |
+| `rule-unmapped-entry` | patch | 16t, 18t | the rule table gains an entry xx.9 that is neither mapped to a kit rule nor listed in NO_KIT. | rule table vs kit |
+| `coverage-cell-dropped` | patch | 16t, 18t | the power-pin check's module reader drops the first module of lib/<library>.v, so one cell goes unchecked. | coverage accounting |
+| `coverage-corner-dropped` | patch | 16t, 18t | the re-measurement's loop over corner files skips the last file it is given. | coverage accounting |
+| `repair-design-dropped` | patch | 16t, 18t | the repair case's OpenROAD script no longer runs repair_design, so the 1 pF and fan-out-64 nets keep their violators. | repair_design vs the committed reports/repair.csv |
+| `cdl-edits` | data | 16t, 18t | edits of the library CDL, a view written by `belt netlist` | netlist check (belt check-netlist, spec vs CDL) |
+| `lef-pin-moved` | data | 16t, 18t | a pin moved or two pins swapped in the LEF, a view written by `belt lef` | LEF pins vs the GDS pin shapes |
+| `verilog-model-damaged` | data | 16t, 18t | edits of lib/*.v, a view written by `belt verilog` | Verilog models vs the spec's functions (Icarus) |
+| `function-model-damaged` | data | 16t, 18t | buf_8's model made inverting in a copy of lib/*.v, a view | extracted cells in ngspice vs the Verilog models |
+| `liberty-delay-halved` | data | 16t, 18t | a delay table halved in a copy of a lib/*.lib file, a view written by `belt liberty` | Liberty arcs re-simulated within 10 % |
+| `antenna-area-damaged` | data | 16t, 18t | a gate area raised and a diff area deleted in the LEF text, a view | LEF antenna areas vs the CDL and layout |
+| `antenna-gate-area-removed` | data | 16t, 18t | the LEF's ANTENNAGATEAREA lines removed in a copy, a view | OpenROAD antenna check on a long wire |
+| `lvs-kit-contact-removed` | data | 16t, 18t | a licon deleted from a copy of the kit's buf_8 GDS (data of the kit, not our source) | LVS (Magic extraction, netgen) on a kit cell |
+| `lvs-kit-finger-count` | data | 16t, 18t | m=7 for m=8 in a copy of the kit's buf_8 CDL (kit data) | LVS property check (netgen W) |
+| `lvs-diode-area` | data | 16t, 18t | the diode's area 10 % short in a copy of the library CDL, a view | LVS property check (netgen diode area) |
+| `lvs-hvt-without-hvtp` | data | 16t | hvtp shapes deleted from a copy of the built GDS, generated data (16 tracks: the 18-track library has no hvt cell) | LVS (device type hvt vs svt) |
+| `lvs-buf8-contact-removed` | data | 16t, 18t | buf_8's one inter-stage gate licon deleted from a copy of the built GDS, generated data | LVS (a node's only contact removed) |
+| `orfs-results-damaged` | data | 16t | copies of the flow's logs and reports edited, tool output (the ORFS platform is the 16-track one) | ORFS verdict (route violations, slew, taps) |
+| `powerpins-model-ignores-vgnd` | data | 16t, 18t | a copy of lib/*.v whose model ignores VGND, a view (the writer fault is the patch verilog-ignores-vgnd) | Verilog power-pin states |
+| `powerpins-x-optimistic-sequential` | data | 16t | X-optimistic flip-flop and clock-gate models in a copy of lib/*.v, a view (16 tracks: the only sequential cells) | Verilog power-pin states (uncertain clock edges) |
+| `remeasure-liberty-damaged` | data | 16t, 18t | a pin capacitance, a power table, a leakage value x1.3 in a copy of the tt Liberty, a view; compared with the run's own re-measurement | Liberty re-measurement |
+| `remeasure-sequential-liberty-damaged` | data | 16t | sequential tables damaged in a copy of a Liberty file, a view (16 tracks: the only sequential cells) | Liberty re-measurement (flip-flop and clock gate) |
+| `remeasure-coverage-cut-short` | data | 16t, 18t | a corner and a cell removed from a copy of the run's coverage record, a result | coverage accounting of the re-measurement |
+| `targets-csv-damaged` | data | 16t | a measured value raised in a copy of a committed report CSV, a result; targets.toml reads both libraries' reports in one run, so the 16-track pass damages a row of each | targets evaluation (make unmet) |
+| `verilog-specify-unguarded` | data | 16t, 18t | the `ifndef SYNTHESIS guards removed from a copy of lib/*.v, a view | Yosys reads the Verilog models |
+| `liberty-old-power-template` | data | 16t, 18t | a power template on input_net_transition in a copy of a lib/*.lib file, a view | OpenSTA report_power on the Liberty |
+| `template-gds-lef-damaged` | data | 16t, 18t | one cell's nwell moved in a copy of the built GDS and one li1 pin moved off the pin grid in a copy of the committed LEF, both views | limits from experiments (template read-back) |
+| `netcheck-keeperless-cdl` | data | 16t | deletes dfxtp_1's 4 master feedback devices from a copy of the library CDL: damage to a generated view (CDL), the opposite side of layout-dff-keeper-removed (a spec without the keeper against the CDL with it) | netlist check of the spec against the CDL (state node m does not keep) |
+| `drc-damage-in-a-test-layout-cell` | data | 16t, 18t | adds two li1 boxes 0.10 um apart inside a kit cell of a DRC test GDS: an edit of test layout data | DRC, Magic and KLayout, of every test layout using the damaged cell |
+The sign-off table of a run (`build/signoff/summary.md`) shows for each drill whether it was
+caught and what its check printed; `reports/signoff.md` keeps that table from the landed commit's
+run.
 
 ## Targets, `make unmet` and `make release`
 

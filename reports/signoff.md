@@ -1,59 +1,130 @@
-# Sign-off gate (issue 8)
+# Sign-off gate
 
 `make test` ends with a sign-off table (`tests/conftest.py`, hook `pytest_terminal_summary`), also
-written to `build/signoff/summary.md` (a run of selected files or `-k`/`-m`: `summary_partial.md`).
-One row per stage (stage = test files, see `STAGES`), its verdict, tests passed/failed/skipped,
-cells checked and errors found (from the `record` fixture the main whole-library checks call),
-drills recorded, and the stage time (sum of its tests' setup+call+teardown durations over all
-workers), plus the wall clock of the whole run. A drills row shows **drills caught / drills
-expected**: the issue 8 drills listed in `DRILLS` (a Liberty pattern `test_liberty.py::*drill*`)
-plus any test named `*drill*`. A drill is caught when all its items pass.
-Verdict: PASS (every stage passed, every drill caught), FAIL, or INCOMPLETE (a stage or drill
-skipped or not run). **A whole run whose verdict is not PASS exits with status 1**, so a skipped
-tool or a deleted drill test fails CI even though no test failed.
+written to `build/signoff/summary.md` (the 18-track pass: `build/18t/signoff/summary.md`; a run of
+selected files or `-k`/`-m`: `summary_partial.md`). One row per stage (stage = test files, see
+`STAGES`): its verdict, tests passed/failed/skipped, cells checked and errors found (from the
+`record` fixture the whole-library checks call), drills recorded, and the stage time (sum of its
+tests' setup+call+teardown durations over all workers), plus the wall clock of the whole run.
+The drills row shows **drills caught / drills listed** for the library under test: every entry of
+`tests/drills/drills.toml` whose `libs` name it (see README *Planted faults*). A patch drill is
+caught when its item of `tests/test_drills.py` passes (its checks failed on the damaged copy for
+the stated reason), a data drill when every item of its test function passes; a test named
+`*drill*` outside the list counts as a drill of its own. Verdict: PASS (every stage passed, every
+drill caught), FAIL, or INCOMPLETE (a stage or drill skipped or not run). **A whole run whose
+verdict is not PASS exits with status 1**, so a skipped tool or a deleted drill test fails CI
+even though no test failed.
 
-Table of a fresh clone, `make lib && make test`, 8 CPUs (227 tests):
+## Planted faults at the landed commit
 
-| stage | verdict | tests pass/fail/skip | cells checked | errors found | drills recorded | time s |
-|---|---|---|---|---|---|---|
-| netlist | PASS | 68/0/0 | 16 | 0 | 9 | 46.1 |
-| layout | PASS | 11/0/0 | 24 | 0 | - | 2.3 |
-| DRC | PASS | 15/0/0 | 24 | 0 | 2 | 59.3 |
-| XOR | PASS | 2/0/0 | - | 0 | - | 0.8 |
-| LVS | PASS | 9/0/0 | 24 | 0 | 2 | 22.0 |
-| extraction/char | PASS | 80/0/0 | 16 | 0 | - | 247.5 |
-| function (ngspice vs Verilog) | PASS | 6/0/0 | 18 | 0 | 1 | 3.5 |
-| views LEF/Verilog/Liberty | PASS | 29/0/0 | 18 | 0 | 4 | 237.6 |
-| block | PASS | 3/0/0 | 23 | 0 | - | 18.1 |
-| sign-off gate | PASS | 4/0/0 | 18 | 0 | 1 | 2.7 |
-| **drills** | PASS | caught **12/12** | | | | |
+Partial run (`pytest tests/test_drills.py` only, data drills not run; replaced by the
+clean-clone CI run's tables):
 
-## Drills added here
+16 tracks:
 
-- **Inner node cut (LVS)**, `tests/test_signoff.py::test_drill_inner_node_cut_fails_lvs`:
-  `belt.signoff.cut_inner_node` finds buf_8's inter-stage li1 (the li1 holding a poly gate contact
-  but no input label), cuts a 0.2 um slit across it just above the N diffusion (y 1.785-1.985) in
-  a GDS copy, and checks the node is now 2 li1 pieces (stage-1 nfet drain vs pfet drain + stage-2
-  gates). netgen: "Netlists do not match", 10/10 devices, one more extracted net; the same copy
-  with no slit matches.
-- **Two inputs of an asymmetric cell swapped** (issue 15), `tests/test_signoff.py::
-  test_drill_nand2_inputs_swapped`: nand2_1 with the input next to the output moved to the supply
-  side (`tests/cases/drill_nand2_swapped.prs`) is caught by the netlist check (gate order from the
-  supply) and by LVS (netgen matches the transistors with A and B exchanged, then fails pin
-  matching).
-- **A flip-flop's keeper removed** (issue 15), `tests/test_signoff.py::
-  test_drill_flip_flop_keeper_removed`: dfxtp_1 with `[keeper=0]` on its master
-  (`tests/cases/drill_dff_no_keeper.prs`) is caught by the netlist check (the node no longer keeps
-  its state), by LVS (4 devices fewer) and by the 1 ms retention bench at tt and ss.
+| drill | kind | must be caught by | items | verdict | the check said |
+|---|---|---|---|---|---|
+| spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
+| spec-hvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist`: inv_hvt_1: missing pfet gate A sky130_fd_pr__pfet_01v8_hvt w=1.65 l=0.15 nf=1 |
+| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_16t__buf_8: Netlists do not match |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell {LIB}__inv_1`: T_sky130_belt_sc_16t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_16t__inv_1: klayout: li.3 (1) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell {LIB}__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_16t__buf_8: klayout: poly.2 (1) |
+| layout-buf8-one-finger-fewer | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_16t__buf_8: property errors: w circuit1: 8.4   circuit2: 10.8   (delta=25%, cutoff=1%); w circuit1: 4.2   circuit2: 5.4   (delta=25%, cutoff=1%) |
+| layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell {LIB}__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB<br>nand2_1: gate order A & B from VGND to Y: no nfet on `A` at node VGND<br>check-netlist: FAIL, 2 mismatch(es) in /tmp/pytest-of-root/pytest-63/popen-gw0/test_patch_drill_is_caught_lay2/tree/lib/sky130_belt_sc_16t.cdl against /tmp |
+| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell {LIB}__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1')<br>E         Use -v to get more diff)<br><br>tests/test_function.py:96: AssertionError<br>__________________ test_sequential_cells_hold_their_state[ss] __________________<br><br>netlists = {'sky130_belt_sc_16t__inv<br>`belt check-netlist`: dfxtp_1: `m` is marked [keeper=0] but is driven to VGND when its rules float (CLK=1 D=0 ck=1 ckb=0 m=0 mb=1 s=0 sb |
+| verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_16t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_16t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 110x 1 Y: 0, expected x', ...] |
+| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0038582, measured 0.002966 (+30.1%, limit 5% or 0.0001) |
+| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.012587, measured 0.0098258 .. 0.009781 (full window .. window to the end of the edge) (+28.1%, limit 10% or 0.0003) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] |
+| template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
+| readme-latch-up-span-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
+| readme-nwell-edge-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
+| rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6) |
+| rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
+| rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
+| rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
+| coverage-cell-dropped | patch | coverage accounting | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E         Left contains one more item: '1 of 52 cells not covered: inv_1' |
+| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/{LIB}__tt_025C_1v80.lib lib/{LIB}__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
+| repair-design-dropped | patch | repair_design vs the committed reports/repair.csv | 1 | caught | `pytest tests/test_repair.py::test_repair_design_clears_1pF_and_fanout_64`: E           AssertionError: belt_repair slew: 122 violator(s) left after repair_design (l_cap_0/A l_cap_13/A l_cap_15/A l_cap_11/A l_cap_16/A l_cap_20/A l_cap_24/A l_cap_25/A ...), but the committed reports/repair.csv says 0 (none); rerun `make repair` |
+| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 0 | NOT RUN | - |
+| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 0 | NOT RUN | - |
+| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 0 | NOT RUN | - |
+| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 0 | NOT RUN | - |
+| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 0 | NOT RUN | - |
+| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 0 | NOT RUN | - |
+| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 0 | NOT RUN | - |
+| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 0 | NOT RUN | - |
+| lvs-kit-finger-count | data | LVS property check (netgen W) | 0 | NOT RUN | - |
+| lvs-diode-area | data | LVS property check (netgen diode area) | 0 | NOT RUN | - |
+| lvs-hvt-without-hvtp | data | LVS (device type hvt vs svt) | 0 | NOT RUN | - |
+| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 0 | NOT RUN | - |
+| orfs-results-damaged | data | ORFS verdict (route violations, slew, taps) | 0 | NOT RUN | - |
+| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 0 | NOT RUN | - |
+| powerpins-x-optimistic-sequential | data | Verilog power-pin states (uncertain clock edges) | 0 | NOT RUN | - |
+| remeasure-liberty-damaged | data | Liberty re-measurement | 0 | NOT RUN | - |
+| remeasure-sequential-liberty-damaged | data | Liberty re-measurement (flip-flop and clock gate) | 0 | NOT RUN | - |
+| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 0 | NOT RUN | - |
+| targets-csv-damaged | data | targets evaluation (make unmet) | 0 | NOT RUN | - |
+| verilog-specify-unguarded | data | Yosys reads the Verilog models | 0 | NOT RUN | - |
+| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 0 | NOT RUN | - |
+| template-gds-lef-damaged | data | limits from experiments (template read-back) | 0 | NOT RUN | - |
+| netcheck-keeperless-cdl | data | netlist check of the spec against the CDL (state node m does not keep) | 0 | NOT RUN | - |
+| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 0 | NOT RUN | - |
 
-## Function of the extracted cells (issue 8 item 4)
+18 tracks:
+
+| drill | kind | must be caught by | items | verdict | the check said |
+|---|---|---|---|---|---|
+| spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
+| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_18t__buf_8: Netlists do not match |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell {LIB}__inv_1`: T_sky130_belt_sc_18t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_18t__inv_1: klayout: li.3 (1) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell {LIB}__buf_8`: T_sky130_belt_sc_18t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_18t__buf_8: klayout: poly.2 (1) |
+| layout-buf8-one-finger-fewer-18t | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_18t__buf_8: property errors: w circuit1: 8.1   circuit2: 10.8   (delta=28.6%, cutoff=1%); w circuit1: 4.05   circuit2: 5.4   (delta=28.6%, cutoff=1%) |
+| verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_18t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_18t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 110x 1 Y: 0, expected x', ...] |
+| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0038614, measured 0.0029675 (+30.1%, limit 5% or 0.0001) |
+| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.01258, measured 0.009825 .. 0.0097804 (full window .. window to the end of the edge) (+28.0%, limit 10% or 0.0003) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] |
+| template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
+| readme-latch-up-span-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
+| readme-nwell-edge-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
+| rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6) |
+| rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
+| rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
+| rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
+| coverage-cell-dropped | patch | coverage accounting | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E         Left contains one more item: '1 of 28 cells not covered: inv_1' |
+| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/{LIB}__tt_025C_1v80.lib lib/{LIB}__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
+| repair-design-dropped | patch | repair_design vs the committed reports/repair.csv | 1 | caught | `pytest tests/test_repair.py::test_repair_design_clears_1pF_and_fanout_64`: E           AssertionError: belt_repair slew: 100 violator(s) left after repair_design (l_cap_2/A l_cap_5/A l_cap_9/A l_cap_15/A l_cap_4/A l_cap_8/A l_cap_1/A l_cap_10/A ...), but the committed reports/18t/repair.csv says 0 (none); rerun `make repair` |
+| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 0 | NOT RUN | - |
+| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 0 | NOT RUN | - |
+| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 0 | NOT RUN | - |
+| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 0 | NOT RUN | - |
+| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 0 | NOT RUN | - |
+| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 0 | NOT RUN | - |
+| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 0 | NOT RUN | - |
+| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 0 | NOT RUN | - |
+| lvs-kit-finger-count | data | LVS property check (netgen W) | 0 | NOT RUN | - |
+| lvs-diode-area | data | LVS property check (netgen diode area) | 0 | NOT RUN | - |
+| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 0 | NOT RUN | - |
+| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 0 | NOT RUN | - |
+| remeasure-liberty-damaged | data | Liberty re-measurement | 0 | NOT RUN | - |
+| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 0 | NOT RUN | - |
+| verilog-specify-unguarded | data | Yosys reads the Verilog models | 0 | NOT RUN | - |
+| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 0 | NOT RUN | - |
+| template-gds-lef-damaged | data | limits from experiments (template read-back) | 0 | NOT RUN | - |
+| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 0 | NOT RUN | - |
+
+## Function of the extracted cells
 
 `tests/test_function.py`: the GDS is built, every cell with an output pin in the CDL (16 logic,
 tiehi, tielo) is Magic-extracted C-only (cthresh 0, no R: caps checked present, no R cards),
 and all go into one ngspice transient per corner (tt 1.80 V 25 C, ss 1.60 V 100 C), each input
 vector held 2 ns (0.1 ns ramps), outputs read 0.1 ns before the vector ends. The reference is
 the Verilog model, run in Icarus over the same vectors (`belt.signoff.verilog_truth`). A level
-passes only within 1 % of VDD of the model's rail (x/z never passes). Measured: all 34 logic
+passes only within 1 % of VDD of the model's rail (x/z never passes). Measured (a run before commit 1708d1e, not repeated here): all 34 logic
 points and both ties pass at both corners; worst logic low 0.44 uV (tt) / 3.8 uV (ss), highs at
 VDD to the printed digits; tiehi = 1.8 / 1.6 V, tielo ~1e-16 V. Drill: buf_8's model made
 inverting is caught on exactly buf_8's two vectors. Timing vs Liberty is test_liberty's job.
@@ -62,7 +133,7 @@ Runtime ~4 s (extraction 0.5 s, each corner 0.7 s).
 ## CI budget
 
 Measured with `git clone` of the repository and `CI=true taskset -c 0,1 bash .ci/run` (venv from
-PyPI, `make test` with `pytest -n 2`, then `make unmet`), on this 8-vCPU machine:
+PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on this 8-vCPU machine:
 
 | commit | tests | sign-off | wall | note |
 |---|---|---|---|---|
@@ -70,39 +141,22 @@ PyPI, `make test` with `pytest -n 2`, then `make unmet`), on this 8-vCPU machine
 | 2c6c818 (hvt variants) | 428 passed | PASS | 43 min 24 s | a CTS sweep ran on cores 2-7 for part of it |
 | d242c32 (hvt variants, CTS trials) | 434 passed | PASS | 51 min 35 s | nothing else running; limit 60 min |
 | fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
+@@CI_ROW@@
 
-The suite regenerates and compares every committed file, all 16 corner files included; the
-uncached Liberty regeneration (16 corners, setup/hold searches included) is the longest test and
-starts first. Its cost by step is in the README (*Characterization time*). An earlier run of the
-same suite before the search and window changes took 52 min 51 s (386 tests, sign-off PASS).
-
+The suite regenerates and compares every committed file, all 16 corner files of both libraries
+included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
+longest test and starts first. Its cost by step is in the README (*Characterization time*).
 `make test` alone on a fresh clone works: `test: setup` creates the venv and every test builds
 the GDS and extractions it needs under its own temp dir; the committed `lib/` views are the
-references.
+references. (A race found on fresh 8-core clones before commit 1708d1e, two xdist workers writing
+the same ngspice deck, is fixed: `belt/characterize.py` `run_session` takes the folder's lock
+before writing its deck.)
 
-**Blocker found (not in my files):** on a fresh clone at 8 workers, `belt/characterize.py`
-`run_session` wrote the deck and the pruned model file (`_write_deck`) *before* taking the
-`.lock`, so two xdist workers sharing `build/char/<corner>` overwrote each other's files while
-ngspice read them ("unknown subckt ... nfet_01v8", "fatal error in ngspice"): 1-7 errors in 4 of
-4 fresh 8-core runs, never on 2 cores or a warm tree. Taking the lock before `_write_deck`
-(`build/signoff/characterize_lock.patch`, 6 lines) fixed it; the 8-core and 2-core figures above
-are with that patch applied in the clone.
+## Cost of the planted faults
 
-## Independent checks (issue 17)
-
-Stage "independent checks" (`tests/test_remeasure.py`, `test_powerpins.py`, `test_limits.py`,
-`test_kitrules.py`, `test_mutate.py`; 26 tests, 16 drill items) and a "Coverage" table at the end
-of the sign-off (see README, "Independent checks"). Times measured on this 8-core machine on
-2026-12-16 while other engineers' jobs ran (load average 9-22, so about 2x noise):
-
-| command | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| `belt remeasure` (3 corner files; one ngspice session per file, 7 s model load + ~9 s transient, run in parallel) | 18.7 s | 25.9 s |
-| `pytest -n 4` (8 cores) / `-n 2` (2 cores) on the five files above | 56.5 s | 60.0 s |
-| whole `make test` (255 tests), warm `build/liberty` cache | 277 s, sign-off PASS | not measured |
-| `belt mutate --all` extra Liberty mutations (tt re-characterized uncached, then `belt remeasure`) | 110-163 s each | not measured |
-
-With the 16 PVT corner files the lead is moving to, `belt remeasure` grows by one session per
-file (~16 s each, single-threaded): about 16 x 16 s / 2 = ~2.2 min on 2 cores (an estimate from
-the per-session time above, not a measurement; per-cell load axes up to max_capacitance lengthen
-the quiet tail of the window, which costs few time points).
+`tests/test_drills.py` alone, `taskset -c 0,1 pytest -n 2` on the working tree of this change
+(8-vCPU machine, other jobs on cores 2-7): 16 tracks 24 patch drills, 2 min 43 s wall
+(4 min 44 s CPU); 18 tracks 21 patch drills, 1 min 53 s wall (3 min 26 s CPU). The Liberty
+faults are the dearest (25-40 s each: inv_1 re-characterized at tt with `belt liberty --cell`,
+its family's max_capacitance probes at all 16 corners included), then the re-measurement's
+corner-loop fault (one corner file re-measured, 11-29 s); every other drill takes 1-24 s.
