@@ -288,7 +288,9 @@ def run(drill, lib, work, root=ROOT):
         caught, why = judge(c, rc, out, lib)
         if not caught:
             return done(False, why)
-        said.append(f"`{shown}`: {why.replace(str(tree.resolve()), '<scratch>')[:400]}")
+        lines = why.replace(str(tree.resolve()), "<scratch>").splitlines()
+        more = f" (+{len(lines) - 1} lines)" if len(lines) > 1 else ""
+        said.append(f"`{shown}`: {lines[0][:300]}{more}")
     return done(True, "\n".join(said))
 
 

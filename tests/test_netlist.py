@@ -299,6 +299,19 @@ def test_check_netlist_catches_edits(tmp_path, cell, old, new, fragment, record)
 
 
 @pytest.mark.only16t    # tests/cases inputs: the spec language, checked once
+def test_check_netlist_passes_on_the_lvt_case(tmp_path):
+    """The lvt case netlists with lvt models and passes the independent check: the unpatched
+    side of the planted fault spec-lvt-dropped-to-svt (the same regeneration and check)."""
+    lvt = CASES / "lvt.prs"
+    good = tmp_path / "lvt.cdl"
+    assert belt("netlist", str(lvt), "-o", str(good)).returncode == 0
+    assert "nfet_01v8_lvt" in good.read_text() and "pfet_01v8_lvt" in good.read_text()
+    assert netcheck.check(lvt, good, CONF) == (4, [])
+    r = belt("check-netlist", str(lvt), str(good))
+    assert r.returncode == 0 and "PASS, 4 cells" in r.stdout
+
+
+@pytest.mark.only16t    # tests/cases inputs: the spec language, checked once
 def test_check_netlist_gate_order_and_note(tmp_path):
     """Swapped series gates keep the logic but break the order; a dropped note is reported."""
     cdl = tmp_path / "ref.cdl"

@@ -805,22 +805,18 @@ drills: the table lists each with its kind, what it must be caught by, how many 
 and what the check printed.
 `tests/test_yosys.py`: Yosys maps `tests/cases/yosys/counter.v` (counter with synchronous reset
 and enable, shift register) with `dfflibmap -liberty` and `abc -liberty` on the tt Liberty; the
-mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset. CI budget: a clean clone running `.ci/run` with `CI=true` on 2 cores (`taskset -c 0,1`):
-before issue 14 (commit d242c32, one library) 434 tests passed, sign-off PASS, 51 min 35 s. With
-both heights (commit fe2b764): the 16-track pass 438 passed, sign-off PASS, **78 min 8 s**, then
-the 18-track pass 205 passed in 26 min 24 s: **105 min in all (user CPU 199 min), over our
-60-minute limit and over CI's 90 on this machine**; its sign-off said INCOMPLETE because one
-hvt-free drill list entry was missing (`test_check_netlist_catches_edits`, 16-track cells only:
-now in `DRILLS_ONLY16T`; the 18-track pass then signs off PASS, 205 passed). The
-critical path is the uncached 16-track Liberty regeneration (its setup/hold searches last); on
-this machine that day the unchanged setup/hold searches of the flip-flops and clock gates took
-1.7 x their time at the d242c32 bench (3083 against 1812 ngspice-seconds for the same 2880
-searches), and a clean-clone `make lib` shared the machine's other six cores for the first 38
-minutes, so part of the growth is the machine; the rest is the re-sized 16-track drives (larger
-netlists), the ramp-tied step floor and the 18-track pass. The run regenerates and compares every
-committed file, all 16 corner files of both libraries included (the Liberty regeneration,
-uncached, is the longest test and starts first: `FIRST` in `tests/conftest.py`); see
-`reports/signoff.md`.
+mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset.
+
+**CI budget** (our limit: 60 minutes on 2 cores). A clean clone running `CI=true HOME=<empty
+folder> taskset -c 0,1 bash .ci/run` on this 8-vCPU machine, nothing else on cores 0 and 1
+(commit cc6d9f1, the planted faults as patches): exit 0, **85 min 56 s** (user CPU 163 min):
+the 16-track pass 493 passed in 64 min 14 s, sign-off PASS, drills 48/48; the 18-track pass 278
+passed in 21 min 20 s, sign-off PASS, drills 39/39. **Over the 60-minute limit** (the budget is
+not met). The planted faults cost 6 min 45 s (16 tracks) and 4 min 39 s (18 tracks) of test time
+(stage "planted faults", summed over both workers). The critical path is the uncached 16-track
+Liberty regeneration (all 16 corners, setup/hold searches included: the longest test, started
+first, `FIRST` in `tests/conftest.py`); the run regenerates and compares every committed file of
+both libraries. Earlier runs of the same command: `reports/signoff.md`.
 
 ## Planted faults
 

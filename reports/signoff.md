@@ -17,105 +17,107 @@ even though no test failed.
 
 ## Planted faults at the landed commit
 
-Partial run (`pytest tests/test_drills.py` only, data drills not run; replaced by the
-clean-clone CI run's tables):
+From the clean-clone CI run of commit cc6d9f1 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
+.ci/run`), its sign-off tables (`build/signoff/summary.md`, `build/18t/signoff/summary.md`):
+each drill of the list for that library, its kind, the check that must catch it, its test
+items, the verdict and, for a patch drill, what its checks printed on the damaged copy.
 
-16 tracks:
+16 tracks (48 of 48 drills caught):
 
 | drill | kind | must be caught by | items | verdict | the check said |
 |---|---|---|---|---|---|
 | spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
 | spec-hvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist`: inv_hvt_1: missing pfet gate A sky130_fd_pr__pfet_01v8_hvt w=1.65 l=0.15 nf=1 |
-| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_16t__buf_8: Netlists do not match |
-| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell {LIB}__inv_1`: T_sky130_belt_sc_16t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_16t__inv_1: klayout: li.3 (1) |
-| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell {LIB}__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_16t__buf_8: klayout: poly.2 (1) |
-| layout-buf8-one-finger-fewer | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_16t__buf_8: property errors: w circuit1: 8.4   circuit2: 10.8   (delta=25%, cutoff=1%); w circuit1: 4.2   circuit2: 5.4   (delta=25%, cutoff=1%) |
-| layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell {LIB}__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB<br>nand2_1: gate order A & B from VGND to Y: no nfet on `A` at node VGND<br>check-netlist: FAIL, 2 mismatch(es) in /tmp/pytest-of-root/pytest-63/popen-gw0/test_patch_drill_is_caught_lay2/tree/lib/sky130_belt_sc_16t.cdl against /tmp |
-| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell {LIB}__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1')<br>E         Use -v to get more diff)<br><br>tests/test_function.py:96: AssertionError<br>__________________ test_sequential_cells_hold_their_state[ss] __________________<br><br>netlists = {'sky130_belt_sc_16t__inv<br>`belt check-netlist`: dfxtp_1: `m` is marked [keeper=0] but is driven to VGND when its rules float (CLK=1 D=0 ck=1 ckb=0 m=0 mb=1 s=0 sb |
+| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__buf_8`: FAIL sky130_belt_sc_16t__buf_8: Netlists do not match |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__inv_1`: T_sky130_belt_sc_16t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_16t__inv_1: klayout: li.3 (1) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_16t__buf_8: klayout: poly.2 (1) |
+| layout-buf8-one-finger-fewer | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__buf_8`: FAIL sky130_belt_sc_16t__buf_8: property errors: w circuit1: 8.4   circuit2: 10.8   (delta=25%, cutoff=1%); w circuit1: 4.2   circuit2: 5.4   (delta=25%, cutoff=1%) |
+| layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB<br>nand2_1: gate order A & B from VGND to Y: no nfet on `A` at node VGND<br>check-netlist: FAIL, 2 mismatch(es) in <scratch>/lib/sky130_belt_sc_16t.cdl against <scratch>/cells/belt.prs |
+| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1')<br>E         <br>E         Full diff: (-: missing in left side, +: extra in left side)<br>E         - []<br>E         + [<br>E         +     (<br>E         +         'sky130_belt_sc_16t__dfxtp_1',<br>E         +         'b1c1',<br>E         +         'Q',<br>E         +         -2.135096e-06,<br>E         +         '1',<br>E   <br>`belt check-netlist`: d |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_16t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_16t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 110x 1 Y: 0, expected x', ...] |
-| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0038582, measured 0.002966 (+30.1%, limit 5% or 0.0001) |
-| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.012587, measured 0.0098258 .. 0.009781 (full window .. window to the end of the edge) (+28.1%, limit 10% or 0.0003) |
-| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] |
+| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0038582, measured 0.002966 (+30.1%, limit 5% or 0.0001) |
+| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.012587, measured 0.0098258 .. 0.009781 (full window .. window to the end of the edge) (+28.1%, limit 10% or 0.0003) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um']<br>E       assert ['belt/block....red 28.98 um'] == []<br>E         <br>E         Left contains 2 more items, first extra item: 'belt/block.py LU_SPAN = 29.44 um, but Magic drc(ful |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6)<br>E       assert ["R['li.6'] =..., rule li.6)"] == []<br>E         <br>E         Left contains 2 more items, first extra item: "R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)"<br>E         <br>E         Full di |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
 | coverage-cell-dropped | patch | coverage accounting | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E         Left contains one more item: '1 of 52 cells not covered: inv_1' |
-| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/{LIB}__tt_025C_1v80.lib lib/{LIB}__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
+| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/sky130_belt_sc_16t__tt_025C_1v80.lib lib/sky130_belt_sc_16t__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
 | repair-design-dropped | patch | repair_design vs the committed reports/repair.csv | 1 | caught | `pytest tests/test_repair.py::test_repair_design_clears_1pF_and_fanout_64`: E           AssertionError: belt_repair slew: 122 violator(s) left after repair_design (l_cap_0/A l_cap_13/A l_cap_15/A l_cap_11/A l_cap_16/A l_cap_20/A l_cap_24/A l_cap_25/A ...), but the committed reports/repair.csv says 0 (none); rerun `make repair` |
-| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 0 | NOT RUN | - |
-| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 0 | NOT RUN | - |
-| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 0 | NOT RUN | - |
-| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 0 | NOT RUN | - |
-| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 0 | NOT RUN | - |
-| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 0 | NOT RUN | - |
-| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 0 | NOT RUN | - |
-| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 0 | NOT RUN | - |
-| lvs-kit-finger-count | data | LVS property check (netgen W) | 0 | NOT RUN | - |
-| lvs-diode-area | data | LVS property check (netgen diode area) | 0 | NOT RUN | - |
-| lvs-hvt-without-hvtp | data | LVS (device type hvt vs svt) | 0 | NOT RUN | - |
-| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 0 | NOT RUN | - |
-| orfs-results-damaged | data | ORFS verdict (route violations, slew, taps) | 0 | NOT RUN | - |
-| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 0 | NOT RUN | - |
-| powerpins-x-optimistic-sequential | data | Verilog power-pin states (uncertain clock edges) | 0 | NOT RUN | - |
-| remeasure-liberty-damaged | data | Liberty re-measurement | 0 | NOT RUN | - |
-| remeasure-sequential-liberty-damaged | data | Liberty re-measurement (flip-flop and clock gate) | 0 | NOT RUN | - |
-| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 0 | NOT RUN | - |
-| targets-csv-damaged | data | targets evaluation (make unmet) | 0 | NOT RUN | - |
-| verilog-specify-unguarded | data | Yosys reads the Verilog models | 0 | NOT RUN | - |
-| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 0 | NOT RUN | - |
-| template-gds-lef-damaged | data | limits from experiments (template read-back) | 0 | NOT RUN | - |
-| netcheck-keeperless-cdl | data | netlist check of the spec against the CDL (state node m does not keep) | 0 | NOT RUN | - |
-| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 0 | NOT RUN | - |
+| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 8 | caught | - |
+| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 1 | caught | - |
+| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 3 | caught | - |
+| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 1 | caught | - |
+| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 1 | caught | - |
+| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 1 | caught | - |
+| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 1 | caught | - |
+| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 1 | caught | - |
+| lvs-kit-finger-count | data | LVS property check (netgen W) | 1 | caught | - |
+| lvs-diode-area | data | LVS property check (netgen diode area) | 1 | caught | - |
+| lvs-hvt-without-hvtp | data | LVS (device type hvt vs svt) | 1 | caught | - |
+| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 1 | caught | - |
+| orfs-results-damaged | data | ORFS verdict (route violations, slew, taps) | 3 | caught | - |
+| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 1 | caught | - |
+| powerpins-x-optimistic-sequential | data | Verilog power-pin states (uncertain clock edges) | 1 | caught | - |
+| remeasure-liberty-damaged | data | Liberty re-measurement | 3 | caught | - |
+| remeasure-sequential-liberty-damaged | data | Liberty re-measurement (flip-flop and clock gate) | 2 | caught | - |
+| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 1 | caught | - |
+| targets-csv-damaged | data | targets evaluation (make unmet) | 2 | caught | - |
+| verilog-specify-unguarded | data | Yosys reads the Verilog models | 1 | caught | - |
+| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 1 | caught | - |
+| template-gds-lef-damaged | data | limits from experiments (template read-back) | 1 | caught | - |
+| netcheck-keeperless-cdl | data | netlist check of the spec against the CDL (state node m does not keep) | 1 | caught | - |
+| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 1 | caught | - |
 
-18 tracks:
+18 tracks (39 of 39 drills caught):
 
 | drill | kind | must be caught by | items | verdict | the check said |
 |---|---|---|---|---|---|
 | spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
-| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_18t__buf_8: Netlists do not match |
-| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell {LIB}__inv_1`: T_sky130_belt_sc_18t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_18t__inv_1: klayout: li.3 (1) |
-| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell {LIB}__buf_8`: T_sky130_belt_sc_18t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_18t__buf_8: klayout: poly.2 (1) |
-| layout-buf8-one-finger-fewer-18t | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell {LIB}__buf_8`: FAIL sky130_belt_sc_18t__buf_8: property errors: w circuit1: 8.1   circuit2: 10.8   (delta=28.6%, cutoff=1%); w circuit1: 4.05   circuit2: 5.4   (delta=28.6%, cutoff=1%) |
+| layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_18t__buf_8`: FAIL sky130_belt_sc_18t__buf_8: Netlists do not match |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__inv_1`: T_sky130_belt_sc_18t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_18t__inv_1: klayout: li.3 (1) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__buf_8`: T_sky130_belt_sc_18t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_18t__buf_8: klayout: poly.2 (1) |
+| layout-buf8-one-finger-fewer-18t | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell sky130_belt_sc_18t__buf_8`: FAIL sky130_belt_sc_18t__buf_8: property errors: w circuit1: 8.1   circuit2: 10.8   (delta=28.6%, cutoff=1%); w circuit1: 4.05   circuit2: 5.4   (delta=28.6%, cutoff=1%) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_18t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_18t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 110x 1 Y: 0, expected x', ...] |
-| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0038614, measured 0.0029675 (+30.1%, limit 5% or 0.0001) |
-| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.01258, measured 0.009825 .. 0.0097804 (full window .. window to the end of the edge) (+28.0%, limit 10% or 0.0003) |
-| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/{LIB}__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] |
+| liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0038614, measured 0.0029675 (+30.1%, limit 5% or 0.0001) |
+| liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.01258, measured 0.009825 .. 0.0097804 (full window .. window to the end of the edge) (+28.0%, limit 10% or 0.0003) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um']<br>E       assert ['belt/block....red 28.98 um'] == []<br>E         <br>E         Left contains 2 more items, first extra item: 'belt/block.py LU_SPAN = 29.44 um, but Magic drc(ful |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6)<br>E       assert ["R['li.6'] =..., rule li.6)"] == []<br>E         <br>E         Left contains 2 more items, first extra item: "R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)"<br>E         <br>E         Full di |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
 | coverage-cell-dropped | patch | coverage accounting | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E         Left contains one more item: '1 of 28 cells not covered: inv_1' |
-| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/{LIB}__tt_025C_1v80.lib lib/{LIB}__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
+| coverage-corner-dropped | patch | coverage accounting | 1 | caught | `belt remeasure --lib lib/sky130_belt_sc_18t__tt_025C_1v80.lib lib/sky130_belt_sc_18t__ff_n40C_1v95.lib`: COVERAGE corner ff_n40C_1v95: not covered |
 | repair-design-dropped | patch | repair_design vs the committed reports/repair.csv | 1 | caught | `pytest tests/test_repair.py::test_repair_design_clears_1pF_and_fanout_64`: E           AssertionError: belt_repair slew: 100 violator(s) left after repair_design (l_cap_2/A l_cap_5/A l_cap_9/A l_cap_15/A l_cap_4/A l_cap_8/A l_cap_1/A l_cap_10/A ...), but the committed reports/18t/repair.csv says 0 (none); rerun `make repair` |
-| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 0 | NOT RUN | - |
-| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 0 | NOT RUN | - |
-| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 0 | NOT RUN | - |
-| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 0 | NOT RUN | - |
-| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 0 | NOT RUN | - |
-| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 0 | NOT RUN | - |
-| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 0 | NOT RUN | - |
-| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 0 | NOT RUN | - |
-| lvs-kit-finger-count | data | LVS property check (netgen W) | 0 | NOT RUN | - |
-| lvs-diode-area | data | LVS property check (netgen diode area) | 0 | NOT RUN | - |
-| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 0 | NOT RUN | - |
-| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 0 | NOT RUN | - |
-| remeasure-liberty-damaged | data | Liberty re-measurement | 0 | NOT RUN | - |
-| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 0 | NOT RUN | - |
-| verilog-specify-unguarded | data | Yosys reads the Verilog models | 0 | NOT RUN | - |
-| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 0 | NOT RUN | - |
-| template-gds-lef-damaged | data | limits from experiments (template read-back) | 0 | NOT RUN | - |
-| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 0 | NOT RUN | - |
+| cdl-edits | data | netlist check (belt check-netlist, spec vs CDL) | 8 | caught | - |
+| lef-pin-moved | data | LEF pins vs the GDS pin shapes | 1 | caught | - |
+| verilog-model-damaged | data | Verilog models vs the spec's functions (Icarus) | 3 | caught | - |
+| function-model-damaged | data | extracted cells in ngspice vs the Verilog models | 1 | caught | - |
+| liberty-delay-halved | data | Liberty arcs re-simulated within 10 % | 1 | caught | - |
+| antenna-area-damaged | data | LEF antenna areas vs the CDL and layout | 1 | caught | - |
+| antenna-gate-area-removed | data | OpenROAD antenna check on a long wire | 1 | caught | - |
+| lvs-kit-contact-removed | data | LVS (Magic extraction, netgen) on a kit cell | 1 | caught | - |
+| lvs-kit-finger-count | data | LVS property check (netgen W) | 1 | caught | - |
+| lvs-diode-area | data | LVS property check (netgen diode area) | 1 | caught | - |
+| lvs-buf8-contact-removed | data | LVS (a node's only contact removed) | 1 | caught | - |
+| powerpins-model-ignores-vgnd | data | Verilog power-pin states | 1 | caught | - |
+| remeasure-liberty-damaged | data | Liberty re-measurement | 3 | caught | - |
+| remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 1 | caught | - |
+| verilog-specify-unguarded | data | Yosys reads the Verilog models | 1 | caught | - |
+| liberty-old-power-template | data | OpenSTA report_power on the Liberty | 1 | caught | - |
+| template-gds-lef-damaged | data | limits from experiments (template read-back) | 1 | caught | - |
+| drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 1 | caught | - |
 
 ## Function of the extracted cells
 
@@ -141,7 +143,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | 2c6c818 (hvt variants) | 428 passed | PASS | 43 min 24 s | a CTS sweep ran on cores 2-7 for part of it |
 | d242c32 (hvt variants, CTS trials) | 434 passed | PASS | 51 min 35 s | nothing else running; limit 60 min |
 | fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
-@@CI_ROW@@
+| cc6d9f1 (planted faults as patches, both libraries) | 16t 493 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 64 min 14 s + 18t 21 min 20 s = **85 min 56 s** (user CPU 163 min) | `HOME` an empty folder; nothing else on cores 0-1 (short jobs on cores 2-3 part of the time): over the 60-min limit |
 
 The suite regenerates and compares every committed file, all 16 corner files of both libraries
 included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
@@ -154,9 +156,11 @@ before writing its deck.)
 
 ## Cost of the planted faults
 
-`tests/test_drills.py` alone, `taskset -c 0,1 pytest -n 2` on the working tree of this change
-(8-vCPU machine, other jobs on cores 2-7): 16 tracks 24 patch drills, 2 min 43 s wall
-(4 min 44 s CPU); 18 tracks 21 patch drills, 1 min 53 s wall (3 min 26 s CPU). The Liberty
+In the CI run above, the stage "planted faults" (`tests/test_drills.py`, test time summed over
+both workers) took 404.7 s on 16 tracks (24 patch drills) and 279.0 s on 18 tracks (21 patch
+drills). `tests/test_drills.py` alone, `taskset -c 0,1 pytest -n 2` on the working tree before
+commit cc6d9f1 (other jobs on cores 2-7): 16 tracks 2 min 43 s wall (4 min 44 s CPU), 18 tracks
+1 min 53 s wall (3 min 26 s CPU). The Liberty
 faults are the dearest (25-40 s each: inv_1 re-characterized at tt with `belt liberty --cell`,
 its family's max_capacitance probes at all 16 corners included), then the re-measurement's
 corner-loop fault (one corner file re-measured, 11-29 s); every other drill takes 1-24 s.

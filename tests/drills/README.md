@@ -32,6 +32,17 @@ To write one: copy the file to break outside the tree, edit the copy, then
 put the header above it and add the entry to `drills.toml`. Run it with
 `.venv/bin/python tests/drill_runner.py --lib 16t <name>` (the log is in `build/drills/`).
 
+## The unpatched side
+
+Each check of a patch drill is a check the suite also runs on the tree as it is, where it must
+pass: the full-library DRC and LVS, `belt check-netlist`, the pytest tests the list names, the
+re-measurement of every committed Liberty file. So the stated reason a check prints on the
+damaged copy comes from the patch. Two checks read inputs the suite does not otherwise use, and
+each has a test of its own: the lvt case (`tests/test_netlist.py::
+test_check_netlist_passes_on_the_lvt_case`) and a file written by `belt liberty --cell inv_1`,
+whose inv_1 group equals the committed file's (`tests/test_liberty.py::
+test_cell_option_writes_the_named_cells_with_the_library_numbers`).
+
 ## Data drills: damage to data stays in test functions
 
 A fault in the source is a patch here. Damage to data stays a small test-side function (listed in
