@@ -816,7 +816,9 @@ not met). The planted faults cost 6 min 45 s (16 tracks) and 4 min 39 s (18 trac
 (stage "planted faults", summed over both workers). The critical path is the uncached 16-track
 Liberty regeneration (all 16 corners, setup/hold searches included: the longest test, started
 first, `FIRST` in `tests/conftest.py`); the run regenerates and compares every committed file of
-both libraries. Earlier runs of the same command: `reports/signoff.md`.
+both libraries. The landed code (commit df98443) was run the same way on 4 cores
+(`taskset -c 0-3`): exit 0 in 34 min 36 s, 494 and 278 passed, both sign-offs PASS, drills
+48/48 and 39/39; it was not timed on 2 cores. Earlier runs: `reports/signoff.md`.
 
 ## Planted faults
 

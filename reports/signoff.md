@@ -17,10 +17,12 @@ even though no test failed.
 
 ## Planted faults at the landed commit
 
-From the clean-clone CI run of commit cc6d9f1 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
-.ci/run`), its sign-off tables (`build/signoff/summary.md`, `build/18t/signoff/summary.md`):
-each drill of the list for that library, its kind, the check that must catch it, its test
-items, the verdict and, for a patch drill, what its checks printed on the damaged copy.
+From the clean-clone CI run of commit df98443 (`CI=true HOME=<empty folder> taskset -c 0-3 bash
+.ci/run`; the code of this landing, whose only later change is this report), its sign-off
+tables (`build/signoff/summary.md`, `build/18t/signoff/summary.md`): each drill of the list for
+that library, its kind, the check that must catch it, its test items, the verdict and, for a
+patch drill, the first line each of its checks printed on the damaged copy. (The 2-core run of
+cc6d9f1 below caught the same 48 and 39.)
 
 16 tracks (48 of 48 drills caught):
 
@@ -29,21 +31,21 @@ items, the verdict and, for a patch drill, what its checks printed on the damage
 | spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
 | spec-hvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist`: inv_hvt_1: missing pfet gate A sky130_fd_pr__pfet_01v8_hvt w=1.65 l=0.15 nf=1 |
 | layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__buf_8`: FAIL sky130_belt_sc_16t__buf_8: Netlists do not match |
-| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__inv_1`: T_sky130_belt_sc_16t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_16t__inv_1: klayout: li.3 (1) |
-| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_16t__buf_8: klayout: poly.2 (1) |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__inv_1`: T_sky130_belt_sc_16t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8) (+1 lines) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3) (+1 lines) |
 | layout-buf8-one-finger-fewer | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__buf_8`: FAIL sky130_belt_sc_16t__buf_8: property errors: w circuit1: 8.4   circuit2: 10.8   (delta=25%, cutoff=1%); w circuit1: 4.2   circuit2: 5.4   (delta=25%, cutoff=1%) |
-| layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB<br>nand2_1: gate order A & B from VGND to Y: no nfet on `A` at node VGND<br>check-netlist: FAIL, 2 mismatch(es) in <scratch>/lib/sky130_belt_sc_16t.cdl against <scratch>/cells/belt.prs |
-| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1')<br>E         <br>E         Full diff: (-: missing in left side, +: extra in left side)<br>E         - []<br>E         + [<br>E         +     (<br>E         +         'sky130_belt_sc_16t__dfxtp_1',<br>E         +         'b1c1',<br>E         +         'Q',<br>E         +         -2.135096e-06,<br>E         +         '1',<br>E   <br>`belt check-netlist`: d |
+| layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB (+2 lines) |
+| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1') (+173 lines)<br>`belt check-netlist`: dfxtp_1: `m` is marked [keeper=0] but is driven to VGND when its rules float (CLK=1 D=0 ck=1 ckb=0 m=0 mb=1 s=0 sb=1) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_16t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_16t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0038582, measured 0.002966 (+30.1%, limit 5% or 0.0001) |
 | liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.012587, measured 0.0098258 .. 0.009781 (full window .. window to the end of the edge) (+28.1%, limit 10% or 0.0003) |
 | liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um']<br>E       assert ['belt/block....red 28.98 um'] == []<br>E         <br>E         Left contains 2 more items, first extra item: 'belt/block.py LU_SPAN = 29.44 um, but Magic drc(ful |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+107 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6)<br>E       assert ["R['li.6'] =..., rule li.6)"] == []<br>E         <br>E         Left contains 2 more items, first extra item: "R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)"<br>E         <br>E         Full di |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+121 lines) |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
@@ -81,19 +83,19 @@ items, the verdict and, for a patch drill, what its checks printed on the damage
 |---|---|---|---|---|---|
 | spec-lvt-dropped-to-svt | patch | independent netlist check | 1 | caught | `belt check-netlist tests/cases/lvt.prs build/lvt.cdl`: inv_lvt: missing nfet gate A sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=2 |
 | layout-inner-node-cut | patch | LVS of buf_8 against the library CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_18t__buf_8`: FAIL sky130_belt_sc_18t__buf_8: Netlists do not match |
-| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__inv_1`: T_sky130_belt_sc_18t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8)<br>T_sky130_belt_sc_18t__inv_1: klayout: li.3 (1) |
-| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__buf_8`: T_sky130_belt_sc_18t__buf_8: magic: poly spacing < 0.21um (poly.2) (3)<br>T_sky130_belt_sc_18t__buf_8: klayout: poly.2 (1) |
+| layout-li3-spacing | patch | DRC of inv_1, Magic and KLayout both naming li.3 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__inv_1`: T_sky130_belt_sc_18t__inv_1: magic: Core local interconnect spacing < 0.14um (li.c2) (2); Local interconnect spacing < 0.17um (li.3) (8) (+1 lines) |
+| layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_18t__buf_8`: T_sky130_belt_sc_18t__buf_8: magic: poly spacing < 0.21um (poly.2) (3) (+1 lines) |
 | layout-buf8-one-finger-fewer-18t | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell sky130_belt_sc_18t__buf_8`: FAIL sky130_belt_sc_18t__buf_8: property errors: w circuit1: 8.1   circuit2: 10.8   (delta=28.6%, cutoff=1%); w circuit1: 4.05   circuit2: 5.4   (delta=28.6%, cutoff=1%) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_18t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_18t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0038614, measured 0.0029675 (+30.1%, limit 5% or 0.0001) |
 | liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.01258, measured 0.009825 .. 0.0097804 (full window .. window to the end of the edge) (+28.0%, limit 10% or 0.0003) |
 | liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um']<br>E       assert ['belt/block....red 28.98 um'] == []<br>E         <br>E         Left contains 2 more items, first extra item: 'belt/block.py LU_SPAN = 29.44 um, but Magic drc(ful |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+95 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)<br>E         R['li.6'] = 0.05 but the kit says 0.0561 (sky130A_mr.drc:511, rule li.6)<br>E       assert ["R['li.6'] =..., rule li.6)"] == []<br>E         <br>E         Left contains 2 more items, first extra item: "R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6)"<br>E         <br>E         Full di |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+109 lines) |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
@@ -144,6 +146,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | d242c32 (hvt variants, CTS trials) | 434 passed | PASS | 51 min 35 s | nothing else running; limit 60 min |
 | fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
 | cc6d9f1 (planted faults as patches, both libraries) | 16t 493 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 64 min 14 s + 18t 21 min 20 s = **85 min 56 s** (user CPU 163 min) | `HOME` an empty folder; nothing else on cores 0-1 (short jobs on cores 2-3 part of the time): over the 60-min limit |
+| df98443 (the same with the lvt-case test and one-line drill messages) | 16t 494 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 24 min 41 s + 18t 9 min 34 s = 34 min 36 s (user CPU 129 min) | **4 cores** (`taskset -c 0-3`, `pytest -n 4`), not the 2-core budget machine: a verification run |
 
 The suite regenerates and compares every committed file, all 16 corner files of both libraries
 included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
