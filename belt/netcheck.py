@@ -365,43 +365,35 @@ def _chain_ok(devs, node, out, order, used):
 def _check_state(exp, gates, by_type, fb):
     """State nodes: with a keeper or comb feedback the node holds either value whenever its rules
     float (its inverter at the opposite value); comb feedback never conducts against the rule
-    network that is on; a [keeper=0] node has no feedback."""
+    network that is on; a [keeper=0] node has no feedback: nothing drives it while its rules
+    float."""
     bad = []
     inv = exp["inverse"]
     for x, mode in exp.get("state", {}).items():
         xb = fb.get(x)
         codes = exp["rule_code"][x]
-        if mode == "none":
-            if xb and any(d[2] == xb and x in (d[1], d[3]) for t in "np" for d in by_type[t]):
-                bad.append(f"`{x}` is marked [keeper=0] but has feedback from `{xb}`")
-                continue
-            # no feedback anywhere in a stack: whenever its rules float, nothing drives the node
-            for vals in itertools.product((False, True), repeat=len(gates)):
-                v = dict(zip(gates, vals), VPWR=True, VGND=False)
-                if any(a in v and b in v and v[a] == v[b] for a, b in inv.items()):
-                    continue
-                if _eval(codes.get("p"), v) or _eval(codes.get("n"), v):
-                    continue
-                up = _conducts(by_type["p"], "p", "VPWR", x, v)
-                dn = _conducts(by_type["n"], "n", "VGND", x, v)
-                if up or dn:
-                    what = " ".join(f"{g}={int(b)}" for g, b in v.items() if g in gates)
-                    bad.append(f"`{x}` is marked [keeper=0] but is driven to "
-                               f"{'VPWR' if up else 'VGND'} when its rules float ({what})")
-                    break
+        if mode == "none" and xb and any(d[2] == xb and x in (d[1], d[3])
+                                         for t in "np" for d in by_type[t]):
+            bad.append(f"`{x}` is marked [keeper=0] but has feedback from `{xb}`")
             continue
-        if xb is None:
+        if mode != "none" and xb is None:
             bad.append(f"state node `{x}` has no inverter for its {mode}")
             continue
         for vals in itertools.product((False, True), repeat=len(gates)):
             v = dict(zip(gates, vals), VPWR=True, VGND=False)
-            if v.get(xb) == v.get(x) or any(a in v and b in v and v[a] == v[b]
-                                            for a, b in inv.items()):
+            if (mode != "none" and v.get(xb) == v.get(x)) or \
+                    any(a in v and b in v and v[a] == v[b] for a, b in inv.items()):
                 continue
             up_r, dn_r = _eval(codes.get("p"), v), _eval(codes.get("n"), v)
             up = _conducts(by_type["p"], "p", "VPWR", x, v)
             dn = _conducts(by_type["n"], "n", "VGND", x, v)
             what = " ".join(f"{g}={int(b)}" for g, b in v.items() if g in gates)
+            if mode == "none":
+                if not up_r and not dn_r and (up or dn):
+                    bad.append(f"`{x}` is marked [keeper=0] but is driven to "
+                               f"{'VPWR' if up else 'VGND'} when its rules float ({what})")
+                    break
+                continue
             if not up_r and not dn_r and (up, dn) != (v[x], not v[x]):
                 bad.append(f"`{x}` does not keep {int(v[x])} when its rules float ({what})")
                 break

@@ -55,11 +55,6 @@ class Drill:
     test: str = None    # data drill: "test_file.py::test_function" (fnmatch pattern)
     why: str = None     # data drill: why it is a test-side edit of data, not a patch
 
-    @property
-    def node(self):
-        """The test item(s) whose outcome is this drill's (a pattern on file::function[id])."""
-        return self.test or f"test_drills.py::test_patch_drill_is_caught[{self.name}-*]"
-
 
 def load(path=LIST):
     """The drill list -> [Drill]; ListError on anything malformed."""
@@ -92,8 +87,8 @@ def load(path=LIST):
         if d.get("patch"):
             if d.get("why"):
                 raise ListError(f"{where}: `why` is for data drills")
-            if not (DRILLS / d["patch"]).is_file() and path.parent == DRILLS:
-                raise ListError(f"{where}: patch file tests/drills/{d['patch']} missing")
+            if not (path.parent / d["patch"]).is_file():
+                raise ListError(f"{where}: patch file {path.parent / d['patch']} missing")
             checks = d.get("check") or []
             if not checks:
                 raise ListError(f"{where}: a patch drill needs at least one [[drill.check]]")

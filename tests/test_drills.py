@@ -187,9 +187,12 @@ def test_runner_judges_pytest_output():
     ('name = "a"\ncatches = "x"\nlibs = ["16t"]\npatch = "p.patch"\n[[drill.check]]\nrun = ["belt"]\n'
      'expect = "("', "expect /(/"),
     ('name = "A b"\ncatches = "x"\nlibs = ["16t"]\ntest = "t.py::f"\nwhy = "w"', "lower-case"),
+    ('name = "a"\ncatches = "x"\nlibs = ["16t"]\npatch = "q.patch"\n[[drill.check]]\nrun = ["belt"]\n'
+     'expect = "x"', "q.patch missing"),
 ])
 def test_malformed_list_is_a_clear_error(tmp_path, entry, msg):
     f = tmp_path / "list.toml"
+    (tmp_path / "p.patch").write_text("")      # the patch the entries name (if they name one)
     f.write_text("[[drill]]\n" + entry + "\n")
     with pytest.raises(dr.ListError) as e:
         dr.load(f)
