@@ -548,7 +548,7 @@ def cmd_block(a):
     return 0 if passed(r) else 1
 
 
-# ---------------------------------------------------------------- repair_design (issue 11 item 6)
+# ---------------------------------------------------------------- repair_design
 REPAIR = ROOT / "tests" / "cases" / "repair"
 REPAIR_CASES = ("belt_repair", "belt_repair_port")     # 1 pF distributed + fan-out 64; 1 pF port
 REPAIR_CHECKS = {"max slew": "slew", "max capacitance": "cap", "max fanout": "fanout"}

@@ -52,7 +52,7 @@ except ListError as e:
     raise pytest.UsageError(str(e))
 DRILLS = {d.name: d for d in DRILL_LIST if LIB_KEY in d.libs}
 PATCH_TEST = "test_drills.py::test_patch_drill_is_caught"
-# Coverage accounting (issue 17): check name -> True when it runs per Liberty corner. Each must
+# Coverage accounting: check name -> True when it runs per Liberty corner. Each must
 # record, through `record(check=..., covered=...)`, every cell of the LEF/CDL (and every corner
 # file of lib/); less than that, or no record at all, fails the sign-off.
 COVERAGE = {

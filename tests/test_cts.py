@@ -1,4 +1,4 @@
-"""CTS trials (issue 16, `belt cts`): the trial RTL maps onto both libraries with the same
+"""CTS trials (`belt cts`): the trial RTL maps onto both libraries with the same
 structure; the clock-tree walk and the STA parser on hand-made inputs; and, with the tools, the
 smallest trial on both sides with one CTS setting: routed with 0 violations, our side clean in
 Magic and KLayout DRC and LVS-matched against the netlist after CTS, skew and latency parsed and

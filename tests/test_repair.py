@@ -77,7 +77,7 @@ def test_repair_design_clears_1pF_and_fanout_64(cap_fanout, record):
 
 def test_repair_design_1pF_port_load(tmp_path, record):
     """inv_1 driving 1 pF on an output port. With a buffer rated for >= 1 pF at every corner
-    (issue 11 item 1: per-cell max_capacitance; the 18-track buf_20 and up) repair_design clears
+    (per-cell max_capacitance; the 18-track buf_20 and up) repair_design clears
     it. While no buffer is rated for 1 pF (16 tracks: buf_16 0.921 pF), the one violator left
     is the buffer driving the port, by capacitance (and slew)."""
     r = repair("belt_repair_port", tmp_path)

@@ -99,7 +99,7 @@ def test_every_row_evaluates_from_committed_reports(record):
             if "cell_rise" in d]
     assert len(arcs) >= 16 + 2 * 6 + 5
     assert by["resim-10pct"].checked == len(lb.CORNER_NAMES) * 3 * len(arcs) * 6
-    # the 16 hvt variants (issue 13), compared with the kit hd cell of the same name
+    # the 16 hvt variants, compared with the kit hd cell of the same name
     hvt = targets.flavored_cells("hvt")
     assert len(hvt) == 16 and all("_hvt_" in c for c in hvt)
     assert by["leak-hvt-hd"].checked == by["fo4-hvt-hd"].checked == 32

@@ -328,7 +328,7 @@ then `set_propagated_clock`; the buffers it adds are listed in the report and le
 "netlist unchanged" check.
 
 **Signals on met1-met3.** With met4 open to signals, OpenROAD 26Q2's detailed router left, after
-the issue-14 re-sizing moved the placement, a 0.19 um2 met3 piece between a via2 and a via3 0.23
+the rated-load re-sizing moved the placement, a 0.19 um2 met3 piece between a via2 and a via3 0.23
 um apart (met3.6 needs 0.24 um2: Magic 5, KLayout 1) while reporting 0 violations; it is a
 router miss, not a conversion effect (the DEF holds the same two vias and 0.23 um wire). Signals
 now route on met1-met3 (met4/met5 carry the PDN straps; the CTS trials share `route.tcl`), and
@@ -359,7 +359,7 @@ lists per case and check the violators before and after and the buffers inserted
 exactly what the CSV says (clean where it says 0). Cases: `belt_repair.v`, an inv_1 driving 28
 inv_16 inputs (about 1.4 pF; 18 tracks `belt_repair_18t.v`: 17 inv_20, about 1.06 pF) and an inv_1
 driving 64 inv_1 inputs (SDC `set_max_fanout 16`); `belt_repair_port.v`, inv_1 driving 1 pF on an
-output port. Measured (**issue 11 item 6**): with the 16-track library the 1.4 pF net and the
+output port. Measured: with the 16-track library the 1.4 pF net and the
 fan-out-64 net end clean (22 buffers, the hvt buf_8/16 among them), but the 1 pF port keeps one
 violator (the buffer OpenROAD puts there, by slew and capacitance): no 16-track buffer is rated
 for 1 pF (buf_16 0.921 pF, clkbuf_16 0.812 pF; inv_16's 1.31 pF does not help, repair_design
@@ -488,7 +488,7 @@ holds the winners (`belt.sizing.CELL_WINNERS`, `WINNERS`). `belt size --report-o
 the report from `build/sizing/search/*/results.json`. `BELT_LIB=18t belt size` does the same for
 the 18-track cells (`reports/18t/sizing.md`, winners in `cells/belt_18t.prs`).
 
-**Rated loads (issue 14).** Drives below 8 are scored as before (FO4 for inverters, delay into
+**Rated loads.** Drives below 8 are scored as before (FO4 for inverters, delay into
 d x 10 fF for buffers). Every standard-Vt drive d >= 8 has a **rated load C_r = d x 50 fF**
 (400 fF for drive 8, 800 fF for drive 16, 1.6 pF for drive 32) and is scored by
 **sqrt(FO4 x delay into C_r)** (100 ps input ramp), so neither the self-loaded speed nor the
@@ -500,7 +500,7 @@ folds; clkbuf_16's output stage from Wn 4.65 / Wp 12.6 um to 6.08 / 16.65 um); t
 keep their FO4 sizing. The kit comparison in `reports/sizing.md` uses the same score on the
 kit's cell.
 
-## The 18-track library (issue 14)
+## The 18-track library
 
 `sky130_belt_sc_18t` (`BELT_LIB=18t`): inv, buf, clkinv and clkbuf in drives **20, 24, 32**, the
 smaller drives a block needs to feed them (inv_1/4, buf_2/4/8, clkbuf_4/8), and tap, fill_1/2/4,
@@ -730,7 +730,8 @@ setup/hold included, uncached on a clean clone); every arc's delays and transiti
 re-simulation as `make resim` (computed once per test run, shared with `tests/test_targets.py`,
 which compares it with the committed `reports/resim.*`) within 10 % at every corner; a copy with one delay table halved is caught; LEF and Liberty agree (cells, pins, area);
 OpenSTA reads every file without warnings, and its path through a 5-cell chain
-(`tests/cases/liberty/`) equals the tables evaluated by hand. `tests/test_datasheet.py`: pages
+(`tests/cases/liberty/`) equals the tables walked stage by stage (`belt.liberty.interpolate`,
+the test's own chain walk). `tests/test_datasheet.py`: pages
 regenerate; FO4 within 10 % of the Liberty prediction; layout P/N = spec.
 
 ### Characterization time
@@ -742,13 +743,13 @@ Measured on this machine (Intel Xeon VM, 8 vCPUs); the 8-CPU rows with nothing e
 
 | CPUs | library | wall | max_capacitance probes | table sweeps | sequential leakage, pin cap | setup/hold searches | ngspice time |
 |---|---|---|---|---|---|---|---|
-| 8 | 16 tracks after issue 14 (re-sized drives 8-16, table step floor ramp / 50): 43 cells, 12,096 transients | **796 s** | 44 s | 288 s | 20 s | 440 s | sessions 2221 s + searches 3083 s |
+| 8 | 16 tracks after the rated-load re-sizing (re-sized drives 8-16, table step floor ramp / 50): 43 cells, 12,096 transients | **796 s** | 44 s | 288 s | 20 s | 440 s | sessions 2221 s + searches 3083 s |
 | 8 | 18 tracks: 19 logic cells, 4,032 transients | **254 s** | 28 s | 224 s | - | - | sessions ~1060 s |
-| 8 | 16 tracks before issue 14: 43 cells (hvt variants included), 9x7 tables: 12,096 transients | 466 s | 27 s | 169 s | 12 s | 255 s | sessions 1293 s + searches 1812 s |
+| 8 | 16 tracks before the rated-load re-sizing: 43 cells (hvt variants included), 9x7 tables: 12,096 transients | 466 s | 27 s | 169 s | 12 s | 255 s | sessions 1293 s + searches 1812 s |
 | 8 | 27 cells, 7x7 tables (commit 87f418c): 6,272 transients | 605 s | 26 s | 144 s | 14 s | 417 s | (CPU time 68.8 min) |
 | 2 (`--cpus 4,5`)* | 27 cells, 7x7 tables (commit 87f418c) | 1891 s | 66 s | 351 s | 45 s | 1426 s | searches 2682 s |
 
-So `char-time-8` (10 minutes on 8 cores, issue 11), met at 466 s before issue 14, is **not met**
+So `char-time-8` (10 minutes on 8 cores), met at 466 s before the rated-load re-sizing, is **not met**
 now: 796 s. The table sweeps grew by 119 s (the re-sized drives have 1.5-2 x the fingers; the
 ramp-tied step floor); the setup/hold searches of the unchanged flip-flops and clock gates took
 440 s against 255 s (the same 2880 searches and 23,801 transients: this VM's ngspice time varies
@@ -837,7 +838,7 @@ commit, count or chance. Two kinds:
   crashes or fails for another reason is a miss. `tests/test_drills.py` runs each patch drill of
   the library under test (both pytest passes of `make test`) and fails when a patch no longer
   applies (`git apply --check`, naming the patch), when a patch file is not listed or lacks the
-  header, or when a test named `*drill*` is not in the list. One drill by hand:
+  header, or when a test named `*drill*` is not in the list. One drill on its own:
   `.venv/bin/python tests/drill_runner.py --lib 18t layout-inner-node-cut` (log in
   `build/drills/`).
 - **Data drills**: a test function that damages a generated view (LEF, Liberty, Verilog, CDL, a
@@ -928,11 +929,11 @@ with the measured value, the target and the ratio; `.ci/run` prints this list af
 | `fo4-rc-hd` | RC-extracted FO4 <= 0.90 x hd (RC-extracted), inv_16 buf_16 clkinv_8 clkbuf_16 | `rc_fo4_ps` vs `kit_rc_fo4_ps` (Magic `extresist all` on both) |
 | `resim-10pct` | every timing and power arc within 10 % of its Liberty table, every corner file | `reports/resim.csv` `err_pct` (three points per arc, error relative to max(|simulated|, 20 ps / 3 fJ), see `make resim`) |
 | `cts-skew`, `cts-latency`, `cts-power` | CTS trials, every trial and setting, tt and ss: our clock skew <= the kit's, insertion latency (max) <= 0.90 x the kit's, clock power <= 1.00 x the kit's | `reports/cts.csv` `skew_ps` (max − min rising-edge latency over all flip-flops), `latency_max_ps`, `clk_power_uW` (`report_power` group Clock) vs the `kit_` columns (`make cts`) |
-| `char-time-8`, `char-time-8-18t` | all 16 corners characterized uncached within 10 minutes on 8 cores (issue 11), each library | `reports/liberty_time.csv` and `reports/18t/liberty_time.csv` `wall_s`, written by `make bench` (`belt liberty --bench`): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
-| `d1000-hd-buf16`, `d1000-hd-clkbuf16` | 18 tracks: delay into 1 pF of every drive >= 20 <= 0.90 x the kit hd buf_16 and <= 0.90 x its clkbuf_16, tt and ss (issue 14) | `reports/18t/postlayout_<corner>.csv` `d1000_ps` vs `kit_buf_16_d1000_ps` / `kit_clkbuf_16_d1000_ps`: the BigLoad bench with 1 pF on ours and on the kit's cells |
-| `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt (issue 14) | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
+| `char-time-8`, `char-time-8-18t` | all 16 corners characterized uncached within 10 minutes on 8 cores, each library | `reports/liberty_time.csv` and `reports/18t/liberty_time.csv` `wall_s`, written by `make bench` (`belt liberty --bench`): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
+| `d1000-hd-buf16`, `d1000-hd-clkbuf16` | 18 tracks: delay into 1 pF of every drive >= 20 <= 0.90 x the kit hd buf_16 and <= 0.90 x its clkbuf_16, tt and ss | `reports/18t/postlayout_<corner>.csv` `d1000_ps` vs `kit_buf_16_d1000_ps` / `kit_clkbuf_16_d1000_ps`: the BigLoad bench with 1 pF on ours and on the kit's cells |
+| `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
 | `resim-10pct-18t` | as `resim-10pct`, the 18-track library | `reports/18t/resim.csv` |
-| `repair-16t`, `repair-18t` | no slew, capacitance or fan-out violator left by OpenROAD `repair_design` on the 1 pF, fan-out-64 and 1 pF-port cases (issue 11 item 6), each library | `reports/repair.csv`, `reports/18t/repair.csv` `violators_after` (`make repair`) |
+| `repair-16t`, `repair-18t` | no slew, capacitance or fan-out violator left by OpenROAD `repair_design` on the 1 pF, fan-out-64 and 1 pF-port cases, each library | `reports/repair.csv`, `reports/18t/repair.csv` `violators_after` (`make repair`) |
 
 **Not met, pending, not compared.** A (cell, corner) whose value is over its target, whose value
 is empty, or whose source file is missing is *not met*. A row that selects no cell is not met as
