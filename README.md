@@ -817,9 +817,11 @@ not met). The planted faults cost 6 min 45 s (16 tracks) and 4 min 39 s (18 trac
 (stage "planted faults", summed over both workers). The critical path is the uncached 16-track
 Liberty regeneration (all 16 corners, setup/hold searches included: the longest test, started
 first, `FIRST` in `tests/conftest.py`); the run regenerates and compares every committed file of
-both libraries. The landed code (commit df98443) was run the same way on 4 cores
-(`taskset -c 0-3`): exit 0 in 34 min 36 s, 494 and 278 passed, both sign-offs PASS, drills
-48/48 and 39/39; it was not timed on 2 cores. Earlier runs: `reports/signoff.md`.
+both libraries. The landed code (commit c2e0cf2), the same command on 2 cores while a
+clean-clone `make lib` used cores 2-7 for its first 23 minutes: exit 0 in **62 min 8 s** (user
+CPU 118 min; 16 tracks 495 passed in 46 min 28 s, 18 tracks 279 passed in 15 min 19 s; both
+sign-offs PASS, drills 48/48 and 39/39): still **over the 60-minute limit**. The two runs of
+nearly the same tests differ by 24 minutes on this machine. Other runs: `reports/signoff.md`.
 
 ## Planted faults
 
