@@ -26,7 +26,7 @@ CORNERS = {"tt": ROOT / "lib" / f"{LIBRARY}__tt_025C_1v80.lib",
 LU_SPAN = 28.98       # um of cells allowed between two taps in a row (README, Latch-up)
 FANOUT, CHAIN = 4, 2  # tree shape: root -> one of each cell -> FANOUT each -> chains of CHAIN
 FILLERS = ["decap_8", "decap_4", "fill_4", "fill_2", "fill_1"]
-NO_DEVICES = ["tap", "fill_1", "fill_2", "fill_4"]   # cells without devices (empty subckts)
+NO_DEVICES = ["tap", "fill_1", "fill_2", "fill_4"]   # cells without devices (the tap: joins only)
 CTS_BUFS = ["clkbuf_4", "clkbuf_8", "clkbuf_16"]      # clock tree synthesis buffers (last: root)
 TIMEOUT = 900
 
@@ -174,8 +174,8 @@ def _run(cmd, what, cwd, log, env=None):
 
 # ---------------------------------------------------------------- steps
 def build_views(out):
-    """GDS, CDL (tap and fill as empty subckts, from cells/physical.cdl) and LEF of the library,
-    from the spec."""
+    """GDS, CDL (the physical cells from cells/physical.cdl) and LEF of the library, from the
+    spec."""
     from . import cells, netlist, views
     lib = out / "lib"
     lib.mkdir(parents=True, exist_ok=True)
@@ -331,15 +331,22 @@ def lvs(out, gds, lib, ref_v, top=TOP):
     return ok, why, t1 + t2
 
 
-def compare(d, lay, cdl, ref_v, tag="lvs", top=TOP):
-    from .lvs import parse_netgen
+def compare(d, lay, cdl, ref_v, tag="lvs", top=TOP, verilog=ROOT / "lib" / f"{LIBRARY}.v"):
+    """netgen of the extracted block `lay` against the netlist `ref_v` with the cells of `cdl`
+    -> (ok, reason, seconds). Every cell of `cdl` must list its ports in the library's order
+    (the module ports of `verilog`): the block's netlist connects them by name, so netgen alone
+    would not see two ports swapped in a `.subckt` line."""
+    from .lvs import parse_netgen, port_order_errors, split_subckts, verilog_ports
     rpt = d / f"{tag}.out"
     rpt.unlink(missing_ok=True)
     (d / f"{tag}.tcl").write_text(NETGEN.format(lay=lay, cdl=cdl, ref=ref_v, top=top, out=rpt,
                                                 setup=TCL / "netgen_setup.tcl"))
     _, t = _run(["netgen", "-batch", "source", str(d / f"{tag}.tcl")], "netgen", d,
                 d / f"{tag}.log")
-    ok, why = parse_netgen(rpt.read_text() if rpt.is_file() else "")
+    ok, why = parse_netgen(rpt.read_text() if rpt.is_file() else "", top)
+    bad = port_order_errors(split_subckts(Path(cdl).read_text()), verilog_ports(verilog))
+    if bad:
+        return False, "; ".join(bad) + ("" if ok else f"; netgen: {why}"), t
     return ok, why, t
 
 

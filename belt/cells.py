@@ -50,6 +50,10 @@ PHYSICAL = {
                     ("XM1", "VPWR", "VGND", "VPWR", "VPB", "p", T.WP_MAX, _decap_l(8))], []),
     "diode_2": (2, [], ["DIODE"]),
 }
+# Nets a physical cell joins: the tap's N tap joins VPWR to the n-well (VPB), its P tap VGND to
+# the p-well (VNB). The CDL states each join as a 0-ohm resistor, as Magic's `ext2spice short
+# resistor` writes two ports joined in the layout, and `belt lvs` compares the two.
+JOINS = {"tap": [("VPWR", "VPB"), ("VGND", "VNB")]}
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 # Antenna diode cells: name -> (diff x0, diff y0, w, h) in um. An N+ diff in the p-well (VNB)
 # filling the N region between the half-spacing edges; cathode DIODE, anode VNB.
@@ -65,7 +69,8 @@ DIODES = {"diode_2": _diode_box(PHYSICAL["diode_2"][0])}
 
 def physical_cdl() -> str:
     """CDL of the physical cells (the content of cells/physical.cdl); tap and fill hold no
-    device and are empty subckts with their power pins, so the CDL has every cell of the LEF."""
+    device: the fill is an empty subckt with its power pins, the tap states its rail-to-well
+    joins (JOINS), so the CDL has every cell of the LEF."""
     out = [f"* Physical cells of {LIBRARY} (tap, fill, tie, decap, diode), as drawn by "
            "belt/cells.py.",
            f"* Regenerate: python -m belt layout --physical-cdl {PHYS_CDL.relative_to(ROOT)} (then make netlist)", ""]
@@ -76,6 +81,9 @@ def physical_cdl() -> str:
         out.append(" ".join(["*.PININFO"] + [f"{p}:O" for p in pins] + ["VPWR:P VGND:G VPB:P VNB:G"]))
         for name, d, g, s, b, typ, w, l in devs:
             out.append(f"{name} {d} {g} {s} {b} {MODELS[typ]} w={w:g} l={l:g} nf=1")
+        if short in JOINS:
+            out.append("* joined through the taps: 0-ohm, as Magic writes ports joined in the layout")
+        out += [f"R{i} {a} {b} 0" for i, (a, b) in enumerate(JOINS.get(short, []))]
         out += [".ends", ""]
     for short, (_, _, w, h) in DIODES.items():
         pins = PHYSICAL[short][2]

@@ -9,14 +9,15 @@ from .tools import magicrc, pdk_root, require, run_magic  # noqa: F401 (pdk_root
 MODES = ("lvs", "c", "rc")
 # ext2spice settings per mode; thresholds are stated in reports/lvs.md.
 _SPICE_OPTS = {
-    "lvs": "ext2spice lvs; ext2spice extresist off",
+    "lvs": "ext2spice lvs; ext2spice short resistor; ext2spice extresist off",
     "c": "ext2spice format ngspice; ext2spice cthresh 0; ext2spice rthresh 0; "
          "ext2spice subcircuit top on; ext2spice extresist off",
     "rc": "ext2spice format ngspice; ext2spice cthresh 0; ext2spice rthresh 0; "
           "ext2spice subcircuit top on; ext2spice extresist on",
 }
 SETTINGS = {
-    "lvs": "ext2spice lvs (no parasitics)",
+    "lvs": "ext2spice lvs (no parasitics), short resistor (two ports joined in the layout are "
+           "written as a 0-ohm resistor between them, not merged into one port)",
     "c": "cthresh 0 (every substrate and coupling capacitance), no resistance",
     "rc": "extresist all (default tolerance), cthresh 0, rthresh 0",
 }

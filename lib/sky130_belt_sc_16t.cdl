@@ -453,6 +453,9 @@ XM19 l ck dlclkp_4_n4 VNB sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1
 
 .subckt sky130_belt_sc_16t__tap VPWR VGND VPB VNB
 *.PININFO VPWR:P VGND:G VPB:P VNB:G
+* joined through the taps: 0-ohm, as Magic writes ports joined in the layout
+R0 VPWR VPB 0
+R1 VGND VNB 0
 .ends
 
 .subckt sky130_belt_sc_16t__fill_1 VPWR VGND VPB VNB

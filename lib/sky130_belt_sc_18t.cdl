@@ -161,6 +161,9 @@ XM3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=34.14 l=0.15 nf=12
 
 .subckt sky130_belt_sc_18t__tap VPWR VGND VPB VNB
 *.PININFO VPWR:P VGND:G VPB:P VNB:G
+* joined through the taps: 0-ohm, as Magic writes ports joined in the layout
+R0 VPWR VPB 0
+R1 VGND VNB 0
 .ends
 
 .subckt sky130_belt_sc_18t__fill_1 VPWR VGND VPB VNB

@@ -113,6 +113,16 @@ def test_block_routes_and_signs_off(tmp_path, record):
     ok, why, _ = block.compare(tmp_path / "lvs", tmp_path / "lvs" / f"{block.TOP}.spice",
                                tmp_path / "lib" / f"{block.LIBRARY}.cdl", tmp_path / "bad.v", "bad")
     assert not ok, why
+    # ... and a copy of the CDL with inv_4's A and Y swapped in its .subckt line: the netlist
+    # connects cells by name, so only the port-order comparison sees it
+    cdl = (tmp_path / "lib" / f"{block.LIBRARY}.cdl").read_text()
+    inv = f"{block.LIBRARY}__inv_4"
+    assert f".subckt {inv} A Y VPWR VGND VPB VNB\n" in cdl
+    (tmp_path / "bad.cdl").write_text(cdl.replace(f".subckt {inv} A Y ", f".subckt {inv} Y A "))
+    ok, why, _ = block.compare(tmp_path / "lvs", tmp_path / "lvs" / f"{block.TOP}.spice",
+                               tmp_path / "bad.cdl", tmp_path / f"{block.TOP}.pwr.v", "badcdl")
+    assert not ok and why.startswith(f"{inv}: CDL port order Y A VPWR VGND VPB VNB is not the "
+                                     "library's A Y VPWR VGND VPB VNB"), why
     # timing at both corners once the Liberty files exist
     if all(p.is_file() for p in block.CORNERS.values()):
         assert set(r["sta"]) == {"tt", "ss"}

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from belt import LIBRARY, PHYS_CDL, SPEC, cells, views
+from belt import LIBRARY, PHYS_CDL, SPEC, cells, lvs, views
 from belt.rules import TEMPLATE as T
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,10 +104,13 @@ def test_every_pin_on_its_gds_shape_and_every_cdl_pin_present(gds):
     assert sorted(subckts) == sorted(macros)
     for m in macros:
         assert set(subckts[m].split()) == {p for c, p in have if c == m}, m
-    for name in ("tap", "fill_1", "fill_2", "fill_4"):      # empty subckt: power pins only
+    blocks = lvs.split_subckts(CDL.read_text())
+    for name in ("tap", "fill_1", "fill_2", "fill_4"):      # power pins only, no device
         assert {p for m, p in have if m == f"{LIB}__{name}"} == {"VPWR", "VGND", "VPB", "VNB"}
-        assert re.search(rf"(?m)^\.subckt {LIB}__{name} VPWR VGND VPB VNB\n\*\.PININFO .*\n\.ends",
-                         CDL.read_text())
+        b = blocks[f"{LIB}__{name}"]
+        assert lvs.subckt_ports(b) == ["VPWR", "VGND", "VPB", "VNB"] and lvs.device_count(b) == 0
+        # the tap states its rail-to-well joins, a fill joins nothing
+        assert lvs.port_joins(b) == ([("VPWR", "VPB"), ("VGND", "VNB")] if name == "tap" else [])
 
 
 def test_drill_moved_or_swapped_pin_is_caught(gds, record):

@@ -28,7 +28,7 @@ Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$P
 |---|---|
 | `cells/belt.prs` | the spec: one production-rule line per cell (inv, buf, clkinv, clkbuf and their `_hvt_` variants; nand2, nor2, dfxtp, dlclkp) |
 | `cells/belt_18t.prs`, `cells/physical_18t.cdl` | the same for the 18-track library |
-| `cells/physical.cdl` | CDL of tap, fill_1/2/4 (empty subckts), tiehi, tielo, decap_4, decap_8, diode_2 (written by `belt layout --physical-cdl`, appended to the library CDL) |
+| `cells/physical.cdl` | CDL of tap (its two rail-to-well joins as 0-ohm resistors), fill_1/2/4 (empty subckts), tiehi, tielo, decap_4, decap_8, diode_2 (written by `belt layout --physical-cdl`, appended to the library CDL) |
 | `configs/sky130.conf` | prs2net-style config (lambda 75 nm, N 6 / P 10 lambda, L 2 lambda, p_n_ratio 1.512) |
 | `belt/` | the package, one module per flow step (below) |
 | `lib/` | committed views of both libraries: `.cdl`, `.v`, `__blackbox.v`, `.lef`, one `sky130_belt_sc_<16t/18t>__<corner>.lib` per corner |
@@ -127,8 +127,9 @@ One cell per line, `name : rule ; rule ...`; `//`, or `#` not followed by `>`, s
 `belt netlist cells/belt.prs -o lib/sky130_belt_sc_16t.cdl`: one `.subckt` per cell, ports in the
 order inputs, outputs, `VPWR VGND VPB VNB` (signal pins A, Y for inverters, A, X for buffers); each
 device `XM<k> drain gate source bulk sky130_fd_pr__<model> w=<total um> l=<um> nf=<k>`.
-`cells/physical.cdl` is appended: the tap and fill cells as empty subckts with their power pins,
-ties and decaps with their devices, so the CDL has every cell of the LEF (`tests/test_lef.py`).
+`cells/physical.cdl` is appended: the fill cells as empty subckts with their power pins, the tap
+with its two joins (`R0 VPWR VPB 0`, `R1 VGND VNB 0`: see *LVS*), ties and decaps with their
+devices, so the CDL has every cell of the LEF (`tests/test_lef.py`).
 
 `belt check-netlist [SPEC] [CDL]` (`make check-netlist`) checks a CDL against the spec with its own
 reading of spec and config (`belt/netcheck.py`, no code shared with the parser): ports, model, W,
@@ -138,6 +139,55 @@ rule networks with the feedback's inverter switched off, the node holding 0 and 
 rules float, comb feedback never conducting against the rule network that is on, the staticizer's
 weak devices by size, and no feedback on a `[keeper=0]` node.
 Exit 0 with a one-line verdict, 2 with every mismatch on stderr.
+
+## LVS
+
+`belt lvs` (`make lvs`, report `reports/lvs.md`) extracts every cell of the built GDS in one Magic
+session (`ext2spice lvs`, `ext2spice short resistor`) and compares each with its `.subckt` in
+`lib/<library>.cdl`. A cell passes when all three hold:
+
+- **Port order.** The CDL's `.subckt` ports are in the library's order: the module ports of
+  `lib/<library>.v`, power pins (`USE_POWER_PINS`) included; the Liberty lists its pins in the same
+  order, the LEF alphabetically. netgen pairs pins by name, so a `.subckt` line with two ports
+  exchanged passes netgen (`Cell pin lists are equivalent`, `Circuits match uniquely`) and fails
+  here with both orders, e.g. `FAIL sky130_belt_sc_16t__inv_4: CDL port order Y A VPWR VGND VPB VNB
+  is not the library's A Y VPWR VGND VPB VNB`. The routed block's LVS (`belt/block.py`) makes the
+  same comparison for every cell of the CDL it reads, since its netlist connects cells by name.
+- **Joins.** With `short resistor`, Magic writes two ports that are one net in the layout as a
+  0-ohm resistor between them instead of merging them. The tap's CDL states its joins the same way;
+  no other cell joins two ports. A join on one side only fails and names the ports: the tap
+  without its N-tap contact gives `VPWR and VPB are not one net in the layout (the CDL joins them)`,
+  a fill cell with a met1 strap across the rails `VPWR and VGND are one net in the layout (the CDL
+  keeps them apart)`. A subckt without devices (tap, fill) passes only when Magic extracts no
+  device; netgen is not run on it (it answers `has no elements and/or nodes. Not checked`).
+- **netgen** with the kit's setup (`sky130A_setup.tcl`): the report must be whole, with the cell's
+  subcircuit summary, `Device classes <cell> and <cell> are equivalent.` and `Final result:
+  Circuits match uniquely.` last (only netgen's list of cells with property errors may follow it),
+  no `Property errors were found` and no pin-matching failure. An empty report, none at all, one
+  cut in half, one without its `Final result` line, one without its summary, another cell's, one
+  with text after the verdict, and a missing extracted netlist each fail `belt lvs`
+  (`tests/test_lvs.py`, with stand-in netgen and Magic programs).
+
+Property tolerances, read from the setup file (`belt.lvs.setup_tolerances`: each `property ...
+tolerance` line applies to the devices listed before it; circuit1 and circuit2 must agree), for
+the devices of each library. 16 tracks: diode_pw2nd_05v5: area 2 %, perim 2 %; nfet_01v8,
+pfet_01v8, pfet_01v8_hvt, special_nfet_01v8: l 1 %, w 1 %. 18 tracks: diode_pw2nd_05v5: area 2 %,
+perim 2 %; nfet_01v8, pfet_01v8, special_nfet_01v8: l 1 %, w 1 %. netgen's delta is the
+difference over the mean of the two values (W 0.675 against 0.6818 um: `delta=1%`, an error;
+0.6817 passes).
+
+The tolerances are proven from both sides on every landing, in both libraries, with values
+computed from the tolerance the setup gives (`tests/test_lvs.py`; the past-tolerance cases are
+data drills of *Planted faults*). Each past case fails with a property error naming both values;
+each inside case passes:
+
+| property (device) | drawn | one step past: fails | one step inside: passes |
+|---|---|---|---|
+| W (inv_1 nfet) | 0.675 um | 0.685, 0.665 (first 5 nm grid value beyond x1.01, x0.99) | 0.68, 0.67 |
+| L (inv_1 nfet) | 0.15 um | 0.155, 0.145 | none: no grid value within 1 % but 0.15 |
+| L (decap_8 nfet) | 2.48 um | 2.505, 2.455 | 2.50, 2.46 |
+| area (diode_2) | 0.9685 um^2 | x(1 +- 0.02) +- 0.00325 um^2 (5 nm x 0.65 um: the 1.49 um side one grid step longer) | x(1 +- 0.02) -+ 0.00325 |
+| perimeter (diode_2) | 4.28 um | x(1 +- 0.02) +- 0.01 um | x(1 +- 0.02) -+ 0.01 |
 
 ## Verilog
 
@@ -784,6 +834,7 @@ a patch of the source applied to a scratch copy.
 | Latch-up span (`belt/limits.py`) | rows tap, inv_1 ... fill_1, tap with n sites between the taps, Magic drc(full) in the same run: n doubled from 8 until it fails, then every n in between (5 Magic runs, ~9 s) | `belt/block.py` LU_SPAN, the in-row gap of `tapcell -distance` (2 x distance - tap width), `belt/verify.py` TAP_SPAN <= the last clean span; `pnr.tcl` takes the distance from BELT_TAP_DIST; the README's Latch-up sentence states the measured spans (today: clean 63 sites = 28.98 um, fails at 64 = 29.44 um, LU.2 and LU.3) | `tests/test_limits.py`; planted faults: LU_SPAN at the failing span (`tap-spacing-moved`), the README sentence moved (`readme-latch-up-span-16t`, `-18t`) |
 | Template read-back (`belt/limits.py`) | the Template table above (row height, site, rail width and centre, nwell bottom edge, nsdm/psdm boundary and extents, li1 pin width and x grid), parsed from this README, against a freshly built GDS (every cell: prBoundary, met1 rails, full-width nwell/implant edges, li1 pin shapes) and the committed LEF (SITE, SIZE, VPWR/VGND met1, li1 pin RECTs) | exact on the 5 nm grid (0.5 nm) | planted faults: the README nwell edge changed (`readme-nwell-edge-16t`, `-18t`: every cell flagged), `NWELL_Y` moved in `rules.py` (`template-nwell-moved`); data drill: one cell's nwell moved in the GDS, one LEF pin moved |
 | Rule table vs kit (`belt/kitrules.py`) | every entry of `belt/rules.py` R mapped to its kit rule in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (DRC statement value, units from the file's scalefactors) and/or `klayout/drc/sky130A_mr.drc` (value in the rule message); 60 comparisons for the 44 entries with a kit counterpart (49 in all) | equal; a mismatch names the entry, both values, the kit file:line and rule; the 5 entries without a kit counterpart (nsd.1, licon.9.psdm, licon.15, ct.4, lvtn.4b) are listed with the reason in `NO_KIT`; an entry in neither list is an error | planted faults: `poly.2`, `li.6`, `LU.2`, `difftap.2` wrong in `rules.py` and an entry with no kit rule (`rule-*`) |
+| LVS beyond netgen's match (`belt/lvs.py`, see *LVS*) | every cell: the CDL's `.subckt` port order against the library Verilog's module ports; the ports Magic finds joined in the layout (`ext2spice short resistor`) against the CDL's joins; netgen's report whole (summary, the cell's device-class line, the verdict last); the property tolerances read from the setup file | a port order that differs, a join on one side only, or an incomplete report fails the cell | `tests/test_lvs.py`; drills `lvs-ports-swapped`, `layout-tap-ntap-contact-removed`, `layout-fill-met1-bridge`, `lvs-w-just-past-tolerance`, `lvs-l-just-past-tolerance`, `lvs-diode-just-past-tolerance` |
 | Coverage accounting (`tests/conftest.py`, `belt/signoff.py`) | the re-measurement, power-pin, template, DRC (Magic and KLayout), LVS and Liberty-regeneration checks record which cells (and, for the Liberty ones, corners) they covered; the sign-off table "Coverage" compares with the library's full set: every MACRO of the LEF and subckt of the CDL, every Liberty file in `lib/` | less than the full set, or a check that recorded nothing, fails the sign-off | data drill: a corner or a cell removed from a re-measurement result; planted faults: a cell left out of the power-pin check (`coverage-cell-dropped`), the re-measurement's loop over corner files cut short (`coverage-corner-dropped`) |
 
 Time of `belt remeasure --lib lib/sky130_belt_sc_16t__tt_025C_1v80.lib` (one corner file: 89
@@ -862,6 +913,8 @@ this README holds it as printed):
 | `layout-buf8-one-finger-fewer-18t` | patch | 18t | cells/belt_18t.prs gives buf_8 one output finger fewer (n1<54> -> X-{3} ; ~n1<108> -> X+{3}: 3 fingers of 18 / 36 lambda instead of 4 fingers of n1<72> / ~n1<144>), so the layout's output stage is narrower than the committed library CDL's. | LVS of buf_8 against the committed library CDL, W property error |
 | `layout-nand2-inputs-swapped` | patch | 16t | cells/belt.prs swaps nand2_1's inputs in its nfet stack (A & B: A next to VGND, B next to Y, where the library has B next to VGND), so the drawn cell has the gate order the committed CDL does not. | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it |
 | `layout-dff-keeper-removed` | patch | 16t | cells/belt.prs removes the keeper of dfxtp_1's master latch ([keeper=0] on node m where the library has [comb=1]), so the drawn flip-flop lacks the 4 feedback devices of the committed CDL and its node m floats whenever the master latch is closed. | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL |
+| `layout-tap-ntap-contact-removed` | patch | 16t, 18t | the TAP PCell draws no licon on an N tap, so the tap cell's N tap is not contacted and its li1 (VPWR) no longer reaches the n-well (VPB). | LVS of the tap, its rail-to-well joins against the CDL |
+| `layout-fill-met1-bridge` | patch | 16t, 18t | the fill cells get a met1 strap from the VGND rail to the VPWR rail, so every fill cell shorts the supplies. | LVS of fill_1, its joins against the CDL |
 | `verilog-ignores-vgnd` | patch | 16t, 18t | the Verilog writer's power-good condition ignores VGND, so a model drives its output when VPWR is 1 and VGND is 1 or x. | Verilog power-pin states |
 | `liberty-pin-cap` | patch | 16t, 18t | the Liberty writer multiplies the rise_capacitance of every input of the combinational logic cells by 1.3. | Liberty re-measurement |
 | `liberty-energy` | patch | 16t, 18t | the Liberty writer multiplies every internal-energy table (rise_power, fall_power) of the combinational logic cells by 1.3. | Liberty re-measurement |
@@ -890,6 +943,10 @@ this README holds it as printed):
 | `lvs-kit-contact-removed` | data | 16t, 18t | a licon deleted from a copy of the kit's buf_8 GDS (data of the kit, not our source) | LVS (Magic extraction, netgen) on a kit cell |
 | `lvs-kit-finger-count` | data | 16t, 18t | m=7 for m=8 in a copy of the kit's buf_8 CDL (kit data) | LVS property check (netgen W) |
 | `lvs-diode-area` | data | 16t, 18t | the diode's area 10 % short in a copy of the library CDL, a view | LVS property check (netgen diode area) |
+| `lvs-ports-swapped` | data | 16t, 18t | two ports exchanged in a .subckt line of a copy of the library CDL, a view (inv_4 A and Y; nand2_1 B and A where the library has it) | LVS port order (the CDL against the library Verilog) |
+| `lvs-w-just-past-tolerance` | data | 16t, 18t | inv_1's nfet W one grid step past the setup's tolerance, up and down, in a copy of the library CDL, a view; the values are computed from the tolerance the setup file gives | LVS property check (netgen W, tolerance read from the setup) |
+| `lvs-l-just-past-tolerance` | data | 16t, 18t | inv_1's and decap_8's nfet L one 5 nm step past the setup's tolerance, up and down, in a copy of the library CDL, a view; the values are computed from the tolerance the setup file gives | LVS property check (netgen L, tolerance read from the setup) |
+| `lvs-diode-just-past-tolerance` | data | 16t, 18t | diode_2's area and perimeter one grid step past the setup's tolerance, up and down, in a copy of the library CDL, a view; the values are computed from the tolerance the setup file gives | LVS property check (netgen diode area and perimeter, tolerance read from the setup) |
 | `lvs-hvt-without-hvtp` | data | 16t | hvtp shapes deleted from a copy of the built GDS, generated data (16 tracks: the 18-track library has no hvt cell) | LVS (device type hvt vs svt) |
 | `lvs-buf8-contact-removed` | data | 16t, 18t | buf_8's one inter-stage gate licon deleted from a copy of the built GDS, generated data | LVS (a node's only contact removed) |
 | `orfs-results-damaged` | data | 16t | copies of the flow's logs and reports edited, tool output (the ORFS platform is the 16-track one) | ORFS verdict (route violations, slew, taps) |

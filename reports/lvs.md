@@ -1,7 +1,8 @@
 # LVS report (Magic extraction + netgen)
 
 Layout `build/gds/sky130_belt_sc_16t.gds` vs reference `lib/sky130_belt_sc_16t.cdl`; netgen setup `sky130A_setup.tcl`.
-Pass = `Final result: Circuits match uniquely` and no `Property errors were found` and no pin-matching failure; a cell with no devices (or no subckt) in the CDL passes only if Magic extracts no device.
+Pass = the CDL's `.subckt` ports in the library's order (the Verilog module's, `lib/sky130_belt_sc_16t.v`), the ports joined in the layout (0-ohm resistors from `ext2spice short resistor`) the ones the CDL joins, and a complete netgen report ending `Final result: Circuits match uniquely` with no `Property errors were found` and no pin-matching failure; a cell with no devices in the CDL passes only if Magic extracts no device.
+Property tolerances, read from the setup file: diode_pw2nd_05v5: area 2 %, perim 2 %; nfet_01v8, pfet_01v8, pfet_01v8_hvt, special_nfet_01v8: l 1 %, w 1 %.
 
 **52/52 pass.** Wall times: `build/timing/lvs.md` (they change from run to run).
 
@@ -50,7 +51,7 @@ Pass = `Final result: Circuits match uniquely` and no `Property errors were foun
 | sky130_belt_sc_16t__dlclkp_1 | pass | 20 / 20 | match uniquely |
 | sky130_belt_sc_16t__dlclkp_2 | pass | 22 / 22 | match uniquely |
 | sky130_belt_sc_16t__dlclkp_4 | pass | 30 / 30 | match uniquely |
-| sky130_belt_sc_16t__tap | pass | 0 / 0 | no devices |
+| sky130_belt_sc_16t__tap | pass | 0 / 0 | no devices; joins VPWR=VPB, VGND=VNB as the CDL |
 | sky130_belt_sc_16t__fill_1 | pass | 0 / 0 | no devices |
 | sky130_belt_sc_16t__fill_2 | pass | 0 / 0 | no devices |
 | sky130_belt_sc_16t__fill_4 | pass | 0 / 0 | no devices |
@@ -62,6 +63,6 @@ Pass = `Final result: Circuits match uniquely` and no `Property errors were foun
 
 Extraction settings used by `belt extract` (build/extract/):
 
-- `lvs`: ext2spice lvs (no parasitics)
+- `lvs`: ext2spice lvs (no parasitics), short resistor (two ports joined in the layout are written as a 0-ohm resistor between them, not merged into one port)
 - `c`: cthresh 0 (every substrate and coupling capacitance), no resistance
 - `rc`: extresist all (default tolerance), cthresh 0, rthresh 0

@@ -54,7 +54,11 @@ A fault in the source is a patch here. Damage to data stays a small test-side fu
   regeneration tests. The data drills show that the checks reading a view (LEF pins against the
   GDS, the Verilog models against the spec, the Liberty re-simulation and re-measurement,
   OpenSTA, Yosys, the antenna check, netgen's property check, `check-netlist`) catch damage in
-  it whatever wrote it.
+  it whatever wrote it. The LVS drills on a copy of the library CDL (`lvs-ports-swapped`,
+  `lvs-w-just-past-tolerance`, `lvs-l-just-past-tolerance`, `lvs-diode-just-past-tolerance`)
+  compute their values when they run, from the CDL and from the tolerance the netgen setup file
+  gives, so they stay one grid step past the tolerance whatever the setup says; a patch would
+  carry fixed numbers.
 - **A GDS built in the run** (`lvs-buf8-contact-removed`, `lvs-hvt-without-hvtp`): one licon or
   the hvtp shapes deleted from a fresh build; the generator has no single line that drops one
   contact, and a patch per shape would repeat the generator faults above (`layout-*`).
