@@ -872,7 +872,11 @@ both libraries. The landed code (commit c2e0cf2), the same command on 2 cores wh
 clean-clone `make lib` used cores 2-7 for its first 23 minutes: exit 0 in **62 min 8 s** (user
 CPU 118 min; 16 tracks 495 passed in 46 min 28 s, 18 tracks 279 passed in 15 min 19 s; both
 sign-offs PASS, drills 48/48 and 39/39): still **over the 60-minute limit**. The two runs of
-nearly the same tests differ by 24 minutes on this machine. Other runs: `reports/signoff.md`.
+nearly the same tests differ by 24 minutes on this machine. Commit 625794a (LVS port order, joins
+and tolerance drills), the same command while a clean-clone `make test` used cores 2-7 for the
+first 26 minutes: exit 0 in **70 min 4 s** (16 tracks 531 passed in 52 min 37 s, 18 tracks 314
+passed in 17 min 8 s; both sign-offs PASS, drills 54/54 and 45/45): **over the 60-minute limit**.
+Other runs: `reports/signoff.md`.
 
 ## Planted faults
 
