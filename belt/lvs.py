@@ -50,8 +50,8 @@ def device_count(block):
 
 def subckt_ports(block):
     """Ports of the .subckt line of a block, in order (parameters `x=y` left out)."""
-    tok = _cards(block)[0].split() if block and _cards(block) else []
-    return [x for x in tok[2:] if "=" not in x]
+    cards = _cards(block or "")
+    return [x for x in cards[0].split()[2:] if "=" not in x] if cards else []
 
 
 def port_joins(block):
@@ -118,7 +118,7 @@ def parse_netgen(text, cell=None):
             return False, bad
     if text[finals[-1].end():].strip() not in ("", "."):
         return False, "netgen report goes on after its `Final result` line (garbled)"
-    if not re.search(r"^Final result: Circuits match uniquely\.?\s*$", finals[-1].group(0), re.M):
+    if not re.fullmatch(r"Circuits match uniquely\.?", finals[-1].group(1).strip()):
         return False, finals[-1].group(1).strip()
     c = re.escape(cell or "")
     # the summary's columns cut a long name: its first 20 characters or more must be there
@@ -179,19 +179,22 @@ def verilog_ports(path):
     return out
 
 
-def port_order_errors(cdl_blocks, order, cells=None):
-    """Messages for each cell of `cdl_blocks` ({name: subckt text}) whose .subckt ports are not
-    in the library's order (`order`, {module: ports} from `verilog_ports`)."""
-    bad = []
-    for cell in cells or cdl_blocks:
-        got = subckt_ports(cdl_blocks.get(cell, ""))
-        want = order.get(cell)
-        if want is None:
-            bad.append(f"{cell}: not in the library Verilog, no port order to compare")
-        elif got != want:
-            bad.append(f"{cell}: CDL port order {' '.join(got)} is not the library's "
-                       f"{' '.join(want)}")
-    return bad
+def port_order_error(block, want):
+    """Why a subckt block's ports are not in the library's order `want` (None: not in the
+    library Verilog), or None when they are."""
+    got = subckt_ports(block)
+    if want is None:
+        return "not in the library Verilog, no port order to compare"
+    if got != want:
+        return f"CDL port order {' '.join(got)} is not the library's {' '.join(want)}"
+    return None
+
+
+def port_order_errors(cdl_blocks, order):
+    """`cell: reason` for each cell of `cdl_blocks` ({name: subckt text}) whose .subckt ports
+    are not in the library's order (`order`, {module: ports} from `verilog_ports`)."""
+    return [f"{cell}: {why}" for cell, block in cdl_blocks.items()
+            if (why := port_order_error(block, order.get(cell)))]
 
 
 def setup_tcl():
@@ -211,8 +214,8 @@ def compare_cell(cell, layout, ref_block, work, order=None):
         bad.append(f"no extracted netlist of {cell} ({layout})")
     if not ref_block:
         bad.append("no subckt in the CDL")
-    elif order is not None:
-        bad += [e.split(": ", 1)[1] for e in port_order_errors({cell: ref_block}, order)]
+    elif order is not None and (why := port_order_error(ref_block, order.get(cell))):
+        bad.append(why)
     if lay_block is not None and ref_block:
         bad += join_errors(lay_block, ref_block)
     joins = port_joins(ref_block or "")

@@ -181,7 +181,7 @@ def test_drill_diode_area_property(belt_gds, tmp_path, record):
 
 @pytest.mark.only16t
 def test_drill_hvt_cell_without_hvtp(belt_gds, tmp_path, record):
-    """Issue 13 drill: inv_hvt_4 with its hvtp (78/44) shapes deleted -> Magic extracts
+    """Drill: inv_hvt_4 with its hvtp (78/44) shapes deleted -> Magic extracts
     pfet_01v8 where the CDL has pfet_01v8_hvt -> LVS fails; the undamaged cell passes."""
     record(drills=1)
     cell = f"{LIB}__inv_hvt_4"
@@ -247,17 +247,13 @@ def test_drill_ports_swapped_in_the_subckt_line(belt_gds, tmp_path, short, recor
     """Two ports exchanged in a cell's .subckt line, body unchanged: netgen alone matches
     (it pairs pins by name), `belt lvs` fails on the port order and names both orders."""
     record(drills=1)
-    import subprocess
-    import sys
     cell = f"{LIB}__{short}"
     block = lvs.split_subckts(LIB_CDL.read_text())[cell]
     bad = tmp_path / "bad.cdl"
     bad.write_text("* a copy of the library CDL with two ports swapped\n" + swap_ports(block, *SWAPS[short]))
     # netgen alone (no library order given) passes the swapped copy
     assert one(lvs.run_lvs(belt_gds, bad, [cell], tmp_path / "n")[0])["ok"]
-    r = subprocess.run([sys.executable, "-m", "belt", "lvs", "--gds", str(belt_gds), "--cdl",
-                        str(bad), "--cell", cell, "--work", str(tmp_path / "w")],
-                       cwd=ROOT, capture_output=True, text=True)
+    r = belt_lvs(tmp_path, belt_gds, cell, cdl=bad)
     got, want = lvs.subckt_ports(swap_ports(block, *SWAPS[short])), lvs.subckt_ports(block)
     assert r.returncode == 2, r.stdout + r.stderr
     assert f"FAIL {cell}: CDL port order {' '.join(got)} is not the library's {' '.join(want)}" \
@@ -463,16 +459,17 @@ def fake_bin(tmp_path, name, body):
     return d
 
 
-def belt_lvs(tmp_path, gds, cell, path_first=None, env=None):
+def belt_lvs(tmp_path, gds, cell, path_first=None, cdl=None):
+    """`belt lvs` of one cell as CI runs it (a subprocess), with `path_first` ahead on PATH."""
     import os
     import subprocess
     import sys
-    e = dict(os.environ, **(env or {}))
+    e = dict(os.environ)
     if path_first:
         e["PATH"] = f"{path_first}:{e['PATH']}"
     return subprocess.run([sys.executable, "-m", "belt", "lvs", "--gds", str(gds), "--cell", cell,
-                           "--work", str(tmp_path / "w")], cwd=ROOT, capture_output=True,
-                          text=True, env=e)
+                           "--work", str(tmp_path / "w")] + (["--cdl", str(cdl)] if cdl else []),
+                          cwd=ROOT, capture_output=True, text=True, env=e)
 
 
 @pytest.fixture(scope="module")

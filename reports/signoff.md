@@ -156,7 +156,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | 87f418c | 386 passed | PASS | 40 min 25 s | other jobs (a Liberty run, sizing searches, OpenROAD) shared the machine's other 6 cores: an upper bound |
 | 2c6c818 (hvt variants) | 428 passed | PASS | 43 min 24 s | a CTS sweep ran on cores 2-7 for part of it |
 | d242c32 (hvt variants, CTS trials) | 434 passed | PASS | 51 min 35 s | nothing else running; limit 60 min |
-| fe2b764 (18-track library, issue 14) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
+| fe2b764 (18-track library) | 16t 438 passed; 18t 205 passed | 16t PASS; 18t INCOMPLETE (drill list: fixed after, then PASS) | 16t 78 min 8 s + 18t 26 min 24 s = **105 min 4 s** (user CPU 199 min) | a clean-clone `make lib` ran on cores 2-7 during the first 38 min; the unchanged setup/hold searches ran 1.7 x slower than at the d242c32 bench: over the 60-min limit and over CI's 90 here |
 | cc6d9f1 (planted faults as patches, both libraries) | 16t 493 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 64 min 14 s + 18t 21 min 20 s = **85 min 56 s** (user CPU 163 min) | `HOME` an empty folder; nothing else on cores 0-1 (short jobs on cores 2-3 part of the time): over the 60-min limit |
 | df98443 (the same with the lvt-case test and one-line drill messages) | 16t 494 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 24 min 41 s + 18t 9 min 34 s = 34 min 36 s (user CPU 129 min) | **4 cores** (`taskset -c 0-3`, `pytest -n 4`), not the 2-core budget machine: a verification run |
 | c2e0cf2 (the same after a review: one netcheck state loop, words) | 16t 495 passed; 18t 279 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 46 min 28 s + 18t 15 min 19 s = **62 min 8 s** (user CPU 118 min) | a clean-clone `make lib` ran on cores 2-7 for the first 23 min: 2 min over the 60-min limit |
