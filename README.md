@@ -876,7 +876,10 @@ nearly the same tests differ by 24 minutes on this machine. Commit 625794a (LVS 
 and tolerance drills), the same command while a clean-clone `make test` used cores 2-7 for the
 first 26 minutes: exit 0 in **70 min 4 s** (16 tracks 531 passed in 52 min 37 s, 18 tracks 314
 passed in 17 min 8 s; both sign-offs PASS, drills 54/54 and 45/45): **over the 60-minute limit**.
-Other runs: `reports/signoff.md`.
+Commit 633d1d5 (the same after a review), nothing else running on the machine: exit 0 in
+**62 min 51 s** (16 tracks 531 passed in 46 min 55 s, 18 tracks 314 passed in 15 min 32 s; both
+sign-offs PASS, drills 54/54 and 45/45): **over the 60-minute limit**. Other runs:
+`reports/signoff.md`.
 
 ## Planted faults
 

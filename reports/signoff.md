@@ -17,7 +17,7 @@ even though no test failed.
 
 ## Planted faults at the landed commit
 
-From the clean-clone CI run of commit 625794a (`CI=true HOME=<empty folder> taskset -c 0,1 bash
+From the clean-clone CI run of commit 633d1d5 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
 .ci/run`; the code of this landing, whose only later change is this report and the README's
 budget sentence), its sign-off tables (`build/signoff/summary.md`,
 `build/18t/signoff/summary.md`): each drill of the list for that library, its kind, the check
@@ -161,6 +161,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | df98443 (the same with the lvt-case test and one-line drill messages) | 16t 494 passed; 18t 278 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 24 min 41 s + 18t 9 min 34 s = 34 min 36 s (user CPU 129 min) | **4 cores** (`taskset -c 0-3`, `pytest -n 4`), not the 2-core budget machine: a verification run |
 | c2e0cf2 (the same after a review: one netcheck state loop, words) | 16t 495 passed; 18t 279 passed | 16t PASS, drills 48/48; 18t PASS, drills 39/39 | 16t 46 min 28 s + 18t 15 min 19 s = **62 min 8 s** (user CPU 118 min) | a clean-clone `make lib` ran on cores 2-7 for the first 23 min: 2 min over the 60-min limit |
 | 625794a (LVS: port order, joins, tolerance drills) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 52 min 37 s + 18t 17 min 8 s = **70 min 4 s** | a clean-clone `make test` ran on cores 2-7 for the first 26 min: over the 60-min limit |
+| 633d1d5 (the same after a review: one port-order reason per cell, one test helper) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 46 min 55 s + 18t 15 min 32 s = **62 min 51 s** | nothing else running on the machine: 2 min 51 s over the 60-min limit |
 
 The suite regenerates and compares every committed file, all 16 corner files of both libraries
 included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
