@@ -17,12 +17,12 @@ SPEC    := cells/belt_$(BELT_LIB).prs
 REP     := reports/$(BELT_LIB)
 endif
 
-.PHONY: lib lib-16t lib-18t setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
+.PHONY: lib lib-16t lib-18t toolcheck setup config netlist check-netlist verilog gds drc lvs lef pictures extract char \
         postlayout liberty resim kit-compare datasheets block repair orfs cts size bench test unmet release \
         remeasure clean
 
 # both heights: the 16-track library, then the 18-track one (inv/buf/clkinv/clkbuf, physical cells)
-lib: setup
+lib: toolcheck setup
 	$(MAKE) BELT_LIB=16t lib-16t
 	$(MAKE) BELT_LIB=18t lib-18t
 lib-16t: setup config netlist check-netlist verilog gds drc lvs lef pictures char postlayout \
@@ -30,7 +30,10 @@ lib-16t: setup config netlist check-netlist verilog gds drc lvs lef pictures cha
 lib-18t: setup netlist check-netlist verilog gds drc lvs lef pictures postlayout liberty resim \
      datasheets block repair
 
-# 0. set-up: a local venv from PyPI
+# 0. set-up: the tools of the README's table on PATH at their versions (stdlib Python, before the
+# venv), then a local venv from PyPI
+toolcheck:
+	$(PY) belt/toolcheck.py
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
@@ -94,10 +97,16 @@ cts: lef liberty # CTS trials in OpenROAD, our clock buffers beside the kit's (r
 # not part of lib or test
 size: setup      # best-delay search on extracted layouts, minutes (reports/sizing.md)
 	$(BELT) size
-bench: setup     # where the simulation time goes: FO4 sessions, all Liberty corners uncached, step check
-	$(BELT) bench
-	$(BELT) liberty --bench
-	$(BELT) liberty --step-check ss_n40C_1v28
+# where the time goes, both heights: FO4 sessions, all Liberty corners uncached (wall per step
+# into reports/liberty_time.csv, CPU seconds per step and family), step check; then the slowest
+# tests of each library's last `make test` (build/bench/<lib>/liberty_cpu.csv, slowest_tests.csv)
+bench: setup
+	set -e; for L in 16t 18t; do export BELT_LIB=$$L; \
+	  $(BELT) bench; \
+	  $(BELT) bench-report --liberty; \
+	  $(BELT) liberty --step-check ss_n40C_1v28; \
+	done
+	rc=0; for L in 16t 18t; do BELT_LIB=$$L $(BELT) bench-report --tests || rc=1; done; exit $$rc
 remeasure: setup # independent re-measurement of every lib/*.lib (also part of make test)
 	$(BELT) remeasure
 

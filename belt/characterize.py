@@ -12,6 +12,7 @@ import json
 import math
 import os
 import re
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -537,7 +538,7 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
             if d.get("key") == key:
                 return _finish(corner, jobs, d["raw"], d["t_load"], d["t_sim"], d["t_wall"],
                                deck, cached=True)
-        log, wall = _ngspice(deck, corner, timeout, wd / "char.log")
+        log, wall, _ = _ngspice(deck, corner, timeout, wd / "char.log")
         try:
             raw, t_load, t_sim = _parse(log, corner, jobs, owner, deck)
         except _Unattributed as e:
@@ -551,16 +552,39 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
         return _finish(corner, jobs, raw, t_load, t_sim, wall, deck)
 
 
+# CPU seconds of the ngspice processes run, per account (step, family): a thread names its
+# account with `account()` before it runs sessions (belt.liberty's stats["cpu"])
+_LEDGER, _LEDGER_LOCK, _ACCOUNT = {}, threading.Lock(), threading.local()
+
+
+def account(step, family):
+    """Charge the ngspice processes this thread runs from now on to (step, family)."""
+    _ACCOUNT.key = (step, family)
+
+
+def ledger(clear=False):
+    """{(step, family): CPU s} charged so far (clear: and start again)."""
+    with _LEDGER_LOCK:
+        out = dict(_LEDGER)
+        if clear:
+            _LEDGER.clear()
+    return out
+
+
 def _ngspice(deck, corner, timeout, log_path):
-    """ngspice -b on a deck in its own folder -> (output text, wall seconds); the output is
-    kept in log_path."""
+    """ngspice -b on a deck in its own folder -> (output text, wall seconds, CPU seconds of
+    the ngspice process, also charged to the thread's account); the output is kept in
+    log_path."""
     t = time.monotonic()
-    p = tools.run(["ngspice", "-b", deck.name], deck.parent,
-                  f"corner {corner.name}: ngspice ({deck})", timeout,
-                  env={**os.environ, "OMP_WAIT_POLICY": "PASSIVE"})
+    p, cpu = tools.run_cpu(["ngspice", "-b", deck.name], deck.parent,
+                           f"corner {corner.name}: ngspice ({deck})", timeout,
+                           env={**os.environ, "OMP_WAIT_POLICY": "PASSIVE"})
     log = p.stdout + "\n" + p.stderr
     log_path.write_text(log)
-    return log, time.monotonic() - t
+    key = getattr(_ACCOUNT, "key", ("other", "-"))
+    with _LEDGER_LOCK:
+        _LEDGER[key] = _LEDGER.get(key, 0.0) + cpu
+    return log, time.monotonic() - t, cpu
 
 
 def _isolate(corner, jobs, wd, threads, idx=None):
@@ -1125,7 +1149,7 @@ def run_sweep(corner, arcs, points, workdir, cache=True, dc_states=None, timeout
                 raw = _unjson(d["raw"])
                 return Sweep(corner, _reduce(corner, arcs, points, raw), d["t_load"], d["t_sim"],
                              d["t_wall"], len(points), deck, cached=True, raw=raw)
-        log, wall = _ngspice(deck, corner, timeout, wd / "sweep.log")
+        log, wall, _ = _ngspice(deck, corner, timeout, wd / "sweep.log")
         failed = []
         res = _parse_sweep(log, corner, arcs, points, dc_states, deck, failed)
         res = {k: v for k, v in res.items() if k[0] == "dc" or k[1] not in failed}
@@ -1182,8 +1206,9 @@ class Search:
     source `source`, whose PWL times move linearly with tau (`moving`: ((t at tau 0, dt/dtau,
     v), ...)); `measures` {name: .meas body} do not depend on tau; `margin` an ngspice
     expression over those names, > 0 exactly when the candidate passes; the boundary lies in
-    [lo, hi] (lo failing, hi passing); `guess` (tau, half width): start from that bracket
-    instead, widened (doubling steps, within [lo, hi]) until its ends fail / pass."""
+    [lo, hi] (lo failing, hi passing); `guess` (tau, step): start at that tau instead of the
+    range's ends and step away from it (step, 2 step, 4 step, ... within [lo, hi]) until one
+    candidate fails and one passes."""
     label: str
     cell: Cell
     j: str
@@ -1196,131 +1221,156 @@ class Search:
     hi: float
     tstop: float
     guess: tuple = ()
+    fp_width: float = 0.0        # s: FP_WIDTH when 0 (the caller scales it with the cell)
 
 
-# One search per ngspice circuit: searches sharing a circuit advance together and every
+# One search per ngspice process: searches sharing a circuit advance together and every
 # instance pays for every other's time points. dlclkp_4 at ss_n40C_1v28, 36 searches, the same
 # rounds: 59 s CPU with 1 search per circuit; 63 / 66 / 74 / 88 / 118 s with 2 / 3 / 4 / 6 / 12
-# sharing one clock waveform; 108 s with 4 of different clock slews (the former grouping).
-SEARCH_GROUP = 1
+# sharing one clock waveform; 108 s with 4 of different clock slews.
 # s: a search ends with its bracket (fail, pass) within 2 x this: 4 ps, against the remeasure
 # margin of max(5 %, 10 ps) and 2 ps between the two benches (2 ps: one transient more per search)
 SEARCH_TOL = 2e-12
+STEP_ROUNDS, BRACKET_ROUNDS = 40, 60     # transients at most in each phase of a search
+# s: brackets wider than this are halved; narrower ones cut at the false-position point. Far
+# from the boundary the margin is flat (the output switched or not), so the line through a
+# wide bracket's ends says little: from the whole range at ss_n40C_1v28 false position alone
+# took 16.8 transients a search against 11 for bisection.
+FP_WIDTH = 64e-12
+
+
+def _search_control(s, k, tol, maxstep):
+    """The .control lines of one search (echoing BELT_SEARCH k). First candidates: the range's
+    ends, or the guess and then steps away from it (doubling) until one fails and one passes.
+    Then candidates inside the bracket (lo fails, hi passes) until it is within 2 tol, each at
+    the bracket's false-position point (the zero of the margin's line through the two ends;
+    the midpoint while the bracket is wider than fp_width, or when the last two candidates did
+    not halve it) moved by tol towards the far end, or at 2 tol from the near end when that
+    point lies within 1.5 tol of it: a right estimate closes the bracket in two transients."""
+    j = s.j
+    lo_, hi_ = f"{s.lo:g}", f"{s.hi:g}"
+    fp = s.fp_width or FP_WIDTH
+
+    def v(n):
+        return f"{j}_{n}"
+
+    def run(pre):
+        """Control lines: the data source at tau = x, one transient, measures, margin g."""
+        out = [f"let {v('tm')} = {v('x')}"]
+        pts = []
+        for i, (t0, dt, val) in enumerate(s.moving):
+            if dt:
+                out.append(f"let {v(f'p{i}')} = {t0:.6g} + {dt:.6g} * {v('tm')}")
+                pts.append(f"$&{v(f'p{i}')} {val:g}")
+            else:
+                pts.append(f"{t0:g} {val:g}")
+        out.append(f"alter @{s.source}[pwl] = [ {' '.join(pts)} ]")
+        out.append(f"tran {maxstep / 5:g} {s.tstop:g} 0 {maxstep:g}")
+        out += [f"meas tran {n} {b}" for n, b in s.measures]
+        # the transient's plot is not needed once its margin is read: freed (the 24 searches of
+        # dfxtp_1's plane points at ss_n40C_1v28 in one process: 7.9 s CPU so, 8.1 s keeping
+        # every plot; 11.3 s as 24 processes)
+        out += [f"let {v('g')} = {s.margin}", f"let {v('n')} = {v('n')} + 1", "destroy all"]
+        return [pre + x for x in out]
+
+    def keep(pre):       # the candidate x into the bracket: a pass is its new hi, a fail lo
+        return [pre + x for x in (f"if ({v('g')} gt 0)", f"  let {v('hi')} = {v('x')}",
+                                  f"  let {v('ghi')} = {v('g')}", f"  let {v('ps')} = 1", "else",
+                                  f"  let {v('lo')} = {v('x')}", f"  let {v('glo')} = {v('g')}",
+                                  f"  let {v('fl')} = 1", "end")]
+    ctl = [f"let {v(n)} = 0" for n in ("tm", "g", "x", "n", "st", "fl", "ps", "kk", "z", "cur")]
+    ctl += [f"let {v(f'p{i}')} = 0" for i in range(len(s.moving))]
+    # no candidate yet: lo "passes" and hi "fails" until simulated (the checks below then fail)
+    ctl += [f"let {v('lo')} = {lo_}", f"let {v('hi')} = {hi_}", f"let {v('glo')} = 1",
+            f"let {v('ghi')} = -1", f"let {v('w1')} = 1", f"let {v('w2')} = 1"]
+    if not s.guess:
+        for end in (lo_, hi_):
+            ctl += [f"let {v('x')} = {end}", *run(""), *keep("")]
+    else:
+        c, step = s.guess
+        ctl += [f"let {v('x')} = {min(max(c, s.lo), s.hi):g}", *run(""), *keep(""),
+                f"let {v('st')} = {step:g}",
+                f"while ({v('fl')} + {v('ps')} lt 2) and ({v('kk')} lt {STEP_ROUNDS})",
+                f"  if ({v('ps')} gt 0)", f"    let {v('x')} = {v('hi')} - {v('st')}",
+                f"    if ({v('x')} lt {lo_})", f"      let {v('x')} = {lo_}", "    end",
+                "  else", f"    let {v('x')} = {v('lo')} + {v('st')}",
+                f"    if ({v('x')} gt {hi_})", f"      let {v('x')} = {hi_}", "    end", "  end",
+                *run("  "), *keep("  "),
+                f"  if ({v('fl')} + {v('ps')} lt 2) and (({v('x')} le {lo_}) or "
+                f"({v('x')} ge {hi_}))", f"    let {v('kk')} = {STEP_ROUNDS}", "  end",
+                f"  let {v('st')} = 2 * {v('st')}", f"  let {v('kk')} = {v('kk')} + 1", "end"]
+    ctl += [f"let {v('kk')} = 0",
+            f"while ({v('hi')} - {v('lo')} gt {2 * tol:g}) and ({v('glo')} le 0) and "
+            f"({v('ghi')} gt 0) and ({v('kk')} lt {BRACKET_ROUNDS})",
+            f"  let {v('cur')} = {v('hi')} - {v('lo')}",
+            f"  if ({v('cur')} gt 0.5 * {v('w2')}) or ({v('cur')} gt {fp:g})",
+            f"    let {v('z')} = ({v('lo')} + {v('hi')}) / 2",
+            "  else",
+            f"    let {v('z')} = {v('lo')} + {v('cur')} * {v('glo')} / ({v('glo')} - {v('ghi')})",
+            "  end", f"  let {v('w2')} = {v('w1')}", f"  let {v('w1')} = {v('cur')}",
+            f"  if ({v('z')} - {v('lo')} le {v('hi')} - {v('z')})",
+            f"    let {v('x')} = {v('z')} + {tol:g}",
+            f"    if ({v('z')} - {v('lo')} le {1.5 * tol:g})",
+            f"      let {v('x')} = {v('lo')} + {2 * tol:g}", "    end",
+            "  else", f"    let {v('x')} = {v('z')} - {tol:g}",
+            f"    if ({v('hi')} - {v('z')} le {1.5 * tol:g})",
+            f"      let {v('x')} = {v('hi')} - {2 * tol:g}", "    end", "  end",
+            f"  if ({v('x')} lt {v('lo')} + {tol / 2:g})",
+            f"    let {v('x')} = {v('lo')} + {tol / 2:g}", "  end",
+            f"  if ({v('x')} gt {v('hi')} - {tol / 2:g})",
+            f"    let {v('x')} = {v('hi')} - {tol / 2:g}", "  end",
+            *run("  "), *keep("  "), f"  let {v('kk')} = {v('kk')} + 1", "end",
+            f"echo BELT_SEARCH {k} $&{v('lo')} $&{v('hi')} $&{v('glo')} $&{v('ghi')} $&{v('n')}"]
+    return ctl
+
+
+_PWL = re.compile(r"^(V\S+) (\S+ \S+) pwl\((.*)\)$")
+
+
+def _circuits(searches):
+    """Searches in groups that can share one circuit: the same cell and cards but for the PWL
+    values of their voltage sources -> [[index, ...], ...] in order of first appearance."""
+    groups = {}
+    for k, s in enumerate(searches):
+        shape = (s.cell.netlist, s.cell.subckt, s.j,
+                 tuple(f"{m.group(1)} {m.group(2)} pwl" if (m := _PWL.match(c)) else c
+                       for c in s.cards))
+        groups.setdefault(shape, []).append(k)
+    return list(groups.values())
 
 
 def _search_deck(corner, searches, tol, maxstep, wd):
-    """The searches' deck: the bracket ends (the guess, widened while an end is on the wrong
-    side), then bisection until every bracket is within 2 tol."""
-    subs, seen = [], set()
-    for s in searches:
-        if s.cell.subckt.lower() not in seen:
-            seen.add(s.cell.subckt.lower())
-            subs.append(subckt_text(s.cell.netlist, s.cell.subckt))
-    tstop = max(s.tstop for s in searches)
-    ctl = [".control", "set noaskquit", "let todo = 0", "let kk = 0"]
-
-    def run(tau_of, pre=""):
-        """Control lines: the data sources at tau_of(s), one transient, measures, margins."""
-        out = []
-        for s in searches:
-            out.append(f"let {s.j}_tm = {tau_of(s)}")
-            pts = []
-            for i, (t0, dt, v) in enumerate(s.moving):
-                if dt:
-                    out.append(f"let {s.j}_p{i} = {t0:.6g} + {dt:.6g} * {s.j}_tm")
-                    pts.append(f"$&{s.j}_p{i} {v:g}")
-                else:
-                    pts.append(f"{t0:g} {v:g}")
-            out.append(f"alter @{s.source}[pwl] = [ {' '.join(pts)} ]")
-        out.append(f"tran {maxstep / 5:g} {tstop:g} 0 {maxstep:g}")
-        for s in searches:
-            out += [f"meas tran {n} {b}" for n, b in s.measures]
-            out.append(f"let {s.j}_g = {s.margin}")
-        return [pre + x for x in out]
-    for s in searches:   # every vector the loops update exists before the first transient
-        lo, hi, st = s.lo, s.hi, 0.0
-        if s.guess:
-            c, w = s.guess
-            lo, hi, st = max(s.lo, c - w), min(s.hi, c + w), 2 * w
-        ctl += [f"let {s.j}_lo = {lo:g}", f"let {s.j}_hi = {hi:g}", f"let {s.j}_st = {st:g}",
-                f"let {s.j}_n = 0"]
-        ctl += [f"let {s.j}_{x} = 0" for x in ("tm", "g", "glo", "ghi", "x", "on", "up", "dn",
-                                              "e1", "e2")]
-        ctl += [f"let {s.j}_p{i} = 0" for i in range(len(s.moving))]
-    ctl += run(lambda s: f"{s.j}_lo")
-    ctl += [f"let {s.j}_glo = {s.j}_g" for s in searches]
-    ctl += run(lambda s: f"{s.j}_hi")
-    ctl += [f"let {s.j}_ghi = {s.j}_g" for s in searches]
-
-    def wrong(s):        # 1 while an end of the bracket is on the wrong side and can move
-        return (f"(({s.j}_glo gt 0) * ({s.j}_lo gt {s.lo:g}) + "
-                f"({s.j}_ghi le 0) * ({s.j}_hi lt {s.hi:g}) gt 0)")
-    if any(s.guess for s in searches):
-        ctl += [f"let todo = {' + '.join(wrong(s) for s in searches)}",
-                "while (todo gt 0) and (kk lt 40)"]
-        for s in searches:
-            j = s.j
-            ctl += [f"  let {j}_e1 = ({j}_glo gt 0) * ({j}_lo gt {s.lo:g})",      # lo passes
-                    f"  let {j}_e2 = (1 - {j}_e1) * ({j}_ghi le 0) * ({j}_hi lt {s.hi:g})",
-                    f"  let {j}_x = {j}_e1 * ({j}_lo - {j}_st) + {j}_e2 * ({j}_hi + {j}_st)"
-                    f" + (1 - {j}_e1 - {j}_e2) * {j}_hi",
-                    f"  let {j}_x = {j}_x + ({j}_x lt {s.lo:g}) * ({s.lo:g} - {j}_x)",
-                    f"  let {j}_x = {j}_x - ({j}_x gt {s.hi:g}) * ({j}_x - {s.hi:g})",
-                    f"  let {j}_hi = {j}_e1 * {j}_lo + (1 - {j}_e1) * {j}_hi",      # lo passed:
-                    f"  let {j}_ghi = {j}_e1 * {j}_glo + (1 - {j}_e1) * {j}_ghi",   # new hi
-                    f"  let {j}_lo = {j}_e2 * {j}_hi + (1 - {j}_e2) * {j}_lo",
-                    f"  let {j}_glo = {j}_e2 * {j}_ghi + (1 - {j}_e2) * {j}_glo",
-                    f"  let {j}_st = 2 * {j}_st"]
-        ctl += run(lambda s: f"{s.j}_x", "  ")
-        for s in searches:
-            j = s.j
-            ctl += [f"  let {j}_lo = {j}_e1 * {j}_x + (1 - {j}_e1) * {j}_lo",
-                    f"  let {j}_glo = {j}_e1 * {j}_g + (1 - {j}_e1) * {j}_glo",
-                    f"  let {j}_hi = {j}_e2 * {j}_x + (1 - {j}_e2) * {j}_hi",
-                    f"  let {j}_ghi = {j}_e2 * {j}_g + (1 - {j}_e2) * {j}_ghi",
-                    f"  let {j}_n = {j}_n + {j}_e1 + {j}_e2"]
-        ctl += [f"  let todo = {' + '.join(wrong(s) for s in searches)}", "  let kk = kk + 1",
-                "end"]
-
-    def open_(s):        # 1 while the bracket is valid and wider than 2 tol
-        return (f"(({s.j}_hi - {s.j}_lo gt {2 * tol:g}) * ({s.j}_glo le 0) * "
-                f"({s.j}_ghi gt 0))")
-    ctl += [f"let todo = {' + '.join(open_(s) for s in searches)}", "let kk = 0",
-            "while (todo gt 0) and (kk lt 60)"]
-    for s in searches:
-        j = s.j
-        ctl += [f"  let {j}_on = {open_(s)}",            # 0: done, re-runs its hi
-                f"  let {j}_x = {j}_on * ({j}_lo + {j}_hi) / 2 + (1 - {j}_on) * {j}_hi"]
-    ctl += run(lambda s: f"{s.j}_x", "  ")
-    for s in searches:
-        j = s.j
-        ctl += [f"  let {j}_up = {j}_on * ({j}_g gt 0)", f"  let {j}_dn = {j}_on * ({j}_g le 0)",
-                f"  let {j}_hi = {j}_up * {j}_tm + (1 - {j}_up) * {j}_hi",
-                f"  let {j}_ghi = {j}_up * {j}_g + (1 - {j}_up) * {j}_ghi",
-                f"  let {j}_lo = {j}_dn * {j}_tm + (1 - {j}_dn) * {j}_lo",
-                f"  let {j}_glo = {j}_dn * {j}_g + (1 - {j}_dn) * {j}_glo",
-                f"  let {j}_n = {j}_n + {j}_on"]
-    ctl += [f"  let todo = {' + '.join(open_(s) for s in searches)}", "  let kk = kk + 1", "end"]
-    ctl += [f"echo BELT_SEARCH {k} $&{s.j}_lo $&{s.j}_hi $&{s.j}_glo $&{s.j}_ghi $&{s.j}_n"
-            for k, s in enumerate(searches)]
+    """One deck for searches of one circuit (_circuits): its cards once (the first search's),
+    then per search its sources' PWL values (alter) and its control lines (_search_control)."""
+    first = searches[0]
+    sub = subckt_text(first.cell.netlist, first.cell.subckt)
+    ctl = [".control", "set noaskquit"]
+    for k, s in enumerate(searches):
+        ctl.append(f"* search {k}: {s.label}")
+        for card in s.cards:
+            m = _PWL.match(card)
+            if m:
+                ctl.append(f"alter @{m.group(1)}[pwl] = [ {m.group(3)} ]")
+        ctl += _search_control(s, k, tol, maxstep)
     ctl += ["echo BELT_RAN", "rusage all", ".endc"]
-    models = f".include \"{model_lib(corner, _devices(chr(10).join(subs)), wd)}\""
-    return "\n".join([f"* BELT constraint searches, corner {corner.name}, {len(searches)} searches",
-                      models, f".temp {corner.temp}", f".option {SEARCH_OPTIONS}", *subs,
-                      *[c for s in searches for c in s.cards], *ctl, ".end", ""])
+    models = f".include \"{model_lib(corner, _devices(sub), wd)}\""
+    return "\n".join([f"* BELT constraint searches, corner {corner.name}, {len(searches)} "
+                      f"searches of {first.cell.label}", models, f".temp {corner.temp}",
+                      f".option {SEARCH_OPTIONS}", sub, *first.cards, *ctl, ".end", ""])
 
 
 def run_searches(corner, searches, workdir, tol=SEARCH_TOL, maxstep=100e-12, cache=True,
                  timeout=3600):
-    """Every search by bisection inside ngspice's .control loop to a bracket of 2 tol
-    (_search_deck), SEARCH_GROUP searches per circuit (advancing together, one transient per
-    round); the bracket ends are simulated first and must end up failing / passing. ->
-    ({label: tau s, the smallest passing}, [(t_load s, t_sim s, transients) per circuit])."""
+    """Every search to a bracket of 2 tol: the smallest passing tau. Searches of one circuit
+    (_circuits: e.g. every search of one cell at one corner) run one after the other in one
+    ngspice process (_search_deck), which loads the models once. A search whose bracket does
+    not end failing / passing and within 2 tol is an error. -> ({label: tau s}, [(t_load s,
+    t_sim s, transients, CPU s, searches) per ngspice process])."""
     wd = Path(workdir).resolve()
     out, stats = {}, []
-    for g in range(0, len(searches), SEARCH_GROUP):
-        grp = searches[g:g + SEARCH_GROUP]
-        gd = wd / f"g{g // SEARCH_GROUP}"
+    for g, idx in enumerate(_circuits(searches)):
+        grp = [searches[k] for k in idx]
+        gd = wd / f"g{g}"
         gd.mkdir(parents=True, exist_ok=True)
         with open(gd / ".lock", "w") as lk:
             fcntl.flock(lk, fcntl.LOCK_EX)
@@ -1335,29 +1385,35 @@ def run_searches(corner, searches, workdir, tol=SEARCH_TOL, maxstep=100e-12, cac
             if cache and store.exists() and json.loads(store.read_text()).get("key") == key:
                 d = json.loads(store.read_text())
             else:
-                log, wall = _ngspice(deck, corner, timeout, gd / "search.log")
+                log, wall, cpu = _ngspice(deck, corner, timeout, gd / "search.log")
                 rows = re.findall(rf"^BELT_SEARCH (\d+) ({_NUM}) ({_NUM}) ({_NUM}) ({_NUM}) "
                                   rf"({_NUM})", log, re.M)
-                if "BELT_RAN" not in log or len(rows) != len(grp):
+                if "BELT_RAN" not in log or [int(r[0]) for r in rows] != list(range(len(grp))):
                     fatal = [ln for ln in log.splitlines() if re.search(
                         r"timestep too small|singular|aborted|fatal|error", ln, re.I)][:6]
-                    raise SimFailed(f"corner {corner.name}: constraint searches of "
-                                    f"{', '.join(s.label for s in grp)} stopped\n  "
-                                    + "\n  ".join(fatal) + f"\n  deck {deck}")
+                    stop = grp[min(len(rows), len(grp) - 1)]
+                    raise SimFailed(f"corner {corner.name}: constraint search {stop.label} "
+                                    f"stopped ({len(rows)} of {len(grp)} searches of the deck "
+                                    "done)\n  " + "\n  ".join(fatal) + f"\n  deck {deck}")
                 tl = re.search(rf"^Netlist loading time = ({_NUM})", log, re.M)
                 te = re.findall(rf"^Total elapsed time \(seconds\) = ({_NUM})", log, re.M)
-                d = {"key": key, "rows": [[float(x) for x in r] for r in rows],
+                d = {"key": key, "rows": [[float(x) for x in r[1:]] for r in rows],
                      "t_load": float(tl.group(1)) if tl else 0.0,
-                     "t_sim": float(te[-1]) - (float(tl.group(1)) if tl else 0) if te else 0.0}
+                     "t_sim": float(te[-1]) - (float(tl.group(1)) if tl else 0) if te else 0.0,
+                     "cpu": cpu}
                 store.write_text(json.dumps(d))
-        stats.append((d["t_load"], d["t_sim"], 2 + max(r[5] for r in d["rows"])))
-        for k, lo, hi, glo, ghi, _ in d["rows"]:
-            s = grp[int(k)]
-            oklo, okhi = glo > 0, ghi > 0
-            if oklo or not okhi:
-                raise BeltError(f"cell {s.cell.label}, corner {corner.name}, search {s.label}: "
-                                f"tau {lo * 1e9:g} ns must fail and {hi * 1e9:g} ns pass, got "
-                                f"{int(oklo)}, {int(okhi)} (range {s.lo * 1e9:g} .. "
-                                f"{s.hi * 1e9:g} ns; deck {gd / 'search.sp'})")
+        stats.append((d["t_load"], d["t_sim"], int(sum(r[4] for r in d["rows"])), d["cpu"],
+                      len(grp)))
+        for s, (lo, hi, glo, ghi, n) in zip(grp, d["rows"]):
+            where = (f"cell {s.cell.label}, corner {corner.name}, search {s.label}: tau "
+                     f"{lo * 1e9:g} ns must fail and {hi * 1e9:g} ns pass")
+            if glo > 0 or ghi <= 0:
+                raise BeltError(f"{where}, got {int(glo > 0)}, {int(ghi > 0)} after {int(n)} "
+                                f"transients (range {s.lo * 1e9:g} .. {s.hi * 1e9:g} ns; deck "
+                                f"{deck})")
+            if hi - lo > 2 * tol + 1e-14:
+                raise BeltError(f"{where} within {2 * tol * 1e12:g} ps, still "
+                                f"{(hi - lo) * 1e12:.1f} ps apart after {int(n)} transients "
+                                f"(deck {deck})")
             out[s.label] = hi
     return out, stats

@@ -134,6 +134,8 @@ def build_parser():
     verify.add_commands(sub)
     from . import characterize
     characterize.add_commands(sub)
+    from . import bench
+    bench.add_commands(sub)
     from . import datasheet, liberty, seqchar
     liberty.add_commands(sub)
     seqchar.add_commands(sub)

@@ -340,9 +340,11 @@ def derive_limits(arcs, ties, pins, work, cache=True, corners=CORNER_NAMES):
     (corner, family), in parallel."""
     def probe(t, rounds=PROBE_ROUNDS, guess=None):
         n, f, fa = t
+        ch.account("limits", f)
         return probe_corner(CORNERS[n], fa, work / "limits" / n / f, cache, rounds, guess)
 
     def physical(n):
+        ch.account("limits", "physical")
         jobs = [(c, TieLoad()) for c in ties] + [(c, b) for c in pins for b in (
             antenna.PinCap(), PinLeak(0), PinLeak(1))]
         phys = {}
@@ -506,18 +508,24 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
     max_capacitance probes of those families at every shipped corner, the physical cells'
     session per corner (tie resistance and diode together) when one of them is named, and the
     leakage and pin-capacitance sessions of every sequential cell when a sequential family is
-    in; setup/hold searches (one per cell and corner) for the named sequential cells only."""
+    in; the setup/hold searches of every cell of their sequential families (a cell's searches
+    start from the results of the cell before it in its family, seqchar.constraint_search)."""
     from . import seqchar
     work = Path(work)
     corners = [corner_of(c) for c in corners]
     t0 = time.monotonic()
+    ch.ledger(clear=True)
     with _locked(work):
         scells, sim = extracted_library(work, spec, config)
         only = select_cells(cells, scells) if cells is not None else None
         t_ext = time.monotonic() - t0
+        twins = twin_cells(scells, sim)
         keep = None if only is None else {family(sim[sc.name]) for sc in scells
-                                          if sc.short in only}
-        part = [sc for sc in scells if keep is None or family(sim[sc.name]) in keep]
+                                          if sc.short in only} | {
+            re.sub(r"_\d+", "", twins[sim[sc.name].label]) for sc in scells
+            if sc.short in only and sim[sc.name].label in twins}
+        whole = [sc for sc in scells if keep is None or family(sim[sc.name]) in keep]
+        part = [sc for sc in whole if sim[sc.name].label not in twins]   # the simulated cells
         cell_arcs = {sc.name: arcs_of(sc, sim[sc.name]) for sc in part}
         fams = {}
         for sc in part:
@@ -540,6 +548,7 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
 
         def one(t):
             n, f, fa = t
+            ch.account("tables", f)
             pts = table_points(fa, loads, probes[n], fine)
             first = {}
             for k, (_, a) in enumerate(fa):         # a cell's DC states go with its first arc
@@ -557,8 +566,6 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
         every_seq = [sc for sc in scells if seqchar.kind(sc)[0] != "comb"]
         extra = seqchar.characterize(corners, every_seq, sim, work / "seq", cache) \
             if seqs else {}
-        if only is not None:                      # searches: one per cell, the named ones
-            seqs = [sc for sc in seqs if sc.short in only]
         t_tab, t_seq = t_tab - t0 - t_ext - t_lim, time.monotonic() - t_tab
     data = {"limits": limits, "loads": loads, "only": only}
     for n in corners:
@@ -599,15 +606,41 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
             for c, con in cons[n].items():
                 data[n][c]["con"] = con
     t_con = time.monotonic() - t_con
-    stats = {"t_extract": t_ext, "t_limits": t_lim, "t_tables": t_tab, "t_seq": t_seq,
+    for sc in whole:                              # a twin has the numbers of its circuit
+        lab = sim[sc.name].label
+        if lab in twins:
+            for d in [data["limits"], data["loads"]] + [data[n] for n in corners]:
+                d[lab] = d[twins[lab]]
+    cpu = {}
+    for (step, fam), sec in ch.ledger().items():
+        cpu.setdefault(step, {})[fam] = sec
+    stats = {"cpu": cpu, "t_extract": t_ext, "t_limits": t_lim, "t_tables": t_tab, "t_seq": t_seq,
              "t_con": t_con, "t_total": time.monotonic() - t0,
-             "con_cpu": sum(a + b for a, b, _ in con_stats),
-             "con_transients": sum(n for _, _, n in con_stats), "con_circuits": len(con_stats),
+             "con_cpu": sum(c for _, _, _, c, _ in con_stats),
+             "con_transients": sum(n for _, _, n, _, _ in con_stats),
+             "con_processes": len(con_stats), "con_searches": sum(k for *_, k in con_stats),
              "sessions": len(tasks), "points": sum(s.points for s in done),
              "cached": sum(s.cached for s in done), "t_load": [s.t_load for s in done],
              "t_sim": [s.t_sim for s in done], "t_wall": [s.t_wall for s in done],
              "cpus": ch.cpus(), "probes": probes, "where": [(n, f, s.t_sim) for (n, f, _), s in zip(tasks, done)]}
     return scells, sim, data, stats
+
+
+def twin_cells(scells, sim):
+    """{label: label of the first cell (spec order) with the same circuit}: cells whose
+    extracted netlists are equal but for the subcircuit's name (e.g. an inverter and a clock
+    inverter of one spec line and layout) are characterized once."""
+    first, twins = {}, {}
+    for sc in scells:
+        c = sim[sc.name]
+        text = ch.subckt_text(c.netlist, c.subckt)
+        key = (c.ports, c.inputs, c.outputs, c.inverting,
+               re.sub(rf"\b{re.escape(c.subckt)}\b", "<cell>", text))
+        if key in first:
+            twins[c.label] = first[key]
+        else:
+            first[key] = c.label
+    return twins
 
 
 # ---------------------------------------------------------------- Liberty text of the library
@@ -1167,14 +1200,17 @@ def bench_text(stats, corners):
             f"  transient time per family: " + ", ".join(f"{f} {t:.0f} s" for f, t in fam.items())
             + "\n  slowest sessions: " + ", ".join(f"{c}/{f} {t:.0f} s" for c, f, t in slow)
             + "\n  max_capacitance: " + _estimate_text(stats["probes"])
+            + "\n  ngspice CPU per step (this run's processes): " + ", ".join(
+                f"{st} {sum(stats['cpu'].get(st, {}).values()):.0f} s"
+                for st in ("limits", "tables", "seq", "searches"))
             + f"\n  wall: limits {stats['t_limits']:.0f} s, tables {stats['t_tables']:.0f} s, "
             f"sequential leakage and pin capacitance {stats['t_seq']:.0f} s, setup/hold "
             f"searches {stats['t_con']:.0f} s; total {stats['t_total']:.1f} s"
-            + (f"\n  setup/hold searches: {stats['con_circuits']} ngspice circuits "
-               f"({ch.SEARCH_GROUP} search each), {stats['con_transients']:.0f} transients "
-               f"({stats['con_transients'] / stats['con_circuits']:.1f} per circuit), ngspice "
-               f"time {stats['con_cpu']:.0f} s (summed over the circuits, cached or not)"
-               if stats.get("con_circuits") else ""))
+            + (f"\n  setup/hold searches: {stats['con_searches']} searches in "
+               f"{stats['con_processes']} ngspice processes, {stats['con_transients']:.0f} "
+               f"transients ({stats['con_transients'] / stats['con_searches']:.1f} per search), "
+               f"ngspice CPU {stats['con_cpu']:.0f} s (summed over the processes, cached or not)"
+               if stats.get("con_searches") else ""))
 
 
 def step_check(corner, work=WORK / "stepcheck", cells=None):

@@ -73,7 +73,7 @@ TOLERANCES = {
                     "gmin currents, not by the writer"),
     "constraint": (0.05, 0.010, "setup/hold: a transient at tau = table + margin must pass and "
                    "at table - margin fail, margin = max(5 % of |table|, 10 ps): the writer's "
-                   "bisection ends within 2 ps of the boundary (characterize.SEARCH_TOL), its "
+                   "search ends within 4 ps above the boundary (2 x characterize.SEARCH_TOL), its "
                    "1.1 x clock-to-output deadline comes from its tables while ours is measured "
                    "(about 0.2 % apart: 2 ps at 1.34 ns moves the boundary 2 ps), and the same "
                    "boundary found by the two benches at ss_n40C_1v28 agrees within 2 ps "

@@ -24,7 +24,7 @@ Recipes (all thresholds as the library's: delays 50 %-50 %, transitions 20-80 %)
   CHECK_HIGH_X x the nominal delay); pass = the output past 50 % in the right direction at 1.1 x
   the nominal clock-to-output delay (the 10 % degradation rule) and still right (within 10 % of
   the rail) just before the clock falls; a clock gate that must stay off: no glitch above 10 %
-  of VDD while the clock is high; tau: the smallest passing, by bisection to 4 ps in ngspice
+  of VDD while the clock is high; tau: the smallest passing, to 4 ps, by a search in ngspice
   (constraint_search);
 - pin capacitance: input charge per swing / VDD (clock: the measured clock edge; data and
   other inputs: their arc or a toggle with the clock low);
@@ -417,7 +417,6 @@ def leak_session(corner, jobs, wd, cache=True):
     the inputs are still (characterize.run_session caps it at 5 ps). -> {(label, bench name): numbers}."""
     import hashlib
     import json
-    from . import tools
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     subs, seen, cards, meas = [], set(), [], {}
@@ -442,9 +441,7 @@ def leak_session(corner, jobs, wd, cache=True):
     else:
         (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
         (wd / "leak.sp").write_text(deck)
-        p = tools.run(["ngspice", "-b", "leak.sp"], wd, f"ngspice leakage {corner.name}", 1800)
-        log = p.stdout + p.stderr
-        (wd / "leak.log").write_text(log)
+        log, _, _ = ch._ngspice(wd / "leak.sp", corner, 1800, wd / "leak.log")
         raw = {n.lower(): float(v) for n, v in
                re.findall(rf"^(j\d+_\w+)\s*=\s*({ch._NUM})", log, re.M | re.I)}
         missing = [n for n in meas if n.lower() not in raw]
@@ -509,11 +506,16 @@ def _search(corner, sc, cell, roles, gate, mode, d1, cs, dsl, tref, j):
     # (Check.measures: t_fall - 0.1 ns), the falling edge and its settling are not needed
     return ch.Search(f"{cell.label} {mode} d{d1} c{cs:g} d{dsl:g}", cell, j, tuple(c0), src,
                      moving, tuple((f"{j}_{n}", body) for n, (body, _) in ms.items()), margin,
-                     lo, hi, b0.t_fall)
+                     lo, hi, b0.t_fall, fp_width=ch.FP_WIDTH * sc_)
 
 
 ANCHORS = ((0, 0), (2, 0), (0, 2))     # (clock, data) slew indices searched over the full range
-GUESS = 32e-12                          # s (x scale): half width of the other points' first bracket
+# s (x scale): the first step away from a guess. From the plane of the anchors (the tables are
+# that plane within 25 ps at ss_n40C_1v28: the boundary moves with the ramps' 50 % points);
+# from the cell before it in its family (the committed tables of dfxtp_2 are dfxtp_1's within
+# 12 ps, median 1 ps; dlclkp_2 is dlclkp_1's plane within 4 ps at the median).
+GUESS_STEP = 8e-12
+FOLLOW_STEP = 4e-12
 
 
 def _plane(points):
@@ -527,59 +529,92 @@ def _plane(points):
 
 def constraint_search(corners, scells, sim, cq, work, cache, slews=CON_SLEWS, stats=None):
     """{corner: {(cell label, mode, data edge, clock slew ns, data slew ns): tau s}}: the
-    smallest passing tau of each constraint (within 2 characterize.SEARCH_TOL), by bisection
-    inside ngspice (characterize.run_searches), every (corner, cell) in parallel. The ANCHORS
-    points of each table are searched over the whole range; the others start from GUESS
-    around the plane through them in the clock and data ramps (the tables are that plane within
-    25 ps at ss_n40C_1v28: the boundary moves with the ramps' 50 % points), a bracket that
-    widens until its ends fail and pass. cq {corner: {(label, output edge, clock slew ns):
-    nominal delay s}}; stats: a list that gets each circuit's (t_load, t_sim, transients)."""
+    smallest passing tau of each constraint (within 2 characterize.SEARCH_TOL), by a search
+    inside ngspice (characterize.run_searches), every (corner, family) in parallel. In a family
+    (dfxtp, dlclkp) the cells run in the order of their drive. The first: the ANCHORS points of
+    each table over the whole range, the others from the plane through them in the clock and
+    data ramps. Each next cell: its anchors from the cell before it, its other points from its
+    own plane plus that cell's distance from its plane at the same point. A guess only starts
+    the search (characterize.Search), so the answers are each search's, within the same 2
+    SEARCH_TOL. cq {corner: {(label, output edge, clock slew ns): nominal delay s}}; stats: a
+    list that gets each ngspice process's (t_load, t_sim, transients, CPU s, searches)."""
+    from .liberty import family
+    chains = {}
+    for sc in scells:
+        k, roles = kind(sc)
+        if k == "comb":
+            continue
+        cell = sim[sc.name]
+        chains.setdefault(family(cell), []).append((sc, cell, roles, k == "icg_posedge"))
     tasks = []
     for corner in corners:
-        for sc in scells:
-            k, roles = kind(sc)
-            if k == "comb":
-                continue
-            cell, gate, specs = sim[sc.name], k == "icg_posedge", []
-            for mode in ("setup", "hold"):
-                for d1 in (1, 0):
-                    want = d1 if mode == "setup" else 1 - d1
-                    for i, cs in enumerate(slews):
-                        tref = cq[corner][(cell.label, 1 if gate else want, cs)]
-                        for jj, dsl in enumerate(slews):
-                            specs.append(((cell.label, mode, d1, cs, dsl), (i, jj),
-                                          _search(liberty_corner(corner), sc, cell, roles, gate,
-                                                  mode, d1, cs, dsl, tref, f"s{len(specs)}")))
-            tasks.append((corner, cell.label, specs))
-    # longest first: the slowest corners (set-up times and range stretched by scale_of)
-    tasks.sort(key=lambda t: -max(s.hi for _, _, s in t[2]))
+        for fam, members in chains.items():
+            chain = []
+            for sc, cell, roles, gate in sorted(members, key=lambda m: (m[1].kind[1], m[1].label)):
+                specs = []
+                for mode in ("setup", "hold"):
+                    for d1 in (1, 0):
+                        want = d1 if mode == "setup" else 1 - d1
+                        for i, cs in enumerate(slews):
+                            tref = cq[corner][(cell.label, 1 if gate else want, cs)]
+                            for jj, dsl in enumerate(slews):
+                                specs.append(((cell.label, mode, d1, cs, dsl), (i, jj),
+                                              _search(liberty_corner(corner), sc, cell, roles,
+                                                      gate, mode, d1, cs, dsl, tref, "s")))
+                chain.append((cell.label, specs))
+            tasks.append((corner, chain))
+    # longest first: the slowest corners (set-up times and range stretched by scale_of), the
+    # longest families
+    tasks.sort(key=lambda t: -max(s.hi for _, sp in t[1] for _, _, s in sp) * len(t[1]))
     anchors = ANCHORS if len(slews) == 3 else tuple((i, i) for i in range(len(slews)))
+    ramp = [_ramp(x * NS) for x in slews]
+
+    def planes(label, found):
+        """{(mode, d1): plane} of one cell's anchors."""
+        return {(mode, d1): _plane([(ramp[i], ramp[jj], found[(label, mode, d1, slews[i],
+                                                                slews[jj])]) for i, jj in anchors])
+                for mode in ("setup", "hold") for d1 in (1, 0)}
 
     def one(t):
-        corner, label, specs = t
-        wd = Path(work) / "con" / corner / label
-        first = [(key, s) for key, ij, s in specs if ij in anchors]
-        taus, st1 = ch.run_searches(liberty_corner(corner), [s for _, s in first], wd / "a",
-                                    cache=cache)
-        found = {key: taus[s.label] for key, s in first}
-        rest = []
-        for key, ij, s in specs:
-            if ij in anchors:
-                continue
-            _, mode, d1, cs, dsl = key
-            plane = _plane([(_ramp(slews[i] * NS), _ramp(slews[jj] * NS),
-                             found[(label, mode, d1, slews[i], slews[jj])]) for i, jj in anchors])
-            scale = s.hi / SEARCH[mode][1]                # _search's scale_of(tref)
-            rest.append((key, replace(s, guess=(plane(_ramp(cs * NS), _ramp(dsl * NS)),
-                                                GUESS * scale))))
-        t2, st2 = ch.run_searches(liberty_corner(corner), [s for _, s in rest], wd / "b",
-                                  cache=cache)
-        taus.update(t2)
-        return {key: taus[s.label] for key, s in first + rest}, st1 + st2
+        corner, chain = t
+        ch.account("searches", family(chain[0][1][0][2].cell))
+        eng, found, st, prev = liberty_corner(corner), {}, [], None
+        for label, specs in chain:
+            wd = Path(work) / "con" / corner / label
+            first = []
+            for key, ij, s in specs:
+                if ij not in anchors:
+                    continue
+                if prev is not None:     # from the cell before it, the same point
+                    s = replace(s, guess=(found[(prev, *key[1:])],
+                                          FOLLOW_STEP * s.hi / SEARCH[key[1]][1]))
+                first.append((key, s))
+            taus, st1 = ch.run_searches(eng, [s for _, s in first], wd / "a", cache=cache)
+            found.update({key: taus[s.label] for key, s in first})
+            full = len(slews) == 3 and len(anchors) == 3       # tables beyond the anchors
+            own = planes(label, found) if full else None
+            ref = planes(prev, found) if full and prev is not None else None
+            rest = []
+            for key, ij, s in specs:
+                if ij in anchors:
+                    continue
+                _, mode, d1, cs, dsl = key
+                i, jj = ij
+                guess = own[(mode, d1)](ramp[i], ramp[jj])
+                if ref is not None:
+                    guess += found[(prev, *key[1:])] - ref[(mode, d1)](ramp[i], ramp[jj])
+                scale = s.hi / SEARCH[mode][1]                # _search's scale_of(tref)
+                step = (GUESS_STEP if ref is None else FOLLOW_STEP) * scale
+                rest.append((key, replace(s, guess=(guess, step))))
+            t2, st2 = ch.run_searches(eng, [s for _, s in rest], wd / "b", cache=cache)
+            found.update({key: t2[s.label] for key, s in rest})
+            st += st1 + st2
+            prev = label
+        return found, st
     with ThreadPoolExecutor(max(1, ch.cpus())) as ex:
         done = list(ex.map(one, tasks))
     out = {c: {} for c in corners}
-    for (corner, _, _), (r, st) in zip(tasks, done):
+    for (corner, _), (r, st) in zip(tasks, done):
         out[corner].update(r)
         if stats is not None:
             stats += st
@@ -596,6 +631,7 @@ def characterize(corners, seqs, sim, work, cache=True):
     tog = [(cell, DataToggle(clock=roles["clock"], data=roles["data"])) for _, cell, roles in cells]
 
     def one(n):
+        ch.account("seq", "sequential")
         eng = liberty_corner(n)
         lk = leak_session(eng, leak, work / "leak" / n, cache)
         dc = _run_one(eng, tog, work / "dtoggle" / n, cache).results

@@ -13,7 +13,8 @@ from .errors import BeltError
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "targets.toml"
 KEYS = {"id", "what", "source", "corners", "cells", "min_drive", "flavor", "value", "reference",
-        "ratio", "limit", "label", "reference_optional", "pending_without_cells"}
+        "ratio", "limit", "label", "reference_optional", "pending_without_cells", "cell_column",
+        "last_row"}
 REQUIRED = ("id", "what", "source", "corners", "cells", "value")
 FLAVORS = {"hvt": "pfet_01v8_hvt"}
 
@@ -115,9 +116,18 @@ def evaluate(rows, root=ROOT):
                 res.misses.append(f"{corner}: source {r['source'].format(corner=corner)} missing")
                 continue
             with open(src) as f:
-                table = list(csv.DictReader(f))
+                reader = csv.DictReader(f)
+                try:
+                    table = list(reader)
+                except csv.Error as e:
+                    raise BeltError(f"target {r['id']}: not a readable CSV: {e}", str(src),
+                                    reader.line_num)
+            ccol = r.get("cell_column", "cell")
+            if ccol != "cell" and table and ccol not in table[0]:
+                raise BeltError(f"target {r['id']}: no column {ccol} in {src.name}", str(src), 1)
+            rows_in = []
             for k, row in enumerate(table, start=2):
-                cell = row.get("cell", "")
+                cell = row.get(ccol) or ""
                 if "corner" in row and row["corner"] != corner:
                     continue
                 if not pick.search(cell) or (only is not None and cell not in only):
@@ -125,6 +135,8 @@ def evaluate(rows, root=ROOT):
                 m = re.search(r"_(\d+)$", cell)
                 if "min_drive" in r and not (m and int(m.group(1)) >= r["min_drive"]):
                     continue
+                rows_in.append((k, row, cell))
+            for k, row, cell in rows_in[-1:] if r.get("last_row") else rows_in:
                 selected += 1
                 name = " ".join([cell] + [row.get(c, "?") for c in r.get("label", [])])
                 where = f"{src.relative_to(root)}:{k}"
@@ -133,6 +145,9 @@ def evaluate(rows, root=ROOT):
                     ref = _num(row, rcols) if rcols else None
                 except KeyError as e:
                     raise BeltError(f"target {r['id']}: no column {e} in {src.name}", str(src))
+                except ValueError:
+                    got = ", ".join(f"{c} = {row[c]!r}" for c in vcols + rcols)
+                    raise BeltError(f"target {r['id']}: not a number: {got}", str(src), k)
                 if v is None:
                     res.misses.append(f"{name} {corner}: no value in {'/'.join(vcols)} ({where})")
                     continue

@@ -77,6 +77,38 @@ def run(cmd, cwd, what, timeout=TIMEOUT, log=None, env=None):
     return p
 
 
+def run_cpu(cmd, cwd, what, timeout=TIMEOUT, env=None):
+    """run() for one child whose CPU time is wanted -> (CompletedProcess, user + system CPU
+    seconds of that child, from wait4)."""
+    import threading
+    try:
+        p = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             stdin=subprocess.DEVNULL, text=True, env=env)
+    except FileNotFoundError:
+        raise BeltError(f"{cmd[0]} not found on PATH")
+    out = {}
+    readers = [threading.Thread(target=lambda k=k, f=f: out.__setitem__(k, f.read()))
+               for k, f in (("stdout", p.stdout), ("stderr", p.stderr))]
+    for t in readers:
+        t.start()
+    fired = []
+    timer = threading.Timer(timeout, lambda: (fired.append(1), p.kill()))
+    timer.start()
+    try:
+        _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    for t in readers:
+        t.join()
+    p.stdout.close()
+    p.stderr.close()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    if fired:
+        raise BeltError(f"{what} timed out after {timeout} s")
+    return (subprocess.CompletedProcess(cmd, p.returncode, out.get("stdout", ""),
+                                        out.get("stderr", "")), ru.ru_utime + ru.ru_stime)
+
+
 def run_magic(script, cwd, timeout=TIMEOUT, log=None, what=None):
     """Magic in batch (-dnull -noconsole) with the kit magicrc, running Tcl `script`."""
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],

@@ -1,6 +1,7 @@
 """Sign-off summary: one row per stage (test file -> stage), printed at the end of every run and
 written to build/signoff/summary.md (a selective run: summary_partial.md). Tests add counts with
-the `record` fixture."""
+the `record` fixture. Each test's time (setup + call + teardown), CPU seconds and outcome go to
+durations.csv beside the summary (durations_partial.csv), slowest first."""
 import time
 from fnmatch import fnmatch
 from pathlib import Path
@@ -21,6 +22,7 @@ TESTS_18T = ("test_netlist.py", "test_layout.py", "test_drc.py", "test_xor.py", 
              "test_postlayout.py", "test_remeasure.py", "test_powerpins.py", "test_limits.py",
              "test_signoff.py", "test_kitrules.py", "test_drills.py")
 STAGES = {  # stage -> test files, in table order
+    "set-up (tools)": ("test_toolcheck.py",),
     "netlist": ("test_spec.py", "test_config.py", "test_netlist.py"),
     "layout": ("test_layout.py",),
     "DRC": ("test_drc.py",),
@@ -38,7 +40,7 @@ STAGES = {  # stage -> test files, in table order
                            "test_kitrules.py"),
     "planted faults (tests/drills)": ("test_drills.py",),
     "sign-off gate": ("test_signoff.py",),
-    "targets/release": ("test_targets.py",),
+    "targets/release": ("test_targets.py", "test_bench.py"),
 }
 # Drills: the fixed list tests/drills/drills.toml (tests/drill_runner.py), this library's entries.
 # A patch drill is caught when its item of tests/test_drills.py passes; a data drill when every
@@ -164,6 +166,42 @@ def pytest_collection_modifyitems(session, config, items):
         key = item.nodeid.rsplit("/", 1)[-1].split("[")[0]
         return FIRST.index(key) if key in FIRST else len(FIRST)
     items.sort(key=rank)          # stable: the rest keep their order
+
+
+_TIMES = {}     # nodeid -> [seconds, outcome, CPU s] over setup, call and teardown (durations.csv)
+_CPU = "belt_cpu"
+
+
+def _cpu():
+    """User + system CPU seconds of this process and its reaped children."""
+    import resource
+    a, b = (resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    item._belt_cpu0 = _cpu()
+
+
+@pytest.hookimpl(wrapper=True)
+def pytest_runtest_makereport(item, call):
+    """The teardown report carries the test's CPU seconds from its setup (on its worker)."""
+    rep = yield
+    if call.when == "teardown" and hasattr(item, "_belt_cpu0"):
+        rep.user_properties.append((_CPU, _cpu() - item._belt_cpu0))
+    return rep
+
+
+def pytest_runtest_logreport(report):
+    """Each test's time, outcome and CPU; on the controller this sees the xdist workers'
+    reports."""
+    t = _TIMES.setdefault(report.nodeid, [0.0, "passed", 0.0])
+    t[0] += getattr(report, "duration", 0.0) or 0.0
+    if report.failed or (report.skipped and t[1] == "passed"):
+        t[1] = report.outcome
+    if report.when == "teardown":
+        t[2] += sum(v for k, v in report.user_properties if k == _CPU)
 
 
 def pytest_sessionstart(session):
@@ -294,6 +332,13 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         terminalreporter.write_line(f"written to {out}")
     except OSError as e:
         terminalreporter.write_line(f"could not write the summary: {e}")
+    from belt import bench
+    try:
+        out = SUMMARY.with_name("durations.csv" if full else "durations_partial.csv")
+        out.write_text(bench.durations_csv(_TIMES, stage_of))
+        terminalreporter.write_line(f"test durations written to {out}")
+    except OSError as e:
+        terminalreporter.write_line(f"could not write the test durations: {e}")
 
 
 @pytest.hookimpl(wrapper=True, tryfirst=True)

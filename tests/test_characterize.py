@@ -206,3 +206,42 @@ def test_committed_reports_regenerate(lib, corner):
     reports = Path(__file__).resolve().parent.parent / "reports"
     assert (reports / f"char_{corner}.csv").read_text() == text
     assert (reports / f"char_{corner}.md").read_text() == md
+
+
+def test_run_cpu_counts_the_child_and_stops_at_the_timeout(tmp_path):
+    """tools.run_cpu: the child's own CPU seconds (wait4) and its output; a child past its
+    timeout is killed and reported, never returned as a result."""
+    import sys
+    from belt import tools
+    busy = "x = 0\nfor i in range(4 * 10 ** 6):\n    x += i\nprint('done')"
+    p, cpu = tools.run_cpu([sys.executable, "-c", busy], tmp_path, "busy loop")
+    assert p.returncode == 0 and p.stdout.strip() == "done" and cpu > 0.05, (p, cpu)
+    p, cpu = tools.run_cpu(["sleep", "0.3"], tmp_path, "sleep")
+    assert p.returncode == 0 and cpu < 0.05, cpu          # waiting costs no CPU
+    with pytest.raises(BeltError, match="sleeper timed out after 1 s"):
+        tools.run_cpu(["sleep", "5"], tmp_path, "sleeper", timeout=1)
+
+
+@pytest.mark.skipif(not __import__("shutil").which("ngspice"), reason="ngspice missing")
+def test_ngspice_cpu_is_charged_to_the_threads_account(tmp_path):
+    """Each ngspice process's CPU goes to the (step, family) its thread named; two threads
+    with two accounts keep them apart; ledger(clear=True) starts again."""
+    from concurrent.futures import ThreadPoolExecutor
+    ch.ledger(clear=True)
+
+    def one(k):
+        ch.account("tables", f"fam{k}")
+        wd = tmp_path / f"d{k}"
+        wd.mkdir()
+        deck = wd / "rc.sp"
+        deck.write_text("* rc\nV1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n"
+                        ".control\ntran 1p 200n\necho BELT_RAN\n.endc\n.end\n")
+        log, _, cpu = ch._ngspice(deck, TT, 60, wd / "rc.log")
+        assert "BELT_RAN" in log
+        return cpu
+    with ThreadPoolExecutor(2) as ex:
+        cpus = list(ex.map(one, (1, 2)))
+    got = ch.ledger(clear=True)
+    assert set(got) == {("tables", "fam1"), ("tables", "fam2")}, got
+    assert [got[("tables", f"fam{k}")] for k in (1, 2)] == cpus and min(cpus) > 0
+    assert ch.ledger() == {}

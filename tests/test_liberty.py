@@ -314,3 +314,26 @@ def test_sta_path_equals_the_tables(tmp_path, corner):
     for got, edge in zip(arrivals, ("rise", "fall")):
         assert got == pytest.approx(stage_delays(lb, chain, slew, cap, edge), rel=2e-3)
     assert arrivals[0] > 0.1     # five stages, ns
+
+
+def test_twin_cells_are_those_with_equal_circuits(tmp_path):
+    """liberty.twin_cells: cells whose extracted netlists differ only in the subcircuit's name
+    are twins of the first (spec order); one device's width, a port's name or order, or the
+    function's sense apart, they are not."""
+    from types import SimpleNamespace
+    from belt import characterize as ch
+    body = ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={w} l=0.15\n"
+            "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n")
+    cells = [("inv_24", ("A", "Y"), 0.84, True), ("clkinv_24", ("A", "Y"), 0.84, True),
+             ("inv_hvt_24", ("A", "Y"), 0.86, True), ("buf_x", ("A", "Y"), 0.84, False),
+             ("clkinv_x", ("Y", "A"), 0.84, True)]
+    scells, sim = [], {}
+    for name, order, w, inv in cells:
+        net = tmp_path / f"{name}.spice"
+        net.write_text(f".subckt {name} {' '.join(order)} VPWR VGND VPB VNB\n"
+                       + body.format(w=w) + ".ends\n")
+        sim[name] = ch.Cell(name, net, name, (*order, "VPWR", "VGND", "VPB", "VNB"), ("A",),
+                            ("Y",), inv)
+        scells.append(SimpleNamespace(name=name))
+    assert ds.twin_cells(scells, sim) == {"clkinv_24": "inv_24"}
+    assert ds.twin_cells(scells[::-1], sim) == {"inv_24": "clkinv_24"}

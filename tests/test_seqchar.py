@@ -1,6 +1,6 @@
 """Liberty of the two-input gates, flip-flops and clock gates (belt/seqchar.py): every group and
 attribute STA and synthesis need, tables of the right shape, and fresh ngspice runs that confirm
-a clock-to-output table and the setup/hold values found by bisection."""
+a clock-to-output table and the setup/hold values found by the search."""
 import shutil
 from pathlib import Path
 
@@ -9,6 +9,7 @@ import pytest
 from belt import LIBRARY, cell_name, liberty as lb, seqchar, views
 from belt import characterize as ch
 from belt.config import load
+from belt.errors import BeltError
 from belt.spec import parse_file
 
 needs_sim = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "ngspice")),
@@ -173,21 +174,55 @@ def test_clock_to_q_table_interpolates_a_fresh_run(extracted, record):
         assert abs(table - got) <= 0.1 * got, (kind, table, got)
 
 
-@needs_sim
-@pytest.mark.parametrize("guess", [(), (-0.2e-9, 32e-12), (-0.5e-9, 16e-12)])
-def test_search_bisects_and_widens_its_guess(tmp_path, guess):
-    """characterize.run_searches on an RC whose input steps at 2 ns - tau: passes when the
-    output is past 50 % at 3 ns, i.e. tau > -ln 2 ns + 1 ns = -0.3069 ns; found within the
-    2 x SEARCH_TOL bracket from the whole range and from guesses on either side (widened)."""
-    import math
+def _rc_search(tmp_path, guess=()):
+    """A characterize.Search on an RC whose input steps at 2 ns - tau: passes when the output
+    is past 50 % at 3 ns, i.e. tau > -ln 2 ns + 1 ns = -0.3069 ns."""
     net = tmp_path / "rc.spice"
     net.write_text(".subckt rc A Y\nR1 A Y 1k\nC1 Y 0 1p\n.ends\n")
     cell = ch.Cell("rc", net, "rc", ("A", "Y"), ("A",), ("Y",), False)
     cards = ("Vj_d j_a 0 pwl(0 0 2e-09 0 2.001e-09 1)", "Xj j_a j_y rc")
-    s = ch.Search("rc", cell, "j", cards, "Vj_d", ((0.0, 0.0, 0.0), (2e-9, -1.0, 0.0),
-                                                   (2.001e-9, -1.0, 1.0)),
-                  (("j_v", "find v(j_y) at=3e-9"),), "j_v - 0.5", -1e-9, 1e-9, 4e-9, guess)
-    taus, stats = ch.run_searches(seqchar.liberty_corner("tt"), [s], tmp_path / "s", cache=False)
+    return ch.Search("rc", cell, "j", cards, "Vj_d", ((0.0, 0.0, 0.0), (2e-9, -1.0, 0.0),
+                                                      (2.001e-9, -1.0, 1.0)),
+                     (("j_v", "find v(j_y) at=3e-9"),), "j_v - 0.5", -1e-9, 1e-9, 4e-9, guess)
+
+
+@needs_sim
+@pytest.mark.parametrize("guess,most", [((), 12), ((-0.3069e-9, 4e-12), 3),
+                                        ((-0.3e-9, 4e-12), 5), ((-0.2e-9, 32e-12), 8),
+                                        ((-0.5e-9, 16e-12), 9), ((-0.9e-9, 1e-12), 16)])
+def test_search_ends_within_the_bracket_from_the_range_or_a_guess(tmp_path, guess, most):
+    """From the whole range and from guesses on either side, near and far: the passing end
+    of a 2 x SEARCH_TOL bracket above the boundary, in at most `most` transients (a guess
+    within the tolerance: 2 or 3)."""
+    import math
     want = math.log(2) * 1e-9 - 1e-9          # ngspice's 100 ps steps: within 1 ps of it
+    taus, stats = ch.run_searches(seqchar.liberty_corner("tt"), [_rc_search(tmp_path, guess)],
+                                  tmp_path / "s", cache=False)
     assert -1e-12 <= taus["rc"] - want <= 2 * ch.SEARCH_TOL + 1e-12, (taus["rc"], want)
-    assert stats[0][2] <= 2 + 12, stats
+    assert stats[0][2] <= most, stats
+
+
+@needs_sim
+def test_search_that_does_not_close_its_bracket_is_an_error(tmp_path, monkeypatch):
+    """A search whose bracket is still wider than 2 x SEARCH_TOL when its rounds run out
+    (one round allowed here) stops with an error; with the rounds it needs it passes."""
+    monkeypatch.setattr(ch, "BRACKET_ROUNDS", 1)
+    with pytest.raises(BeltError, match="still .* ps apart after 3 transients"):
+        ch.run_searches(seqchar.liberty_corner("tt"), [_rc_search(tmp_path)], tmp_path / "s",
+                        cache=False)
+    monkeypatch.setattr(ch, "BRACKET_ROUNDS", 60)
+    taus, _ = ch.run_searches(seqchar.liberty_corner("tt"), [_rc_search(tmp_path)],
+                              tmp_path / "s2", cache=False)
+    assert "rc" in taus
+
+
+@needs_sim
+def test_search_whose_range_holds_no_boundary_is_an_error(tmp_path):
+    """The boundary (-0.3069 ns) below the range: from the range's ends and from a guess that
+    steps down to the range's end, the search stops with an error (both ends pass)."""
+    from dataclasses import replace
+    s = replace(_rc_search(tmp_path), lo=-0.2e-9)
+    for k, g in enumerate([(), (-0.1e-9, 8e-12)]):
+        with pytest.raises(BeltError, match="must fail and .* pass, got 1, 1"):
+            ch.run_searches(seqchar.liberty_corner("tt"), [replace(s, guess=g)],
+                            tmp_path / f"s{k}", cache=False)

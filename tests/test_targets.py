@@ -1,6 +1,8 @@
 """Targets, `belt unmet`, `belt release` and the version: every row of targets.toml evaluates
 from the committed reports; a damaged CSV value flips a row to not met (drill); a row without
-cells is pending only when marked so; a release is refused with a non-empty list, a dirty tree
+cells is pending only when marked so; the CI-time row reads the last 2-core run of
+reports/ci_time.csv (met at 3600 s, not at 3601 s; a missing, garbled or unparsed CSV is not a
+pass); a release is refused with a non-empty list, a dirty tree
 or an existing tag (scratch clones, never the real tree); version sources agree; the committed
 re-simulation report regenerates; report writers emit no run times."""
 import csv
@@ -67,7 +69,7 @@ def test_every_row_evaluates_from_committed_reports(record):
                    "leak-hvt-hd", "fo4-hvt-hd", "energy-hvt-hd", "fo4-rc-hd", "resim-10pct",
                    "char-time-8", "cts-skew", "cts-latency", "cts-power", "d1000-hd-buf16",
                    "d1000-hd-clkbuf16", "area-per-drive", "char-time-8-18t", "resim-10pct-18t", "repair-16t",
-                   "repair-18t"]
+                   "repair-18t", "ci-2core"]
     by = {r.id: r for r in rows}
     for r in rows:
         assert r.status in ("met", "not met", "pending")
@@ -87,6 +89,11 @@ def test_every_row_evaluates_from_committed_reports(record):
     assert by["area-per-drive"].checked == 12
     # repair_design: 2 cases x 3 checks per library
     assert by["repair-16t"].checked == by["repair-18t"].checked == 6
+    # CI time: the last 2-core run of reports/ci_time.csv decides
+    with open(ROOT / "reports" / "ci_time.csv") as f:
+        last = [r for r in csv.DictReader(f) if r["cores"] == "2"][-1]
+    assert by["ci-2core"].checked == 1
+    assert (by["ci-2core"].status == "met") == (float(last["wall_s"]) <= 3600)
     # CTS trials: every trial x setting at tt and ss (reports/cts.csv, belt cts)
     from belt import cts
     n_cts = len(cts.TRIALS) * len(cts.SETTINGS) * 2
@@ -193,6 +200,64 @@ def test_row_without_cells_pending_only_when_marked(tmp_path):
     assert targets.flavored_cells("hvt", root) == targets.flavored_cells("hvt") | {"inv_16"}
     (r,) = targets.evaluate(targets.load(marked), root)
     assert r.status == "met" and r.checked == 2
+
+
+def ci_time(root, *runs):
+    """reports/ci_time.csv under `root`, one run per (cores, wall_s), in order."""
+    p = root / "reports" / "ci_time.csv"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("commit,command,cores,wall_s,cpu_s,note\n" + "".join(
+        f'c{k},"CI=true HOME=<empty> taskset -c 0,1 bash .ci/run",{n},{w},,alone\n'
+        for k, (n, w) in enumerate(runs)))
+    return p
+
+
+def ci_row():
+    (row,) = [r for r in targets.load() if r["id"] == "ci-2core"]
+    return row
+
+
+@pytest.mark.parametrize("runs,status", [
+    ([(2, 3601)], "not met"), ([(2, 3600)], "met"),
+    ([(2, 3600), (2, 3601)], "not met"), ([(2, 3601), (2, 3600)], "met"),
+    ([(2, 3601), (2, 3600), (4, 9000)], "met"), ([(2, 3600), (8, 100), (2, 3601)], "not met"),
+], ids=["3601s", "3600s", "met-then-unmet", "unmet-then-met", "4-core-after", "8-core-between"])
+def test_ci_2core_reads_the_last_2core_run(tmp_path, runs, status):
+    """ci-2core: wall_s <= 3600 of the last 2-core row; rows of other core counts do not count."""
+    ci_time(tmp_path, *runs)
+    (r,) = targets.evaluate([ci_row()], tmp_path)
+    assert r.status == status and r.checked == 1
+    k = max(i for i, (n, _) in enumerate(runs) if n == 2)
+    assert r.misses == ([] if status == "met" else
+                        [f"2 c{k} all: |wall_s| = {runs[k][1]} , target <= 3600 "])
+
+
+def test_ci_2core_missing_or_garbled_csv_fails(tmp_path):
+    """Never a pass: no CSV, an empty one or an empty wall_s is not met; a CSV without the
+    cores column or a wall_s that is not a number is a file:line error (belt unmet: exit 2)."""
+    (r,) = targets.evaluate([ci_row()], tmp_path)
+    assert r.status == "not met" and r.misses == ["all: source reports/ci_time.csv missing"]
+    p = ci_time(tmp_path)
+    p.write_text("")
+    (r,) = targets.evaluate([ci_row()], tmp_path)
+    assert r.status == "not met" and "no cell selected" in r.misses[0]
+    p.write_text("commit,command,cores,wall_s,cpu_s,note\nc0,x,2,,,alone\n")
+    (r,) = targets.evaluate([ci_row()], tmp_path)
+    assert r.status == "not met" and r.misses == [
+        "2 c0 all: no value in wall_s (reports/ci_time.csv:2)"]
+    p.write_text("commit;cores;wall_s\nc0;2;3000\n")
+    with pytest.raises(BeltError) as e:
+        targets.evaluate([ci_row()], tmp_path)
+    assert str(e.value) == f"{p}:1: error: target ci-2core: no column cores in ci_time.csv"
+    ci_time(tmp_path, (2, 3000), (2, "62 min 51 s"))
+    with pytest.raises(BeltError) as e:
+        targets.evaluate([ci_row()], tmp_path)
+    assert str(e.value) == f"{p}:3: error: target ci-2core: not a number: wall_s = '62 min 51 s'"
+    t = one_row(tmp_path / "t.toml", **dict(ci_row(), what="ci time"), reference=None,
+                ratio=None)
+    r = belt("unmet", "--targets", str(t), "--root", str(tmp_path))
+    assert r.returncode == 2 and "Traceback" not in r.stderr
+    assert r.stderr.startswith(f"{p}:3: error: target ci-2core: not a number")
 
 
 def test_bad_targets_file_is_a_clear_error(tmp_path):

@@ -20,7 +20,30 @@ do both heights (`make lib-16t`, `BELT_LIB=18t make lib-18t` one).
     make lib     # creates .venv from PyPI, then builds and verifies every cell (both heights)
     make test    # runs the test suite on both heights (what .ci/run calls)
 
-Tools used from PATH: magic, netgen, klayout, ngspice, openroad, sta, yosys; `$PDK_ROOT` with sky130A.
+Tools used from PATH, at these versions. `python3 belt/toolcheck.py` (run first by `make lib` and
+`.ci/run`) reads this table, runs each command with stdin closed and at most 15 s, and wants the
+version in what it prints:
+
+| tool | version | command |
+|---|---|---|
+| magic | 8.3.629 | `magic --version` |
+| netgen | 1.5.321 | `netgen -batch quit` |
+| klayout | 0.30.8 | `klayout -v` |
+| ngspice | ngspice-45 | `ngspice -v` |
+| openroad | 26Q2 | `openroad -version` |
+| sta | 3.1.0 | `sta -version` |
+| yosys | 0.69 | `yosys -V` |
+| iverilog | 13.0 | `iverilog -V` |
+| vvp | 13.0 | `vvp -V` |
+
+It also wants `$PDK_ROOT/sky130A` (`libs.tech/` magic, netgen, klayout and combined,
+`libs.ref/sky130_fd_sc_hd`) and `$FLOW_HOME`, the ORFS flow folder (`platforms/sky130hd`,
+`platforms/sky130hs`). A tool missing, at another version or over 15 s, a folder missing, a
+garbled table: one line `error: <tool>: <cause>` (`README.md:<line>: error: <cause>`), exit 2.
+Before it `.ci/run` installs, with `apt-get install -y --no-install-recommends` as root or through
+sudo, the Debian packages of the system programs the run uses that are missing: python3 and
+python3-venv, git, make, util-linux (taskset), coreutils (nproc), time (ORFS). When it cannot, it
+stops with exit 2 and one line naming the package and the reason.
 
 ## Layout of the tree
 
@@ -646,6 +669,14 @@ kit ships for sky130_fd_sc_hd**, named like the kit's: `tt_025C_1v80`, `tt_100C_
 `ff_n40C_1v76`, `ff_n40C_1v95` (section, temperature and VDD read from the name; `tt`, `ss`, `ff`
 are aliases of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
 
+Cells whose extracted netlists are equal but for the subcircuit's name (the 18-track `inv_24` and
+`clkinv_24`, `inv_32` and `clkinv_32`: one spec line, one layout) are characterized once
+(`liberty.twin_cells`): the later one in the spec carries the first one's numbers in every
+corner file. Before (commit 28bdd38) each was simulated in its own family's session, and the
+same circuit came out up to 0.8 % apart in transition and 8 fJ in a fall energy (clkinv_32 and
+inv_32, ss_100C_1v40), the sessions' shared time steps differing; the clock-inverter session
+without clkinv_24 moved clkinv_20's and clkinv_32's numbers by as much.
+
 - **max_capacitance rule.** For each output: the load at which its slower output transition
   (20-80 %) reaches `max_transition` (1.5 ns) with a 1.5 ns input, the smallest over the 16
   corners, x 0.99, rounded down to 3 digits. Found by secant steps on ngspice runs (until within
@@ -753,21 +784,34 @@ leakage per (state, clock, data), the state set through the clock and held 1 ms 
 a latch's inner nodes still drift by half after 2 us), power from VPWR and the inputs held high as
 for the sweeps' DC leakage; the D / GATE
 pin capacitance (pin toggled with the clock low); and `setup_rising`/`hold_rising` 3x3 tables
-(clock x data transition 0.01/0.122/0.651 ns, 3.7 fF on the output), each found by bisection
-inside ngspice's `.control` loop (`characterize.run_searches`, one search per circuit: circuits
-shared by several searches cost more than the searches apart). Bench (`seqchar.Check`): from the
+(clock x data transition 0.01/0.122/0.651 ns, 3.7 fF on the output), each found by a search
+inside ngspice's `.control` loop (`characterize.run_searches`: one circuit per search, since
+searches advancing together in one circuit pay for each other's time steps; the searches of one
+cell at one corner run one after the other in one ngspice process, which loads the models once,
+the bench's sources re-programmed between searches). Bench (`seqchar.Check`): from the
 DC point a clock pulse latches the state opposite to the one the checked edge must produce (for
 hold the data then goes to the value to catch), settled 2 ns before any data or clock ramp of
 the searched range; the clock stays high max(2 ns, 4 x the nominal delay) after the edge (at
 -40 C a clock gate's latch near its hold boundary resolves after more than 1 ns). Pass = the
 output past 50 % at 1.1 x the nominal clock-to-output delay (read from the cell's own tables at
 the clock slew and 3.7 fF) and still right just before the clock falls (a clock gate that must
-stay off: below 10 % of VDD). Search (`seqchar.constraint_search`): three points of each table
-(the fastest, and the slowest clock or data ramp) over the whole range, both ends simulated
-first and required to fail / pass, halved to 4 ps; the six others from +-32 ps around the plane
-through those three in the clock and data ramps (widened until its ends fail and pass), halved
-to 4 ps (`characterize.SEARCH_TOL`; 2 ps costs one transient more per search): about 8 transients
-per search over all corners instead of 11-13. At slow corners the
+stay off: below 10 % of VDD). Search (`seqchar.constraint_search`): the answer is the passing end
+of a bracket (one candidate failing, one passing) no wider than 4 ps (`characterize.SEARCH_TOL`;
+2 ps costs one transient more per search). A search starts either from the whole range (both
+ends simulated first and required to fail / pass) or from a guess, stepping away from it (8 or
+4 ps, doubling) until one candidate fails and one passes; inside the bracket it halves while the
+bracket is wider than 64 ps (x the slow-corner scale: far from the boundary the pass margin is
+flat) and then cuts at the zero of the margin's line through the bracket's ends, moved 2 ps past
+it (or to 4 ps from the near end), so that a right estimate closes the bracket in two
+transients. What starts where, per (corner, family), the cells in the order of their drive: the
+first cell's three points of each table (the fastest, and the slowest clock or data ramp) from
+the whole range, its six others from the plane through those three in the clock and data ramps
+(8 ps steps); each next cell's three points from the cell before it, its six others from its own
+plane plus that cell's distance from its plane (4 ps steps). A guess only starts a search; the
+bracket is the search's own, so the answers keep the 4 ps resolution: over all 16 corners the
+constraint tables of commit 28bdd38 (bisection from +-32 ps brackets and from the whole range, 8.3
+transients a search) and of this search (4.9 a search, 14,101 transients for the 2880 searches)
+differ by 3.9 ps at most. At slow corners the
 bench's set-up times and search range stretch with that delay (`seqchar.scale_of`).
 `make kit-compare` (`belt kit-compare`) runs the same benches on these cells and on the kit's
 `nand2_*`, `nor2_*`, `dfxtp_*`, `dlclkp_*`, C-extracted the same way, at tt, and writes
@@ -786,9 +830,28 @@ regenerate; FO4 within 10 % of the Liberty prediction; layout P/N = spec.
 
 ### Characterization time
 
-`make bench` (`belt liberty --bench [--cpus ...]`) characterizes all 16 corners uncached and
-writes one row per CPU count to `reports/liberty_time.csv` (`BELT_LIB=18t make bench`:
+`make bench` runs on both libraries. `belt liberty --bench [--cpus ...]` characterizes all 16
+corners uncached and writes one row per CPU count to `reports/liberty_time.csv` (18 tracks:
 `reports/18t/liberty_time.csv`; read by the `char-time-8` and `char-time-8-18t` targets).
+`belt bench-report --liberty` runs a second uncached characterization and writes its CPU
+seconds per step (limits, tables, seq, searches) and family to
+`build/bench/<lib>/liberty_cpu.csv` and, with the commit, the command and the cores, to
+`reports/liberty_cpu.csv` (18 tracks: `reports/18t/liberty_cpu.csv`); `belt bench-report
+--tests` writes the 25 slowest tests of the library's last whole `make test`, with the commit,
+to `build/bench/<lib>/slowest_tests.csv` and the 15 with the most CPU, with the commit, the
+command that ran them (`--command`, default `make test`) and its cores (`--cores`, default the
+CPU count of the process), to `reports/slowest_tests.csv` (`reports/18t/`). Without a
+`durations.csv` or `stats["cpu"]` that part fails and writes no file. `belt bench-report
+--readme` renders the table below (CPU seconds per step summed over families, one row per
+library, then the five costliest family/step rows of each) and the slowest-tests table under
+*Sign-off gate* from these committed files; `tests/test_bench.py` fails while they differ. A
+missing file is an error; with `--allow-missing` the table says `(not measured yet: run make
+bench)` and names it.
+
+<!-- liberty_cpu table: belt bench-report --readme -->
+(not measured yet: run make bench): `reports/liberty_cpu.csv`, `reports/18t/liberty_cpu.csv`
+<!-- end liberty_cpu table -->
+
 Measured on this machine (Intel Xeon VM, 8 vCPUs); the 8-CPU rows with nothing else running:
 
 | CPUs | library | wall | max_capacitance probes | table sweeps | sequential leakage, pin cap | setup/hold searches | ngspice time |
@@ -859,27 +922,35 @@ and what the check printed.
 and enable, shift register) with `dfflibmap -liberty` and `abc -liberty` on the tt Liberty; the
 mapped netlist simulated in Icarus with `lib/*.v` equals the RTL every cycle after reset.
 
-**CI budget** (our limit: 60 minutes on 2 cores). A clean clone running `CI=true HOME=<empty
-folder> taskset -c 0,1 bash .ci/run` on this 8-vCPU machine, nothing else on cores 0 and 1
-(commit cc6d9f1, the planted faults as patches): exit 0, **85 min 56 s** (user CPU 163 min):
-the 16-track pass 493 passed in 64 min 14 s, sign-off PASS, drills 48/48; the 18-track pass 278
-passed in 21 min 20 s, sign-off PASS, drills 39/39. **Over the 60-minute limit** (the budget is
-not met). The planted faults cost 6 min 45 s (16 tracks) and 4 min 39 s (18 tracks) of test time
-(stage "planted faults", summed over both workers). The critical path is the uncached 16-track
-Liberty regeneration (all 16 corners, setup/hold searches included: the longest test, started
-first, `FIRST` in `tests/conftest.py`); the run regenerates and compares every committed file of
-both libraries. The landed code (commit c2e0cf2), the same command on 2 cores while a
-clean-clone `make lib` used cores 2-7 for its first 23 minutes: exit 0 in **62 min 8 s** (user
-CPU 118 min; 16 tracks 495 passed in 46 min 28 s, 18 tracks 279 passed in 15 min 19 s; both
-sign-offs PASS, drills 48/48 and 39/39): still **over the 60-minute limit**. The two runs of
-nearly the same tests differ by 24 minutes on this machine. Commit 625794a (LVS port order, joins
-and tolerance drills), the same command while a clean-clone `make test` used cores 2-7 for the
-first 26 minutes: exit 0 in **70 min 4 s** (16 tracks 531 passed in 52 min 37 s, 18 tracks 314
-passed in 17 min 8 s; both sign-offs PASS, drills 54/54 and 45/45): **over the 60-minute limit**.
-Commit 633d1d5 (the same after a review), nothing else running on the machine: exit 0 in
-**62 min 51 s** (16 tracks 531 passed in 46 min 55 s, 18 tracks 314 passed in 15 min 32 s; both
-sign-offs PASS, drills 54/54 and 45/45): **over the 60-minute limit**. Other runs:
-`reports/signoff.md`.
+**CI budget** (our limit: 60 minutes on 2 cores; target row `ci-2core`). Each row below is one
+run of a clean clone on cores 0 and 1 of an 8-vCPU machine, the planted faults as patches; each
+exited 0 with both sign-offs PASS (the tests and time of each library: `reports/signoff.md`).
+"alone": nothing else ran on those cores; "shared": the work named ran on the other cores. The
+table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
+(`tests/test_bench.py` fails while they differ); a new run is a new row there, and `ci-2core`
+(`make unmet`) reads the last 2-core row: met when `wall_s` <= 3600.
+
+<!-- ci_time table: belt bench-report --readme -->
+| commit | command | cores | wall | CPU (user) | note |
+|---|---|---|---|---|---|
+| cc6d9f1 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 85 min 56 s | 163 min | alone: nothing else on cores 0-1 |
+| c2e0cf2 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 8 s | 118 min | shared: a clean-clone make lib on cores 2-7 for the first 23 min |
+| 625794a | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 70 min 4 s | - | shared: a clean-clone make test on cores 2-7 for the first 26 min |
+| 633d1d5 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 51 s | - | alone: nothing else running on the machine |
+<!-- end ci_time table -->
+
+Not met: the last run (633d1d5) took 62 min 51 s. Runs of nearly the same tests differ by 24
+minutes (cc6d9f1, c2e0cf2). In the cc6d9f1 run the planted faults cost 6 min 45 s (16 tracks)
+and 4 min 39 s (18 tracks) of test time (stage "planted faults", summed over both workers). The
+critical path is the uncached 16-track Liberty regeneration (all 16 corners, setup/hold searches
+included: the longest test, started first, `FIRST` in `tests/conftest.py`). Each test's time is
+in `durations.csv` beside the run's `summary.md`; `make bench` keeps the 25 slowest of each
+library's last whole run in `build/bench/<lib>/slowest_tests.csv` and the 15 with the most CPU
+in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by `belt bench-report --readme`:
+
+<!-- slowest tests table: belt bench-report --readme -->
+(not measured yet: run make bench): `reports/slowest_tests.csv`, `reports/18t/slowest_tests.csv`
+<!-- end slowest tests table -->
 
 ## Planted faults
 

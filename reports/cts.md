@@ -48,12 +48,12 @@ cts-power caveat: our dlclkp Liberty has no clock-pin internal power (finding 6 
 | clock power: switching (uW) | 737.2 | 626.2 | 1.18 | 576.2 | 478.3 | 1.20 |
 | clock power: leakage (nW) | 310.41 | 2.75 | 112.88 | 1463.28 | 1508.35 | 0.97 |
 | **clock power** total (uW) | 2260.7 | 2200.4 | 1.03 | 1797.3 | 1756.8 | 1.02 |
-| clock power without the clock gates' clock-pin internal power (uW) | 2260.8 | 2118.4 | 1.07 | 1798.5 | 1692.6 | 1.06 |
+| clock power without the clock gates' clock-pin internal power (uW) | 2260.7 | 2118.4 | 1.07 | 1797.3 | 1692.6 | 1.06 |
 | flip-flop power, Sequential group (uW) | 332.4 | 1527.9 | 0.22 | 267.3 | 1197.8 | 0.22 |
-| flip-flop power without their clock-pin internal power (uW) | 332.4 | 189.8 | 1.75 | 267.4 | 156.7 | 1.71 |
+| flip-flop power without their clock-pin internal power (uW) | 332.4 | 189.8 | 1.75 | 267.3 | 156.7 | 1.71 |
 | total power (uW) | 2682.6 | 3795.5 | 0.71 | 2137.1 | 3009.8 | 0.71 |
 | worst setup slack (ps) | 3114.8 | 2836.1 | 1.10 | 2674.8 | 1871.5 | 1.43 |
-| worst hold slack (ps) | 326.3 | 284 | 1.15 | 264.4 | -244.7 | -1.08 |
+| worst hold slack (ps) | 325.2 | 284 | 1.15 | 264 | -244.7 | -1.08 |
 | max slew on a clock pin (ps) | 102.9 | 114.9 | 0.90 | 102.9 | 184.2 | 0.56 |
 | die side (um) | 218.12 | 138.08 | 1.58 | 218.12 | 138.08 | 1.58 |
 
@@ -84,12 +84,12 @@ Tree buffers: ours clkbuf_16 60; kit clkbuf_16 60. Dummy loads: ours clkbuf_16 1
 | clock power: switching (uW) | 805.3 | 671.7 | 1.20 | 629.4 | 514.3 | 1.22 |
 | clock power: leakage (nW) | 342.3 | 2.78 | 123.13 | 1611.43 | 1633.14 | 0.99 |
 | **clock power** total (uW) | 2634.6 | 2469 | 1.07 | 2095.2 | 1974.1 | 1.06 |
-| clock power without the clock gates' clock-pin internal power (uW) | 2634.6 | 2386.2 | 1.10 | 2096.6 | 1909 | 1.10 |
+| clock power without the clock gates' clock-pin internal power (uW) | 2634.6 | 2386.2 | 1.10 | 2095.2 | 1909 | 1.10 |
 | flip-flop power, Sequential group (uW) | 332.1 | 1528.4 | 0.22 | 267.1 | 1198.1 | 0.22 |
-| flip-flop power without their clock-pin internal power (uW) | 332.1 | 190.4 | 1.74 | 267.2 | 157.1 | 1.70 |
+| flip-flop power without their clock-pin internal power (uW) | 332.1 | 190.4 | 1.74 | 267.1 | 157.1 | 1.70 |
 | total power (uW) | 3055.9 | 4065.2 | 0.75 | 2434.7 | 3228 | 0.75 |
 | worst setup slack (ps) | 3033.6 | 2710.1 | 1.12 | 2554.4 | 1648 | 1.55 |
-| worst hold slack (ps) | 326.6 | 172.8 | 1.89 | 155.7 | -445 | -0.35 |
+| worst hold slack (ps) | 325.5 | 172.8 | 1.88 | 155.3 | -445 | -0.35 |
 | max slew on a clock pin (ps) | 103 | 122.6 | 0.84 | 103 | 196 | 0.53 |
 | die side (um) | 218.12 | 138.08 | 1.58 | 218.12 | 138.08 | 1.58 |
 
@@ -120,12 +120,12 @@ Tree buffers: ours clkbuf_16 68; kit clkbuf_16 66. Dummy loads: ours clkbuf_16 2
 | clock power: switching (uW) | 3787.4 | 3229 | 1.17 | 2961.2 | 2470 | 1.20 |
 | clock power: leakage (nW) | 1446.35 | 14.66 | 98.66 | 6786.34 | 6693.22 | 1.01 |
 | **clock power** total (uW) | 9969.3 | 9631.6 | 1.04 | 7918.4 | 7685.5 | 1.03 |
-| clock power without the clock gates' clock-pin internal power (uW) | 9969 | 9385.2 | 1.06 | 7925.6 | 7492.9 | 1.06 |
+| clock power without the clock gates' clock-pin internal power (uW) | 9969.3 | 9385.2 | 1.06 | 7918.4 | 7492.9 | 1.06 |
 | flip-flop power, Sequential group (uW) | 708.6 | 7486.2 | 0.09 | 575.5 | 5847.3 | 0.10 |
-| flip-flop power without their clock-pin internal power (uW) | 708.6 | 403.3 | 1.76 | 575.7 | 346.8 | 1.66 |
+| flip-flop power without their clock-pin internal power (uW) | 708.6 | 403.3 | 1.76 | 575.5 | 346.8 | 1.66 |
 | total power (uW) | 10849.6 | 17262.8 | 0.63 | 8636.5 | 13657.1 | 0.63 |
 | worst setup slack (ps) | 2947.3 | 2688.7 | 1.10 | 2456.4 | 1640.8 | 1.50 |
-| worst hold slack (ps) | 340.5 | 197.4 | 1.72 | 177.3 | -381.5 | -0.46 |
+| worst hold slack (ps) | 339.9 | 197.4 | 1.72 | 176.9 | -381.5 | -0.46 |
 | max slew on a clock pin (ps) | 112.3 | 121.7 | 0.92 | 112.2 | 185.6 | 0.60 |
 | die side (um) | 497.35 | 307.88 | 1.62 | 497.35 | 307.88 | 1.62 |
 
@@ -156,12 +156,12 @@ Tree buffers: ours clkbuf_16 258; kit clkbuf_16 258. Dummy loads: ours clkbuf_16
 | clock power: switching (uW) | 3958.2 | 3344.9 | 1.18 | 3094.9 | 2561.5 | 1.21 |
 | clock power: leakage (nW) | 1502.2 | 14.68 | 102.33 | 7045.9 | 6952.81 | 1.01 |
 | **clock power** total (uW) | 10658 | 10212.5 | 1.04 | 8465.9 | 8154.4 | 1.04 |
-| clock power without the clock gates' clock-pin internal power (uW) | 10658.1 | 9964.5 | 1.07 | 8472.8 | 7959.7 | 1.06 |
+| clock power without the clock gates' clock-pin internal power (uW) | 10658 | 9964.5 | 1.07 | 8465.9 | 7959.7 | 1.06 |
 | flip-flop power, Sequential group (uW) | 708 | 7485.4 | 0.09 | 575 | 5846.7 | 0.10 |
-| flip-flop power without their clock-pin internal power (uW) | 708 | 402.6 | 1.76 | 575.2 | 346.2 | 1.66 |
+| flip-flop power without their clock-pin internal power (uW) | 708 | 402.6 | 1.76 | 575 | 346.2 | 1.66 |
 | total power (uW) | 11537.7 | 17843.2 | 0.65 | 9183.6 | 14125.7 | 0.65 |
 | worst setup slack (ps) | 2867.7 | 2574.6 | 1.11 | 2336.7 | 1431.2 | 1.63 |
-| worst hold slack (ps) | 327 | 86.5 | 3.78 | 65.4 | -581.2 | -0.11 |
+| worst hold slack (ps) | 326.4 | 86.5 | 3.77 | 65 | -581.2 | -0.11 |
 | max slew on a clock pin (ps) | 111.7 | 135.7 | 0.82 | 142.2 | 207.9 | 0.68 |
 | die side (um) | 497.35 | 307.88 | 1.62 | 497.35 | 307.88 | 1.62 |
 
@@ -182,7 +182,7 @@ Ours against the kit, same trial and setting (rows of reports/cts.csv where ours
 
 skew 8 of 8, latency max 8 of 8, clock power 0 of 8, clock wire 0 of 8, tree buffers 4 of 8.
 
-Hold at ss (OpenROAD repairs at tt only, both sides): worst hold slack ours 65.4–264.4 ps (0 of 4 runs negative), kit -581.2–-244.7 ps (4 of 4 negative); insertion latency ss/tt ours 1.44–1.47, kit 1.73–1.76.
+Hold at ss (OpenROAD repairs at tt only, both sides): worst hold slack ours 65–264 ps (0 of 4 runs negative), kit -581.2–-244.7 ps (4 of 4 negative); insertion latency ss/tt ours 1.44–1.47, kit 1.73–1.76.
 
 Cells CTS chose, all runs: tree buffers ours clkbuf_16 659, kit clkbuf_16 655; dummy loads ours clkbuf_16 55, clkbuf_4 54, clkbuf_8 112, clkinv_4 15, inv_2 76, inv_4 26, inv_hvt_8 2, kit clkbuf_16 47, clkbuf_4 40, clkbuf_8 118, clkinv_1 1, clkinv_2 48, clkinv_4 10, inv_4 56, inv_6 2, inv_8 2.
 

@@ -111,10 +111,10 @@ Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted th
 | E clock cycle, D=0 (Q still) fJ | 48.3 | 41.8 | 1.16 |
 | E clock cycle, D=1 (Q still) fJ | 46.4 | 41.8 | 1.11 |
 | Cin D fF | 2.06 | 1.83 | 1.13 |
-| setup D rise ps | 62.5 | 70.3 | 0.89 |
-| setup D fall ps | 125 | 117 | 1.07 |
-| hold D rise ps | -46.5 | -31.6 | 1.47 |
-| hold D fall ps | -13.1 | -39.1 | 0.33 |
+| setup D rise ps | 61.6 | 71.5 | 0.86 |
+| setup D fall ps | 125 | 118 | 1.06 |
+| hold D rise ps | -47.2 | -35.1 | 1.35 |
+| hold D fall ps | -15.7 | -38.8 | 0.41 |
 | leakage (mean of states) nW | 1.15 | 0.0589 | 19.46 |
 | leakage (worst state) nW | 1.5 | 0.0643 | 23.32 |
 
@@ -131,10 +131,10 @@ Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted th
 | E clock cycle, D=0 (Q still) fJ | 48.3 | 41.8 | 1.16 |
 | E clock cycle, D=1 (Q still) fJ | 46.5 | 41.8 | 1.11 |
 | Cin D fF | 2.06 | 1.83 | 1.13 |
-| setup D rise ps | 62.5 | 70.3 | 0.89 |
-| setup D fall ps | 125 | 117 | 1.07 |
-| hold D rise ps | -46.5 | -31.6 | 1.47 |
-| hold D fall ps | -13.1 | -39.1 | 0.33 |
+| setup D rise ps | 61.6 | 71.5 | 0.86 |
+| setup D fall ps | 124 | 118 | 1.05 |
+| hold D rise ps | -47.2 | -35.1 | 1.35 |
+| hold D fall ps | -15.7 | -38.8 | 0.41 |
 | leakage (mean of states) nW | 1.38 | 0.0636 | 21.65 |
 | leakage (worst state) nW | 1.96 | 0.0703 | 27.87 |
 
@@ -150,10 +150,10 @@ Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted th
 | E clock cycle, GATE=0 fJ | 34.6 | 26 | 1.33 |
 | E clock cycle, GATE=1 fJ | 126 | 114 | 1.11 |
 | Cin GATE fF | 2.06 | 1.87 | 1.10 |
-| setup GATE rise ps | 148 | 137 | 1.09 |
-| setup GATE fall ps | 109 | 172 | 0.64 |
-| hold GATE rise ps | -57.6 | -53.9 | 1.07 |
-| hold GATE fall ps | -39.1 | -132 | 0.30 |
+| setup GATE rise ps | 151 | 136 | 1.11 |
+| setup GATE fall ps | 108 | 173 | 0.63 |
+| hold GATE rise ps | -57.3 | -53.3 | 1.08 |
+| hold GATE fall ps | -39.2 | -133 | 0.29 |
 | leakage (mean of states) nW | 1.22 | 0.0391 | 31.12 |
 | leakage (worst state) nW | 1.38 | 0.0429 | 32.13 |
 
@@ -169,10 +169,10 @@ Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted th
 | E clock cycle, GATE=0 fJ | 34.6 | 26.1 | 1.33 |
 | E clock cycle, GATE=1 fJ | 143 | 124 | 1.16 |
 | Cin GATE fF | 2.06 | 1.9 | 1.08 |
-| setup GATE rise ps | 160 | 137 | 1.17 |
-| setup GATE fall ps | 109 | 156 | 0.70 |
-| hold GATE rise ps | -57.6 | -53.9 | 1.07 |
-| hold GATE fall ps | -42.8 | -124 | 0.34 |
+| setup GATE rise ps | 159 | 136 | 1.17 |
+| setup GATE fall ps | 112 | 157 | 0.71 |
+| hold GATE rise ps | -57.3 | -53.3 | 1.08 |
+| hold GATE fall ps | -43.2 | -125 | 0.34 |
 | leakage (mean of states) nW | 1.8 | 0.0445 | 40.46 |
 | leakage (worst state) nW | 1.9 | 0.0479 | 39.66 |
 
@@ -188,9 +188,9 @@ Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted th
 | E clock cycle, GATE=0 fJ | 35.3 | 27.2 | 1.30 |
 | E clock cycle, GATE=1 fJ | 184 | 152 | 1.21 |
 | Cin GATE fF | 2.09 | 1.71 | 1.22 |
-| setup GATE rise ps | 195 | 137 | 1.43 |
-| setup GATE fall ps | 137 | 145 | 0.95 |
-| hold GATE rise ps | -61.3 | -46.5 | 1.32 |
-| hold GATE fall ps | -57.6 | -113 | 0.51 |
+| setup GATE rise ps | 194 | 136 | 1.43 |
+| setup GATE fall ps | 135 | 145 | 0.93 |
+| hold GATE rise ps | -61.3 | -45.3 | 1.35 |
+| hold GATE fall ps | -55.2 | -114 | 0.48 |
 | leakage (mean of states) nW | 3.01 | 0.0553 | 54.48 |
 | leakage (worst state) nW | 3.18 | 0.0601 | 52.92 |
