@@ -830,59 +830,80 @@ regenerate; FO4 within 10 % of the Liberty prediction; layout P/N = spec.
 
 ### Characterization time
 
-`make bench` runs on both libraries. `belt liberty --bench [--cpus ...]` characterizes all 16
-corners uncached and writes one row per CPU count to `reports/liberty_time.csv` (18 tracks:
-`reports/18t/liberty_time.csv`; read by the `char-time-8` and `char-time-8-18t` targets).
-`belt bench-report --liberty` runs a second uncached characterization and writes its CPU
-seconds per step (limits, tables, seq, searches) and family to
-`build/bench/<lib>/liberty_cpu.csv` and, with the commit, the command and the cores, to
-`reports/liberty_cpu.csv` (18 tracks: `reports/18t/liberty_cpu.csv`); `belt bench-report
---tests` writes the 25 slowest tests of the library's last whole `make test`, with the commit,
-to `build/bench/<lib>/slowest_tests.csv` and the 15 with the most CPU, with the commit, the
-command that ran them (`--command`, default `make test`) and its cores (`--cores`, default the
-CPU count of the process), to `reports/slowest_tests.csv` (`reports/18t/`). Without a
-`durations.csv` or `stats["cpu"]` that part fails and writes no file. `belt bench-report
---readme` renders the table below (CPU seconds per step summed over families, one row per
-library, then the five costliest family/step rows of each) and the slowest-tests table under
-*Sign-off gate* from these committed files; `tests/test_bench.py` fails while they differ. A
-missing file is an error; with `--allow-missing` the table says `(not measured yet: run make
-bench)` and names it.
+`make bench` runs on both libraries: `belt bench` (the FO4 sessions), `belt bench-report
+--liberty` (all 16 corners uncached: its wall per step as one row per CPU count in
+`reports/liberty_time.csv`, 18 tracks `reports/18t/liberty_time.csv`, read by the `char-time-8`
+and `char-time-8-18t` targets; the ngspice CPU seconds per step and family, from the wait4
+accounting of each ngspice process, in `build/bench/<lib>/liberty_cpu.csv` and, with the commit,
+the command and the cores, in `reports/liberty_cpu.csv`), `belt liberty --step-check
+ss_n40C_1v28`, then `belt bench-report --tests`: the 25 slowest tests of the library's last whole
+`make test` (`durations.csv` beside its `summary.md`: wall and CPU seconds of every test, the CPU
+of the test's worker and of the programs it ran) in `build/bench/<lib>/slowest_tests.csv`, and
+the 15 with the most CPU, with the commit, the command that ran them (`--command`) and its cores
+(`--cores`), in `reports/slowest_tests.csv` (`reports/18t/`). Without a `durations.csv` that part
+fails and writes no file (`make bench` then exits 1: the 15 below come from the clean-clone CI run
+of 2f4582c, `--durations` pointed at its files). `belt bench-report --readme` renders the table
+below (CPU seconds per step summed over families, one row per library, then the five costliest
+family/step rows) and the slowest-tests table under *Sign-off gate* from these committed files;
+`tests/test_bench.py` fails while they differ. A missing file is an error; with
+`--allow-missing` the table says `(not measured yet: run make bench)` and names it. ("-dirty":
+the run's tree held uncommitted changes, here report files only.)
 
 <!-- liberty_cpu table: belt bench-report --readme -->
-(not measured yet: run make bench): `reports/liberty_cpu.csv`, `reports/18t/liberty_cpu.csv`
+| library | commit | command | cores | limits | tables | seq | searches | total |
+|---|---|---|---|---|---|---|---|---|
+| 16 tracks | 2f4582c-dirty | `belt bench-report --liberty` | 8 | 153.3 | 1394.3 | 47.2 | 813.7 | 2408.5 |
+| 18 tracks | 2f4582c-dirty | `BELT_LIB=18t belt bench-report --liberty` | 8 | 77.5 | 868.3 | - | - | 945.8 |
+
+The 5 costliest families of each library (CPU s of one step, most first):
+
+| library | family | step | CPU s |
+|---|---|---|---|
+| 16 tracks | dlclkp | searches | 443.0 |
+| 16 tracks | dfxtp | searches | 370.7 |
+| 16 tracks | dfxtp | tables | 281.3 |
+| 16 tracks | buf | tables | 157.8 |
+| 16 tracks | buf_hvt | tables | 146.3 |
+| 18 tracks | buf | tables | 313.7 |
+| 18 tracks | inv | tables | 265.0 |
+| 18 tracks | clkbuf | tables | 232.6 |
+| 18 tracks | clkinv | tables | 57.0 |
+| 18 tracks | buf | limits | 24.7 |
 <!-- end liberty_cpu table -->
 
-Measured on this machine (Intel Xeon VM, 8 vCPUs); the 8-CPU rows with nothing else running:
+Wall of an uncached run of all 16 corners (`reports/liberty_time.csv`; the 8-CPU rows with
+nothing else running; the machine named per row):
 
-| CPUs | library | wall | max_capacitance probes | table sweeps | sequential leakage, pin cap | setup/hold searches | ngspice time |
+| CPUs | library, commit | wall | max_capacitance probes | table sweeps | sequential leakage, pin cap | setup/hold searches | transients |
 |---|---|---|---|---|---|---|---|
-| 8 | 16 tracks after the rated-load re-sizing (re-sized drives 8-16, table step floor ramp / 50): 43 cells, 12,096 transients | **796 s** | 44 s | 288 s | 20 s | 440 s | sessions 2221 s + searches 3083 s |
-| 8 | 18 tracks: 19 logic cells, 4,032 transients | **254 s** | 28 s | 224 s | - | - | sessions ~1060 s |
-| 8 | 16 tracks before the rated-load re-sizing: 43 cells (hvt variants included), 9x7 tables: 12,096 transients | 466 s | 27 s | 169 s | 12 s | 255 s | sessions 1293 s + searches 1812 s |
-| 8 | 27 cells, 7x7 tables (commit 87f418c): 6,272 transients | 605 s | 26 s | 144 s | 14 s | 417 s | (CPU time 68.8 min) |
-| 2 (`--cpus 4,5`)* | 27 cells, 7x7 tables (commit 87f418c) | 1891 s | 66 s | 351 s | 45 s | 1426 s | searches 2682 s |
+| 8 | 16 tracks, 2f4582c (AMD EPYC VM, `belt bench-report --liberty`) | **325 s** | 26 s | 179 s | 7 s | 111 s | 12,096 + 14,101 in the searches |
+| 8 | 16 tracks, 28bdd38, the same machine (`belt liberty --bench`) | 475 s | 26 s | 174 s | 11 s | 262 s | 12,096 + 23,801 in the searches |
+| 8 | 18 tracks, 2f4582c (AMD EPYC VM) | **129 s** | 14 s | 114 s | - | - | 4,032 (the clock-inverter transients hold 2 cells, not 3) |
+| 8 | 16 tracks before the twins and the search changes (Intel Xeon VM, an earlier machine) | 796 s | 44 s | 288 s | 20 s | 440 s | 12,096 + 23,796 |
+| 8 | 18 tracks (Intel Xeon VM) | 254 s | 28 s | 224 s | - | - | 4,032 |
+| 2 (`--cpus 4,5`) | 27 cells, 7x7 tables, commit 87f418c (Intel Xeon VM, other jobs on the machine: an upper bound) | 1891 s | 66 s | 351 s | 45 s | 1426 s | 6,272 |
 
-So `char-time-8` (10 minutes on 8 cores), met at 466 s before the rated-load re-sizing, is **not met**
-now: 796 s. The table sweeps grew by 119 s (the re-sized drives have 1.5-2 x the fingers; the
-ramp-tied step floor); the setup/hold searches of the unchanged flip-flops and clock gates took
-440 s against 255 s (the same 2880 searches and 23,801 transients: this VM's ngspice time varies
-by that much from run to run, see the 2-CPU row; an earlier uncached run today gave 287 s). The
-18-track library alone (254 s) meets its row. \* the 2-CPU row ran while a
-2-core CI run, a sizing search and OpenROAD runs shared the machine (8 vCPUs), so it is an upper
-bound; it was not rerun for the present library, whose 2-core cost shows in the CI run below. The
-searches are the largest part: 2880 searches
-(5 sequential cells x 16 corners x 9 points of the 3x3 tables, as the kit's `vio_3_3_1` x
-setup/hold x data rise/fall), 23,796 transients (8.3 per search), one ngspice process each (0.17 s of model load).
-Where the time went and what was cut, measured with `make bench` before each change (8 cores):
-961 s at the start (searches 677 s: four searches per circuit, whose unaligned data edges made
-each transient take the union of their time steps, 3.5 x the cost at ss_n40C_1v28; the fast-input
-max_capacitance probes at 5 ps steps over 19 ns windows, 852 of 973 ngspice-seconds of the
-limits), then one search per circuit, windows and steps of the fast probes from the slow-input
-samples, guessed brackets around the plane of three anchor points per table, a 4 ps bracket
-(one transient fewer than 2 ps) and a 0.3 ns window margin (19 % of the sweep time). The
-accurate error control (`trtol=0.3 reltol=1e-4`) was kept: `trtol=1 reltol=1e-3` is 2.5 x
-faster but moved boundaries by up to 20 ps against 2 ps steps, and 100 ps maximum steps in the
-sweeps moved transitions by up to 5 %.
+`char-time-8` (10 minutes on 8 cores) is met: 325 s. The setup/hold searches are what changed:
+2880 searches (5 sequential cells x 16 corners x 9 points of the 3x3 tables, as the kit's
+`vio_3_3_1` x setup/hold x data rise/fall) in 14,101 transients, 4.9 a search (28bdd38: 23,801,
+8.3 a search, one ngspice process each), 160 ngspice processes (one per cell, corner and phase:
+the first cell's three points, then the rest) instead of 2880, which saves the model load of
+each (0.09 s a process, a quarter of a search's CPU at 4.9 transients), and the finished
+transient's plot freed. Their ngspice CPU: 814 s (28bdd38 on the same machine: 1846 s of
+ngspice run time). Not changed: the bench's time line (46 % of a search transient's time points
+at ss_n40C_1v28 fall between the initialising pulse and the data edge, where nothing moves), the
+table sweeps (one session per family and corner: the inverters at tt in six sessions of one arc
+each cost the same CPU as in one, 7.5 s, so nothing is lost to the shared time steps). The two
+heights share no characterization: their cells are other layouts. Earlier steps, measured with
+`make bench` before each (8 cores, Intel Xeon VM): 961 s at the start (searches 677 s: four
+searches per circuit, whose unaligned data edges made each transient take the union of their
+time steps, 3.5 x the cost at ss_n40C_1v28; the fast-input max_capacitance probes at 5 ps steps
+over 19 ns windows, 852 of 973 ngspice-seconds of the limits), then one search per circuit,
+windows and steps of the fast probes from the slow-input samples, guessed brackets around the
+plane of three anchor points per table, a 4 ps bracket (one transient fewer than 2 ps) and a
+0.3 ns window margin (19 % of the sweep time). The accurate error control (`trtol=0.3
+reltol=1e-4`) was kept: `trtol=1 reltol=1e-3` is 2.5 x faster but moved boundaries by up to
+20 ps against 2 ps steps, and 100 ps maximum steps in the sweeps moved transitions by up to 5 %.
 
 ## Independent checks (checks that do not trust the writer)
 
@@ -937,6 +958,7 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | c2e0cf2 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 8 s | 118 min | shared: a clean-clone make lib on cores 2-7 for the first 23 min |
 | 625794a | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 70 min 4 s | - | shared: a clean-clone make test on cores 2-7 for the first 26 min |
 | 633d1d5 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 51 s | - | alone: nothing else running on the machine |
+| 2f4582c | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 54 min 42 s | 107 min 31 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
 <!-- end ci_time table -->
 
 Not met: the last run (633d1d5) took 62 min 51 s. Runs of nearly the same tests differ by 24
@@ -949,7 +971,45 @@ library's last whole run in `build/bench/<lib>/slowest_tests.csv` and the 15 wit
 in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by `belt bench-report --readme`:
 
 <!-- slowest tests table: belt bench-report --readme -->
-(not measured yet: run make bench): `reports/slowest_tests.csv`, `reports/18t/slowest_tests.csv`
+16 tracks: the 15 tests with the most CPU of the last whole run, commit 2f4582c, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+
+| test | stage | wall s | CPU s |
+|---|---|---|---|
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 2070.3 | 2560.3 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 487.5 | 480.4 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 253.6 | 283.3 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 180.5 | 223.8 |
+| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 195.9 | 210.3 |
+| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 153.6 | 152.0 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 127.2 | 120.8 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 106.5 | 114.0 |
+| test_characterize.py::test_library_and_kit_sets | extraction/char | 70.6 | 67.1 |
+| test_orfs.py::test_orfs_finish | ORFS | 70.0 | 53.3 |
+| test_block.py::test_block_routes_and_signs_off | block | 48.1 | 37.3 |
+| test_drills.py::test_patch_drill_is_caught[layout-dff-keeper-removed] | planted faults (tests/drills) | 46.4 | 37.2 |
+| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 46.7 | 29.4 |
+| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 42.1 | 29.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 42.7 | 27.9 |
+
+18 tracks: the 15 tests with the most CPU of the last whole run, commit 2f4582c, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+
+| test | stage | wall s | CPU s |
+|---|---|---|---|
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 682.7 | 759.7 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 226.1 | 223.8 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 123.1 | 192.6 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 98.7 | 94.7 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 88.2 | 86.5 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 45.7 | 36.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 55.4 | 36.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 44.1 | 36.2 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 33.5 | 35.8 |
+| test_block.py::test_block_routes_and_signs_off | block | 28.3 | 20.7 |
+| test_netlist.py::test_ngspice_transient_all_cells | netlist | 18.5 | 16.0 |
+| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 114.3 | 10.4 |
+| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.0 | 7.0 |
+| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 6.8 | 6.8 |
+| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 5.4 | 6.7 |
 <!-- end slowest tests table -->
 
 ## Planted faults
