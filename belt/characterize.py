@@ -1413,7 +1413,7 @@ def run_searches(corner, searches, workdir, tol=SEARCH_TOL, maxstep=100e-12, cac
                                 f"{deck})")
             if hi - lo > 2 * tol + 1e-14:
                 raise BeltError(f"{where} within {2 * tol * 1e12:g} ps, still "
-                                f"{(hi - lo) * 1e12:.1f} ps apart after {int(n)} transients "
+                                f"{(hi - lo) * 1e12:.2f} ps apart after {int(n)} transients "
                                 f"(deck {deck})")
             out[s.label] = hi
     return out, stats

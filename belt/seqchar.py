@@ -991,7 +991,7 @@ def kit_report(res, corner, area, command):
              "Delays 50-50 %. Arcs of two-input gates: the other input at the value that lets the "
              "edge through. Clock-to-Q: D set 1 ns before the clock edge, Q starting at the "
              f"opposite value. Setup/hold: clock and data transitions {CON_POINT[0] * 1e3:g} ps, "
-             f"output load {CON_LOAD * 1e3:g} fF, found by bisection (4 ps) with the 10 % "
+             f"output load {CON_LOAD * 1e3:g} fF, found to a 4 ps bracket with the 10 % "
              "clock-to-output degradation rule (see the module docstring). E: energy from VPWR "
              "(per output transition for the gates, mean of rise and fall; per clock edge or "
              "cycle as named, the load included). Cin: input charge per swing / VDD. Leakage: "
@@ -1076,7 +1076,7 @@ def datasheet_md(sc, libs, macros):
            "cell_rise / cell_fall in ps from `lib/*.lib` (input or clock transition 20-80 % in "
            "ns down, load in pF across; subset of the full table)."
            + (" Setup and hold in ps (clock transition down, data transition across), found "
-              "by bisection in ngspice." if k != "comb" else ""), ""]
+              "by a search in ngspice to a 4 ps bracket." if k != "comb" else ""), ""]
     s_i = [0, 2, 3, 4, 6]
     for c, cell in cells.items():
         md.append(f"**{c}**")

@@ -226,3 +226,31 @@ def test_search_whose_range_holds_no_boundary_is_an_error(tmp_path):
         with pytest.raises(BeltError, match="must fail and .* pass, got 1, 1"):
             ch.run_searches(seqchar.liberty_corner("tt"), [replace(s, guess=g)],
                             tmp_path / f"s{k}", cache=False)
+
+
+@pytest.mark.parametrize("row,err", [
+    ((-0.31e-9, -0.306e-9, -0.1, 0.1), None),                       # 4.0 ps apart: closed
+    ((-0.31e-9, -0.30599e-9, -0.1, 0.1), "still 4.01 ps apart"),    # 4.01 ps: not closed
+    ((-0.31e-9, -0.306e-9, 0.05, 0.1), "got 1, 1"),                 # lo passes
+    ((-0.31e-9, -0.306e-9, -0.1, 0.0), "got 0, 0"),                 # hi does not pass
+    (None, "stopped"),                                              # no verdict line
+])
+def test_search_verdict_is_read_strictly(tmp_path, monkeypatch, row, err):
+    """run_searches on ngspice's printed bracket (a stand-in for ngspice): a bracket wider than
+    2 x SEARCH_TOL by 0.01 ps, an end on the wrong side or a missing line is an error; exactly
+    2 x SEARCH_TOL with lo failing and hi passing gives hi."""
+    line = "" if row is None else "BELT_SEARCH 0 " + " ".join(f"{x:.6g}" for x in row) + " 5\n"
+
+    def fake(deck, corner, timeout, log_path):
+        log = line + "BELT_RAN\nNetlist loading time = 0.1\nTotal elapsed time (seconds) = 0.5\n"
+        log_path.write_text(log)
+        return log, 0.5, 0.4
+    monkeypatch.setattr(ch, "_ngspice", fake)
+    s = _rc_search(tmp_path)
+    if err is None:
+        taus, stats = ch.run_searches(seqchar.liberty_corner("tt"), [s], tmp_path / "s",
+                                      cache=False)
+        assert taus == {"rc": -0.306e-9} and stats == [(0.1, 0.4, 5, 0.4, 1)], (taus, stats)
+    else:
+        with pytest.raises(BeltError, match=err):
+            ch.run_searches(seqchar.liberty_corner("tt"), [s], tmp_path / "s", cache=False)

@@ -75,23 +75,27 @@ stops with exit 2 and one line naming the package and the reason.
 | `orfs` | ORFS run of the same block on `platform/belt16` and its verdict |
 | `cts` | CTS trials: one register-heavy RTL on our library and on the kit's, OpenROAD CTS, route, RCX, STA; clock figures side by side |
 | `resim`, `targets`, `release` | Liberty arcs re-simulated; targets evaluated (`belt unmet`); release |
+| `tools`, `toolcheck`, `bench` | kit paths and running a tool (with its CPU seconds); the tools of the set-up table at their versions (standard library only, run before the venv); where the time goes (`belt bench-report`: CPU per characterization step and family, slowest tests, the README's time tables) |
 | `remeasure`, `limits`, `kitrules` | checks that do not trust the writer: Liberty re-measured by an own bench, limits from experiments, rule table vs the kit |
 
-Flow steps are Makefile targets in order: `setup config netlist check-netlist verilog gds drc lvs
+Flow steps are Makefile targets in order: `toolcheck setup config netlist check-netlist verilog gds drc lvs
 lef pictures char postlayout liberty resim kit-compare datasheets block repair` (`make lib` runs all
 of them for the 16-track library, then `netlist check-netlist verilog gds drc lvs lef pictures
 postlayout liberty resim datasheets block repair` with `BELT_LIB=18t`); `make orfs`
-runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` times the ngspice sessions. `make unmet` lists the
+runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` measures where the time goes (see *Characterization time*). `make unmet` lists the
 targets not met and `make release` tags a release (see *Targets* below). `make remeasure` runs the
 Liberty re-measurement on its own; the planted faults run in `make test`
 (`tests/test_drills.py`), one at a time with `tests/drill_runner.py` (see *Planted faults*).
 
-**Rebuilds leave the tree clean.** Every committed report is a function of the sources: run
-times, core and thread counts go to `build/timing/<step>.md` (DRC, LVS, block), never into
-`reports/`. After `make lib` on a clean clone, `git status` shows nothing (checked at commit
-5e26a02: a fresh `git clone`, `taskset -c 2-7 make lib`, both heights, venv from PyPI included,
-37 min 38 s on 6 cores while a 2-core CI run used the other two; exit 0, `git status --short`
-empty); `tests/test_lvs.py` and `tests/test_block.py`
+**Rebuilds leave the tree clean.** Every report `make lib` writes is a function of the sources:
+run times, core and thread counts go to `build/timing/<step>.md` (DRC, LVS, block), never into
+those reports. The records of timed runs (`reports/liberty_time.csv`, `liberty_cpu.csv`,
+`slowest_tests.csv`, `ci_time.csv`) are written only by `make bench` (`ci_time.csv`: a row added
+for each measured CI run), each row naming its commit, command and cores. 
+After `make lib` on a clean clone, `git status` shows nothing (checked at commit e547778: a fresh
+`git clone`, `taskset -c 2-7 make lib`, both heights, venv from PyPI and the tool check included,
+20 min 20 s on 6 cores, a re-measurement on the other two for its first minutes; exit 0, `git
+status --short` empty); `tests/test_lvs.py` and `tests/test_block.py`
 assert that `reports/lvs.md` and `reports/block.md` equal a rerun word for word (the block's
 placement, fill and decap counts included: OpenROAD gives the same result with 2, 4 and 8
 threads), and `tests/test_targets.py` that the report writers emit no run time.
@@ -743,8 +747,10 @@ without clkinv_24 moved clkinv_20's and clkinv_32's numbers by as much.
   (inv_1 alone at tt: 25-40 s; the planted Liberty faults use it).
   Results are cached under `build/liberty/` keyed on the deck text (the extracted netlists), so
   an unchanged layout reruns in seconds. `belt liberty --bench` times an uncached run of every
-  corner and says where the time goes (per family, slowest sessions); `belt liberty
-  --step-check C` compares one corner's tables with 5 ps steps everywhere (`make bench` runs both).
+  corner and says where the time goes (per family, slowest sessions, ngspice CPU per step; `belt
+  bench-report --liberty` does the same and writes the CPU per step and family); `belt liberty
+  --step-check C` compares one corner's tables with 5 ps steps everywhere (`make bench` runs
+  `bench-report --liberty` and the step check).
   Measured: see *Characterization time* below.
 
 `make resim` (`belt resim`, 3 min on 3 cores, 7.5 CPU-minutes) re-simulates, without cache, every
@@ -961,14 +967,18 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | 2f4582c | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 54 min 42 s | 107 min 31 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
 <!-- end ci_time table -->
 
-Not met: the last run (633d1d5) took 62 min 51 s. Runs of nearly the same tests differ by 24
-minutes (cc6d9f1, c2e0cf2). In the cc6d9f1 run the planted faults cost 6 min 45 s (16 tracks)
-and 4 min 39 s (18 tracks) of test time (stage "planted faults", summed over both workers). The
-critical path is the uncached 16-track Liberty regeneration (all 16 corners, setup/hold searches
-included: the longest test, started first, `FIRST` in `tests/conftest.py`). Each test's time is
-in `durations.csv` beside the run's `summary.md`; `make bench` keeps the 25 slowest of each
-library's last whole run in `build/bench/<lib>/slowest_tests.csv` and the 15 with the most CPU
-in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by `belt bench-report --readme`:
+Met by the last run: 2f4582c took 54 min 42 s (16 tracks 40 min 8 s, 18 tracks 14 min 14 s,
+the venv and the tool check the rest), 5 min 18 s under the limit; the tests' CPU was 107.5
+minutes on the two cores (the sum over the tests of `durations.csv`). The runs before it were on
+an Intel Xeon VM, 2f4582c on an AMD EPYC VM; runs of nearly the same tests on the earlier
+machine differed by up to 24 minutes (cc6d9f1, c2e0cf2), so one run under the limit is a
+measurement, not a margin. The critical path is the uncached 16-track Liberty regeneration (all
+16 corners, setup/hold searches included: the longest test, started first, `FIRST` in
+`tests/conftest.py`): 34.5 minutes and 2560 CPU-seconds of the 40-minute 16-track pass. Each
+test's wall and CPU seconds are in `durations.csv` beside the run's `summary.md`; `make bench`
+keeps the 25 slowest of each library's last whole run in `build/bench/<lib>/slowest_tests.csv`
+and the 15 with the most CPU in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by
+`belt bench-report --readme`:
 
 <!-- slowest tests table: belt bench-report --readme -->
 16 tracks: the 15 tests with the most CPU of the last whole run, commit 2f4582c, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
@@ -1126,7 +1136,7 @@ with the measured value, the target and the ratio; `.ci/run` prints this list af
 | `fo4-rc-hd` | RC-extracted FO4 <= 0.90 x hd (RC-extracted), inv_16 buf_16 clkinv_8 clkbuf_16 | `rc_fo4_ps` vs `kit_rc_fo4_ps` (Magic `extresist all` on both) |
 | `resim-10pct` | every timing and power arc within 10 % of its Liberty table, every corner file | `reports/resim.csv` `err_pct` (three points per arc, error relative to max(|simulated|, 20 ps / 3 fJ), see `make resim`) |
 | `cts-skew`, `cts-latency`, `cts-power` | CTS trials, every trial and setting, tt and ss: our clock skew <= the kit's, insertion latency (max) <= 0.90 x the kit's, clock power <= 1.00 x the kit's | `reports/cts.csv` `skew_ps` (max − min rising-edge latency over all flip-flops), `latency_max_ps`, `clk_power_uW` (`report_power` group Clock) vs the `kit_` columns (`make cts`) |
-| `char-time-8`, `char-time-8-18t` | all 16 corners characterized uncached within 10 minutes on 8 cores, each library | `reports/liberty_time.csv` and `reports/18t/liberty_time.csv` `wall_s`, written by `make bench` (`belt liberty --bench`): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
+| `char-time-8`, `char-time-8-18t` | all 16 corners characterized uncached within 10 minutes on 8 cores, each library | `reports/liberty_time.csv` and `reports/18t/liberty_time.csv` `wall_s`, written by `make bench` (`belt bench-report --liberty`; `belt liberty --bench` too): a measured run time, the one kept in `reports/` because the row reads it; `make lib` never writes it |
 | `d1000-hd-buf16`, `d1000-hd-clkbuf16` | 18 tracks: delay into 1 pF of every drive >= 20 <= 0.90 x the kit hd buf_16 and <= 0.90 x its clkbuf_16, tt and ss | `reports/18t/postlayout_<corner>.csv` `d1000_ps` vs `kit_buf_16_d1000_ps` / `kit_clkbuf_16_d1000_ps`: the BigLoad bench with 1 pF on ours and on the kit's cells |
 | `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
 | `resim-10pct-18t` | as `resim-10pct`, the 18-track library | `reports/18t/resim.csv` |

@@ -1,6 +1,6 @@
 # Two-input gates, flip-flops and clock gates beside the kit (corner tt)
 
-Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted the same way (Magic, `ext2spice cthresh 0`, no R; sky130_fd_sc_hd from `$PDK_ROOT` GDS) and run through the same ngspice benches at tt (1.80 V, 25 C). Point: ideal input ramp 60 ps (20-80 %), load 20 fF. Delays 50-50 %. Arcs of two-input gates: the other input at the value that lets the edge through. Clock-to-Q: D set 1 ns before the clock edge, Q starting at the opposite value. Setup/hold: clock and data transitions 60 ps, output load 3.7 fF, found by bisection (4 ps) with the 10 % clock-to-output degradation rule (see the module docstring). E: energy from VPWR (per output transition for the gates, mean of rise and fall; per clock edge or cycle as named, the load included). Cin: input charge per swing / VDD. Leakage: VPWR power 2 us after the inputs settle, mean over the input (and state) vectors. Area from the LEF SIZE (our 16-track row is twice the kit's 9-track height). The kit's pfets are pfet_01v8_hvt, ours svt: most of the leakage ratio. A ratio of two small or negative hold times says little; compare the values.
+Command: `belt kit-compare` (belt/seqchar.py). Both libraries are C-extracted the same way (Magic, `ext2spice cthresh 0`, no R; sky130_fd_sc_hd from `$PDK_ROOT` GDS) and run through the same ngspice benches at tt (1.80 V, 25 C). Point: ideal input ramp 60 ps (20-80 %), load 20 fF. Delays 50-50 %. Arcs of two-input gates: the other input at the value that lets the edge through. Clock-to-Q: D set 1 ns before the clock edge, Q starting at the opposite value. Setup/hold: clock and data transitions 60 ps, output load 3.7 fF, found to a 4 ps bracket with the 10 % clock-to-output degradation rule (see the module docstring). E: energy from VPWR (per output transition for the gates, mean of rise and fall; per clock edge or cycle as named, the load included). Cin: input charge per swing / VDD. Leakage: VPWR power 2 us after the inputs settle, mean over the input (and state) vectors. Area from the LEF SIZE (our 16-track row is twice the kit's 9-track height). The kit's pfets are pfet_01v8_hvt, ours svt: most of the leakage ratio. A ratio of two small or negative hold times says little; compare the values.
 
 ## nand2_1 (ours) vs sky130_fd_sc_hd__nand2_1
 

@@ -18,9 +18,11 @@ even though no test failed.
 ## Planted faults at the landed commit
 
 From the clean-clone CI run of commit 2f4582c (`CI=true HOME=<empty folder> taskset -c 0,1 bash
-.ci/run`; the code of this landing, whose later changes are measurements only: this report,
-`reports/ci_time.csv`, the `make bench` reports and the README tables rendered from them), its
-sign-off tables (`build/signoff/summary.md`,
+.ci/run`; the code of this landing but for wording (an error message's number format, the
+search named in two generated report sentences) and one added test,
+`test_search_verdict_is_read_strictly`; the other later changes are measurements: this
+report, `reports/ci_time.csv`, the `make bench` reports and the README tables rendered from
+them), its sign-off tables (`build/signoff/summary.md`,
 `build/18t/signoff/summary.md`): each drill of the list for that library, its kind, the check
 that must catch it, its test items, the verdict and, for a patch drill, the first line each of
 its checks printed on the damaged copy.

@@ -18,7 +18,7 @@ Area 55.05 um2 (10.12 x 5.44 um, 22 sites of belt_16t). Ours beside the kit's ce
 
 ## Timing (Liberty)
 
-cell_rise / cell_fall in ps from `lib/*.lib` (input or clock transition 20-80 % in ns down, load in pF across; subset of the full table). Setup and hold in ps (clock transition down, data transition across), found by bisection in ngspice.
+cell_rise / cell_fall in ps from `lib/*.lib` (input or clock transition 20-80 % in ns down, load in pF across; subset of the full table). Setup and hold in ps (clock transition down, data transition across), found by a search in ngspice to a 4 ps bracket.
 
 **tt**
 
