@@ -17,7 +17,7 @@ do both heights (`make lib-16t`, `BELT_LIB=18t make lib-18t` one).
 
 ## Set-up on a fresh machine: two commands
 
-    make lib     # creates .venv from PyPI, then builds and verifies every cell (both heights)
+    make lib     # checks the tools, creates .venv from PyPI, builds and verifies every cell (both heights)
     make test    # runs the test suite on both heights (what .ci/run calls)
 
 Tools used from PATH, at these versions. `python3 belt/toolcheck.py` (run first by `make lib` and
@@ -848,7 +848,7 @@ of the test's worker and of the programs it ran) in `build/bench/<lib>/slowest_t
 the 15 with the most CPU, with the commit, the command that ran them (`--command`) and its cores
 (`--cores`), in `reports/slowest_tests.csv` (`reports/18t/`). Without a `durations.csv` that part
 fails and writes no file (`make bench` then exits 1: the 15 below come from the clean-clone CI run
-of 2f4582c, `--durations` pointed at its files). `belt bench-report --readme` renders the table
+of 7512524, `--durations` pointed at its files). `belt bench-report --readme` renders the table
 below (CPU seconds per step summed over families, one row per library, then the five costliest
 family/step rows) and the slowest-tests table under *Sign-off gate* from these committed files;
 `tests/test_bench.py` fails while they differ. A missing file is an error; with
@@ -965,61 +965,64 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | 625794a | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 70 min 4 s | - | shared: a clean-clone make test on cores 2-7 for the first 26 min |
 | 633d1d5 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 51 s | - | alone: nothing else running on the machine |
 | 2f4582c | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 54 min 42 s | 107 min 31 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
+| 7512524 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 53 min 4 s | 104 min 9 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
 <!-- end ci_time table -->
 
-Met by the last run: 2f4582c took 54 min 42 s (16 tracks 40 min 8 s, 18 tracks 14 min 14 s,
-the venv and the tool check the rest), 5 min 18 s under the limit; the tests' CPU was 107.5
-minutes on the two cores (the sum over the tests of `durations.csv`). The runs before it were on
-an Intel Xeon VM, 2f4582c on an AMD EPYC VM; runs of nearly the same tests on the earlier
-machine differed by up to 24 minutes (cc6d9f1, c2e0cf2), so one run under the limit is a
-measurement, not a margin. The critical path is the uncached 16-track Liberty regeneration (all
+Met by the last two runs: 2f4582c took 54 min 42 s (16 tracks 40 min 8 s, 18 tracks 14 min 14
+s, the venv and the tool check the rest; the tests' CPU 107.5 minutes, the sum over the tests of
+`durations.csv`), 7512524 (the same code but for an error message's format and one unit test) 53
+min 4 s (38 min 12 s + 14 min 24 s; 104.1 CPU-minutes). The runs before them were on an Intel
+Xeon VM, these two on an AMD EPYC VM; runs of nearly the same tests on the earlier machine
+differed by up to 24 minutes (cc6d9f1, c2e0cf2), so two runs 5-7 minutes under the limit are
+measurements, not a guaranteed margin. The critical path is the uncached 16-track Liberty regeneration (all
 16 corners, setup/hold searches included: the longest test, started first, `FIRST` in
-`tests/conftest.py`): 34.5 minutes and 2560 CPU-seconds of the 40-minute 16-track pass. Each
+`tests/conftest.py`): 34.5 minutes and 2560 CPU-seconds of the 40-minute 16-track pass of
+2f4582c. Each
 test's wall and CPU seconds are in `durations.csv` beside the run's `summary.md`; `make bench`
 keeps the 25 slowest of each library's last whole run in `build/bench/<lib>/slowest_tests.csv`
 and the 15 with the most CPU in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by
 `belt bench-report --readme`:
 
 <!-- slowest tests table: belt bench-report --readme -->
-16 tracks: the 15 tests with the most CPU of the last whole run, commit 2f4582c, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+16 tracks: the 15 tests with the most CPU of the last whole run, commit 7512524, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 2070.3 | 2560.3 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 487.5 | 480.4 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 253.6 | 283.3 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 180.5 | 223.8 |
-| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 195.9 | 210.3 |
-| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 153.6 | 152.0 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 127.2 | 120.8 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 106.5 | 114.0 |
-| test_characterize.py::test_library_and_kit_sets | extraction/char | 70.6 | 67.1 |
-| test_orfs.py::test_orfs_finish | ORFS | 70.0 | 53.3 |
-| test_block.py::test_block_routes_and_signs_off | block | 48.1 | 37.3 |
-| test_drills.py::test_patch_drill_is_caught[layout-dff-keeper-removed] | planted faults (tests/drills) | 46.4 | 37.2 |
-| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 46.7 | 29.4 |
-| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 42.1 | 29.3 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 42.7 | 27.9 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 1970.4 | 2430.2 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 494.8 | 487.7 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 231.1 | 271.4 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 164.2 | 206.3 |
+| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 170.7 | 183.7 |
+| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 150.4 | 145.0 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 115.8 | 111.9 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 80.2 | 87.5 |
+| test_characterize.py::test_library_and_kit_sets | extraction/char | 61.4 | 61.2 |
+| test_drills.py::test_patch_drill_is_caught[layout-dff-keeper-removed] | planted faults (tests/drills) | 57.7 | 48.5 |
+| test_orfs.py::test_orfs_finish | ORFS | 61.8 | 47.7 |
+| test_block.py::test_block_routes_and_signs_off | block | 66.0 | 45.9 |
+| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 35.3 | 26.7 |
+| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 39.7 | 26.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 31.3 | 25.9 |
 
-18 tracks: the 15 tests with the most CPU of the last whole run, commit 2f4582c, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+18 tracks: the 15 tests with the most CPU of the last whole run, commit 7512524, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 682.7 | 759.7 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 226.1 | 223.8 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 123.1 | 192.6 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 98.7 | 94.7 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 88.2 | 86.5 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 45.7 | 36.3 |
-| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 55.4 | 36.3 |
-| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 44.1 | 36.2 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 33.5 | 35.8 |
-| test_block.py::test_block_routes_and_signs_off | block | 28.3 | 20.7 |
-| test_netlist.py::test_ngspice_transient_all_cells | netlist | 18.5 | 16.0 |
-| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 114.3 | 10.4 |
-| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.0 | 7.0 |
-| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 6.8 | 6.8 |
-| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 5.4 | 6.7 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 694.5 | 769.8 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 229.0 | 225.7 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 122.4 | 210.8 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 95.8 | 91.8 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 88.6 | 91.6 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 53.5 | 38.4 |
+| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 50.9 | 37.4 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 30.3 | 36.9 |
+| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 49.3 | 36.5 |
+| test_block.py::test_block_routes_and_signs_off | block | 30.8 | 21.4 |
+| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 125.9 | 10.5 |
+| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 6.0 | 7.3 |
+| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 7.3 | 7.3 |
+| test_limits.py::test_tap_spacing_within_the_measured_latch_up_span | independent checks | 7.0 | 6.9 |
+| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.0 | 6.9 |
 <!-- end slowest tests table -->
 
 ## Planted faults

@@ -17,12 +17,10 @@ even though no test failed.
 
 ## Planted faults at the landed commit
 
-From the clean-clone CI run of commit 2f4582c (`CI=true HOME=<empty folder> taskset -c 0,1 bash
-.ci/run`; the code of this landing but for wording (an error message's number format, the
-search named in two generated report sentences) and one added test,
-`test_search_verdict_is_read_strictly`; the other later changes are measurements: this
-report, `reports/ci_time.csv`, the `make bench` reports and the README tables rendered from
-them), its sign-off tables (`build/signoff/summary.md`,
+From the clean-clone CI run of commit 7512524 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
+.ci/run`; the code of this landing, whose only later changes are measurements: this report,
+`reports/ci_time.csv`, the slowest-test reports and the README tables rendered from them, and
+one README line), its sign-off tables (`build/signoff/summary.md`,
 `build/18t/signoff/summary.md`): each drill of the list for that library, its kind, the check
 that must catch it, its test items, the verdict and, for a patch drill, the first line each of
 its checks printed on the damaged copy.
@@ -166,6 +164,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | 625794a (LVS: port order, joins, tolerance drills) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 52 min 37 s + 18t 17 min 8 s = **70 min 4 s** | a clean-clone `make test` ran on cores 2-7 for the first 26 min: over the 60-min limit |
 | 633d1d5 (the same after a review: one port-order reason per cell, one test helper) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 46 min 55 s + 18t 15 min 32 s = **62 min 51 s** | nothing else running on the machine: 2 min 51 s over the 60-min limit |
 | 2f4582c (searches from guesses, one ngspice process per cell and corner; identical circuits once; the tool check) | 16t 625 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 40 min 8 s + 18t 14 min 14 s, with the venv and the tool check **54 min 42 s** (the tests' CPU 107.5 min) | nothing else running on the machine (an 8-vCPU AMD EPYC VM): within the 60-min limit |
+| 7512524 (the same but for an error message's format and one unit test) | 16t 630 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 38 min 12 s + 18t 14 min 24 s, with the venv and the tool check **53 min 4 s** (the tests' CPU 104.1 min) | nothing else running on the machine (AMD EPYC VM): within the 60-min limit |
 
 The suite regenerates and compares every committed file, all 16 corner files of both libraries
 included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
