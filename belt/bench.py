@@ -73,6 +73,18 @@ def _csv(cols, rows):
     return out.getvalue()
 
 
+def _number(text, what, where, ok, need):
+    """float(text) when ok() accepts it; otherwise BeltError at `where` (file, line): `what`
+    'text' is not a number `need`."""
+    try:
+        v = float(text)
+    except ValueError:
+        v = math.nan
+    if not ok(v):
+        raise BeltError(f"{what} {text!r} is not a number {need}", *where)
+    return v
+
+
 def commit(root=ROOT):
     """`git rev-parse --short HEAD`, plus -dirty when `git status --porcelain` lists a file."""
     def git(*args):
@@ -114,16 +126,9 @@ def read_durations(path=DURATIONS):
                 if len(row) != len(DURATION_COLS):
                     raise BeltError(f"{len(row)} fields, not {len(DURATION_COLS)}", _rel(path),
                                     r.line_num)
-                nums = []
-                for k, what in ((2, "seconds"), (3, "cpu_s")):
-                    try:
-                        nums.append(float(row[k]))
-                    except ValueError:
-                        nums.append(math.nan)
-                    if not nums[-1] >= 0:
-                        raise BeltError(f"{what} {row[k]!r} is not a number >= 0", _rel(path),
-                                        r.line_num)
-                rows.append((row[0], row[1], nums[0], nums[1], row[4]))
+                s, c = (_number(row[k], what, (_rel(path), r.line_num), lambda v: v >= 0,
+                                ">= 0") for k, what in ((2, "seconds"), (3, "cpu_s")))
+                rows.append((row[0], row[1], s, c, row[4]))
         except csv.Error as e:
             raise BeltError(f"not a readable CSV: {e}", _rel(path), r.line_num)
     if not rows:
@@ -256,14 +261,8 @@ def read_ci(path=CI_TIME):
             if not d["commit"] or not d["command"]:
                 raise BeltError("commit and command must be given", *where)
             for k in ("cores", "wall_s", "cpu_s"):
-                if k == "cpu_s" and d[k] == "":
-                    continue
-                try:
-                    v = float(d[k])
-                except ValueError:
-                    v = math.nan
-                if not v > 0:
-                    raise BeltError(f"{k} {d[k]!r} is not a number > 0", *where)
+                if k != "cpu_s" or d[k] != "":
+                    _number(d[k], k, where, lambda v: v > 0, "> 0")
             rows.append(d)
     except csv.Error as e:
         raise BeltError(f"not a readable CSV: {e}", _rel(path), r.line_num)
@@ -315,13 +314,7 @@ def _read_run(path, cols, nums, key):
                 raise BeltError("commit, command or cores differ from line 2: one run per file",
                                 *where)
             for k in nums:
-                try:
-                    v = float(d[k])
-                except ValueError:
-                    v = math.nan
-                if not (v >= 0 and math.isfinite(v)):
-                    raise BeltError(f"{k} {d[k]!r} is not a number >= 0", *where)
-                d[k] = v
+                d[k] = _number(d[k], k, where, lambda v: v >= 0 and math.isfinite(v), ">= 0")
             if "step" in key and d["step"] not in STEPS:
                 raise BeltError(f"step {d['step']!r} is not one of {', '.join(STEPS)}", *where)
             k = tuple(d[c] for c in key)

@@ -1256,11 +1256,10 @@ def _search_control(s, k, tol, maxstep):
 
     def run(pre):
         """Control lines: the data source at tau = x, one transient, measures, margin g."""
-        out = [f"let {v('tm')} = {v('x')}"]
-        pts = []
+        out, pts = [], []
         for i, (t0, dt, val) in enumerate(s.moving):
             if dt:
-                out.append(f"let {v(f'p{i}')} = {t0:.6g} + {dt:.6g} * {v('tm')}")
+                out.append(f"let {v(f'p{i}')} = {t0:.6g} + {dt:.6g} * {v('x')}")
                 pts.append(f"$&{v(f'p{i}')} {val:g}")
             else:
                 pts.append(f"{t0:g} {val:g}")
@@ -1278,7 +1277,7 @@ def _search_control(s, k, tol, maxstep):
                                   f"  let {v('ghi')} = {v('g')}", f"  let {v('ps')} = 1", "else",
                                   f"  let {v('lo')} = {v('x')}", f"  let {v('glo')} = {v('g')}",
                                   f"  let {v('fl')} = 1", "end")]
-    ctl = [f"let {v(n)} = 0" for n in ("tm", "g", "x", "n", "st", "fl", "ps", "kk", "z", "cur")]
+    ctl = [f"let {v(n)} = 0" for n in ("g", "x", "n", "st", "fl", "ps", "kk", "z", "cur")]
     ctl += [f"let {v(f'p{i}')} = 0" for i in range(len(s.moving))]
     # no candidate yet: lo "passes" and hi "fails" until simulated (the checks below then fail)
     ctl += [f"let {v('lo')} = {lo_}", f"let {v('hi')} = {hi_}", f"let {v('glo')} = 1",

@@ -520,10 +520,10 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
         only = select_cells(cells, scells) if cells is not None else None
         t_ext = time.monotonic() - t0
         twins = twin_cells(scells, sim)
+        named = {sim[sc.name].label for sc in scells if only is not None and sc.short in only}
+        named |= {twins[lab] for lab in named if lab in twins}   # a twin needs its circuit
         keep = None if only is None else {family(sim[sc.name]) for sc in scells
-                                          if sc.short in only} | {
-            re.sub(r"_\d+", "", twins[sim[sc.name].label]) for sc in scells
-            if sc.short in only and sim[sc.name].label in twins}
+                                          if sim[sc.name].label in named}
         whole = [sc for sc in scells if keep is None or family(sim[sc.name]) in keep]
         part = [sc for sc in whole if sim[sc.name].label not in twins]   # the simulated cells
         cell_arcs = {sc.name: arcs_of(sc, sim[sc.name]) for sc in part}

@@ -73,7 +73,7 @@ def handles(sc):
 
 @dataclass
 class Entry:
-    """A cell given by hand (the kit's, for the comparison): ports, kind and roles, or the
+    """A cell described in code (the kit's, for the comparison): ports, kind and roles, or the
     output's truth table (first input = MSB) for a combinational one."""
     name: str
     short: str
@@ -562,11 +562,12 @@ def constraint_search(corners, scells, sim, cq, work, cache, slews=CON_SLEWS, st
                                               _search(liberty_corner(corner), sc, cell, roles,
                                                       gate, mode, d1, cs, dsl, tref, "s")))
                 chain.append((cell.label, specs))
-            tasks.append((corner, chain))
+            tasks.append((corner, fam, chain))
     # longest first: the slowest corners (set-up times and range stretched by scale_of), the
     # longest families
-    tasks.sort(key=lambda t: -max(s.hi for _, sp in t[1] for _, _, s in sp) * len(t[1]))
-    anchors = ANCHORS if len(slews) == 3 else tuple((i, i) for i in range(len(slews)))
+    tasks.sort(key=lambda t: -max(s.hi for _, sp in t[2] for _, _, s in sp) * len(t[2]))
+    full = len(slews) == 3                        # 3x3 tables: points beyond the anchors
+    anchors = ANCHORS if full else tuple((i, i) for i in range(len(slews)))
     ramp = [_ramp(x * NS) for x in slews]
 
     def planes(label, found):
@@ -576,8 +577,8 @@ def constraint_search(corners, scells, sim, cq, work, cache, slews=CON_SLEWS, st
                 for mode in ("setup", "hold") for d1 in (1, 0)}
 
     def one(t):
-        corner, chain = t
-        ch.account("searches", family(chain[0][1][0][2].cell))
+        corner, fam, chain = t
+        ch.account("searches", fam)
         eng, found, st, prev = liberty_corner(corner), {}, [], None
         for label, specs in chain:
             wd = Path(work) / "con" / corner / label
@@ -591,7 +592,6 @@ def constraint_search(corners, scells, sim, cq, work, cache, slews=CON_SLEWS, st
                 first.append((key, s))
             taus, st1 = ch.run_searches(eng, [s for _, s in first], wd / "a", cache=cache)
             found.update({key: taus[s.label] for key, s in first})
-            full = len(slews) == 3 and len(anchors) == 3       # tables beyond the anchors
             own = planes(label, found) if full else None
             ref = planes(prev, found) if full and prev is not None else None
             rest = []
@@ -614,7 +614,7 @@ def constraint_search(corners, scells, sim, cq, work, cache, slews=CON_SLEWS, st
     with ThreadPoolExecutor(max(1, ch.cpus())) as ex:
         done = list(ex.map(one, tasks))
     out = {c: {} for c in corners}
-    for (corner, _), (r, st) in zip(tasks, done):
+    for (corner, _, _), (r, st) in zip(tasks, done):
         out[corner].update(r)
         if stats is not None:
             stats += st
