@@ -18,9 +18,11 @@ even though no test failed.
 ## Planted faults at the landed commit
 
 From the clean-clone CI run of commit 7512524 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
-.ci/run`; the code of this landing, whose only later changes are measurements: this report,
-`reports/ci_time.csv`, the slowest-test reports and the README tables rendered from them, and
-one README line), its sign-off tables (`build/signoff/summary.md`,
+.ci/run`; later changes: measurements (this report, `reports/ci_time.csv`, the slowest-test
+reports, the README tables rendered from them), one README line, and commit 028b915, a review
+that shares one number check in belt/bench.py and simplifies the search deck and its task list,
+checked with the affected tests and a full Liberty regeneration, lib/ unchanged, but not with a
+whole CI run), its sign-off tables (`build/signoff/summary.md`,
 `build/18t/signoff/summary.md`): each drill of the list for that library, its kind, the check
 that must catch it, its test items, the verdict and, for a patch drill, the first line each of
 its checks printed on the damaged copy.
