@@ -592,6 +592,8 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
     if not Path(corner.lib).is_file():
         raise BeltError(f"corner {corner.name}: model library not found: {corner.lib}")
     wd = Path(workdir or BUILD / corner.name).resolve()
+    if 0 < sum(b.leak_dc for _, b in jobs) < len(jobs):
+        return _split_session(corner, jobs, wd, cache, timeout, threads, isolate, prune)
     wd.mkdir(parents=True, exist_ok=True)
     with open(wd / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)      # parallel workers: one writes the deck and runs it
@@ -615,6 +617,25 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
         store.write_text(json.dumps({"key": key, "raw": raw, "t_load": t_load, "t_sim": t_sim,
                                      "t_wall": wall}))
         return _finish(corner, jobs, raw, t_load, t_sim, wall, deck)
+
+
+def _split_session(corner, jobs, wd, cache, timeout, threads, isolate, prune) -> Session:
+    """A session whose jobs mix leakage operating points and transient benches, run as two:
+    the transient benches in `wd`, the leakage jobs in `wd`/leak (an operating point at
+    belt.leakage's gmin solved over the transient benches' circuits too took 12x as long at
+    ss). One Session, raw values under the jobs' indices in `jobs`."""
+    parts = [([k for k, (_, b) in enumerate(jobs) if b.leak_dc == leak], sub)
+             for leak, sub in ((False, wd), (True, wd / "leak"))]
+    done = [(idx, run_session(corner, [jobs[k] for k in idx], sub, cache, timeout, threads,
+                              isolate, prune)) for idx, sub in parts]
+    raw = {}
+    for idx, s in done:
+        for name, v in s.raw.items():
+            k, rest = re.fullmatch(r"j(\d+)_(.+)", name).groups()
+            raw[f"j{idx[int(k)]}_{rest}"] = v
+    (_, a), (_, b) = done
+    return Session(corner, {**a.results, **b.results}, a.t_load + b.t_load, a.t_sim + b.t_sim,
+                   a.t_wall + b.t_wall, len(jobs), a.deck, a.cached and b.cached, raw)
 
 
 # CPU seconds of the ngspice processes run, per account (step, family): a thread names its
