@@ -182,6 +182,29 @@ def table(drills):
     return "\n".join(rows) + "\n"
 
 
+CORNER_CHECK = "Liberty re-measurement"    # the drills whose faults sit in every corner file
+
+
+def corners(drills, root=ROOT):
+    """reports/drill_corners.csv (`drill_runner.py --corners`): per library and Liberty
+    re-measurement drill, the corner files its patch touches (the writer and the leakage
+    solver write every corner file: all lib/*.lib of that library) against those its checks
+    re-measure (`belt remeasure --lib <file>`); files_not_checked > 0 is the target
+    drill-corners not met."""
+    rows = ["corner,cell,files_touched,files_checked,files_not_checked,checked"]
+    for d in drills:
+        if not d.patch or d.catches != CORNER_CHECK:
+            continue
+        for lib in d.libs:
+            every = sorted(p.name for p in (Path(root) / "lib").glob(f"sky130_belt_sc_{lib}__*.lib"))
+            got = sorted({Path(w[k + 1]).name for c in d.checks for w in [fill(c.run, lib)]
+                          for k, x in enumerate(w[:-1]) if x == "--lib"} & set(every))
+            short = [re.sub(r"^sky130_belt_sc_\w+?__|\.lib$", "", n) for n in got]
+            rows.append(f"all,{lib}:{d.name},{len(every)},{len(got)},{len(every) - len(got)},"
+                        f"{' '.join(short)}")
+    return "\n".join(rows) + "\n"
+
+
 # ---------------------------------------------------------------- running a drill
 def fill(words, lib):
     """Command words with {LIB} (library name) and {lib} (16t/18t) filled in."""
@@ -296,6 +319,8 @@ def main(argv=None):
     p.add_argument("--list", default=str(LIST))
     p.add_argument("--work", default=str(ROOT / "build" / "drills"))
     p.add_argument("--table", action="store_true", help="print the README's table of the list")
+    p.add_argument("--corners", action="store_true",
+                   help="print reports/drill_corners.csv (corner files each Liberty drill checks)")
     p.add_argument("--diff", nargs=2, metavar=("REL", "COPY"),
                    help="print the patch turning the tree's file REL into the edited COPY")
     a = p.parse_args(argv)
@@ -309,6 +334,9 @@ def main(argv=None):
         return 2
     if a.table:
         print(table(drills), end="")
+        return 0
+    if a.corners:
+        print(corners(drills), end="")
         return 0
     known = {d.name: d for d in drills}
     unknown = [n for n in a.name if n not in known]

@@ -77,6 +77,33 @@ def test_readme_and_signoff_report_list_every_drill():
     assert missing == [], f"reports/signoff.md does not list: {missing}"
 
 
+def test_drill_corner_report_is_the_list():
+    """reports/drill_corners.csv (target drill-corners) is what `drill_runner.py --corners`
+    derives from the list: one row per library of every Liberty re-measurement drill."""
+    text = dr.corners(LISTED)
+    assert (ROOT / "reports" / "drill_corners.csv").read_text() == text, \
+        "reports/drill_corners.csv is stale: `.venv/bin/python tests/drill_runner.py --corners`"
+    rows = text.splitlines()[1:]
+    assert len(rows) == sum(len(d.libs) for d in LISTED if d.patch and d.catches == dr.CORNER_CHECK)
+    for r in rows:
+        _, _, touched, checked, left, names = r.split(",")
+        assert int(touched) == 16 and int(left) == 16 - int(checked) == 16 - len(names.split())
+
+
+def test_drill_corner_count_reads_only_remeasured_files(tmp_path):
+    """A check re-measuring two corner files counts two; a `--lib` outside lib/'s names (a
+    typo) counts none."""
+    patch = tmp_path / "x.patch"
+    patch.write_text(dr.HEADER + " test\n")
+    mk = lambda files: dr.Drill("x", dr.CORNER_CHECK, ("16t",), patch=str(patch), checks=tuple(
+        dr.Check(("belt", "remeasure", "--lib", f"build/drill_lib/{{LIB}}__{f}.lib"), "M")
+        for f in files))
+    two = dr.corners([mk(["tt_025C_1v80", "ss_n40C_1v28"])]).splitlines()[1]
+    assert two.split(",")[2:5] == ["16", "2", "14"]
+    typo = dr.corners([mk(["tt_025C_1v8"])]).splitlines()[1]
+    assert typo.split(",")[2:5] == ["16", "0", "16"]
+
+
 def test_every_drill_test_function_is_listed():
     """Each test function named *drill* (outside this file) belongs to a data drill of the list,
     and each data drill's pattern names a test function that exists."""

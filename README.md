@@ -943,18 +943,18 @@ the run's tree held uncommitted changes, here report files only.)
 <!-- liberty_cpu table: belt bench-report --readme -->
 | library | commit | command | cores | limits | tables | seq | searches | total |
 |---|---|---|---|---|---|---|---|---|
-| 16 tracks | 2f4582c-dirty | `belt bench-report --liberty` | 8 | 153.3 | 1394.3 | 47.2 | 813.7 | 2408.5 |
+| 16 tracks | e30bcd1-dirty | `belt bench-report --liberty --cpus 2,3,4,5,6,7` | 6 | 170.1 | 1444.7 | 129.5 | 874.3 | 2618.6 |
 | 18 tracks | 2f4582c-dirty | `BELT_LIB=18t belt bench-report --liberty` | 8 | 77.5 | 868.3 | - | - | 945.8 |
 
 The 5 costliest families of each library (CPU s of one step, most first):
 
 | library | family | step | CPU s |
 |---|---|---|---|
-| 16 tracks | dlclkp | searches | 443.0 |
-| 16 tracks | dfxtp | searches | 370.7 |
-| 16 tracks | dfxtp | tables | 281.3 |
-| 16 tracks | buf | tables | 157.8 |
-| 16 tracks | buf_hvt | tables | 146.3 |
+| 16 tracks | dlclkp | searches | 470.0 |
+| 16 tracks | dfxtp | searches | 404.3 |
+| 16 tracks | dfxtp | tables | 329.4 |
+| 16 tracks | buf | tables | 158.9 |
+| 16 tracks | dlclkp | tables | 149.2 |
 | 18 tracks | buf | tables | 313.7 |
 | 18 tracks | inv | tables | 265.0 |
 | 18 tracks | clkbuf | tables | 232.6 |
@@ -972,16 +972,19 @@ nothing else running; the machine named per row):
 | 8 | 18 tracks, 2f4582c (AMD EPYC VM) | **129 s** | 14 s | 114 s | - | - | 4,032 (the clock-inverter transients hold 2 cells, not 3) |
 | 8 | 16 tracks before the twins and the search changes (Intel Xeon VM, an earlier machine) | 796 s | 44 s | 288 s | 20 s | 440 s | 12,096 + 23,796 |
 | 8 | 18 tracks (Intel Xeon VM) | 254 s | 28 s | 224 s | - | - | 4,032 |
+| 6 (`--cpus 2,3,4,5,6,7`) | 16 tracks, the code of 2b5ce83 (AMD EPYC VM, `belt bench-report --liberty`, short jobs on three of the six CPUs part of the time: an upper bound) | 468 s | 34 s | 246 s | 25 s | 160 s | 12,096 + 14,101 in the searches and 2,405 in the min_pulse_width searches |
 | 2 (`--cpus 4,5`) | 27 cells, 7x7 tables, commit 87f418c (Intel Xeon VM, other jobs on the machine: an upper bound) | 1891 s | 66 s | 351 s | 45 s | 1426 s | 6,272 |
 
-**Not yet re-measured with the clock pin and the leakage points.** The rows above are of commit
-2f4582c. This code adds per uncached run of the 16-track library, measured in `belt liberty` runs
-of the uncommitted tree at 9c4867e (`taskset -c 2-7`, 6 CPUs, other jobs on the machine): the
-clock-pin energy sweeps 67 s of ngspice time (5 transitions x 16 corners, dfxtp 43 s, dlclkp
-24 s), the min_pulse_width searches 146-150 s of ngspice CPU (480 searches, 2405-2409
-transients, 5.0 a search) and the flip-flops' and clock gates' leakage points about 10 s a
-corner (40 circuits). A whole uncached run was not timed alone: `make bench` has not been run on
-this code, so `char-time-8` still reads the 2f4582c row.
+**With the clock pin and the leakage points** (commit 2b5ce83's characterization code, run from
+the tree at e30bcd1 with that change uncommitted: `belt bench-report --liberty --cpus
+2,3,4,5,6,7`, 6 CPUs, short single-core jobs on three of them part of the time, so the wall is an
+upper bound): the row `6` of `reports/liberty_time.csv`, 468 s wall; ngspice CPU 2619 s (limits
+170, tables 1445, sequential leakage and pin capacitance 129, searches 874 of which
+min_pulse_width 125), against 2408 s at 2f4582c (153, 1394, 47, 814). The growth: the clock-pin
+energy sweeps (dfxtp tables +48 s, dlclkp +10 s), the flip-flops' and clock gates' leakage
+points (+82 s: 40 circuits a corner, each its own ngspice circuit held to 100 s), the 480
+min_pulse_width searches (2405 transients, 5.0 a search). Not run on 8 cores alone since 2f4582c:
+`char-time-8` still reads that row.
 
 `char-time-8` (10 minutes on 8 cores) is met: 325 s. The setup/hold searches are what changed:
 2880 searches (5 sequential cells x 16 corners x 9 points of the 3x3 tables, as the kit's
@@ -1144,6 +1147,10 @@ commit, count or chance. Two kinds:
   GDS built in the run, a report CSV, a tool log) or kit data in a temporary copy; the list says
   why each is data (`tests/drills/README.md`).
 
+The Liberty drills regenerate one cell at tt (the leakage-gmin drill at three corners) while
+their patches change every corner file: the target row `drill-corners` lists the corner files
+not re-measured under each fault.
+
 Nothing in `belt/` exists to plant a fault: no mutation command, no switch that turns a step
 off for a drill. The table (`tests/drill_runner.py --table`; `tests/test_drills.py` checks that
 this README holds it as printed):
@@ -1243,6 +1250,7 @@ with the measured value, the target and the ratio; `.ci/run` prints this list af
 | `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
 | `resim-10pct-18t` | as `resim-10pct`, the 18-track library | `reports/18t/resim.csv` |
 | `repair-16t`, `repair-18t` | no slew, capacitance or fan-out violator left by OpenROAD `repair_design` on the 1 pF, fan-out-64 and 1 pF-port cases, each library | `reports/repair.csv`, `reports/18t/repair.csv` `violators_after` (`make repair`) |
+| `drill-corners` | every Liberty re-measurement drill caught in every corner file its patch touches, each library | `reports/drill_corners.csv` `files_not_checked` (`tests/drill_runner.py --corners`, from the drill list; `tests/test_drills.py` fails while the file differs): a patch to the Liberty writer or the leakage solver changes all 16 corner files of a library, and the drills regenerate and re-measure only tt (the leakage-gmin drill: tt, ss_n40C_1v28, ff_n40C_1v95). Not met: one corner file more of `belt liberty --cell dfxtp_1` costs about 50 s of one core uncached at tt (measured: 74 s for tt with the limits of all 16 corners, of which 23 s limits), and the 2-core CI budget has no room for the other 15 of each drill |
 
 **Not met, pending, not compared.** A (cell, corner) whose value is over its target, whose value
 is empty, or whose source file is missing is *not met*. A row with `noise` compares only values
