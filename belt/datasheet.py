@@ -44,10 +44,10 @@ WORK = BUILD / "datasheet"
 
 def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
     """FO4 of our extracted cells and of the kit's nearest cells (extracted), plus our rated
-    load bench; one session per corner. -> (spec cells, sim, pairs, {corner: results},
-    {cell name: output-stage (Wn, Wp)}); the widths are read from the extracted netlists while
-    the lock is held (another process re-extracting in the same folder removes them for a
-    while: a page written after the lock failed on a missing netlist)."""
+    load bench; one session per corner and bench kind. -> (spec cells, sim, pairs, {corner:
+    results}, {cell name: output-stage (Wn, Wp)}); the widths are read from the extracted
+    netlists while the lock is held (another process re-extracting in the same folder removes
+    them for a while: a page written after the lock failed on a missing netlist)."""
     work = Path(work)
     with _locked(work):           # held while simulating: other processes re-extract here
         from . import seqchar
@@ -60,11 +60,17 @@ def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
         pairs = [(c, kit[near[c.label].subckt] if near[c.label] else None) for c in ours]
         jobs = [(c, ch.fo4_bench(c)) for c in ours] + [(k, ch.fo4_bench(k)) for k in dict.fromkeys(
             k for _, k in pairs if k)] + [(sim[sc.name], rated(sc)) for sc in scells]
-        with ThreadPoolExecutor(len(corners)) as ex:
-            futs = {c: ex.submit(ch.run_session, CORNERS[corner_of(c)], jobs, work / "fo4" / c,
-                                 cache, threads=1, isolate=False)
-                    for c in corners}
-            res = {c: f.result().results for c, f in futs.items()}
+        # one session per corner and bench kind: in one circuit the FO4 instances took the
+        # rated-load instances' time points too (tt: 44.8 s of ngspice CPU together, 21.2 s apart)
+        kinds = {k: [j for j in jobs if type(j[1]).__name__ == k]
+                 for k in dict.fromkeys(type(b).__name__ for _, b in jobs)}
+        with ThreadPoolExecutor(len(corners) * len(kinds)) as ex:
+            futs = {(c, k): ex.submit(ch.run_session, CORNERS[corner_of(c)], js,
+                                      work / "fo4" / c / k, cache, threads=1, isolate=False)
+                    for c in corners for k, js in kinds.items()}
+            res = {c: {} for c in corners}
+            for (c, _), f in futs.items():
+                res[c].update(f.result().results)
         widths = {sc.name: output_widths(sim[sc.name]) for sc in scells}
     return scells, sim, pairs, res, widths
 

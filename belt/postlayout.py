@@ -198,8 +198,15 @@ def fo4_jobs(ext, cdl=ch.OUR_CDL):
 
 
 def run_fo4(jobs_by_var, corners, out=BUILD, cache=True, jobs=None):
-    """{corner: {label: numbers}}; every (corner, variant) one ngspice session, nproc at a time."""
-    tasks = [(c, var, j) for c in corners for var, j in jobs_by_var.items() if j]
+    """{corner: {label: numbers}}; every (corner, variant, bench) one ngspice session, nproc at
+    a time. One bench to a session: in one circuit every instance takes every other's time
+    points, and the FO4 benches of our extracted cells at tt cost 29.6 s of ngspice CPU beside
+    the 0.5 and 1 pF benches, 12.8 s apart (values within 0.3 %)."""
+    tasks = []
+    for c in corners:
+        for var, js in jobs_by_var.items():
+            for name in dict.fromkeys(b.name for _, b in js):
+                tasks.append((c, f"{var}/{name}", [j for j in js if j[1].name == name]))
     n = max(1, min(jobs or ch.cpus(), len(tasks)))
     with ThreadPoolExecutor(n) as ex:
         sess = list(ex.map(lambda t: ch.run_session(ch.CORNERS[t[0]], t[2],

@@ -550,11 +550,13 @@ by an earlier Liberty of the same name is written again), and that finding 6 of 
 
 `make char` (`belt char`) simulates every inv/buf/clkinv/clkbuf cell of the CDL and the kit's
 nearest-drive `sky130_fd_sc_hd` cell (read from `$PDK_ROOT`, M cards converted on the fly) at tt
-(1.80 V, 25 C) and ss (1.60 V, 100 C), one ngspice session per corner, and writes
+(1.80 V, 25 C) and ss (1.60 V, 100 C), per corner one ngspice session of the transient benches
+and one of the leakage points (with the points solved over the transient benches' circuits the
+ss run took 417 s of one core, apart 36.5 s), and writes
 `reports/char_{tt,ss}.{md,csv}` and `build/char/delay_vs_drive.png`. Benches: FO4 (the cell driving
 4 copies, its input from a copy of itself), an ideal 60 ps ramp into 20 fF, and leakage in both
 input states (`LeakLow`, `LeakHigh`: the cell alone, output open, its input held at 0 (A0) and at
-VDD (A1), an operating point after the session's transient, see *Leakage* under *Liberty and
+VDD (A1), an operating point in the second session, see *Leakage* under *Liberty and
 datasheets*); a last table names each cell's worst state. Delays at 50 %,
 transitions 20-80 %, switching energy from the cell's own supply, input capacitance from the
 input charge. The FO4 window is 1 ns per edge, 1 ns more per two stages beyond two

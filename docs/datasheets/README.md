@@ -5,17 +5,17 @@ Written by `belt datasheet` (`make datasheets`) from the extracted layouts, `lib
 | cell | function | area um2 | FO4 tt ps | kit cell | kit FO4 tt ps |
 |---|---|---|---|---|---|
 | [inv_1](inv_1.md) | (!A) | 7.507 | 83.8 | hd:inv_1 | 100.6 |
-| [inv_2](inv_2.md) | (!A) | 7.507 | 76.8 | hd:inv_2 | 94.9 |
+| [inv_2](inv_2.md) | (!A) | 7.507 | 76.9 | hd:inv_2 | 94.9 |
 | [inv_4](inv_4.md) | (!A) | 10.01 | 73.9 | hd:inv_4 | 97.0 |
-| [inv_8](inv_8.md) | (!A) | 17.52 | 75.8 | hd:inv_8 | 97.0 |
-| [inv_12](inv_12.md) | (!A) | 25.02 | 76.1 | hd:inv_12 | 97.0 |
+| [inv_8](inv_8.md) | (!A) | 17.52 | 75.9 | hd:inv_8 | 97.0 |
+| [inv_12](inv_12.md) | (!A) | 25.02 | 76.2 | hd:inv_12 | 97.0 |
 | [inv_16](inv_16.md) | (!A) | 32.53 | 75.8 | hd:inv_16 | 95.9 |
 | [buf_2](buf_2.md) | (A) | 12.51 | 94.5 | hd:buf_2 | 126.0 |
 | [buf_4](buf_4.md) | (A) | 15.01 | 102.6 | hd:buf_4 | 124.7 |
 | [buf_8](buf_8.md) | (A) | 25.02 | 89.3 | hd:buf_8 | 110.3 |
-| [buf_12](buf_12.md) | (A) | 35.03 | 93.9 | hd:buf_12 | 110.1 |
-| [buf_16](buf_16.md) | (A) | 35.03 | 86.0 | hd:buf_16 | 109.5 |
-| [clkinv_4](clkinv_4.md) | (!A) | 12.51 | 80.9 | hd:clkinv_4 | 109.8 |
+| [buf_12](buf_12.md) | (A) | 35.03 | 94.0 | hd:buf_12 | 110.1 |
+| [buf_16](buf_16.md) | (A) | 35.03 | 86.1 | hd:buf_16 | 109.6 |
+| [clkinv_4](clkinv_4.md) | (!A) | 12.51 | 80.9 | hd:clkinv_4 | 109.7 |
 | [clkinv_8](clkinv_8.md) | (!A) | 40.04 | 83.6 | hd:clkinv_8 | 109.4 |
 | [clkbuf_4](clkbuf_4.md) | (A) | 15.01 | 102.3 | hd:clkbuf_4 | 134.2 |
 | [clkbuf_8](clkbuf_8.md) | (A) | 20.02 | 100.9 | hd:clkbuf_8 | 127.7 |
@@ -30,8 +30,8 @@ Written by `belt datasheet` (`make datasheets`) from the extracted layouts, `lib
 | [buf_hvt_4](buf_hvt_4.md) | (A) | 15.01 | 124.1 | hd:buf_4 | 124.7 |
 | [buf_hvt_8](buf_hvt_8.md) | (A) | 22.52 | 100.1 | hd:buf_8 | 110.3 |
 | [buf_hvt_12](buf_hvt_12.md) | (A) | 27.53 | 103.7 | hd:buf_12 | 110.1 |
-| [buf_hvt_16](buf_hvt_16.md) | (A) | 32.53 | 99.2 | hd:buf_16 | 109.5 |
-| [clkinv_hvt_4](clkinv_hvt_4.md) | (!A) | 15.01 | 97.9 | hd:clkinv_4 | 109.8 |
+| [buf_hvt_16](buf_hvt_16.md) | (A) | 32.53 | 99.2 | hd:buf_16 | 109.6 |
+| [clkinv_hvt_4](clkinv_hvt_4.md) | (!A) | 15.01 | 97.9 | hd:clkinv_4 | 109.7 |
 | [clkinv_hvt_8](clkinv_hvt_8.md) | (!A) | 27.53 | 96.9 | hd:clkinv_8 | 109.4 |
 | [clkbuf_hvt_4](clkbuf_hvt_4.md) | (A) | 15.01 | 114.8 | hd:clkbuf_4 | 134.2 |
 | [clkbuf_hvt_8](clkbuf_hvt_8.md) | (A) | 22.52 | 126.1 | hd:clkbuf_8 | 127.7 |

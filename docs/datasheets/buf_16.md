@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_16 | 86.0 | 77.5 | 94.5 | 32.1 | 27.9 | 207.9 | 13.75 | 84.9 |
-| tt | hd:buf_16 | 109.5 | 102.7 | 116.4 | 48.9 | 32.5 | 208.3 | 14.41 | - |
-| ss | buf_16 | 122.5 | 111.6 | 133.4 | 42.6 | 38.5 | 164.6 | 13.52 | 119.9 |
-| ss | hd:buf_16 | 164.9 | 155.9 | 173.8 | 67.2 | 46.1 | 164.1 | 14.09 | - |
+| tt | buf_16 | 86.1 | 77.6 | 94.6 | 32.1 | 27.8 | 207.8 | 13.74 | 84.9 |
+| tt | hd:buf_16 | 109.6 | 102.7 | 116.4 | 48.8 | 32.5 | 208.3 | 14.39 | - |
+| ss | buf_16 | 122.5 | 111.6 | 133.4 | 42.6 | 38.4 | 164.6 | 13.51 | 119.9 |
+| ss | hd:buf_16 | 164.9 | 155.9 | 173.8 | 67.2 | 46.2 | 164.1 | 14.08 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 18.90 / 10.80 um = **1.75** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 94.5 / 77.5 = **1.22** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 94.6 / 77.6 = **1.22** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 800 fF): tpLH / tpHL 315.5 / 269.5 ps, skew |tpLH - tpHL| / tp = 15.7%; rise / fall 347.9 / 197.4 ps, |rise - fall| / mean = 55.2%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

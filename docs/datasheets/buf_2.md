@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_2 | 94.5 | 101.2 | 87.8 | 44.2 | 29.1 | 29.0 | 2.02 | 93.3 |
-| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.1 | 36.3 | 27.0 | 1.92 | - |
+| tt | buf_2 | 94.5 | 101.2 | 87.9 | 44.1 | 29.0 | 29.1 | 2.02 | 93.3 |
+| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.0 | 36.2 | 27.0 | 1.92 | - |
 | ss | buf_2 | 149.6 | 173.7 | 125.5 | 61.5 | 40.5 | 22.9 | 1.96 | 145.2 |
 | ss | hd:buf_2 | 197.7 | 185.1 | 210.3 | 70.5 | 52.5 | 21.2 | 1.88 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 2.02 / 1.35 um = **1.50** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 87.8 / 101.2 = **0.87** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 87.9 / 101.2 = **0.87** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 20 fF): tpLH / tpHL 149.9 / 138.4 ps, skew |tpLH - tpHL| / tp = 8.0%; rise / fall 91.5 / 51.1 ps, |rise - fall| / mean = 56.7%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

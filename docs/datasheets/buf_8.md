@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_8 | 89.3 | 78.3 | 100.4 | 30.6 | 29.2 | 110.1 | 7.15 | 88.1 |
-| tt | hd:buf_8 | 110.3 | 103.3 | 117.3 | 48.9 | 32.4 | 104.7 | 7.35 | - |
+| tt | buf_8 | 89.3 | 78.2 | 100.4 | 30.8 | 29.4 | 110.1 | 7.15 | 88.1 |
+| tt | hd:buf_8 | 110.3 | 103.3 | 117.3 | 48.9 | 32.4 | 104.6 | 7.34 | - |
 | ss | buf_8 | 128.0 | 114.0 | 141.9 | 41.3 | 40.8 | 87.2 | 7.03 | 125.3 |
-| ss | hd:buf_8 | 166.2 | 156.9 | 175.4 | 67.1 | 46.0 | 82.5 | 7.19 | - |
+| ss | hd:buf_8 | 166.2 | 156.9 | 175.4 | 67.1 | 46.1 | 82.5 | 7.19 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 10.80 / 5.40 um = **2.00** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 100.4 / 78.3 = **1.28** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 100.4 / 78.2 = **1.28** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 400 fF): tpLH / tpHL 290.3 / 275.5 ps, skew |tpLH - tpHL| / tp = 5.2%; rise / fall 305.4 / 199.5 ps, |rise - fall| / mean = 41.9%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

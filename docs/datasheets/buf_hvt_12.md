@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_hvt_12 | 103.7 | 94.0 | 113.5 | 40.6 | 29.5 | 140.0 | 9.22 | 103.2 |
-| tt | hd:buf_12 | 110.1 | 100.6 | 119.6 | 44.5 | 32.0 | 144.1 | 9.61 | - |
-| ss | buf_hvt_12 | 152.7 | 140.1 | 165.2 | 55.3 | 40.5 | 110.3 | 9.01 | 150.3 |
+| tt | buf_hvt_12 | 103.7 | 93.9 | 113.5 | 40.8 | 29.5 | 140.0 | 9.21 | 103.2 |
+| tt | hd:buf_12 | 110.1 | 100.7 | 119.6 | 44.5 | 32.0 | 144.2 | 9.61 | - |
+| ss | buf_hvt_12 | 152.7 | 140.1 | 165.2 | 55.3 | 40.4 | 110.3 | 9.00 | 150.3 |
 | ss | hd:buf_12 | 165.7 | 153.3 | 178.1 | 61.8 | 45.2 | 113.6 | 9.40 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 12.30 / 8.10 um = **1.52** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 113.5 / 94.0 = **1.21** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 113.5 / 93.9 = **1.21** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 120 fF): tpLH / tpHL 163.1 / 175.6 ps, skew |tpLH - tpHL| / tp = 7.4%; rise / fall 111.8 / 54.9 ps, |rise - fall| / mean = 68.2%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

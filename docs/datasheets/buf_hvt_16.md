@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_hvt_16 | 99.2 | 91.9 | 106.5 | 43.2 | 28.4 | 194.8 | 13.35 | 98.7 |
-| tt | hd:buf_16 | 109.5 | 102.7 | 116.4 | 48.9 | 32.5 | 208.3 | 14.41 | - |
-| ss | buf_hvt_16 | 144.6 | 135.2 | 154.0 | 57.8 | 39.2 | 153.4 | 13.02 | 141.9 |
-| ss | hd:buf_16 | 164.9 | 155.9 | 173.8 | 67.2 | 46.1 | 164.1 | 14.09 | - |
+| tt | buf_hvt_16 | 99.2 | 92.0 | 106.5 | 43.2 | 28.5 | 194.8 | 13.33 | 98.7 |
+| tt | hd:buf_16 | 109.6 | 102.7 | 116.4 | 48.8 | 32.5 | 208.3 | 14.39 | - |
+| ss | buf_hvt_16 | 144.6 | 135.2 | 154.0 | 57.9 | 39.1 | 153.4 | 13.03 | 142.0 |
+| ss | hd:buf_16 | 164.9 | 155.9 | 173.8 | 67.2 | 46.2 | 164.1 | 14.08 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 16.20 / 10.80 um = **1.50** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 106.5 / 91.9 = **1.16** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 106.5 / 92.0 = **1.16** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 160 fF): tpLH / tpHL 158.0 / 167.0 ps, skew |tpLH - tpHL| / tp = 5.5%; rise / fall 112.8 / 52.9 ps, |rise - fall| / mean = 72.2%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

@@ -23,8 +23,8 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_hvt_2 | 110.5 | 115.9 | 105.2 | 53.3 | 30.5 | 28.4 | 1.94 | 109.7 |
-| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.1 | 36.3 | 27.0 | 1.92 | - |
+| tt | buf_hvt_2 | 110.5 | 115.9 | 105.2 | 53.3 | 30.6 | 28.4 | 1.94 | 109.7 |
+| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.0 | 36.2 | 27.0 | 1.92 | - |
 | ss | buf_hvt_2 | 179.2 | 201.9 | 156.5 | 74.0 | 43.0 | 22.3 | 1.87 | 174.1 |
 | ss | hd:buf_2 | 197.7 | 185.1 | 210.3 | 70.5 | 52.5 | 21.2 | 1.88 | - |
 

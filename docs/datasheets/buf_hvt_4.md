@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_hvt_4 | 124.1 | 90.5 | 157.7 | 36.8 | 37.1 | 42.7 | 2.55 | 123.7 |
-| tt | hd:buf_4 | 124.7 | 107.2 | 142.2 | 39.8 | 35.0 | 43.3 | 2.58 | - |
-| ss | buf_hvt_4 | 185.1 | 136.0 | 234.2 | 50.3 | 51.4 | 33.6 | 2.48 | 183.0 |
-| ss | hd:buf_4 | 188.1 | 164.9 | 211.3 | 56.5 | 48.8 | 34.2 | 2.53 | - |
+| tt | buf_hvt_4 | 124.1 | 90.5 | 157.6 | 36.7 | 37.2 | 42.7 | 2.55 | 123.7 |
+| tt | hd:buf_4 | 124.7 | 107.2 | 142.2 | 39.8 | 35.1 | 43.3 | 2.58 | - |
+| ss | buf_hvt_4 | 185.1 | 136.0 | 234.2 | 50.5 | 51.4 | 33.6 | 2.49 | 183.0 |
+| ss | hd:buf_4 | 188.1 | 164.9 | 211.3 | 56.5 | 48.7 | 34.2 | 2.53 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 4.05 / 2.70 um = **1.50** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 157.7 / 90.5 = **1.74** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 157.6 / 90.5 = **1.74** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 166.8 / 225.4 ps, skew |tpLH - tpHL| / tp = 29.9%; rise / fall 113.3 / 66.1 ps, |rise - fall| / mean = 52.6%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_16 | 97.7 | 92.8 | 102.6 | 29.4 | 30.0 | 134.6 | 7.89 | 96.6 |
-| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.5 | 35.9 | 145.0 | 8.17 | - |
-| ss | clkbuf_16 | 141.1 | 136.9 | 145.4 | 40.9 | 41.9 | 106.7 | 7.78 | 138.6 |
-| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.7 | 114.4 | 8.00 | - |
+| tt | clkbuf_16 | 97.7 | 92.8 | 102.7 | 29.5 | 29.9 | 134.7 | 7.89 | 96.5 |
+| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.6 | 36.0 | 145.1 | 8.17 | - |
+| ss | clkbuf_16 | 141.1 | 136.9 | 145.4 | 40.9 | 41.9 | 106.7 | 7.77 | 138.6 |
+| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.8 | 114.5 | 8.00 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 16.64 / 6.08 um = **2.74** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 102.6 / 92.8 = **1.11** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 102.7 / 92.8 = **1.11** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 800 fF): tpLH / tpHL 373.7 / 399.7 ps, skew |tpLH - tpHL| / tp = 6.7%; rise / fall 393.6 / 360.0 ps, |rise - fall| / mean = 8.9%.
 - Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
 

@@ -23,9 +23,9 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_4 | 102.3 | 100.2 | 104.3 | 31.9 | 31.7 | 36.8 | 2.28 | 101.7 |
-| tt | hd:clkbuf_4 | 134.2 | 125.1 | 143.2 | 40.5 | 37.5 | 38.6 | 2.31 | - |
-| ss | clkbuf_4 | 163.7 | 179.0 | 148.3 | 49.9 | 44.7 | 29.0 | 2.22 | 161.3 |
+| tt | clkbuf_4 | 102.3 | 100.2 | 104.3 | 32.0 | 31.7 | 36.8 | 2.28 | 101.7 |
+| tt | hd:clkbuf_4 | 134.2 | 125.1 | 143.3 | 40.6 | 37.5 | 38.7 | 2.31 | - |
+| ss | clkbuf_4 | 163.7 | 179.0 | 148.3 | 50.0 | 44.6 | 29.0 | 2.22 | 161.3 |
 | ss | hd:clkbuf_4 | 213.2 | 205.4 | 221.1 | 59.8 | 56.2 | 30.5 | 2.27 | - |
 
 ## Balance and P/N

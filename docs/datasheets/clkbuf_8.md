@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_8 | 100.9 | 95.7 | 106.1 | 30.0 | 30.9 | 68.8 | 4.01 | 100.2 |
-| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.2 | 36.2 | 73.5 | 4.25 | - |
-| ss | clkbuf_8 | 146.2 | 141.6 | 150.7 | 41.8 | 43.3 | 54.6 | 3.95 | 144.4 |
-| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.7 | 54.2 | 58.0 | 4.16 | - |
+| tt | clkbuf_8 | 100.9 | 95.7 | 106.2 | 30.0 | 30.9 | 68.8 | 4.01 | 100.2 |
+| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.0 | 36.2 | 73.6 | 4.25 | - |
+| ss | clkbuf_8 | 146.2 | 141.6 | 150.7 | 41.9 | 43.2 | 54.6 | 3.95 | 144.4 |
+| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.6 | 54.2 | 58.1 | 4.16 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 8.32 / 3.00 um = **2.77** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 106.1 / 95.7 = **1.11** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 106.2 / 95.7 = **1.11** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 400 fF): tpLH / tpHL 376.5 / 407.2 ps, skew |tpLH - tpHL| / tp = 7.8%; rise / fall 393.5 / 365.4 ps, |rise - fall| / mean = 7.4%.
 - Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
 

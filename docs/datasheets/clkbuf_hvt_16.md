@@ -23,10 +23,10 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_hvt_16 | 115.3 | 115.4 | 115.2 | 35.1 | 34.1 | 123.6 | 7.73 | 114.0 |
-| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.5 | 35.9 | 145.0 | 8.17 | - |
-| ss | clkbuf_hvt_16 | 191.0 | 211.4 | 170.5 | 55.3 | 49.6 | 96.8 | 7.49 | 186.7 |
-| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.7 | 114.4 | 8.00 | - |
+| tt | clkbuf_hvt_16 | 115.3 | 115.4 | 115.2 | 34.9 | 34.2 | 123.6 | 7.72 | 114.0 |
+| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.6 | 36.0 | 145.1 | 8.17 | - |
+| ss | clkbuf_hvt_16 | 191.0 | 211.4 | 170.5 | 55.2 | 49.6 | 96.8 | 7.49 | 186.7 |
+| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.8 | 114.5 | 8.00 | - |
 
 ## Balance and P/N
 

@@ -23,9 +23,9 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_hvt_4 | 114.8 | 107.1 | 122.6 | 36.0 | 36.1 | 34.7 | 2.27 | 113.5 |
-| tt | hd:clkbuf_4 | 134.2 | 125.1 | 143.2 | 40.5 | 37.5 | 38.6 | 2.31 | - |
-| ss | clkbuf_hvt_4 | 188.5 | 194.4 | 182.6 | 54.9 | 52.2 | 27.2 | 2.20 | 184.1 |
+| tt | clkbuf_hvt_4 | 114.8 | 107.1 | 122.6 | 36.0 | 36.2 | 34.7 | 2.27 | 113.5 |
+| tt | hd:clkbuf_4 | 134.2 | 125.1 | 143.3 | 40.6 | 37.5 | 38.7 | 2.31 | - |
+| ss | clkbuf_hvt_4 | 188.5 | 194.4 | 182.6 | 54.9 | 52.3 | 27.2 | 2.20 | 184.1 |
 | ss | hd:clkbuf_4 | 213.2 | 205.4 | 221.1 | 59.8 | 56.2 | 30.5 | 2.27 | - |
 
 ## Balance and P/N

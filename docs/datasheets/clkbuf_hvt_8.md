@@ -23,10 +23,10 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_hvt_8 | 126.1 | 119.2 | 133.0 | 35.1 | 35.8 | 67.1 | 3.71 | 124.7 |
-| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.2 | 36.2 | 73.5 | 4.25 | - |
-| ss | clkbuf_hvt_8 | 189.9 | 183.2 | 196.6 | 50.4 | 52.0 | 53.1 | 3.64 | 186.3 |
-| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.7 | 54.2 | 58.0 | 4.16 | - |
+| tt | clkbuf_hvt_8 | 126.1 | 119.2 | 133.0 | 35.0 | 35.9 | 67.1 | 3.71 | 124.7 |
+| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.0 | 36.2 | 73.6 | 4.25 | - |
+| ss | clkbuf_hvt_8 | 189.9 | 183.2 | 196.6 | 50.5 | 51.9 | 53.1 | 3.64 | 186.3 |
+| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.6 | 54.2 | 58.1 | 4.16 | - |
 
 ## Balance and P/N
 

@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_4 | 80.9 | 80.0 | 81.7 | 79.9 | 78.1 | 108.7 | 14.56 | 77.2 |
-| tt | hd:clkinv_4 | 109.8 | 120.5 | 99.0 | 109.6 | 102.8 | 83.9 | 11.09 | - |
-| ss | clkinv_4 | 116.9 | 112.7 | 121.2 | 107.0 | 116.9 | 85.5 | 14.38 | 111.5 |
+| tt | clkinv_4 | 80.9 | 80.1 | 81.7 | 79.9 | 78.1 | 108.8 | 14.58 | 77.2 |
+| tt | hd:clkinv_4 | 109.7 | 120.4 | 99.0 | 109.6 | 102.9 | 83.9 | 11.09 | - |
+| ss | clkinv_4 | 116.9 | 112.6 | 121.2 | 107.0 | 116.9 | 85.5 | 14.38 | 111.5 |
 | ss | hd:clkinv_4 | 174.6 | 187.0 | 162.2 | 155.1 | 167.5 | 65.7 | 10.88 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 8.10 / 2.70 um = **3.00** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 81.7 / 80.0 = **1.02** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 81.7 / 80.1 = **1.02** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 73.9 / 78.0 ps, skew |tpLH - tpHL| / tp = 5.4%; rise / fall 56.6 / 53.6 ps, |rise - fall| / mean = 5.4%.
 - Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
 

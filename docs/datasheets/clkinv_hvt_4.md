@@ -23,16 +23,16 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_hvt_4 | 97.9 | 108.9 | 87.0 | 95.2 | 87.9 | 118.9 | 15.73 | 93.8 |
-| tt | hd:clkinv_4 | 109.8 | 120.5 | 99.0 | 109.6 | 102.8 | 83.9 | 11.09 | - |
-| ss | clkinv_hvt_4 | 146.5 | 159.3 | 133.8 | 129.7 | 130.3 | 93.0 | 15.41 | 137.4 |
+| tt | clkinv_hvt_4 | 97.9 | 108.9 | 86.9 | 95.2 | 88.0 | 118.9 | 15.73 | 93.8 |
+| tt | hd:clkinv_4 | 109.7 | 120.4 | 99.0 | 109.6 | 102.9 | 83.9 | 11.09 | - |
+| ss | clkinv_hvt_4 | 146.5 | 159.3 | 133.8 | 129.7 | 130.3 | 92.9 | 15.41 | 137.5 |
 | ss | hd:clkinv_4 | 174.6 | 187.0 | 162.2 | 155.1 | 167.5 | 65.7 | 10.88 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 9.45 / 2.70 um = **3.50** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 87.0 / 108.9 = **0.80** (1 = balanced; < 1: the pull-down is faster).
-- Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 87.9 / 81.6 ps, skew |tpLH - tpHL| / tp = 7.4%; rise / fall 56.5 / 56.2 ps, |rise - fall| / mean = 0.6%.
+- Delay ratio at FO4, tt: tpHL / tpLH = 86.9 / 108.9 = **0.80** (1 = balanced; < 1: the pull-down is faster).
+- Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 87.8 / 81.6 ps, skew |tpLH - tpHL| / tp = 7.3%; rise / fall 56.5 / 56.2 ps, |rise - fall| / mean = 0.6%.
 - Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
 
 ## Delay tables (Liberty)

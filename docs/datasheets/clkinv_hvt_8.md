@@ -23,16 +23,16 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_hvt_8 | 96.9 | 107.9 | 85.9 | 93.9 | 87.8 | 235.0 | 31.35 | 93.0 |
-| tt | hd:clkinv_8 | 109.4 | 120.1 | 98.7 | 109.1 | 102.8 | 167.2 | 22.16 | - |
-| ss | clkinv_hvt_8 | 144.8 | 157.5 | 132.0 | 128.6 | 130.6 | 183.5 | 30.69 | 136.3 |
-| ss | hd:clkinv_8 | 174.0 | 186.4 | 161.6 | 155.2 | 167.4 | 130.8 | 21.75 | - |
+| tt | clkinv_hvt_8 | 96.9 | 107.8 | 85.9 | 93.8 | 87.8 | 235.1 | 31.33 | 92.9 |
+| tt | hd:clkinv_8 | 109.4 | 120.1 | 98.7 | 109.2 | 102.9 | 167.2 | 22.17 | - |
+| ss | clkinv_hvt_8 | 144.8 | 157.5 | 132.0 | 128.7 | 130.6 | 183.5 | 30.69 | 136.2 |
+| ss | hd:clkinv_8 | 174.0 | 186.4 | 161.6 | 155.1 | 167.5 | 130.9 | 21.75 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 18.90 / 5.40 um = **3.50** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 85.9 / 107.9 = **0.80** (1 = balanced; < 1: the pull-down is faster).
-- Rated-load bench (tt, 100 ps input ramp, 80 fF): tpLH / tpHL 87.4 / 81.1 ps, skew |tpLH - tpHL| / tp = 7.5%; rise / fall 55.9 / 55.7 ps, |rise - fall| / mean = 0.4%.
+- Delay ratio at FO4, tt: tpHL / tpLH = 85.9 / 107.8 = **0.80** (1 = balanced; < 1: the pull-down is faster).
+- Rated-load bench (tt, 100 ps input ramp, 80 fF): tpLH / tpHL 87.4 / 81.1 ps, skew |tpLH - tpHL| / tp = 7.5%; rise / fall 55.9 / 55.7 ps, |rise - fall| / mean = 0.5%.
 - Balance target (clock cell, reports/sizing.md): both <= 10%: **met**.
 
 ## Delay tables (Liberty)

@@ -23,16 +23,16 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_4 | 73.9 | 79.0 | 68.8 | 94.2 | 56.7 | 70.8 | 9.49 | 72.1 |
-| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.6 | 72.3 | 9.60 | - |
-| ss | inv_4 | 103.7 | 104.9 | 102.6 | 121.8 | 78.9 | 55.5 | 9.33 | 99.3 |
-| ss | hd:inv_4 | 144.1 | 158.9 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
+| tt | inv_4 | 73.9 | 79.0 | 68.8 | 94.3 | 56.7 | 70.8 | 9.48 | 72.0 |
+| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.7 | 72.3 | 9.61 | - |
+| ss | inv_4 | 103.8 | 104.9 | 102.6 | 121.8 | 78.9 | 55.5 | 9.32 | 99.3 |
+| ss | hd:inv_4 | 144.2 | 159.0 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 4.05 / 2.70 um = **1.50** (devices on Y in the extracted netlist).
 - Delay ratio at FO4, tt: tpHL / tpLH = 68.8 / 79.0 = **0.87** (1 = balanced; < 1: the pull-down is faster).
-- Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 103.7 / 71.8 ps, skew |tpLH - tpHL| / tp = 36.3%; rise / fall 90.1 / 51.0 ps, |rise - fall| / mean = 55.4%.
+- Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 103.7 / 71.8 ps, skew |tpLH - tpHL| / tp = 36.3%; rise / fall 90.1 / 51.0 ps, |rise - fall| / mean = 55.5%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 
 ## Delay tables (Liberty)

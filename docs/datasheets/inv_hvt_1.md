@@ -23,16 +23,16 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_hvt_1 | 96.1 | 108.2 | 84.0 | 107.4 | 72.6 | 24.8 | 3.19 | 92.9 |
+| tt | inv_hvt_1 | 96.1 | 108.3 | 84.0 | 107.4 | 72.6 | 24.8 | 3.19 | 92.9 |
 | tt | hd:inv_1 | 100.6 | 116.4 | 84.8 | 131.6 | 68.1 | 18.8 | 2.42 | - |
-| ss | inv_hvt_1 | 142.9 | 156.6 | 129.2 | 147.1 | 105.0 | 19.5 | 3.13 | 134.8 |
-| ss | hd:inv_1 | 150.4 | 167.2 | 133.6 | 181.6 | 97.1 | 14.8 | 2.37 | - |
+| ss | inv_hvt_1 | 142.9 | 156.7 | 129.2 | 147.1 | 105.0 | 19.5 | 3.13 | 134.8 |
+| ss | hd:inv_1 | 150.4 | 167.2 | 133.6 | 181.7 | 97.2 | 14.8 | 2.37 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 1.65 / 0.68 um = **2.44** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 84.0 / 108.2 = **0.78** (1 = balanced; < 1: the pull-down is faster).
-- Rated-load bench (tt, 100 ps input ramp, 10 fF): tpLH / tpHL 104.3 / 79.2 ps, skew |tpLH - tpHL| / tp = 27.4%; rise / fall 76.4 / 55.2 ps, |rise - fall| / mean = 32.3%.
+- Delay ratio at FO4, tt: tpHL / tpLH = 84.0 / 108.3 = **0.78** (1 = balanced; < 1: the pull-down is faster).
+- Rated-load bench (tt, 100 ps input ramp, 10 fF): tpLH / tpHL 104.3 / 79.2 ps, skew |tpLH - tpHL| / tp = 27.3%; rise / fall 76.4 / 55.2 ps, |rise - fall| / mean = 32.3%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 
 ## Delay tables (Liberty)

@@ -23,16 +23,16 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_hvt_2 | 90.4 | 106.5 | 74.3 | 121.4 | 59.4 | 36.1 | 4.64 | 90.9 |
-| tt | hd:inv_2 | 94.9 | 110.0 | 79.8 | 123.1 | 63.8 | 35.3 | 4.70 | - |
-| ss | inv_hvt_2 | 130.5 | 146.3 | 114.8 | 162.8 | 82.2 | 28.3 | 4.54 | 128.7 |
-| ss | hd:inv_2 | 141.1 | 156.5 | 125.7 | 168.6 | 90.4 | 27.6 | 4.60 | - |
+| tt | inv_hvt_2 | 90.4 | 106.5 | 74.3 | 121.3 | 59.5 | 36.1 | 4.65 | 90.9 |
+| tt | hd:inv_2 | 94.9 | 110.0 | 79.8 | 123.1 | 63.9 | 35.3 | 4.70 | - |
+| ss | inv_hvt_2 | 130.5 | 146.2 | 114.8 | 162.8 | 82.3 | 28.3 | 4.54 | 128.7 |
+| ss | hd:inv_2 | 141.1 | 156.5 | 125.7 | 168.6 | 90.3 | 27.6 | 4.60 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 2.02 / 1.35 um = **1.50** (devices on Y in the extracted netlist).
 - Delay ratio at FO4, tt: tpHL / tpLH = 74.3 / 106.5 = **0.70** (1 = balanced; < 1: the pull-down is faster).
-- Rated-load bench (tt, 100 ps input ramp, 20 fF): tpLH / tpHL 134.3 / 73.2 ps, skew |tpLH - tpHL| / tp = 58.9%; rise / fall 115.4 / 52.1 ps, |rise - fall| / mean = 75.6%.
+- Rated-load bench (tt, 100 ps input ramp, 20 fF): tpLH / tpHL 134.3 / 73.2 ps, skew |tpLH - tpHL| / tp = 58.8%; rise / fall 115.4 / 52.1 ps, |rise - fall| / mean = 75.6%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 
 ## Delay tables (Liberty)

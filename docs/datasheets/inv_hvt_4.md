@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_hvt_4 | 87.0 | 102.6 | 71.3 | 115.8 | 56.6 | 69.0 | 9.21 | 87.1 |
-| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.6 | 72.3 | 9.60 | - |
-| ss | inv_hvt_4 | 124.8 | 139.4 | 110.3 | 154.1 | 77.6 | 53.8 | 8.98 | 122.5 |
-| ss | hd:inv_4 | 144.1 | 158.9 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
+| tt | inv_hvt_4 | 87.0 | 102.7 | 71.3 | 115.8 | 56.7 | 69.0 | 9.21 | 87.1 |
+| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.7 | 72.3 | 9.61 | - |
+| ss | inv_hvt_4 | 124.9 | 139.4 | 110.3 | 154.2 | 77.6 | 53.8 | 8.99 | 122.6 |
+| ss | hd:inv_4 | 144.2 | 159.0 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 4.05 / 2.70 um = **1.50** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 71.3 / 102.6 = **0.69** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 71.3 / 102.7 = **0.69** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 131.5 / 71.9 ps, skew |tpLH - tpHL| / tp = 58.6%; rise / fall 111.5 / 51.0 ps, |rise - fall| / mean = 74.4%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

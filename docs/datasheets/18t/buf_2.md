@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | buf_2 | 95.0 | 98.1 | 91.9 | 40.0 | 29.7 | 29.9 | 2.01 | 93.9 |
-| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.1 | 36.3 | 27.0 | 1.92 | - |
+| tt | buf_2 | 95.0 | 98.1 | 91.8 | 40.2 | 29.7 | 29.9 | 2.02 | 93.9 |
+| tt | hd:buf_2 | 126.0 | 115.7 | 136.4 | 51.0 | 36.2 | 27.0 | 1.92 | - |
 | ss | buf_2 | 150.5 | 170.0 | 131.0 | 57.3 | 41.5 | 23.7 | 1.96 | 146.8 |
 | ss | hd:buf_2 | 197.7 | 185.1 | 210.3 | 70.5 | 52.5 | 21.2 | 1.88 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 2.33 / 1.35 um = **1.72** (devices on X in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 91.9 / 98.1 = **0.94** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 91.8 / 98.1 = **0.94** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 20 fF): tpLH / tpHL 144.6 / 142.4 ps, skew |tpLH - tpHL| / tp = 1.6%; rise / fall 80.9 / 51.8 ps, |rise - fall| / mean = 43.8%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

@@ -23,10 +23,10 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_20 | 98.1 | 98.2 | 98.1 | 30.0 | 29.1 | 164.9 | 9.66 | 96.9 |
-| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.5 | 35.9 | 145.0 | 8.17 | - |
-| ss | clkbuf_20 | 141.8 | 144.8 | 138.9 | 41.6 | 40.9 | 130.7 | 9.53 | 139.3 |
-| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.7 | 114.4 | 8.00 | - |
+| tt | clkbuf_20 | 98.1 | 98.2 | 98.1 | 29.9 | 29.0 | 165.1 | 9.66 | 96.9 |
+| tt | hd:clkbuf_16 | 126.7 | 117.8 | 135.6 | 38.6 | 36.0 | 145.1 | 8.17 | - |
+| ss | clkbuf_20 | 141.9 | 144.8 | 138.9 | 41.7 | 40.8 | 130.7 | 9.53 | 139.3 |
+| ss | hd:clkbuf_16 | 200.7 | 193.0 | 208.4 | 56.9 | 53.8 | 114.5 | 8.00 | - |
 
 ## Balance and P/N
 

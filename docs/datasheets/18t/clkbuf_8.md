@@ -23,10 +23,10 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkbuf_8 | 104.5 | 99.0 | 110.0 | 29.7 | 30.4 | 72.9 | 4.00 | 104.1 |
-| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.2 | 36.2 | 73.5 | 4.25 | - |
-| ss | clkbuf_8 | 151.0 | 146.6 | 155.4 | 41.8 | 42.3 | 57.8 | 3.94 | 149.6 |
-| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.7 | 54.2 | 58.0 | 4.16 | - |
+| tt | clkbuf_8 | 104.5 | 99.0 | 110.0 | 29.9 | 30.4 | 72.9 | 4.00 | 104.1 |
+| tt | hd:clkbuf_8 | 127.7 | 118.9 | 136.5 | 39.0 | 36.2 | 73.6 | 4.25 | - |
+| ss | clkbuf_8 | 151.0 | 146.6 | 155.5 | 41.9 | 42.2 | 57.8 | 3.94 | 149.6 |
+| ss | hd:clkbuf_8 | 202.2 | 194.6 | 209.9 | 57.6 | 54.2 | 58.1 | 4.16 | - |
 
 ## Balance and P/N
 

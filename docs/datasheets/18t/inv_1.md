@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_1 | 83.8 | 85.5 | 82.1 | 95.7 | 70.0 | 22.9 | 2.97 | 80.3 |
+| tt | inv_1 | 83.8 | 85.4 | 82.1 | 95.8 | 69.9 | 22.9 | 2.96 | 80.2 |
 | tt | hd:inv_1 | 100.6 | 116.4 | 84.8 | 131.6 | 68.1 | 18.8 | 2.42 | - |
-| ss | inv_1 | 120.7 | 118.2 | 123.3 | 126.8 | 102.6 | 18.0 | 2.92 | 113.9 |
-| ss | hd:inv_1 | 150.4 | 167.2 | 133.6 | 181.6 | 97.1 | 14.8 | 2.37 | - |
+| ss | inv_1 | 120.8 | 118.2 | 123.3 | 126.9 | 102.7 | 18.1 | 2.92 | 113.9 |
+| ss | hd:inv_1 | 150.4 | 167.2 | 133.6 | 181.7 | 97.2 | 14.8 | 2.37 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 1.35 / 0.68 um = **2.00** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 82.1 / 85.5 = **0.96** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 82.1 / 85.4 = **0.96** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 10 fF): tpLH / tpHL 91.4 / 78.1 ps, skew |tpLH - tpHL| / tp = 15.7%; rise / fall 75.5 / 54.7 ps, |rise - fall| / mean = 31.9%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_20 | 74.0 | 75.0 | 73.0 | 78.5 | 65.4 | 466.7 | 62.46 | 70.3 |
-| tt | hd:inv_16 | 95.9 | 110.5 | 81.3 | 125.6 | 65.0 | 285.8 | 37.94 | - |
-| ss | inv_20 | 105.6 | 103.4 | 107.7 | 104.2 | 95.6 | 366.5 | 61.67 | 99.8 |
-| ss | hd:inv_16 | 142.5 | 157.0 | 127.9 | 172.4 | 91.4 | 223.1 | 37.14 | - |
+| tt | inv_20 | 74.0 | 75.1 | 73.0 | 78.4 | 65.4 | 466.8 | 62.39 | 70.3 |
+| tt | hd:inv_16 | 95.9 | 110.5 | 81.3 | 125.6 | 64.9 | 285.8 | 37.98 | - |
+| ss | inv_20 | 105.5 | 103.5 | 107.6 | 104.2 | 95.6 | 366.5 | 61.64 | 99.7 |
+| ss | hd:inv_16 | 142.4 | 157.0 | 127.9 | 172.4 | 91.5 | 223.1 | 37.15 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 33.60 / 13.50 um = **2.49** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 73.0 / 75.0 = **0.97** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 73.0 / 75.1 = **0.97** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 1000 fF): tpLH / tpHL 210.4 / 192.7 ps, skew |tpLH - tpHL| / tp = 8.8%; rise / fall 244.3 / 194.5 ps, |rise - fall| / mean = 22.7%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 

@@ -23,15 +23,15 @@ Last column: the same FO4 read from our Liberty tables at the bench's measured i
 
 | corner | cell | FO4 ps | tpLH ps | tpHL ps | rise ps | fall ps | E fJ | Cin fF | Liberty FO4 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_4 | 72.9 | 75.7 | 70.0 | 83.6 | 60.1 | 82.3 | 11.01 | 69.9 |
-| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.6 | 72.3 | 9.60 | - |
-| ss | inv_4 | 102.7 | 102.6 | 102.9 | 109.7 | 85.5 | 64.6 | 10.85 | 97.6 |
-| ss | hd:inv_4 | 144.1 | 158.9 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
+| tt | inv_4 | 72.9 | 75.8 | 70.0 | 83.7 | 59.9 | 82.3 | 11.02 | 69.9 |
+| tt | hd:inv_4 | 97.0 | 111.8 | 82.2 | 127.0 | 65.7 | 72.3 | 9.61 | - |
+| ss | inv_4 | 102.7 | 102.6 | 102.9 | 109.6 | 85.4 | 64.6 | 10.85 | 97.6 |
+| ss | hd:inv_4 | 144.2 | 159.0 | 129.4 | 174.3 | 92.6 | 56.4 | 9.40 | - |
 
 ## Balance and P/N
 
 - P/N measured on the layout: output-stage Wp / Wn = 5.40 / 2.70 um = **2.00** (devices on Y in the extracted netlist).
-- Delay ratio at FO4, tt: tpHL / tpLH = 70.0 / 75.7 = **0.92** (1 = balanced; < 1: the pull-down is faster).
+- Delay ratio at FO4, tt: tpHL / tpLH = 70.0 / 75.8 = **0.92** (1 = balanced; < 1: the pull-down is faster).
 - Rated-load bench (tt, 100 ps input ramp, 40 fF): tpLH / tpHL 89.2 / 72.7 ps, skew |tpLH - tpHL| / tp = 20.4%; rise / fall 72.2 / 51.0 ps, |rise - fall| / mean = 34.4%.
 - Balance target: none (inv/buf are sized for delay, reports/sizing.md); against the clock cells' 10% it would be not met.
 
