@@ -32,6 +32,12 @@ POWER = ("VPWR", "VGND", "VPB", "VNB")
 SLEW_LO, SLEW_HI = 0.2, 0.8      # output/input transition thresholds (fractions of VDD)
 DELAY_TH = 0.5                   # delay measured between 50 % crossings
 TSTEP_MAX = 5e-12                # max time step (see notes/ngspice.md)
+# .spiceinit of every ngspice run: one thread. Without `num_threads` ngspice-45 runs its device
+# evaluation on 2 OpenMP threads whatever OMP_NUM_THREADS says (its own default), and the
+# second thread cost CPU for nothing: the 40 leakage points of the flip-flops and clock gates
+# at ss_n40C_1v28 took 9.2 s of CPU on 2 cores that way, 6.8 s with one thread, the same
+# values to the printed digits (device loads are summed in one order either way)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Error control of the sweep and search sessions: a tight local truncation error (trtol 0.3,
 # reltol 1e-4) takes small steps on the edges and long ones between them, so the maximum step
 # can be 20-100 ps. Against 1 ps steps everywhere (inv and nand2 families, tt) delays and
@@ -516,7 +522,7 @@ class Session:
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def _write_deck(corner, jobs, wd, prune=True, threads=1):
+def _write_deck(corner, jobs, wd, prune=True):
     subs, seen = [], set()
     cards, meas, owner = [], {}, {}
     for k, (cell, bench) in enumerate(jobs):
@@ -542,7 +548,7 @@ def _write_deck(corner, jobs, wd, prune=True, threads=1):
         ".control", "rusage all", "echo BELT_LOADED",
         f"tran {TSTEP_MAX / 5:g} {tstop:g} 0 {TSTEP_MAX:g}", *_leak_control(corner, jobs),
         "echo BELT_RAN", "rusage all", ".endc", ".end", ""])
-    (wd / ".spiceinit").write_text(f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads={threads}\n")
+    (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / "char.sp"
     deck.write_text(text)
     return deck, text, owner
@@ -582,8 +588,8 @@ class _Unattributed(SimFailed):
     """ngspice failed and its output names no job."""
 
 
-def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=None,
-                isolate=True, prune=True) -> Session:
+def run_session(corner, jobs, workdir=None, cache=False, timeout=900, isolate=True,
+                prune=True) -> Session:
     """Run every (cell, bench) job of one corner in ONE ngspice process; return the numbers.
     Raises BeltError naming cell, corner and measurement on any failure (never a NaN); when
     ngspice's message names no job, the jobs are bisected over fresh sessions to find the cell."""
@@ -593,11 +599,11 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
         raise BeltError(f"corner {corner.name}: model library not found: {corner.lib}")
     wd = Path(workdir or BUILD / corner.name).resolve()
     if 0 < sum(b.leak_dc for _, b in jobs) < len(jobs):
-        return _split_session(corner, jobs, wd, cache, timeout, threads, isolate, prune)
+        return _split_session(corner, jobs, wd, cache, timeout, isolate, prune)
     wd.mkdir(parents=True, exist_ok=True)
     with open(wd / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)      # parallel workers: one writes the deck and runs it
-        deck, text, owner = _write_deck(corner, jobs, wd, prune, threads or 1)
+        deck, text, owner = _write_deck(corner, jobs, wd, prune)
         key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()).hexdigest()
         store = wd / "results.json"
         if cache and store.exists():
@@ -611,7 +617,7 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
         except _Unattributed as e:
             if not isolate or len(jobs) == 1:
                 raise SimFailed(e.message) from None
-            bad = _isolate(corner, jobs, wd / "isolate", threads)
+            bad = _isolate(corner, jobs, wd / "isolate")
             raise SimFailed(e.message.replace(f"corner {corner.name}:", "; ".join(
                 _who(jobs, corner, k) for k in bad) + ":", 1)) from None
         store.write_text(json.dumps({"key": key, "raw": raw, "t_load": t_load, "t_sim": t_sim,
@@ -619,15 +625,15 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, threads=No
         return _finish(corner, jobs, raw, t_load, t_sim, wall, deck)
 
 
-def _split_session(corner, jobs, wd, cache, timeout, threads, isolate, prune) -> Session:
+def _split_session(corner, jobs, wd, cache, timeout, isolate, prune) -> Session:
     """A session whose jobs mix leakage operating points and transient benches, run as two:
     the transient benches in `wd`, the leakage jobs in `wd`/leak (an operating point at
     belt.leakage's gmin solved over the transient benches' circuits too took 12x as long at
     ss). One Session, raw values under the jobs' indices in `jobs`."""
     parts = [([k for k, (_, b) in enumerate(jobs) if b.leak_dc == leak], sub)
              for leak, sub in ((False, wd), (True, wd / "leak"))]
-    done = [(idx, run_session(corner, [jobs[k] for k in idx], sub, cache, timeout, threads,
-                              isolate, prune)) for idx, sub in parts]
+    done = [(idx, run_session(corner, [jobs[k] for k in idx], sub, cache, timeout, isolate,
+                              prune)) for idx, sub in parts]
     raw = {}
     for idx, s in done:
         for name, v in s.raw.items():
@@ -673,12 +679,12 @@ def _ngspice(deck, corner, timeout, log_path):
     return log, time.monotonic() - t, cpu
 
 
-def _isolate(corner, jobs, wd, threads, idx=None):
+def _isolate(corner, jobs, wd, idx=None):
     """Indices of the jobs that fail alone (bisection over fresh sessions)."""
     idx = list(range(len(jobs))) if idx is None else idx
     try:
         run_session(corner, [jobs[k] for k in idx], wd / f"n{len(idx)}_{idx[0]}",
-                    threads=threads, isolate=False)
+                    isolate=False)
         return []
     except SimFailed:
         if len(idx) == 1:
@@ -686,8 +692,8 @@ def _isolate(corner, jobs, wd, threads, idx=None):
     except BeltError:            # another kind of failure: not what we are looking for
         return []
     h = len(idx) // 2
-    return (_isolate(corner, jobs, wd, threads, idx[:h]) +
-            _isolate(corner, jobs, wd, threads, idx[h:]))
+    return (_isolate(corner, jobs, wd, idx[:h]) +
+            _isolate(corner, jobs, wd, idx[h:]))
 
 
 def _finish(corner, jobs, raw, t_load, t_sim, wall, deck, cached=False):
@@ -750,9 +756,8 @@ def run_corners(corners, jobs, parallel=True, cache=False, root=None) -> dict:
     """One session per corner, corners in parallel processes. -> {corner name: Session}"""
     root = Path(root or BUILD)
     n = len(corners) if parallel else 1
-    threads = max(1, cpus() // n)
     with ThreadPoolExecutor(max_workers=n) as ex:
-        futs = {c.name: ex.submit(run_session, c, jobs, root / c.name, cache, threads=threads)
+        futs = {c.name: ex.submit(run_session, c, jobs, root / c.name, cache)
                 for c in corners}
         return {n: f.result() for n, f in futs.items()}
 
@@ -926,7 +931,7 @@ def cmd_bench(a):
              f"their kit cells, x {nb} benches: FO4, the fixed load, leakage with the input low "
              f"and high), corners {', '.join(a.corner)}, "
              f"{'serial' if a.serial else 'parallel'}, {cpus()} CPUs "
-             f"({max(1, cpus() // (1 if a.serial else len(corners)))} ngspice threads each), "
+             f"(one ngspice thread each), "
              f"best of {a.repeat}",
              "| corner | model load s | transient s | ngspice wall s | per bench vector ms |",
              "|---|---|---|---|---|"]
@@ -1316,7 +1321,7 @@ def run_sweep(corner, arcs, points, workdir, cache=True, dc_states=None, timeout
         text = sweep_deck(corner, arcs, points, dc_states, wd, gmin)
         deck = wd / "sweep.sp"
         deck.write_text(text)
-        (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (wd / ".spiceinit").write_text(SPICEINIT)
         key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()).hexdigest()
         store = wd / "results.json"
         if cache and store.exists():
@@ -1562,8 +1567,7 @@ def run_searches(corner, searches, workdir, tol=SEARCH_TOL, maxstep=100e-12, cac
             text = _search_deck(corner, grp, tol, maxstep, gd)
             deck = gd / "search.sp"
             deck.write_text(text)
-            (gd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n"
-                                           "set num_threads=1\n")
+            (gd / ".spiceinit").write_text(SPICEINIT)
             key = hashlib.sha256((text + str(Path(corner.lib).stat().st_mtime_ns)).encode()
                                  ).hexdigest()
             store = gd / "results.json"

@@ -66,7 +66,7 @@ def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
                  for k in dict.fromkeys(type(b).__name__ for _, b in jobs)}
         with ThreadPoolExecutor(len(corners) * len(kinds)) as ex:
             futs = {(c, k): ex.submit(ch.run_session, CORNERS[corner_of(c)], js,
-                                      work / "fo4" / c / k, cache, threads=1, isolate=False)
+                                      work / "fo4" / c / k, cache, isolate=False)
                     for c in corners for k, js in kinds.items()}
             res = {c: {} for c in corners}
             for (c, _), f in futs.items():

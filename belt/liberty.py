@@ -326,7 +326,7 @@ def derive_limits(arcs, ties, pins, work, cache=True, corners=CORNER_NAMES):
         phys = {}
         if jobs:
             s = ch.run_session(CORNERS[n], jobs, work / "limits" / n / "physical", cache,
-                               threads=1, isolate=False)
+                               isolate=False)
             for c, b in jobs:
                 phys.setdefault(c.label, {}).update(s.results[(c.label, b.name)])
         if pins:        # the antenna diode's leakage, its input held low and high

@@ -210,8 +210,8 @@ def run_fo4(jobs_by_var, corners, out=BUILD, cache=True, jobs=None):
     n = max(1, min(jobs or ch.cpus(), len(tasks)))
     with ThreadPoolExecutor(n) as ex:
         sess = list(ex.map(lambda t: ch.run_session(ch.CORNERS[t[0]], t[2],
-                                                    Path(out) / "sim" / t[0] / t[1], cache,
-                                                    threads=1), tasks))
+                                                    Path(out) / "sim" / t[0] / t[1], cache),
+                           tasks))
     res = {c: {} for c in corners}
     for (c, _, _), s in zip(tasks, sess):
         for (lab, bench), r in s.results.items():
@@ -314,7 +314,7 @@ def run_static(corner, ext, out=BUILD, gmin=leakage.GMIN):
         f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
         *[f"let {k} = {meas[k]}" for k in ac], *[f"print {k}" for k in ac],
         "echo BELT_STATIC_DONE", ".endc", ".end", ""])
-    (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (wd / ".spiceinit").write_text(ch.SPICEINIT)
     (wd / "static.sp").write_text(text)
     p = tools.run(["ngspice", "-b", "static.sp"], wd, f"corner {corner.name}: static deck", 600,
                   wd / "static.log")

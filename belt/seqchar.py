@@ -430,7 +430,7 @@ def _seq_leak(cell, roles):
 
 
 def _run_one(corner, jobs, wd, cache):
-    return ch.run_session(corner, jobs, wd, cache, threads=1, isolate=False)
+    return ch.run_session(corner, jobs, wd, cache, isolate=False)
 
 
 def leak_session(corner, jobs, wd, cache=True, gmin=leakage.GMIN):
@@ -472,7 +472,7 @@ def leak_session(corner, jobs, wd, cache=True, gmin=leakage.GMIN):
     if cache and store.exists() and json.loads(store.read_text()).get("key") == key:
         raw = json.loads(store.read_text())["raw"]
     else:
-        (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        (wd / ".spiceinit").write_text(ch.SPICEINIT)
         (wd / "leak.sp").write_text(tran)
         log, _, _ = ch._ngspice(wd / "leak.sp", corner, 1800, wd / "leak.log")
         end = {n.lower(): float(x) for n, x in

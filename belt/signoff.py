@@ -121,7 +121,7 @@ def spice_levels(netlists, pins, corner, work, seqs=None):
                       f".temp {corner.temp}", ".option itl1=400", f"Vdd vdd 0 {v}", *subs, *cards,
                       *[f".meas tran {n} {b[3]}" for n, b in meas.items()],
                       ".control", f"tran 10p {tstop:g}", "echo BELT_RAN", ".endc", ".end", ""])
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (work / ".spiceinit").write_text(ch.SPICEINIT)
     (work / "function.sp").write_text(deck)
     log = _run(["ngspice", "-b", "function.sp"], work, f"ngspice corner {corner.name}")
     (work / "function.log").write_text(log)
@@ -217,7 +217,7 @@ def retention(netlists, pins, corner, work, vfile):
                       f".temp {corner.temp}", ".option itl1=400", f"Vdd vdd 0 {v}", *subs,
                       *cards, *[f".meas tran {n} {b[3]}" for n, b in meas.items()],
                       ".control", f"tran 10p {tstop:g} 0 1u", "echo BELT_RAN", ".endc", ".end", ""])
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (work / ".spiceinit").write_text(ch.SPICEINIT)
     (work / "retention.sp").write_text(deck)
     log = _run(["ngspice", "-b", "retention.sp"], work, f"ngspice retention {corner.name}")
     (work / "retention.log").write_text(log)

@@ -313,7 +313,7 @@ def simulate(netlists, cload, workdir, corner="tt", jobs=None, bench=None):
     chunks = [cells[i::n] for i in range(n)]
     with ThreadPoolExecutor(n) as ex:
         sess = list(ex.map(lambda k: ch.run_session(cor, [(c, bench) for c in chunks[k]],
-                                                    Path(workdir) / f"s{k}", threads=1),
+                                                    Path(workdir) / f"s{k}"),
                            range(n)))
     out = {}
     for s in sess:

@@ -1,5 +1,6 @@
 """ngspice characterization engine: physics sanity on the library and the kit, error paths."""
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -245,3 +246,41 @@ def test_ngspice_cpu_is_charged_to_the_threads_account(tmp_path):
     assert set(got) == {("tables", "fam1"), ("tables", "fam2")}, got
     assert [got[("tables", f"fam{k}")] for k in (1, 2)] == cpus and min(cpus) > 0
     assert ch.ledger() == {}
+
+
+WRITE = '.spice' + 'init").write_text('       # split: this file writes none
+
+
+def _spiceinit_without_one_thread(text):
+    """The writes of a .spiceinit file in a Python source (from WRITE to the call's end) not
+    known to set one ngspice thread: ch.SPICEINIT, or a text holding `num_threads=1` or
+    `num_threads={THREADS}` (remeasure.THREADS, 1)."""
+    calls = re.findall(re.escape(WRITE) + r"(.*?)\)\n", text, re.S)
+    return [c.strip() for c in calls
+            if not re.fullmatch(r"(ch\.)?SPICEINIT", c.strip())
+            and not re.search(r"num_threads=(1|\{THREADS\})\\n", c)]
+
+
+def test_every_ngspice_run_has_one_thread():
+    """The brief's one thread per ngspice run: every .spiceinit belt and the tests write is
+    ch.SPICEINIT (or the re-measurement's own, with remeasure.THREADS = 1); a write without it
+    is named (ngspice-45 otherwise runs 2 OpenMP threads whatever OMP_NUM_THREADS says)."""
+    from belt import remeasure
+    assert "set num_threads=1\n" in ch.SPICEINIT and remeasure.THREADS == 1
+    root = Path(__file__).resolve().parent.parent
+    files = sorted((root / "belt").glob("*.py")) + sorted((root / "tests").glob("*.py"))
+    bad = {str(p.relative_to(root)): b for p in files
+           if (b := _spiceinit_without_one_thread(p.read_text()))}
+    assert bad == {}
+    assert sum(p.read_text().count(WRITE) for p in files) >= 8
+
+
+@pytest.mark.parametrize("call, caught", [
+    ('write_text(ch.SPICEINIT)', False),
+    ('write_text("set ngbehavior=hsa\\nset ng_nomodcheck\\n")', True),
+    ('write_text("set ngbehavior=hsa\\nset num_threads=2\\n")', True),
+    ('write_text(f"set ng_nomodcheck\\nset num_threads={THREADS}\\n")', False),
+])
+def test_one_thread_check_names_a_write_without_it(call, caught):
+    line = f"(wd / {WRITE}{call[len('write_text('):]}\n"
+    assert bool(_spiceinit_without_one_thread(line)) == caught

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from belt import LIB_KEY, LIBRARY, SPEC, config, netcheck, netlist, spec
+from belt import LIB_KEY, LIBRARY, SPEC, characterize as ch, config, netcheck, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CONF = ROOT / "configs" / "sky130.conf"
@@ -214,7 +214,7 @@ def test_ngspice_transient_all_cells(tmp_path):
     assert lib.exists()
     cells = spec_cells()
     subs = cdl_cells(LIB.read_text())
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text(ch.SPICEINIT)
     deck = ["* belt cells", f".lib {lib} tt", f".include {LIB}", "Vdd vdd 0 1.8",
             "Vin in 0 PULSE(0 1.8 1n 50p 50p 1n 4n)"]
     invert = {}

@@ -548,6 +548,14 @@ by an earlier Liberty of the same name is written again), and that finding 6 of 
 
 ## Characterization (ngspice)
 
+Every ngspice run has one thread: each deck's folder gets a `.spiceinit` with `set
+num_threads=1` (`characterize.SPICEINIT`; `tests/test_characterize.py` names any `.spiceinit`
+write without it). Without it ngspice-45 evaluates the devices on 2 OpenMP threads, its own
+default whatever `OMP_NUM_THREADS` says: the flip-flops' and clock gates' 40 leakage points at
+ss_n40C_1v28 took 9.2 s of CPU on 2 cores so and 6.8 s with one thread, the same values to the
+printed digits; the function check, the post-layout DC deck and those leakage points ran so up to
+commit 42235ad.
+
 `make char` (`belt char`) simulates every inv/buf/clkinv/clkbuf cell of the CDL and the kit's
 nearest-drive `sky130_fd_sc_hd` cell (read from `$PDK_ROOT`, M cards converted on the fly) at tt
 (1.80 V, 25 C) and ss (1.60 V, 100 C), per corner one ngspice session of the transient benches
@@ -1066,6 +1074,9 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | 633d1d5 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 62 min 51 s | - | alone: nothing else running on the machine |
 | 2f4582c | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 54 min 42 s | 107 min 31 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
 | 7512524 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 53 min 4 s | 104 min 9 s | alone: nothing else running on the machine; CPU: the sum over the tests (durations.csv), set-up not counted |
+| e30bcd1 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 65 min 28 s | 128 min 30 s | shared: assumed, as whether cores 2-7 were idle was not recorded; CPU: the sum over the tests (durations.csv), set-up not counted |
+| 2b5ce83 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 61 min | 119 min 46 s | shared: post-layout and datasheet runs, search and leakage experiments and single drills on cores 2-7 for parts of it; CPU: the sum over the tests |
+| 42235ad | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 64 min 45 s | 126 min 30 s | shared: an uncached 16-track Liberty run and tests on cores 2-7 during the 18-track part (its tests' CPU 2208 s against 1912 s at 2b5ce83); CPU: the sum over the tests |
 <!-- end ci_time table -->
 
 Met by the last two runs: 2f4582c took 54 min 42 s (16 tracks 40 min 8 s, 18 tracks 14 min 14
