@@ -1077,63 +1077,69 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | e30bcd1 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 65 min 28 s | 128 min 30 s | shared: assumed, as whether cores 2-7 were idle was not recorded; CPU: the sum over the tests (durations.csv), set-up not counted |
 | 2b5ce83 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 61 min | 119 min 46 s | shared: post-layout and datasheet runs, search and leakage experiments and single drills on cores 2-7 for parts of it; CPU: the sum over the tests |
 | 42235ad | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 64 min 45 s | 126 min 30 s | shared: an uncached 16-track Liberty run and tests on cores 2-7 during the 18-track part (its tests' CPU 2208 s against 1912 s at 2b5ce83); CPU: the sum over the tests |
+| a357972 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 65 min 55 s | 128 min 40 s | alone: nothing else on the machine but one 20-s ngspice timing on core 4 near the end of the 16-track part; the host ran slower than in the 2b5ce83 run: one ngspice deck on one core took 18.7 s user during that run, 22.4 s during this one and 21.1 s after it, and this run's Liberty regeneration 3122 s CPU against 2645 s; CPU: the sum over the tests |
 <!-- end ci_time table -->
 
-Met by the last two runs: 2f4582c took 54 min 42 s (16 tracks 40 min 8 s, 18 tracks 14 min 14
-s, the venv and the tool check the rest; the tests' CPU 107.5 minutes, the sum over the tests of
-`durations.csv`), 7512524 (the same code but for an error message's format and one unit test) 53
-min 4 s (38 min 12 s + 14 min 24 s; 104.1 CPU-minutes). The runs before them were on an Intel
-Xeon VM, these two on an AMD EPYC VM; runs of nearly the same tests on the earlier machine
-differed by up to 24 minutes (cc6d9f1, c2e0cf2), so two runs 5-7 minutes under the limit are
-measurements, not a guaranteed margin. The critical path is the uncached 16-track Liberty regeneration (all
+**Not met since e30bcd1.** 2f4582c (54 min 42 s) and 7512524 (53 min 4 s) were within the
+limit. The leakage operating points, the clock-pin energy and min_pulse_width (their sweeps,
+searches, re-measurement, gmin tests and three drills) added about 24 CPU-minutes to the tests:
+e30bcd1 took 65 min 28 s. Three changes since took CPU out without changing a check or a committed
+Liberty value: `belt char`'s leakage points in a session of their own (2b5ce83; its test 541 to
+62 s of CPU), the post-layout and datasheet FO4 benches one session per bench kind (42235ad), one
+ngspice thread everywhere (a357972). The last run, a357972 alone on the machine, still took 65
+min 55 s: the host was slower then (the same one-core ngspice deck 18.7 s user during the
+2b5ce83 run, 22.4 s during this one; the same uncached Liberty regeneration 2645 s of CPU then,
+3122 s now), so runs of one code differ by more than the margin left. `ci-2core` is not met. The
+runs before 2f4582c were on an Intel Xeon VM, the later ones on an AMD EPYC VM.
+The critical path is the uncached 16-track Liberty regeneration (all
 16 corners, setup/hold searches included: the longest test, started first, `FIRST` in
 `tests/conftest.py`): 34.5 minutes and 2560 CPU-seconds of the 40-minute 16-track pass of
-2f4582c. Each
+2f4582c, 41.2 minutes and 3122 CPU-seconds of the 49-minute one of a357972. Each
 test's wall and CPU seconds are in `durations.csv` beside the run's `summary.md`; `make bench`
 keeps the 25 slowest of each library's last whole run in `build/bench/<lib>/slowest_tests.csv`
 and the 15 with the most CPU in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by
 `belt bench-report --readme`:
 
 <!-- slowest tests table: belt bench-report --readme -->
-16 tracks: the 15 tests with the most CPU of the last whole run, commit 7512524, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+16 tracks: the 15 tests with the most CPU of the last whole run, commit a357972, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 1970.4 | 2430.2 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 494.8 | 487.7 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 231.1 | 271.4 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 164.2 | 206.3 |
-| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 170.7 | 183.7 |
-| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 150.4 | 145.0 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 115.8 | 111.9 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 80.2 | 87.5 |
-| test_characterize.py::test_library_and_kit_sets | extraction/char | 61.4 | 61.2 |
-| test_drills.py::test_patch_drill_is_caught[layout-dff-keeper-removed] | planted faults (tests/drills) | 57.7 | 48.5 |
-| test_orfs.py::test_orfs_finish | ORFS | 61.8 | 47.7 |
-| test_block.py::test_block_routes_and_signs_off | block | 66.0 | 45.9 |
-| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 35.3 | 26.7 |
-| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 39.7 | 26.3 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 31.3 | 25.9 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 2469.4 | 3121.8 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 558.8 | 552.5 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 359.3 | 450.4 |
+| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 192.3 | 211.9 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 193.3 | 174.5 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 99.8 | 107.0 |
+| test_drills.py::test_patch_drill_is_caught[liberty-min-pulse-width] | planted faults (tests/drills) | 141.9 | 104.2 |
+| test_drills.py::test_patch_drill_is_caught[liberty-clock-pin-power] | planted faults (tests/drills) | 127.8 | 97.9 |
+| test_seqchar.py::test_kit_comparison_leakage_does_not_move_when_gmin_drops_100x | views LEF/Verilog/Liberty | 88.6 | 88.4 |
+| test_characterize.py::test_library_and_kit_sets | extraction/char | 78.9 | 79.0 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 65.8 | 65.8 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 84.1 | 63.6 |
+| test_orfs.py::test_orfs_finish | ORFS | 78.3 | 59.9 |
+| test_block.py::test_block_routes_and_signs_off | block | 68.3 | 50.1 |
+| test_leakage.py::test_leakage_does_not_move_when_gmin_drops_100x | independent checks | 70.5 | 39.2 |
 
-18 tracks: the 15 tests with the most CPU of the last whole run, commit 7512524, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+18 tracks: the 15 tests with the most CPU of the last whole run, commit a357972-dirty, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 694.5 | 769.8 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 229.0 | 225.7 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 122.4 | 210.8 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 95.8 | 91.8 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 88.6 | 91.6 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 53.5 | 38.4 |
-| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 50.9 | 37.4 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 30.3 | 36.9 |
-| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 49.3 | 36.5 |
-| test_block.py::test_block_routes_and_signs_off | block | 30.8 | 21.4 |
-| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 125.9 | 10.5 |
-| test_function.py::test_extracted_function_matches_verilog[tt] | function (ngspice vs Verilog) | 6.0 | 7.3 |
-| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 7.3 | 7.3 |
-| test_limits.py::test_tap_spacing_within_the_measured_latch_up_span | independent checks | 7.0 | 6.9 |
-| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.0 | 6.9 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 783.5 | 860.9 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 280.3 | 275.9 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 116.4 | 168.3 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 127.1 | 126.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 57.2 | 68.2 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 54.9 | 54.6 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 40.9 | 46.8 |
+| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 54.5 | 43.7 |
+| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 55.3 | 43.4 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 50.2 | 39.0 |
+| test_block.py::test_block_routes_and_signs_off | block | 34.8 | 24.7 |
+| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 122.8 | 14.2 |
+| test_drills.py::test_patch_drill_is_caught[coverage-corner-dropped] | planted faults (tests/drills) | 14.0 | 8.5 |
+| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.9 | 7.9 |
+| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 10.9 | 7.7 |
 <!-- end slowest tests table -->
 
 ## Planted faults

@@ -17,21 +17,17 @@ even though no test failed.
 
 ## Planted faults at the landed commit
 
-From the clean-clone CI run of commit 7512524 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
-.ci/run`; later changes: measurements (this report, `reports/ci_time.csv`, the slowest-test
-reports, the README tables rendered from them), one README line, and commit 028b915, a review
-that shares one number check in belt/bench.py and simplifies the search deck and its task list,
-checked with the affected tests and a full Liberty regeneration, lib/ unchanged, but not with a
-whole CI run), its sign-off tables (`build/signoff/summary.md`,
-`build/18t/signoff/summary.md`): each drill of the list for that library, its kind, the check
-that must catch it, its test items, the verdict and, for a patch drill, the first line each of
-its checks printed on the damaged copy.
+From the clean-clone CI run of commit a357972 (`CI=true HOME=<empty folder> taskset -c 0,1 bash
+.ci/run`; the commits after it change only measurements: this report, `reports/ci_time.csv`,
+the slowest-test reports and the README tables rendered from them), its sign-off tables
+(`build/signoff/summary.md`, `build/18t/signoff/summary.md`): each drill of the list for that
+library, its kind, the check that must catch it, its test items, the verdict and, for a patch
+drill, the first line each of its checks printed on the damaged copy. The Liberty drills
+regenerate and re-measure tt only (`liberty-leakage-default-gmin`: tt, ss_n40C_1v28 and
+ff_n40C_1v95); the corner files their patches change but no drill re-measures are the target row
+`drill-corners` (`reports/drill_corners.csv`), not met.
 
-Three drills added after that run (`liberty-leakage-default-gmin`, `liberty-clock-pin-power`,
-`liberty-min-pulse-width`) have rows from `tests/drill_runner.py` runs on the uncommitted tree at
-9c4867e (`taskset -c 4-7`), marked so; they were not part of the CI run.
-
-16 tracks (54 of 54 drills caught in the CI run):
+16 tracks (57 of 57 drills caught in the CI run):
 
 | drill | kind | must be caught by | items | verdict | the check said |
 |---|---|---|---|---|---|
@@ -42,22 +38,22 @@ Three drills added after that run (`liberty-leakage-default-gmin`, `liberty-cloc
 | layout-poly2-spacing | patch | DRC of buf_8, Magic and KLayout both naming poly.2 | 1 | caught | `belt drc --cell sky130_belt_sc_16t__buf_8`: T_sky130_belt_sc_16t__buf_8: magic: poly spacing < 0.21um (poly.2) (3) (+1 lines) |
 | layout-buf8-one-finger-fewer | patch | LVS of buf_8 against the committed library CDL, W property error | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__buf_8`: FAIL sky130_belt_sc_16t__buf_8: property errors: w circuit1: 8.4   circuit2: 10.8   (delta=25%, cutoff=1%); w circuit1: 4.2   circuit2: 5.4   (delta=25%, cutoff=1%) |
 | layout-nand2-inputs-swapped | patch | LVS of nand2_1 against the committed library CDL and the netlist check of the spec against it | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__nand2_1`: FAIL sky130_belt_sc_16t__nand2_1: failed pin matching<br>`belt check-netlist`: nand2_1: ports B A Y VPWR VGND VPB VNB != expected A B Y VPWR VGND VPB VNB (+2 lines) |
-| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1') (+181 lines)<br>`belt check-netlist`: dfxtp_1: `m` is marked [keeper=0] but is driven to VGND when its rules float (CLK=1 D=0 ck=1 ckb=0 m=0 mb=1 s=0 sb=1) |
+| layout-dff-keeper-removed | patch | LVS of dfxtp_1 against the committed library CDL, the 1 ms state-retention bench at tt and ss and the netlist check of the spec against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__dfxtp_1`: FAIL sky130_belt_sc_16t__dfxtp_1: Netlists do not match<br>`pytest tests/test_function.py::test_sequential_cells_hold_their_state`: E         Left contains one more item: ('sky130_belt_sc_16t__dfxtp_1', 'b1c1', 'Q', -2.135096e-06, '1') (+184 lines)<br>`belt check-netlist`: dfxtp_1: `m` is marked [keeper=0] but is driven to VGND when its rules float (CLK=1 D=0 ck=1 ckb=0 m=0 mb=1 s=0 sb=1) |
 | layout-tap-ntap-contact-removed | patch | LVS of the tap, its rail-to-well joins against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__tap`: FAIL sky130_belt_sc_16t__tap: VPWR and VPB are not one net in the layout (the CDL joins them) |
 | layout-fill-met1-bridge | patch | LVS of fill_1, its joins against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__fill_1`: FAIL sky130_belt_sc_16t__fill_1: VPWR and VGND are one net in the layout (the CDL keeps them apart) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_16t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_16t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0038582, measured 0.002966 (+30.1%, limit 5% or 0.0001) |
 | liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.012587, measured 0.0098258 .. 0.009781 (full window .. window to the end of the edge) (+28.1%, limit 10% or 0.0003) |
-| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught (drill_runner, not this CI run) | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11); the ss_n40C_1v28 and ff_n40C_1v95 files likewise |
-| liberty-clock-pin-power | patch | Liberty re-measurement | 1 | caught (drill_runner, not this CI run) | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.039581, measured 0.019916 .. 0.019773 (+98.7%, limit 10% or 0.0003) (+3 lines) |
-| liberty-min-pulse-width | patch | Liberty re-measurement | 1 | caught (drill_runner, not this CI run) | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.41338, width 0.3927 passes (must fail) |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+115 lines) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 0.72577, measured 0.55828 (+30.0%, limit 10% or 1e-11) |
+| liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__ss_n40C_1v28.lib`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0016384, measured 4.3258e-08 (+3787399.2%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__ff_n40C_1v95.lib`: MISMATCH ff_n40C_1v95 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0038097, measured 7.21 |
+| liberty-clock-pin-power | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.039581, measured 0.019916 .. 0.019773 (full window .. window to the end of the edge) (+98.7%, limit 10% or 0.0003) (+3 lines) |
+| liberty-min-pulse-width | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.41338, width 0.3927 passes (must fail): Q 1.52 V at 1.1 x 0.3143 after the rising clock, 1.8 V at the end (margin 5% or 0.01) |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+118 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+129 lines) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+132 lines) |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
@@ -84,7 +80,7 @@ Three drills added after that run (`liberty-leakage-default-gmin`, `liberty-cloc
 | powerpins-model-ignores-vgnd | data | Verilog power-pin states | 1 | caught | - |
 | powerpins-x-optimistic-sequential | data | Verilog power-pin states (uncertain clock edges) | 1 | caught | - |
 | remeasure-liberty-damaged | data | Liberty re-measurement | 3 | caught | - |
-| remeasure-sequential-liberty-damaged | data | Liberty re-measurement (flip-flop and clock gate) | 2 | caught | - |
+| remeasure-sequential-liberty-damaged | data | Liberty re-measurement (flip-flop and clock gate) | 6 | caught | - |
 | remeasure-coverage-cut-short | data | coverage accounting of the re-measurement | 1 | caught | - |
 | targets-csv-damaged | data | targets evaluation (make unmet) | 2 | caught | - |
 | verilog-specify-unguarded | data | Yosys reads the Verilog models | 1 | caught | - |
@@ -93,7 +89,7 @@ Three drills added after that run (`liberty-leakage-default-gmin`, `liberty-cloc
 | netcheck-keeperless-cdl | data | netlist check of the spec against the CDL (state node m does not keep) | 1 | caught | - |
 | drc-damage-in-a-test-layout-cell | data | DRC, Magic and KLayout, of every test layout using the damaged cell | 1 | caught | - |
 
-18 tracks (45 of 45 drills caught in the CI run):
+18 tracks (46 of 46 drills caught in the CI run):
 
 | drill | kind | must be caught by | items | verdict | the check said |
 |---|---|---|---|---|---|
@@ -107,14 +103,14 @@ Three drills added after that run (`liberty-leakage-default-gmin`, `liberty-cloc
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_18t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_18t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-pin-cap | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0038614, measured 0.0029675 (+30.1%, limit 5% or 0.0001) |
 | liberty-energy | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.01258, measured 0.009825 .. 0.0097804 (full window .. window to the end of the edge) (+28.0%, limit 10% or 0.0003) |
-| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72998, measured 0.56152 (+30.0%, limit 10% or 0.01) |
-| liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught (drill_runner, not this CI run) | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11); the ss_n40C_1v28 and ff_n40C_1v95 files likewise |
-| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+102 lines) |
+| liberty-leakage | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 0.72577, measured 0.55828 (+30.0%, limit 10% or 1e-11) |
+| liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__ss_n40C_1v28.lib`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0016384, measured 4.3258e-08 (+3787399.2%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__ff_n40C_1v95.lib`: MISMATCH ff_n40C_1v95 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0038097, measured 7.21 |
+| tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+103 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
 | readme-nwell-edge-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.41], README y = 2.45 |
 | rule-poly2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['poly.2'] = 0.2 but the kit says 0.21 (sky130A.tech:4217, rule poly.2) |
-| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+116 lines) |
+| rule-li6-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['li.6'] = 0.05 but the kit says 0.0561 (sky130A.tech:4324, rule li.6) (+117 lines) |
 | rule-lu2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['LU.2'] = 18 but the kit says 15 (sky130A.tech:4203, rule LU.2) |
 | rule-difftap2-wrong | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['difftap.2'] = 0.42 but the kit says 0.36 (sky130A.tech:4645, rule diff/tap.2) |
 | rule-unmapped-entry | patch | rule table vs kit | 1 | caught | `pytest tests/test_kitrules.py::test_rule_table_equals_the_kit`: E       AssertionError: R['xx.9'] = 1.0: no kit rule mapped and no reason in NO_KIT (belt/kitrules.py) |
@@ -175,6 +171,10 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | 633d1d5 (the same after a review: one port-order reason per cell, one test helper) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 46 min 55 s + 18t 15 min 32 s = **62 min 51 s** | nothing else running on the machine: 2 min 51 s over the 60-min limit |
 | 2f4582c (searches from guesses, one ngspice process per cell and corner; identical circuits once; the tool check) | 16t 625 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 40 min 8 s + 18t 14 min 14 s, with the venv and the tool check **54 min 42 s** (the tests' CPU 107.5 min) | nothing else running on the machine (an 8-vCPU AMD EPYC VM): within the 60-min limit |
 | 7512524 (the same but for an error message's format and one unit test) | 16t 630 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 38 min 12 s + 18t 14 min 24 s, with the venv and the tool check **53 min 4 s** (the tests' CPU 104.1 min) | nothing else running on the machine (AMD EPYC VM): within the 60-min limit |
+| e30bcd1 (leakage at gmin 1e-21, clock-pin power, min_pulse_width: issue 26) | 16t 664 passed; 18t 336 passed | 16t PASS, drills 57/57; 18t PASS | 16t 48 min 34 s + 18t 16 min 29 s, in all **65 min 28 s** (the tests' CPU 128.5 min) | whether cores 2-7 were idle was not recorded: over the 60-min limit; `belt char`'s leakage operating point over the transient benches' circuits took 541 s of CPU in `test_library_and_kit_sets` |
+| 2b5ce83 (`belt char`: leakage points in a session of their own) | 16t 664 passed; 18t 336 passed | 16t PASS; 18t PASS | 16t 44 min 27 s + 18t 16 min 18 s, in all **61 min 0 s** (CPU 119.8 min) | post-layout and datasheet runs and experiments on cores 2-7 for parts of it: over the limit |
+| 42235ad (post-layout and datasheet FO4: one session per bench kind; drill-corners) | 16t 666 passed; 18t 338 passed | 16t PASS; 18t PASS | 16t 45 min 34 s + 18t 18 min 53 s, in all **64 min 45 s** (CPU 126.5 min) | an uncached 16-track Liberty run on cores 2-7 during the 18-track part (its tests' CPU 2208 s against 1912 s at 2b5ce83): over the limit |
+| a357972 (one ngspice thread everywhere) | 16t 671 passed; 18t 338 passed | 16t PASS, drills 57/57; 18t PASS, drills 46/46 | 16t 49 min 5 s + 18t 16 min 30 s, in all **65 min 55 s** (CPU 128.7 min) | nothing else running but one 20-s ngspice timing on core 4: over the 60-min limit. The host was slower than at 2b5ce83: the same one-core ngspice deck took 18.7 s during that run and 22.4 s during this one; the same Liberty regeneration 3122 s of CPU against 2645 s |
 
 The suite regenerates and compares every committed file, all 16 corner files of both libraries
 included; the uncached Liberty regeneration (16 corners, setup/hold searches included) is the
@@ -187,11 +187,10 @@ before writing its deck.)
 
 ## Cost of the planted faults
 
-In the CI run above, the stage "planted faults" (`tests/test_drills.py`, test time summed over
-both workers) took 404.7 s on 16 tracks (24 patch drills) and 279.0 s on 18 tracks (21 patch
-drills). `tests/test_drills.py` alone, `taskset -c 0,1 pytest -n 2` on the working tree before
-commit cc6d9f1 (other jobs on cores 2-7): 16 tracks 2 min 43 s wall (4 min 44 s CPU), 18 tracks
-1 min 53 s wall (3 min 26 s CPU). The Liberty
-faults are the dearest (25-40 s each: inv_1 re-characterized at tt with `belt liberty --cell`,
-its family's max_capacitance probes at all 16 corners included), then the re-measurement's
-corner-loop fault (one corner file re-measured, 11-29 s); every other drill takes 1-24 s.
+In the CI run of a357972, the patch drills (`tests/test_drills.py::test_patch_drill_is_caught`)
+took 698 s of test time and 493 s of CPU on 16 tracks (29 drills) and 305 s and
+247 s on 18 tracks (24). The Liberty drills are the dearest (30-104 s of CPU each): each
+re-characterizes one cell with `belt liberty --cell` in a scratch copy (inv_1 at tt, or at three
+corners for the gmin drill; dfxtp_1 at tt for the clock-pin power and min_pulse_width drills,
+74 s of one core alone), its family's max_capacitance probes at all 16 corners included, then
+re-measures that file.
