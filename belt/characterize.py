@@ -625,13 +625,21 @@ def run_session(corner, jobs, workdir=None, cache=False, timeout=900, isolate=Tr
         return _finish(corner, jobs, raw, t_load, t_sim, wall, deck)
 
 
+def partition(items, key):
+    """{key(item): [items with that key]} in the order the keys first occur."""
+    out = {}
+    for x in items:
+        out.setdefault(key(x), []).append(x)
+    return out
+
+
 def _split_session(corner, jobs, wd, cache, timeout, isolate, prune) -> Session:
     """A session whose jobs mix leakage operating points and transient benches, run as two:
     the transient benches in `wd`, the leakage jobs in `wd`/leak (an operating point at
     belt.leakage's gmin solved over the transient benches' circuits too took 12x as long at
     ss). One Session, raw values under the jobs' indices in `jobs`."""
-    parts = [([k for k, (_, b) in enumerate(jobs) if b.leak_dc == leak], sub)
-             for leak, sub in ((False, wd), (True, wd / "leak"))]
+    idx = partition(range(len(jobs)), lambda k: jobs[k][1].leak_dc)
+    parts = [(idx[False], wd), (idx[True], wd / "leak")]
     done = [(idx, run_session(corner, [jobs[k] for k in idx], sub, cache, timeout, isolate,
                               prune)) for idx, sub in parts]
     raw = {}

@@ -62,8 +62,7 @@ def fo4_data(corners=("tt", "ss"), work=WORK, cache=True):
             k for _, k in pairs if k)] + [(sim[sc.name], rated(sc)) for sc in scells]
         # one session per corner and bench kind: in one circuit the FO4 instances took the
         # rated-load instances' time points too (tt: 44.8 s of ngspice CPU together, 21.2 s apart)
-        kinds = {k: [j for j in jobs if type(j[1]).__name__ == k]
-                 for k in dict.fromkeys(type(b).__name__ for _, b in jobs)}
+        kinds = ch.partition(jobs, lambda j: type(j[1]).__name__)
         with ThreadPoolExecutor(len(corners) * len(kinds)) as ex:
             futs = {(c, k): ex.submit(ch.run_session, CORNERS[corner_of(c)], js,
                                       work / "fo4" / c / k, cache, isolate=False)

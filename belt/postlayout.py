@@ -205,8 +205,8 @@ def run_fo4(jobs_by_var, corners, out=BUILD, cache=True, jobs=None):
     tasks = []
     for c in corners:
         for var, js in jobs_by_var.items():
-            for name in dict.fromkeys(b.name for _, b in js):
-                tasks.append((c, f"{var}/{name}", [j for j in js if j[1].name == name]))
+            for name, part in ch.partition(js, lambda j: j[1].name).items():
+                tasks.append((c, f"{var}/{name}", part))
     n = max(1, min(jobs or ch.cpus(), len(tasks)))
     with ThreadPoolExecutor(n) as ex:
         sess = list(ex.map(lambda t: ch.run_session(ch.CORNERS[t[0]], t[2],

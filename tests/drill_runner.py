@@ -11,7 +11,7 @@ A data drill is a test function that damages a generated view (LEF, Liberty, Ver
 a report CSV, a tool log) in a temporary copy; the list names it with the reason it stays a test
 function (`why`). tests/conftest.py reads the list for the sign-off's drill table.
 
-Run one or more drills by hand:
+Run one or more drills from the command line:
     .venv/bin/python tests/drill_runner.py [--lib 16t|18t] [--list FILE] [NAME ...]
 """
 import argparse

@@ -42,7 +42,7 @@ def copy_tree(dst):
 
 
 def one_row(path, **kw):
-    """A targets file with one row (TOML written by hand)."""
+    """A targets file with one row (TOML written by the test)."""
     row = dict(id="t", what="test row", source="reports/postlayout_{corner}.csv",
                corners=["tt", "ss"], cells="^(inv|buf|clkinv|clkbuf)_16$", value="d500_ps",
                reference="kit_d500_ps", ratio=0.9)

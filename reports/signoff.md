@@ -171,7 +171,7 @@ PyPI, `make test` with `pytest -n 2` on each library, then `make unmet`), on thi
 | 633d1d5 (the same after a review: one port-order reason per cell, one test helper) | 16t 531 passed; 18t 314 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 46 min 55 s + 18t 15 min 32 s = **62 min 51 s** | nothing else running on the machine: 2 min 51 s over the 60-min limit |
 | 2f4582c (searches from guesses, one ngspice process per cell and corner; identical circuits once; the tool check) | 16t 625 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 40 min 8 s + 18t 14 min 14 s, with the venv and the tool check **54 min 42 s** (the tests' CPU 107.5 min) | nothing else running on the machine (an 8-vCPU AMD EPYC VM): within the 60-min limit |
 | 7512524 (the same but for an error message's format and one unit test) | 16t 630 passed; 18t 315 passed | 16t PASS, drills 54/54; 18t PASS, drills 45/45 | 16t 38 min 12 s + 18t 14 min 24 s, with the venv and the tool check **53 min 4 s** (the tests' CPU 104.1 min) | nothing else running on the machine (AMD EPYC VM): within the 60-min limit |
-| e30bcd1 (leakage at gmin 1e-21, clock-pin power, min_pulse_width: issue 26) | 16t 664 passed; 18t 336 passed | 16t PASS, drills 57/57; 18t PASS | 16t 48 min 34 s + 18t 16 min 29 s, in all **65 min 28 s** (the tests' CPU 128.5 min) | whether cores 2-7 were idle was not recorded: over the 60-min limit; `belt char`'s leakage operating point over the transient benches' circuits took 541 s of CPU in `test_library_and_kit_sets` |
+| e30bcd1 (leakage at gmin 1e-21, clock-pin power, min_pulse_width) | 16t 664 passed; 18t 336 passed | 16t PASS, drills 57/57; 18t PASS | 16t 48 min 34 s + 18t 16 min 29 s, in all **65 min 28 s** (the tests' CPU 128.5 min) | whether cores 2-7 were idle was not recorded: over the 60-min limit; `belt char`'s leakage operating point over the transient benches' circuits took 541 s of CPU in `test_library_and_kit_sets` |
 | 2b5ce83 (`belt char`: leakage points in a session of their own) | 16t 664 passed; 18t 336 passed | 16t PASS; 18t PASS | 16t 44 min 27 s + 18t 16 min 18 s, in all **61 min 0 s** (CPU 119.8 min) | post-layout and datasheet runs and experiments on cores 2-7 for parts of it: over the limit |
 | 42235ad (post-layout and datasheet FO4: one session per bench kind; drill-corners) | 16t 666 passed; 18t 338 passed | 16t PASS; 18t PASS | 16t 45 min 34 s + 18t 18 min 53 s, in all **64 min 45 s** (CPU 126.5 min) | an uncached 16-track Liberty run on cores 2-7 during the 18-track part (its tests' CPU 2208 s against 1912 s at 2b5ce83): over the limit |
 | a357972 (one ngspice thread everywhere) | 16t 671 passed; 18t 338 passed | 16t PASS, drills 57/57; 18t PASS, drills 46/46 | 16t 49 min 5 s + 18t 16 min 30 s, in all **65 min 55 s** (CPU 128.7 min) | nothing else running but one 20-s ngspice timing on core 4: over the 60-min limit. The host was slower than at 2b5ce83: the same one-core ngspice deck took 18.7 s during that run and 22.4 s during this one; the same Liberty regeneration 3122 s of CPU against 2645 s |
