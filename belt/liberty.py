@@ -358,18 +358,36 @@ def derive_limits(arcs, ties, pins, work, cache=True, corners=CORNER_NAMES):
         ph = dict(zip(corners, ph))
     for (n, _, _), p in zip(tasks, pr):
         probes[n].update(p)
-    limits = {}
+    found = limit_probes(arcs, ties, probes, ph, corners)
+    return reduce_limits(found), probes, ph, found
+
+
+def limit_probes(arcs, ties, probes, ph, corners):
+    """What the limits are derived from (kept in the characterization data, so the writer
+    derives them from it): {"cmax": {cell label: {arc label: {corner: F}}}, "tie_r": {tie
+    label: {corner: ohm}}}."""
+    cmax, tie_r = {}, {}
     for fa in arcs.values():
         for lab, a in fa:
-            worst = min(probes[n][lab]["cmax"] for n in corners
-                        if probes[n][lab]["cmax"] is not None)
-            c = a.cell.label
-            limits[c] = min(limits.get(c, math.inf), worst)
-    limits = {c: round_down(x * LIMIT_MARGIN / PF) for c, x in limits.items()}
+            cmax.setdefault(a.cell.label, {})[lab] = {
+                n: probes[n][lab]["cmax"] for n in corners if probes[n][lab]["cmax"] is not None}
     for c in ties:
-        r = max(ph[n][c.label]["r"] for n in corners)
-        limits[c.label] = round_down(MAX_TRANSITION * NS / (TIE_RC * r) * LIMIT_MARGIN / PF)
-    return limits, probes, ph
+        tie_r[c.label] = {n: ph[n][c.label]["r"] for n in corners}
+    return {"cmax": cmax, "tie_r": tie_r}
+
+
+def reduce_limits(found):
+    """max_capacitance (pF) of every cell from limit_probes(): a logic cell's the smallest
+    load over its arcs and the corners (the binding corner), a tie's from its largest output
+    resistance over the corners; x LIMIT_MARGIN, rounded down to 3 digits."""
+    limits = {}
+    for c, arcs in found["cmax"].items():
+        worst = min(min(per.values()) for per in arcs.values())
+        limits[c] = round_down(worst * LIMIT_MARGIN / PF)
+    for c, per in found["tie_r"].items():
+        r = max(per.values())
+        limits[c] = round_down(MAX_TRANSITION * NS / (TIE_RC * r) * LIMIT_MARGIN / PF)
+    return limits
 
 
 # ---------------------------------------------------------------- NLDM tables
@@ -538,7 +556,7 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
         ties = [sim[cell_name(s)] for s, v in views.PHYSICAL.items()
                 if v and cell_name(s) in sim and phys_on]
         pins = [sim[cell_name(s)] for s in views.PHYSICAL_INPUTS if cell_name(s) in sim and phys_on]
-        limits, probes, phys = derive_limits(fams, ties, pins, work, cache)
+        limits, probes, phys, found = derive_limits(fams, ties, pins, work, cache)
         t_lim = time.monotonic() - t0 - t_ext
         loads = {sim[sc.name].label: table_loads(limits[sim[sc.name].label]) for sc in part}
         tasks = [(n, f, fa) for n in corners for f, fa in fams.items()]
@@ -580,7 +598,8 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
         extra = seqchar.characterize(corners, every_seq, sim, work / "seq", cache) \
             if seqs else {}
         t_tab, t_seq = t_tab - t0 - t_ext - t_lim, time.monotonic() - t_tab
-    data = {"limits": limits, "loads": loads, "only": only}
+    data = {"limits": limits, "loads": loads, "only": only, "limit_probes": found,
+            "twins": twins}
     for n in corners:
         data[n] = {"phys": phys[n]}
     for (n, f, fa), (pts, sw, idle) in zip(tasks, runs):
@@ -646,7 +665,39 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
              "cached": sum(s.cached for s in done), "t_load": [s.t_load for s in done],
              "t_sim": [s.t_sim for s in done], "t_wall": [s.t_wall for s in done],
              "cpus": ch.cpus(), "probes": probes, "where": [(n, f, s.t_sim) for (n, f, _), s in zip(tasks, done)]}
+    if only is None and sorted(corners) == sorted(CORNER_NAMES):
+        save_characterization(work / SAVED, scells, sim, data)
     return scells, sim, data, stats
+
+
+SAVED = "characterization.pickle"   # in the work folder: the last whole-library run's numbers
+
+
+def save_characterization(path, scells, sim, data):
+    """Keep a whole-library characterization (every corner) for `belt liberty --from`: the
+    numbers the files were written from, with the spec text they belong to."""
+    import pickle
+    path = Path(path)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps({"spec": SPEC.read_text(), "scells": scells, "sim": sim,
+                                  "data": data}))
+    tmp.replace(path)
+
+
+def load_characterization(path):
+    """(scells, sim, data) of a saved characterization; BeltError when it is unreadable or
+    belongs to another spec text than the tree's."""
+    import pickle
+    try:
+        d = pickle.loads(Path(path).read_bytes())
+        scells, sim, data, spec = d["scells"], d["sim"], d["data"], d["spec"]
+    except (OSError, pickle.UnpicklingError, EOFError, KeyError, TypeError,
+            AttributeError) as e:
+        raise BeltError(f"cannot read a saved characterization: {e}", str(path))
+    if spec != SPEC.read_text():
+        raise BeltError(f"the saved characterization belongs to another text of {SPEC.name}: "
+                        "run `belt liberty` again", str(path))
+    return scells, sim, data
 
 
 def clock_energy(data, arcs, pts, sw):
@@ -759,11 +810,13 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
         return w * h
     from . import seqchar
     seq = False
+    limits = reduce_limits(data["limit_probes"])
+    limits.update({lab: limits[t] for lab, t in data["twins"].items() if t in limits})
     for sc in scells:
         if only is not None and sc.short not in only:
             continue
         c = sim[sc.name]
-        d, loads, limit = data[n][c.label], data["loads"][c.label], data["limits"][c.label]
+        d, loads, limit = data[n][c.label], data["loads"][c.label], limits[c.label]
         if seqchar.kind(sc)[0] != "comb":
             seq = True
             groups.append(seqchar.seq_group(sc, c, d, v, area(sc.name), macros[sc.name]["pins"],
@@ -792,7 +845,7 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
         if name not in macros or (only is not None and short not in only):
             continue
         pins = [(o, ['direction : "output";', f'function : "{val}";',
-                     f"max_capacitance : {_num(data['limits'][short])};",
+                     f"max_capacitance : {_num(limits[short])};",
                      'related_power_pin : "VPWR";', 'related_ground_pin : "VGND";'], [])
                 for o, val in consts.items()]
         inputs = views.PHYSICAL_INPUTS.get(short, ())
@@ -862,15 +915,20 @@ def liberty_text(corner, scells, sim, data, lef=LEF):
 
 
 def write_liberty(corners=DEFAULT_CORNERS, out_dir=ROOT / "lib", work=WORK, cache=True,
-                  cells=None):
+                  cells=None, saved=None):
     """Characterize and write one Liberty per corner -> ({corner: path}, stats). cells: short
     names: files holding only those cells (characterize_library), never into lib/ (the
-    library's own files hold every cell)."""
+    library's own files hold every cell); saved: write from a saved characterization
+    (save_characterization) without simulating (stats None)."""
     from .netlist import write_atomic
     if cells is not None and Path(out_dir).resolve() == (ROOT / "lib").resolve():
         raise BeltError("--cell writes Liberty files holding only the named cells: give an "
                         "--out-dir other than lib/ (lib/ holds the whole library)")
-    scells, sim, data, stats = characterize_library(corners, work, cache, cells=cells)
+    if saved:
+        scells, sim, data = load_characterization(saved)
+        stats = None
+    else:
+        scells, sim, data, stats = characterize_library(corners, work, cache, cells=cells)
     texts = {c: liberty_text(c, scells, sim, data) for c in corners}     # all, then write
     paths = {}
     for c in corners:
@@ -1429,10 +1487,15 @@ def cmd_liberty(a):
         if sorted(corner_of(c) for c in a.corner) == sorted(CORNER_NAMES) and not a.cell:
             print(f"wrote {write_bench_csv(stats)}")
         return 0
-    paths, stats = write_liberty(a.corner, a.out_dir, cache=not a.no_cache, cells=a.cell)
+    if a.saved and (a.cell or a.no_cache):
+        raise BeltError("--from writes every cell from the saved numbers: no --cell or --no-cache")
+    corners = CORNER_NAMES if a.saved and a.corner == list(DEFAULT_CORNERS) else a.corner
+    paths, stats = write_liberty(corners, a.out_dir, cache=not a.no_cache, cells=a.cell,
+                                 saved=a.saved)
     for c, p in paths.items():
         print(f"wrote {p}")
-    print(bench_text(stats, a.corner))
+    if stats is not None:
+        print(bench_text(stats, a.corner))
     return 0
 
 
@@ -1449,6 +1512,10 @@ def add_commands(sub):
                         "needs an --out-dir other than lib/; with --bench or --step-check, "
                         "those cells' families only. An unknown name is an error (exit 2)")
     s.add_argument("--no-cache", action="store_true", help="rerun every simulation")
+    s.add_argument("--from", dest="saved", metavar="PICKLE",
+                   help="write the files (every shipped corner unless --corner names some) from "
+                        "the numbers a whole-library run kept (build/liberty/characterization."
+                        "pickle) without simulating: a writer change seen in seconds")
     s.add_argument("--bench", action="store_true",
                    help="time a full uncached characterization (writes nothing in lib/)")
     s.add_argument("--cpus", help="run on these CPUs only, e.g. 0,1")

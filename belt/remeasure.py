@@ -7,7 +7,16 @@ ngspice decks. Two ngspice sessions per corner file, one after the other: every 
 measured, per combinational arc (cell, output, related input):
 
 - delay (input 50 % -> output 50 %, the file's thresholds) and output transition (20-80 %)
-  of both edges at two table points: (second slew, HIGHEST load) and (middle slew, lowest load);
+  of both edges at three table points: (second slew, HIGHEST load), (middle slew, lowest
+  load) and (slowest slew, HIGHEST load), the max_transition row;
+- timing_sense: the output's level at the end of every edge's window against the input's
+  (the direction the transient moved it), against the file's timing_sense;
+- max_capacitance: the slower output transition at (the input's max_transition, the output's
+  max_capacitance), the last point above when that is the table's corner, at most the
+  output's max_transition at every corner and at least BINDING_LOW x it at the corner where it
+  is greatest, judged over every corner file of the library (corner_limit_rows); a tie cell:
+  TIE_RC x its output resistance at TIE_I (a DC operating point) x max_capacitance in place
+  of the transition;
 - internal energy of both output edges at (middle slew, lowest load): energy drawn from VPWR
   (VPB on the same source) over the edge's window, minus the DC power of the input state the
   edge ends in (its leakage job) over the window, minus C_load V^2 when the output rises, the
@@ -22,12 +31,16 @@ measured, per combinational arc (cell, output, related input):
   inputs altered from state to state; and their mean against cell_leakage_power.
 
 Table values are compared at table points (no interpolation). TOLERANCES states the limits.
+A run saves its measurement (work/measured.pickle, Saved); `--reuse` compares other files of
+the same layouts with it where they ask for the same points and stimuli, and simulates the
+rest (the planted writer faults of tests/drills are judged that way).
 Flip-flops and clock gates (ff group / clock_gating_integrated_cell): belt/remeasure_seq.py
 (clock-to-Q, pin capacitances, energy, setup and hold and min_pulse_width by pass/fail
 transients, the clock pin's internal energy, leakage per state).
 """
 import itertools
 import math
+import pickle
 import re
 import subprocess
 import sys
@@ -106,6 +119,20 @@ TOLERANCES = {
                     "itself the two benches sit on the boundary: dlclkp_1's low pulse at "
                     "0.122 ns, ff_n40C_1v76, GCLK 0.879 V against 0.880 V); a value below r is "
                     "wrong"),
+    "timing_sense": (0.0, 0.0, "no tolerance: the direction the output moved in the transient "
+                     "when the related input rose and when it fell (both edges, every point of "
+                     "the arc; a flip-flop: both output edges after rising clock edges, "
+                     "non_unate) must be the file's timing_sense"),
+    "max_capacitance": (0.03, 0.0, "the slower output transition (20-80 %) of each arc at the "
+                        "output's max_capacitance with the related input at its max_transition "
+                        "must not exceed the output's max_transition at any corner, and at the "
+                        "corner where it is greatest (the binding corner, judged over every "
+                        "corner file of the library together) must reach 0.97 x max_transition: "
+                        "the file header's rule (the load where the slower transition reaches "
+                        "max_transition at the binding corner, x 0.99, rounded down to 3 digits) "
+                        "puts it at 0.98-0.995, and the two benches' transitions agree within 1 %; "
+                        "a tie cell (no input): 2.2 x its output resistance at 10 uA x "
+                        "max_capacitance (the header's RC rule) in place of the transition"),
 }
 THREADS = 1          # ngspice threads per session (sessions run in parallel, one per corner)
 # Transient: 100 ps maximum step with tightened error control (trtol 0.3, reltol 1e-4).
@@ -238,6 +265,7 @@ class Arc:
     related: str
     tables: dict = field(default_factory=dict)     # cell_rise ... rise_power, fall_power
     line: int = 0
+    sense: str = ""      # the timing group's timing_sense ("" when it has none)
 
 
 @dataclass
@@ -252,6 +280,7 @@ class Corner:
     thresholds: dict
     cells: dict          # name -> Group
     templates: dict      # table template name -> Group
+    default_mt: str = None   # default_max_transition of the library (text), if any
 
 
 _UNITS = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
@@ -311,7 +340,7 @@ def read_corner(path):
     cells = {c.name: c for c in lib.find("cell")}
     templates = {g.name: g for g in lib.find("lu_table_template") + lib.find("power_lut_template")}
     return Corner(path, name, suffix, m.group(1), volt * units["volt"], temp, units, th, cells,
-                  templates)
+                  templates, lib.attrs.get("default_max_transition"))
 
 
 def read_table(g, templates, path):
@@ -363,6 +392,8 @@ def cell_arcs(corner, cell):
         for g in pin.find("timing") + pin.find("internal_power"):
             rel = g.attrs.get("related_pin", "")
             a = arcs.setdefault((pin.name, rel), Arc(cell.name, pin.name, rel, line=g.line))
+            if g.kind == "timing":
+                a.sense = g.attrs.get("timing_sense", "")
             for t in g.groups:
                 if "values" in t.cplx:
                     a.tables[t.kind] = read_table(t, corner.templates, corner.path)
@@ -597,8 +628,12 @@ def reduced_models(section, devices, out):
                     r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+\d.eE]+)", s, re.I)}
                 if len(g) == 4 and sizes:
                     bins += 1
-                    if not any(g["lmin"] <= l * 1e-6 <= g["lmax"] and
-                               g["wmin"] <= w * 1e-6 <= g["wmax"] for l, w in sizes):
+                    # um -> m in floating point: 0.42 x 1e-6 is just below a bin's
+                    # wmin 4.2e-07, so the bounds are compared with a 1e-9 relative margin
+                    eps = 1 + 1e-9
+                    if not any(g["lmin"] / eps <= l * 1e-6 <= g["lmax"] * eps and
+                               g["wmin"] / eps <= w * 1e-6 <= g["wmax"] * eps
+                               for l, w in sizes):
                         continue
             kept.append(s)
         if bins and not any(re.match(r"\s*\.model\s", s, re.I) for s in kept):
@@ -628,6 +663,16 @@ class Inst:
     start: int           # related input level at t = 0 (DC point), 0 or 1
     ramp: float = 0.0    # s, full swing
     load: float = 0.0    # F
+    at: tuple = None     # (slew, load), Liberty units, where not a table point (limit bench)
+    limit: tuple = None  # max_capacitance bench: (input max_transition, output max_capacitance,
+                         # output max_transition)
+
+    def point(self):
+        """(slew, load) of the instance, Liberty units."""
+        if self.at:
+            return self.at
+        t = self.arc.tables["cell_rise"]
+        return t.slews[self.i], t.loads[self.j]
 
     def edges(self):
         """[(edge number, input direction, output direction)]."""
@@ -647,15 +692,53 @@ class Inst:
         return not self.arc.tables
 
 
-def _points(arc):
-    """(slew index, load index, quantities, starting level) of the two points of an arc:
-    second slew at the HIGHEST load (delay, transition, pin capacitance), input falling first;
-    middle slew at the lowest load (delay, transition, internal energy), input rising first.
-    Pin capacitance (the charge of a full input swing) does not depend on the load."""
+def _points(arc, limit):
+    """(slew index, load index, quantities, starting level, (slew, load) or None) of the points
+    of an arc: second slew at the HIGHEST load (delay, transition, pin capacitance), input
+    falling first; middle slew at the lowest load (delay, transition, internal energy), input
+    rising first; the slowest slew (the max_transition row) at the highest load (delay,
+    transition), input falling first. Pin capacitance (the charge of a full input swing) does
+    not depend on the load. limit: (input max_transition, output max_capacitance, output
+    max_transition) or None: the max_capacitance bench at (input max_transition, output
+    max_capacitance), on the last point when that is the table's corner, else a point of its
+    own."""
     t = arc.tables["cell_rise"]
     n1, n2 = len(t.slews), len(t.loads)
-    return [(min(1, n1 - 1), n2 - 1, ("delay", "transition", "pin_cap"), 1),
-            (n1 // 2, 0, ("delay", "transition", "energy"), 0)]
+    pts = [(min(1, n1 - 1), n2 - 1, ("delay", "transition", "pin_cap"), 1, None),
+           (n1 // 2, 0, ("delay", "transition", "energy"), 0, None),
+           (n1 - 1, n2 - 1, ("delay", "transition"), 1, None)]
+    if limit:
+        same = lambda a, b: abs(a - b) <= 1e-9 * max(1.0, abs(b))     # noqa: E731
+        if same(limit[0], t.slews[-1]) and same(limit[1], t.loads[-1]):
+            pts[2] = (n1 - 1, n2 - 1, ("delay", "transition", "max_capacitance"), 1, None)
+        else:
+            pts.append((n1 - 1, n2 - 1, ("max_capacitance",), 1, limit[:2]))
+    return pts
+
+
+def _attr(pin, attr, corner=None):
+    """A pin's numeric attribute; max_transition falls back to the library's
+    default_max_transition (with `corner`); None when absent or unreadable."""
+    text = pin.attrs.get(attr)
+    if text is None and corner is not None and attr == "max_transition":
+        text = corner.default_mt
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return None
+
+
+def _limit(cell, arc, corner):
+    """(input max_transition, output max_capacitance, output max_transition) of an arc, or a
+    str naming what the file lacks."""
+    got = []
+    for pin, attr in ((arc.related, "max_transition"), (arc.output, "max_capacitance"),
+                      (arc.output, "max_transition")):
+        x = _attr(_pin(cell, pin), attr, corner)
+        if x is None:
+            return f"{pin} {attr}"
+        got.append(x)
+    return tuple(got)
 
 
 def _inputs(cell):
@@ -707,21 +790,61 @@ class Leak:
     key: str = ""        # name of its printed DC current out through VGND, VNB, inputs at 0
 
 
+@dataclass
+class Tie:
+    """A tie cell's output resistance bench: TIE_I drawn from (output 1) or pushed into
+    (output 0) its output at the DC operating point."""
+    cell: str
+    output: str
+    level: int
+    max_cap: float       # Liberty units
+    max_tran: float      # Liberty units
+    key: str = ""
+
+
+# Tie cells (no input, so no transition with the slowest input): the file header's rule,
+# max_capacitance = max_transition / (TIE_RC x R_out), R_out = the output's distance from its
+# rail / TIE_I at the DC point with TIE_I drawn from it, at the corner where R_out is largest.
+TIE_I, TIE_RC = 10e-6, 2.2
+
+
+@dataclass
+class Extra:
+    """What plan() found beyond the transient instances and leakage states: ties (Tie) and
+    lacks ([(cell, output, attribute the file lacks)])."""
+    ties: list = field(default_factory=list)
+    lacks: list = field(default_factory=list)
+
+
 def plan(corner):
     """-> (instances, leakage jobs, {cell: reason} accounted without measurement,
-    {cell: reason} NOT covered). Every leakage state is measured on the cell's static instance
-    in its leakage circuit (leak_deck)."""
-    insts, leaks, nothing, uncovered = [], [], {}, {}
+    {cell: reason} NOT covered, Extra). Every leakage state is measured on the cell's static
+    instance in its leakage circuit (leak_deck)."""
+    insts, leaks, nothing, uncovered, extra = [], [], {}, {}, Extra()
+    lacks = extra.lacks
     for name, cell in corner.cells.items():
         if cell.find("ff") or cell.find("latch") or cell.find("statetable"):
             continue                             # belt.remeasure_seq
         arcs = [a for a in cell_arcs(corner, cell) if "cell_rise" in a.tables]
         lk = _leak_states(cell, corner)
         ins = _inputs(cell)
+        outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+        if not arcs and not lk and not ins and outs:
+            for o in outs:                       # a tie cell: its max_capacitance
+                fn = o.attrs.get("function", "").strip()
+                if fn not in ("0", "1"):
+                    uncovered[name] = f"output {o.name} without inputs is not constant ({fn!r})"
+                    break
+                mc, mt = _attr(o, "max_capacitance"), _attr(o, "max_transition", corner)
+                if mc is None or mt is None:
+                    lacks.append((name, o.name, "max_capacitance" if mc is None else
+                                  "max_transition"))
+                    continue
+                extra.ties.append(Tie(name, o.name, int(fn), mc, mt, f"tie{len(extra.ties)}"))
+            continue
         if not arcs and not lk and not ins:
-            fn = [p.attrs.get("function") for p in cell.find("pin")]
-            nothing[name] = (f"constant output {fn}" if any(fn) else "power pins only") + \
-                ": no timing, power, capacitance or leakage value in the file"
+            nothing[name] = "power pins only: no timing, power, capacitance or leakage value " \
+                "in the file"
             continue
         missing = [p for p in ins if not any(a.related == p for a in arcs)]
         if missing and arcs:
@@ -735,8 +858,13 @@ def plan(corner):
         mine = []
         for a in arcs:
             side, follows = _sensitize(cell, a, corner)
-            for i, j, what, start in _points(a):
-                mine.append(Inst(len(insts) + len(mine), a, side, i, j, what, follows, start))
+            lim = _limit(cell, a, corner)
+            if isinstance(lim, str):
+                lacks.append((name, a.output, lim))
+                lim = None
+            for i, j, what, start, at in _points(a, lim):
+                mine.append(Inst(len(insts) + len(mine), a, side, i, j, what, follows, start,
+                                 at=at, limit=lim if "max_capacitance" in what else None))
         for p in (missing if not arcs else []):   # an input without function (antenna diode):
             mine.append(Inst(len(insts) + len(mine), Arc(name, "", p), {}, 0, 0, ("pin_cap",),
                              False, 0))           # its pin capacitance alone
@@ -744,7 +872,7 @@ def plan(corner):
         for when, state, value in lk:
             n = len(leaks)
             leaks.append(Leak(name, when, state, value, f"leak{n}"))
-    return insts, leaks, nothing, uncovered
+    return insts, leaks, nothing, uncovered, extra
 
 
 def _num(x):
@@ -781,12 +909,13 @@ def deck(corner, insts, netlists, models):
             x.ramp = BARE_SLEW / span
             width = max(width, x.ramp + SETTLE[0])
             continue
-        t = x.arc.tables["cell_rise"]
-        x.load = t.loads[x.j] * u["cap"]
-        x.ramp = t.slews[x.i] * u["time"] * th["derate"] / span
-        tr = max(value_at(x.arc.tables[q], t.slews[x.i], t.loads[x.j])
-                 for q in ("rise_transition", "fall_transition") if q in x.arc.tables) * u["time"] \
-            if any(q in x.arc.tables for q in ("rise_transition", "fall_transition")) else 1e-9
+        slew, load = x.point()
+        x.load = load * u["cap"]
+        x.ramp = slew * u["time"] * th["derate"] / span
+        trs = [value_at(x.arc.tables[q], slew, load) for q in ("rise_transition",
+                                                               "fall_transition")
+               if q in x.arc.tables] + ([x.limit[2]] if x.limit else [])
+        tr = max(trs) * u["time"] if trs else 1e-9
         width = max(width, x.ramp + SETTLE[0] + SETTLE[1] * tr)
     t1, t2 = T0, T0 + width
     tstop = T0 + 2 * width
@@ -837,7 +966,9 @@ def deck(corner, insts, netlists, models):
                       f"targ v(o{k}) val={_num(a1)} td={td} {od}=1",
                       f".meas tran e{k}_{e} integ i(Vp{k}) from={td} to={_num(we)}",
                       f".meas tran w{k}_{e} param='{_num(we - ws)}'",
-                      f".meas tran q{k}_{e} integ i(Vi{k}) from={td} to={_num(we)}"]
+                      f".meas tran q{k}_{e} integ i(Vi{k}) from={td} to={_num(we)}",
+                      # the output level at the end of the window: the simulated direction
+                      f".meas tran l{k}_{e} find v(o{k}) at={_num(we - 1e-12)}"]
     ctl = [f"tran {TSTEP} {_num(tstop)} 0 {TMAX}", *late]
     return "\n".join(lines + [".end", ""]), ctl, tstop, width
 
@@ -869,6 +1000,21 @@ def leak_deck(corner, cell, leaks, netlists, models, gmin):
             ["i(Vlg)"] + [f"i(Vls_{p})" for p, lv in lk.state.items() if not lv]),
             f"print {lk.key}"]
     return "\n".join(lines + [".end", ""]), ctl
+
+
+def tie_deck(corner, tie, netlists, models):
+    """The output-resistance circuit of a tie cell -> (circuit text, control lines): its output
+    with TIE_I drawn from it (output 1) or pushed into it (output 0), an operating point, the
+    output voltage printed as the tie's `key`."""
+    lines = [f"* BELT independent re-measurement of {corner.path.name}: output resistance of "
+             f"{tie.cell}", f'.include "{models}"', f".temp {corner.temp:g}",
+             f'.include "{netlists[tie.cell][0]}"', f"Vtp tp 0 {_num(corner.vdd)}",
+             f"It {'ty 0' if tie.level else '0 ty'} {_num(TIE_I)}"]
+    nets = {"VPWR": "tp", "VPB": "tp", "VGND": "0", "VNB": "0"}
+    for p in corner.cells[tie.cell].find("pin"):
+        nets[p.name] = "ty" if p.name == tie.output else f"tn_{p.name}"
+    lines.append(f"XT {_pins_of(netlists, tie.cell, nets)} {tie.cell}")
+    return "\n".join(lines + [".end", ""]), ["op", f"let {tie.key} = v(ty)", f"print {tie.key}"]
 
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -908,7 +1054,7 @@ def session(corner, circuits, work, deck_name="remeasure"):
 
 
 def simulate(corner, insts, leaks, seqs, netlists, models, work, gmin=GMIN,
-             leakage_only=False):
+             leakage_only=False, ties=()):
     """The corner's two sessions: (1) the combinational transient circuit, then the sequential
     cells' circuits (belt.remeasure_seq); (2) the leakage operating points at gmin `gmin`: one
     circuit per combinational cell (its states one after the other) and one per sequential
@@ -926,9 +1072,10 @@ def simulate(corner, insts, leaks, seqs, netlists, models, work, gmin=GMIN,
     seq_circuits = remeasure_seq.circuits(corner, seqs, netlists, models, work, leakage_only)
     circuits += [(n, t, c) for n, t, c, _ in seq_circuits]
     log, times = session(corner, circuits, work) if circuits else ("", {})
-    got = {n.lower(): float(x) for n, x in re.findall(rf"^([dteqwsf]\d+_\d)\s*=\s*({_NUM})",
+    got = {n.lower(): float(x) for n, x in re.findall(rf"^([dteqwsfl]\d+_\d)\s*=\s*({_NUM})",
                                                       log, re.M)}
-    want = [f"{q}{x.k}_{e}" for x in insts for e in (1, 2) for q in ("q" if x.bare else "dteqwsf")]
+    want = [f"{q}{x.k}_{e}" for x in insts for e in (1, 2)
+            for q in ("q" if x.bare else "dteqwsfl")]
     miss = [m for m in want if m not in got]
     if miss:
         raise BeltError(f"ngspice gave no value for {len(miss)} measure(s), e.g. {miss[:4]} "
@@ -940,6 +1087,8 @@ def simulate(corner, insts, leaks, seqs, netlists, models, work, gmin=GMIN,
     ops = [(f"leak_{c.rsplit('__', 1)[-1]}", *leak_deck(corner, c, group, netlists, models, gmin))
            for c, group in cells.items()]
     ops += remeasure_seq.op_circuits(corner, seqs, seq, netlists, models, gmin)
+    ops += [(f"tie_{t.cell.rsplit('__', 1)[-1]}_{t.output}", *tie_deck(corner, t, netlists,
+                                                                       models)) for t in ties]
     cur = {}
     if ops:
         log, t_ops = session(corner, ops, work, "leakage")
@@ -950,8 +1099,9 @@ def simulate(corner, insts, leaks, seqs, netlists, models, work, gmin=GMIN,
                             f"{gmin:g} (ngspice: {'; '.join(bad)}; see {work / 'leakage.log'})",
                             str(corner.path))
         cur = {n.lower(): float(x) for n, x in
-               re.findall(rf"^([iv]\([\w.#]+\)|leak\d+)\s*=\s*({_NUM})", log, re.M)}
-        miss = [lk.key for lk in leaks if lk.key not in cur]
+               re.findall(rf"^([iv]\([\w.#]+\)|leak\d+|tie\d+)\s*=\s*({_NUM})", log, re.M)}
+        miss = [lk.key for lk in leaks if lk.key not in cur] + \
+            [t.key for t in ties if t.key not in cur]
         if miss:
             raise BeltError(f"ngspice gave no current for {len(miss)} leakage state(s), e.g. "
                             f"{miss[:4]} (see {work / 'leakage.log'})", str(corner.path))
@@ -972,6 +1122,7 @@ class Row:
     ok: bool = True
     alt: float = math.nan    # energy: the value over the shorter window (see compare)
     verdict: str = ""        # pass/fail rows (constraints): what the transients showed
+    group: tuple = ()        # max_capacitance: (cell, output), judged over the corners too
 
     def nearest(self):
         """The measured value, or the end of [measured, alt] nearest to the table value."""
@@ -990,6 +1141,8 @@ class Row:
         return (self.table - m) / abs(m)
 
     def text(self):
+        if self.quantity in ("timing_sense", "max_capacitance") and self.verdict:
+            return f"{self.corner} {self.cell} {self.what}: {self.verdict}"
         if self.verdict:
             word = "margin" if self.quantity in ("constraint", "pulse_width") else "limit"
             return (f"{self.corner} {self.cell} {self.what}: Liberty {self.table:.5g}, "
@@ -1012,8 +1165,9 @@ def within(q, table, meas, alt=math.nan):
     return abs(table - m) <= max(rel * abs(m), floor)
 
 
-def compare(corner, insts, leaks, got, cur):
-    """-> [Row] for every compared quantity."""
+def compare(corner, insts, leaks, got, cur, extra=None):
+    """-> [Row] for every compared quantity (extra: plan()'s Extra, the tie cells and the
+    limits the file lacks)."""
     u, v = corner.units, corner.vdd
     rows, tag = [], corner.suffix
 
@@ -1108,7 +1262,123 @@ def compare(corner, insts, leaks, got, cur):
         if "cell_leakage_power" in g.attrs:
             add("leakage", cell, "cell_leakage_power (mean of states)",
                 float(g.attrs["cell_leakage_power"]), sum(vals) / len(vals))
+    rows += _sense_rows(corner, insts, got)
+    rows += _limit_rows(corner, insts, got, cur, extra or Extra())
     return rows
+
+
+def level_of(volts, vdd):
+    """1 / 0 when within 10 % of VDD / of 0 V, else None (no logic level)."""
+    return 1 if volts >= 0.9 * vdd else 0 if volts <= 0.1 * vdd else None
+
+
+def sense_of(pairs):
+    """The timing_sense of [(input level after an edge, output level after it)]."""
+    follows = {i == o for i, o in pairs}
+    return "positive_unate" if follows == {True} else "negative_unate" if follows == {False} \
+        else "non_unate"
+
+
+def _sense_rows(corner, insts, got):
+    """timing_sense of every combinational arc from the output levels the transient ended each
+    window at (both edges of every point of the arc)."""
+    v, tag = corner.vdd, corner.suffix
+    arcs = {}
+    for x in insts:
+        if x.bare:
+            continue
+        a, pairs, bad = arcs.setdefault((x.arc.cell, x.arc.output, x.arc.related),
+                                        (x.arc, [], []))
+        for e, ind, _ in x.edges():
+            lv = level_of(got[f"l{x.k}_{e}"], v)
+            if lv is None:
+                bad.append(f"{a.output} at {got[f'l{x.k}_{e}']:.3g} V after {a.related} "
+                           f"{'rose' if ind == 'rise' else 'fell'}")
+            else:
+                pairs.append((int(ind == "rise"), lv))
+    rows = []
+    for (cell, out, rel), (a, pairs, bad) in arcs.items():
+        what = f"{out}<-{rel} timing_sense"
+        if bad:
+            rows.append(Row(tag, cell, "timing_sense", what, math.nan, math.nan, False,
+                            verdict=f"no logic level: {bad[0]}"))
+            continue
+        sim = sense_of(pairs)
+        said = a.sense or "(none)"
+        word = {"positive_unate": "follows", "negative_unate": "opposes"}.get(sim, "both")
+        rows.append(Row(tag, cell, "timing_sense", what, math.nan, math.nan, said == sim,
+                        verdict=f"Liberty {said}, simulated {sim} ({out} {word} {rel} over "
+                                f"{len(pairs)} edges)"))
+    return rows
+
+
+def _limit_rows(corner, insts, got, cur, extra):
+    """max_capacitance at this corner: per arc, the slower output transition at the output's
+    max_capacitance with the related input at its max_transition, at most the output's
+    max_transition; per tie output, TIE_RC x R_out x max_capacitance at most max_transition.
+    The binding corner's lower side: corner_limit_rows."""
+    u, v, tag = corner.units, corner.vdd, corner.suffix
+    rows = []
+    for x in insts:
+        if not x.limit:
+            continue
+        mt_in, mc, mt_out = x.limit
+        a = x.arc
+        slower = max(got[f"t{x.k}_{e}"] for e in (1, 2)) / corner.thresholds["derate"] / u["time"]
+        ok = math.isfinite(slower) and slower <= mt_out
+        rows.append(Row(tag, a.cell, "max_capacitance", f"{a.output} max_capacitance {mc:g} "
+                        f"({a.output}<-{a.related}, {a.related} at max_transition {mt_in:g})",
+                        mt_out, slower, ok, group=(a.cell, a.output),
+                        verdict=f"slower transition {slower:.4g}, "
+                                f"{'within' if ok else 'ABOVE'} max_transition {mt_out:g}"))
+    for t in extra.ties:
+        r = abs(v * t.level - cur[t.key]) / TIE_I
+        rc = TIE_RC * r * t.max_cap * u["cap"] / u["time"]
+        ok = math.isfinite(rc) and rc <= t.max_tran
+        rows.append(Row(tag, t.cell, "max_capacitance", f"{t.output} max_capacitance "
+                        f"{t.max_cap:g} (tie: {TIE_RC:g} x R_out at {TIE_I * 1e6:g} uA x "
+                        "max_capacitance)", t.max_tran, rc, ok, group=(t.cell, t.output),
+                        verdict=f"R_out {r:.5g} ohm, RC time {rc:.4g}, "
+                                f"{'within' if ok else 'ABOVE'} max_transition {t.max_tran:g}"))
+    for cell, out, attr in extra.lacks:
+        rows.append(Row(tag, cell, "max_capacitance", f"{out}: {attr} missing from the file",
+                        math.nan, math.nan, False, group=(cell, out)))
+    return rows
+
+
+BINDING_LOW = 0.97      # the binding corner reaches this fraction of max_transition
+
+
+def corner_limit_rows(rows, corners_expected):
+    """The binding corner of every max_capacitance (greatest transition over the corner files,
+    taken over every arc of the output) must reach BINDING_LOW x max_transition -> [Row], one
+    per (cell, output), corner "all". corners_expected: the corner suffixes of the library;
+    when the rows do not hold every one of them the lower side cannot be judged: a failing row
+    saying so."""
+    by = {}
+    for r in rows:
+        if r.quantity == "max_capacitance" and r.group and math.isfinite(r.measured):
+            by.setdefault(r.group, []).append(r)
+    out = []
+    for (cell, pin), rs in sorted(by.items()):
+        have = {r.corner for r in rs}
+        worst = max(rs, key=lambda r: r.measured / r.table)
+        what = f"{pin} max_capacitance at the binding corner"
+        if not set(corners_expected) <= have:
+            left = sorted(set(corners_expected) - have)
+            out.append(Row("all", cell, "max_capacitance", what, worst.table, worst.measured,
+                           False, group=(cell, pin),
+                           verdict=f"NOT JUDGED: the binding corner needs every corner file, "
+                                   f"{len(left)} not in this run (e.g. {left[0]})"))
+            continue
+        frac = worst.measured / worst.table
+        ok = frac >= BINDING_LOW
+        out.append(Row("all", cell, "max_capacitance", what, worst.table, worst.measured, ok,
+                       group=(cell, pin),
+                       verdict=f"greatest at {worst.corner}: {frac:.3f} x max_transition "
+                               f"({worst.what.split('(', 1)[-1].rstrip(')')}), "
+                               f"{'at least' if ok else 'BELOW'} {BINDING_LOW:g}"))
+    return out
 
 
 # ---------------------------------------------------------------- one run over the files
@@ -1130,11 +1400,92 @@ def lib_files(lib_dir=ROOT / "lib"):
     return sorted(Path(lib_dir).glob(f"{LIBRARY}__*.lib"))
 
 
-def run(libs=None, gds=None, work=WORK, cpus=None, cells=None, gmin=GMIN, leakage_only=False):
+def _ikey(x):
+    """What a transient instance simulates: cell, arc, point, stimulus (not its index)."""
+    if x.bare:
+        return (x.arc.cell, "", x.arc.related, "bare")
+    slew, load = x.point()
+    return (x.arc.cell, x.arc.output, x.arc.related, round(slew, 12), round(load, 12), x.start,
+            x.follows, tuple(sorted(x.side.items())))
+
+
+def _lkey(lk):
+    return (lk.cell, tuple(sorted(lk.state.items())))
+
+
+@dataclass
+class Saved:
+    """A run's measurement, kept for `belt remeasure --reuse` (work/measured.pickle): per
+    corner suffix the plan and values (raw of Result), the extracted netlists and reduced
+    models they were simulated with, and the library name."""
+    library: str
+    raw: dict
+    netlists: dict
+    models: dict
+
+
+NEW = 10 ** 6            # indices and keys of the items a reuse run simulates itself
+
+
+def _split(c, pl, sq, old):
+    """Match corner `c`'s plan with the saved corner `old`: an instance, leakage state or tie
+    simulated there at the same point with the same stimulus takes the saved index or key (so
+    compare() reads the saved value); every other one gets a new index or key (from NEW) and
+    is simulated; a sequential cell is reused whole when its bench points are the saved ones
+    and every changed check value is decided by the saved transients (remeasure_seq.deduce).
+    -> (instances, leakage states, ties to simulate, sequential cells to simulate)."""
+    from . import remeasure_seq
+    insts, leaks, _, _, extra = pl
+    _, insts0, leaks0, _, _, sq0, sm0, extra0 = old
+    by_i = {_ikey(x): x for x in insts0}
+    by_l = {_lkey(lk): lk for lk in leaks0}
+    by_t = {(t.cell, t.output): t for t in extra0.ties}
+    si, sl, st, ss = [], [], [], []
+    for x in insts:
+        x0 = by_i.get(_ikey(x))
+        if x0 is None:
+            x.k = NEW + len(si)
+            si.append(x)
+        else:
+            x.k, x.load, x.ramp = x0.k, x0.load, x0.ramp
+    for lk in leaks:
+        lk0 = by_l.get(_lkey(lk))
+        if lk0 is None:
+            lk.key = f"leak{NEW + len(sl)}"
+            sl.append(lk)
+        else:
+            lk.key = lk0.key
+    for t in extra.ties:
+        t0 = by_t.get((t.cell, t.output))
+        if t0 is None:
+            t.key = f"tie{NEW + len(st)}"
+            st.append(t)
+        else:
+            t.key = t0.key
+    old_seq = {s.name: s for s in sq0}
+    for s in sq:
+        s0 = old_seq.get(s.name)
+        if s0 is None or remeasure_seq.bench_points(s) != remeasure_seq.bench_points(s0):
+            ss.append(s)                  # simulated whole
+            continue
+        s.only = remeasure_seq.undecided(c, s, sm0[s.name])
+        if s.only:                        # only the checks the saved transients leave open
+            ss.append(s)
+        else:
+            s.only = None
+    return si, sl, st, ss
+
+
+def run(libs=None, gds=None, work=WORK, cpus=None, cells=None, gmin=GMIN, leakage_only=False,
+        reuse=None):
     """Re-measure every Liberty file in `libs` (default: every lib/*.lib) -> Result.
     cells: only these cells (the coverage is then partial); gmin: of the leakage operating
     points; leakage_only: no transient but those that set the sequential cells' states (the
-    rows are then leakage rows only)."""
+    rows are then leakage rows only); reuse: a Saved run (of the same layouts) whose values
+    are compared with these files where they simulated the same points, stimuli and checks
+    (a changed setup, hold or pulse width is decided from its saved transients where they
+    decide it, remeasure_seq.deduce); every other cell is simulated at that corner, with the
+    saved run's netlists and models (gds is then not used)."""
     from . import remeasure_seq
     t0 = time.monotonic()
     work = Path(work).resolve()
@@ -1150,70 +1501,126 @@ def run(libs=None, gds=None, work=WORK, cpus=None, cells=None, gmin=GMIN, leakag
     if leakage_only:
         plans = [([], *p[1:]) for p in plans]
     seqs = [remeasure_seq.plan(c, sys.modules[__name__]) for c in corners]
-    names = sorted({x.arc.cell for p in plans for x in p[0]} | {lk.cell for p in plans for lk in p[1]}
-                   | {s.name for sq in seqs for s in sq[0]})
-    gds = Path(gds) if gds else build_gds(work / "gds")
-    netlists = extract(gds, names, work / "extract")
-    devices = netlist_devices(netlists)
-    models = {sec: reduced_models(sec, devices, work / "models" / f"{sec}.spice")
-              for sec in sorted({c.section for c in corners})}
+    sims_of = [(p[0], p[1], p[4].ties, sq[0]) for p, sq in zip(plans, seqs)]   # to simulate
+    if reuse is not None:
+        for n, c in enumerate(corners):
+            if c.name.rsplit("__", 1)[0] != reuse.library or c.suffix not in reuse.raw:
+                raise BeltError(f"the saved measurement has no corner {c.suffix} of "
+                                f"{reuse.library}", str(c.path))
+            sims_of[n] = _split(c, plans[n], seqs[n][0], reuse.raw[c.suffix])
+    names = sorted({x.arc.cell for si, _, _, _ in sims_of for x in si} |
+                   {lk.cell for _, sl, _, _ in sims_of for lk in sl} |
+                   {t.cell for _, _, st, _ in sims_of for t in st} |
+                   {s.name for _, _, _, ss in sims_of for s in ss})
+    if reuse is not None:
+        netlists, models = reuse.netlists, reuse.models
+        missing = [n for n in names if n not in netlists] + \
+            [c.section for c in corners if c.section not in models]
+        if missing:
+            raise BeltError(f"the saved measurement has no netlist or models for {missing}")
+    else:
+        gds = Path(gds) if gds else build_gds(work / "gds")
+        netlists = extract(gds, names, work / "extract")
+        devices = netlist_devices(netlists)
+        models = {sec: reduced_models(sec, devices, work / "models" / f"{sec}.spice")
+                  for sec in sorted({c.section for c in corners})}
     t_ext = time.monotonic() - t0
     workers = cpus or tools.nproc()
+    todo = [n for n, so in enumerate(sims_of) if any(so)]
     with ThreadPoolExecutor(max(1, min(workers, len(corners)))) as ex:
-        futs = [ex.submit(simulate, c, p[0], p[1], sq[0], netlists, models[c.section],
-                          work / "sim" / c.suffix, gmin, leakage_only)
-                for c, p, sq in zip(corners, plans, seqs)]
-        sims = [f.result() for f in futs]
+        futs = {n: ex.submit(simulate, corners[n], sims_of[n][0], sims_of[n][1], sims_of[n][3],
+                             netlists, models[corners[n].section],
+                             work / "sim" / corners[n].suffix, gmin, leakage_only,
+                             sims_of[n][2]) for n in todo}
+        sims = {n: f.result() for n, f in futs.items()}
+    empty = ({}, {}, {}, {"t_sim": 0.0, "tstop": 0.0, "window": 0.0, "circuits": {}})
     rows, covered, uncovered, t_sims, raw, t_circ = [], {}, {}, [], {}, {}
-    for c, (insts, leaks, nothing, unc), (sq, sunc), (got, cur, sm, st) in zip(corners, plans,
-                                                                                seqs, sims):
-        rows += compare(c, insts, leaks, got, cur)
+    for n, c in enumerate(corners):
+        insts, leaks, nothing, unc, extra = plans[n]
+        sq, sunc = seqs[n]
+        got, cur, sm, st = sims.get(n, empty)
+        if reuse is not None:             # the saved values, then this run's own
+            _, _, _, got0, cur0, _, sm0, _ = reuse.raw[c.suffix]
+            whole = {s.name for s in sims_of[n][3] if s.only is None}
+            got, cur = {**got0, **got}, {**cur0, **cur}
+            sm = {s.name: (sm.get(s.name, []) if s.name in whole else
+                           sm0[s.name] + sm.get(s.name, [])) for s in sq}
+        rows += compare(c, insts, leaks, got, cur, extra)
         rows += remeasure_seq.compare(c, sq, sm, sys.modules[__name__])
-        raw[c.suffix] = (c, insts, leaks, got, cur, sq, sm)
-        covered[c.suffix] = {n: "measured" for n in {x.arc.cell for x in insts} |
-                             {lk.cell for lk in leaks} | {s.name for s in sq}}
+        raw[c.suffix] = (c, insts, leaks, got, cur, sq, sm, extra)
+        covered[c.suffix] = {m: "measured" for m in {x.arc.cell for x in insts} |
+                             {lk.cell for lk in leaks} | {t.cell for t in extra.ties} |
+                             {s.name for s in sq}}
         covered[c.suffix].update(nothing)
         uncovered[c.suffix] = {**unc, **sunc}
         t_sims.append(st["t_sim"])
         for name, sec in st["circuits"].items():
             key = ("comb" if name == "comb" else "leak op" if name.startswith("leak_") else
+                   "tie op" if name.startswith("tie_") else
                    "seq op" if re.search(r"_op\d+$", name) else name.rsplit("_", 1)[-1])
             t_circ.setdefault(key, []).append(sec)
+    expected = library_corners(corners)
+    rows += corner_limit_rows(rows, expected)
     stats = {"t_extract": t_ext, "t_sim": t_sims, "t_total": time.monotonic() - t0,
-             "cpus": workers, "sessions": len(corners), "points": sum(len(p[0]) for p in plans),
-             "leak_states": sum(len(p[1]) for p in plans),
-             "seq_cells": sum(len(sq[0]) for sq in seqs), "t_circuits": t_circ}
-    return Result(rows, covered, uncovered, stats, plan_lines(corners, plans, seqs), raw)
+             "cpus": workers, "sessions": len(todo),
+             "points": sum(len(so[0]) for so in sims_of),
+             "leak_states": sum(len(so[1]) for so in sims_of),
+             "seq_cells": sum(len(so[3]) for so in sims_of), "t_circuits": t_circ,
+             "files": len(corners), "reused": reuse is not None,
+             "all_points": sum(len(p[0]) for p in plans)}
+    res = Result(rows, covered, uncovered, stats, plan_lines(corners, plans, seqs), raw)
+    if reuse is None and not leakage_only:
+        lib = corners[0].name.rsplit("__", 1)[0]
+        saved = Saved(lib, raw, netlists, models)
+        work.mkdir(parents=True, exist_ok=True)
+        tmp = work / "measured.pickle.tmp"
+        tmp.write_bytes(pickle.dumps(saved))
+        tmp.replace(work / "measured.pickle")
+    return res
 
 
-def recompare(lib_file, res):
-    """Rows of another Liberty file of a corner already simulated in `res` (same cells, axes
-    and points, e.g. a damaged copy), without simulating again. A setup/hold value that
-    differs from the simulated one needs a simulation of its own (run(..., cells=))."""
-    from . import remeasure_seq
+def library_corners(corners):
+    """The corner suffixes of the library the files belong to: its files in lib/ (by the
+    library name the files carry), or the files' own corners when lib/ has none."""
+    lib = corners[0].name.rsplit("__", 1)[0] if corners else LIBRARY
+    have = sorted(Path(p).name[len(lib) + 2:-4] for p in (ROOT / "lib").glob(f"{lib}__*.lib"))
+    return have or sorted({c.suffix for c in corners})
+
+
+def load_saved(path):
+    """The Saved measurement of a run (work/measured.pickle of `belt remeasure`)."""
+    try:
+        saved = pickle.loads(Path(path).read_bytes())
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError) as e:
+        raise BeltError(f"cannot read a saved measurement: {e}", str(path))
+    if not isinstance(saved, Saved):
+        raise BeltError("not a saved measurement of `belt remeasure`", str(path))
+    return saved
+
+
+def recompare(lib_file, res, work=None):
+    """Rows of another Liberty file of a corner already simulated in `res` (e.g. a damaged
+    copy), compared with the saved values (run(..., reuse=)); a BeltError when any of its
+    cells would need a simulation of its own."""
     c = read_corner(lib_file)
     if c.suffix not in res.raw:
         raise BeltError(f"corner {c.suffix} was not simulated", str(lib_file))
-    old, insts0, _, got, cur, sq0, sm = res.raw[c.suffix]
-    insts, leaks, _, _ = plan(c)
-    key = lambda x: (x.arc.cell, x.arc.output, x.arc.related, x.i, x.j)   # noqa: E731
-    if [key(x) for x in insts] != [key(x) for x in insts0]:
-        raise BeltError("the file's points differ from the simulated ones", str(lib_file))
-    for x, x0 in zip(insts, insts0):
-        x.load, x.ramp = x0.load, x0.ramp
-    sq, _ = remeasure_seq.plan(c, sys.modules[__name__])
-    if [s.name for s in sq] != [s.name for s in sq0]:
-        raise BeltError("the file's sequential cells differ from the simulated ones",
-                        str(lib_file))
-    return compare(c, insts, leaks, got, cur) + remeasure_seq.compare(c, sq, sm,
-                                                                      sys.modules[__name__])
+    saved = Saved(c.name.rsplit("__", 1)[0], res.raw, {}, {})
+    from . import remeasure_seq
+    sim = _split(c, plan(c), remeasure_seq.plan(c, sys.modules[__name__])[0],
+                 res.raw[c.suffix])
+    if any(sim):
+        raise BeltError(f"{sum(map(len, sim))} item(s) differ from the simulated ones "
+                        "(points, stimuli or undecided checks): simulate them", str(lib_file))
+    r = run([lib_file], work=work or WORK / "recompare", reuse=saved)
+    return [row for row in r.rows if row.corner != "all"]
 
 
 def plan_lines(corners, plans, seqs):
     """The printed list of what is re-measured."""
     from . import remeasure_seq
     out = []
-    for c, (insts, leaks, nothing, unc), (sq, sunc) in zip(corners, plans, seqs):
+    for c, (insts, leaks, nothing, unc, extra), (sq, sunc) in zip(corners, plans, seqs):
         out.append(f"{c.path.name}: model section {c.section}, {c.vdd:g} V, {c.temp:g} C "
                    f"(read from the file header)")
         by_cell = {}
@@ -1222,10 +1629,14 @@ def plan_lines(corners, plans, seqs):
                 by_cell.setdefault(x.arc.cell, []).append(
                     f"{x.arc.related} (no arc, {BARE_SLEW * 1e9:g} ns ramp): pin_cap")
                 continue
-            t = x.arc.tables["cell_rise"]
+            slew, load = x.point()
             by_cell.setdefault(x.arc.cell, []).append(
-                f"{x.arc.output}<-{x.arc.related} ({t.slews[x.i]:g}, {t.loads[x.j]:g}): "
-                + "+".join(x.what))
+                f"{x.arc.output}<-{x.arc.related} ({slew:g}, {load:g}): " + "+".join(x.what))
+        for a in {(x.arc.cell, x.arc.output, x.arc.related) for x in insts if not x.bare}:
+            by_cell.setdefault(a[0], []).append(f"{a[1]}<-{a[2]} timing_sense")
+        for t in extra.ties:
+            by_cell.setdefault(t.cell, []).append(
+                f"{t.output} max_capacitance (R_out at {TIE_I * 1e6:g} uA)")
         for lk in leaks:
             by_cell.setdefault(lk.cell, []).append(f"leakage {lk.when or '(always)'}")
         for cell, items in sorted(by_cell.items()):
@@ -1256,6 +1667,9 @@ def report(res):
             lines.append(f"{q}: {n} transients (setup/hold: table + margin must pass, table - "
                          f"margin fail), {bad} wrong")
             continue
+        if q in ("timing_sense", "max_capacitance"):
+            lines.append(f"{q}: {n} verdicts ({'per arc: the simulated direction' if q == 'timing_sense' else 'per arc and corner, and per output at the binding corner over the corner files'}), {bad} wrong")
+            continue
         if q == "pulse_width":
             lines.append(f"{q}: {n} transients (min_pulse_width: table + margin must pass, "
                          f"table - margin fail where that pulse is no shorter than its ramp), "
@@ -1264,11 +1678,16 @@ def report(res):
         lines.append(f"{q}: {n} compared, {bad} outside the limit; largest deviation "
                      + (worst.text() if worst else "-"))
     s = res.stats
-    lines.append(f"{s['sessions']} corner files (two ngspice sessions each, reduced models: the "
+    if s.get("reused"):
+        lines.append(f"reused the saved run's values where these files ask for the same points "
+                     f"and stimuli; simulated here: {s['points']} of {s['all_points']} transient "
+                     f"instances, {s['leak_states']} leakage states, {s['seq_cells']} sequential "
+                     "cells")
+    lines.append(f"{s['sessions']} corner files simulated (two ngspice sessions each, reduced models: the "
                  f"transients, then the leakage operating points), "
                  f"{s['points']} combinational transient instances, {s['leak_states']} leakage "
                  f"states, {s['seq_cells']} sequential cells (one-instance transient circuits "
-                 f"hi, lo, con, leak and, with the clock pin's energy in the file, pwr; one "
+                 f"hi, lo, top, con, leak and, with the clock pin's energy in the file, pwr; one "
                  f"operating-point circuit per leakage state); "
                  f"{s['cpus']} CPUs; build + extract {s['t_extract']:.1f} s, sessions "
                  f"{min(s['t_sim']):.1f}-{max(s['t_sim']):.1f} s, total {s['t_total']:.1f} s")
@@ -1276,6 +1695,15 @@ def report(res):
         f"{k} {min(v):.1f}-{max(v):.1f}" for k, v in sorted(s["t_circuits"].items())))
     for r in res.failures:
         lines.append("MISMATCH " + r.text())
+    n_files = s.get("files", len(res.covered))
+    for q in TOLERANCES:       # where each kind of mismatch sits (a writer fault: every file)
+        at = sorted({r.corner for r in res.failures if r.quantity == q and r.corner != "all"})
+        if at:
+            lines.append(f"mismatched {q} in {len(at)} of {n_files} corner files: "
+                         + ("all" if len(at) == n_files else " ".join(at)))
+    bad = sorted({r.corner for r in res.failures if r.corner != "all"})
+    lines.append(f"corner files with a mismatch: {len(bad)} of {n_files}"
+                 + (": " + " ".join(bad) if bad else ""))
     for corner, unc in res.uncovered.items():
         for cell, why in unc.items():
             lines.append(f"NOT COVERED {corner} {cell}: {why}")
@@ -1286,8 +1714,14 @@ def cmd_remeasure(a):
     from .netlist import write_atomic
     from .signoff import corner_of, coverage_gaps
     tools.pin_cpus(a.cpus)
-    res = run(a.lib or None, a.gds, Path(a.work))
-    gaps = coverage_gaps(res.covered, {corner_of(p) for p in a.lib} if a.lib else True)
+    libs = a.lib
+    if a.lib_dir:
+        libs = sorted(Path(a.lib_dir).glob("*.lib"))
+        if not libs:
+            raise BeltError("no *.lib files", a.lib_dir)
+    reuse = load_saved(a.reuse) if a.reuse else None
+    res = run(libs or None, a.gds, Path(a.work), reuse=reuse)
+    gaps = coverage_gaps(res.covered, {corner_of(p) for p in libs} if libs else True)
     text = report(res) + "".join(f"\nCOVERAGE {g}" for g in gaps)
     bad = res.failures or any(res.uncovered.values()) or gaps
     text += f"\nremeasure: {'FAIL' if bad else 'PASS'}\n"
@@ -1299,6 +1733,11 @@ def cmd_remeasure(a):
 def add_commands(sub):
     s = sub.add_parser("remeasure", help="re-measure every Liberty quantity class independently")
     s.add_argument("--lib", nargs="+", help="Liberty files (default: every lib/*.lib)")
+    s.add_argument("--lib-dir", help="every *.lib file of this folder (in place of --lib)")
+    s.add_argument("--reuse", metavar="PICKLE",
+                   help="compare with the saved measurement of an earlier run of the same "
+                        "layouts (its work/measured.pickle) where the files ask for the same "
+                        "points; simulate only the other cells")
     s.add_argument("--gds", help="library GDS (default: built from the spec)")
     s.add_argument("--work", default=str(WORK))
     s.add_argument("--cpus", help="run on these CPUs only, e.g. 0,1")

@@ -11,6 +11,12 @@ session (the leakage operating points in its second session):
 
 - `hi`: the clock-to-output arc at (second clock slew, HIGHEST load), both output edges: delay
   (clock 50 % -> output 50 %) and transition (file thresholds);
+- `top`: the same at (slowest slew, HIGHEST load): the max_transition row, and, when that is
+  (the clock's max_transition, the output's max_capacitance), the max_capacitance bench (the
+  slower output transition there at most max_transition; `lim`: that bench at those values
+  when they are not the table's corner); the timing_sense from the output levels after every
+  clock edge of hi, lo and top (a flip-flop: both output edges after rising clock edges,
+  non_unate; a clock gate: positive_unate);
 - `lo`: the same at (middle slew, lowest load) plus the internal energy of both edges (VPWR
   energy over the window from the clock edge's ramp start, minus the leakage of the state the
   window ends in, minus C V^2 when the output rises, the header's definition; accepted between
@@ -99,6 +105,9 @@ class Seq:
     index: int = 0                               # order in the file (rotates corner points)
     cpow: dict = field(default_factory=dict)     # clock pin energy: rise|fall_power: Table
     mpw: dict = field(default_factory=dict)      # min_pulse_width: rise|fall_constraint: Table
+    limit: object = None     # (clock max_transition, output max_capacitance, output
+                             # max_transition), or a str: the attribute the file lacks
+    only: object = None      # a set of checks (undecided()): simulate only these (reuse)
 
     def output(self, clock, state):
         """Output for the clock level and the stored state."""
@@ -150,6 +159,7 @@ def read_seq(corner, cell, index, rm):
     if len(arcs) != 1:
         return f"no timing arc {clk} -> {out}"
     s = Seq(cell.name, kind, clk, data, out, arcs[0], index=index)
+    s.limit = rm._limit(cell, arcs[0], corner)
     for t in pins[data].find("timing"):
         tt = t.attrs.get("timing_type", "")
         if t.attrs.get("related_pin") != clk or tt not in ("setup_rising", "hold_rising"):
@@ -257,15 +267,18 @@ def _unit(corner, seq, rm):
     return max(d, 0.05) * corner.units["time"]
 
 
-def _arc_bench(corner, seq, tag, i, j, rm):
-    """hi / lo: the clock-to-output arc at table point (i, j), both output edges; lo also the
-    energies and the pin capacitances."""
+def _arc_bench(corner, seq, tag, i, j, rm, at=None):
+    """hi / lo / top: the clock-to-output arc at table point (i, j) (lim: at (slew, load) =
+    `at`, the max_capacitance bench off the table), both output edges; lo also the energies
+    and the pin capacitances."""
     v, u = corner.vdd, corner.units
     t = seq.arc.tables["cell_rise"]
-    slew, load = t.slews[i], t.loads[j]
+    slew, load = at or (t.slews[i], t.loads[j])
     rc = _ramp(corner, slew)
-    tr = max((rm.value_at(seq.arc.tables[k], slew, load) for k in
-              ("rise_transition", "fall_transition") if k in seq.arc.tables), default=1.0)
+    tr = max([rm.value_at(seq.arc.tables[k], slew, load) for k in
+              ("rise_transition", "fall_transition") if k in seq.arc.tables] +
+             ([seq.limit[2]] if tag in ("top", "lim") and isinstance(seq.limit, tuple) else []),
+             default=1.0)
     win = rc + rm.SETTLE[0] + rm.SETTLE[1] * tr * u["time"]
     gap = max(1e-9, 3 * _unit(corner, seq, rm))
     ff = seq.kind == "ff"
@@ -313,6 +326,91 @@ def _arc_bench(corner, seq, tag, i, j, rm):
     return b
 
 
+class NeedsSim(Exception):
+    """A checked value of the file differs from the simulated one and the saved transients do
+    not decide it (deduce): the cell must be simulated with this file's values."""
+
+
+def deduce(known, tau):
+    """Pass (True) / fail (False) of a check at `tau` from transients already run, known
+    [(tau, passed)], where pass/fail does not fall as tau grows (a longer setup or hold time, a
+    wider pulse): a pass at or below tau passes it, a fail at or above tau fails it; None when
+    neither is known. -> (outcome, the known (tau, passed) that decides it)."""
+    ups = [(t, p) for t, p in known if p and t <= tau + 1e-12]
+    downs = [(t, p) for t, p in known if not p and t >= tau - 1e-12]
+    if ups and not downs:
+        return True, max(ups)
+    if downs and not ups:
+        return False, min(downs)
+    return None, None
+
+
+def undecided(corner, seq, items):
+    """The checks of `seq` (a file's values) that the saved measurement `items` of the same
+    cell and bench points does not decide (deduce): {("check", tt, kind, i, j)} and
+    {("pulse", kind, i)}; empty when every changed value is decided."""
+    u = corner.units
+    out = set()
+    chk, pulses = {}, {}
+    for _, it, m in items:
+        if it["kind"] == "check":
+            chk.setdefault((it["tt"], it["con"], it["i"], it["j"]), []).append((it, m))
+        elif it["kind"] == "pulse":
+            pulses.setdefault((it["con"], it["i"]), []).append((it, m))
+    for tt, kind, i, j in checks(seq):
+        runs, val = chk.get((tt, kind, i, j), []), seq.cons[(tt, kind)].values[i][j]
+        if not runs:
+            out.add(("check", tt, kind, i, j))
+        elif abs(runs[0][0]["value"] - val) > 1e-12:
+            try:
+                _decided(runs, val, "constraint", u)
+            except NeedsSim:
+                out.add(("check", tt, kind, i, j))
+    for kind, i in pulse_checks(seq):
+        t = seq.mpw[kind]
+        runs, val = pulses.get((kind, i), []), t.values[i][0]
+        r = _ramp(corner, t.slews[i]) / u["time"]
+        if val < r * (1 - FLOOR_TOL):
+            continue                          # a mismatch without simulation (compare)
+        if not runs:
+            out.add(("pulse", kind, i))
+        elif abs(runs[0][0]["value"] - val) > 1e-12:
+            try:
+                _decided(runs, val, "pulse_width", u, r)
+            except NeedsSim:
+                out.add(("pulse", kind, i))
+    return out
+
+
+def _decided(runs, val, q, u, floor=None):
+    """[(tau, expect, passed, how)] of the checks at a file value `val` that differs from the
+    simulated one (runs [(item, measures)] of the simulated value), by deduce(); NeedsSim when
+    one is undecided. floor: a pulse's full ramp (no check below it)."""
+    known = [(it["w"] if "w" in it else it["tau"], m["pass"]) for it, m in runs]
+    mg = margin(val, q)
+    out = []
+    for expect, tau in (("pass", val + mg), ("fail", val - mg)):
+        if floor is not None and expect == "fail" and tau < floor:
+            continue                          # no pulse is that short (as _pulse_runs)
+        got, by = deduce(known, tau)
+        if got is None:
+            raise NeedsSim(f"{q} at {tau:.4g}")
+        how = "simulated" if abs(by[0] - tau) <= 1e-12 else (
+            f"deduced from the simulated {by[0]:.4g}, which {'passed' if by[1] else 'failed'} "
+            "(pass/fail does not fall as it grows)")
+        out.append((tau, expect, got, how))
+    return out
+
+
+def _reuse_rows(rm, tag, seq, q, what, val, runs, u, floor=None):
+    """Rows of a check whose value in the file differs from the saved run's (reuse): the
+    checks at the file's value decided by _decided()."""
+    word = "width" if q == "pulse_width" else "at tau"
+    return [rm.Row(tag, seq.name, q, what, val, x, ok == (expect == "pass"),
+                   verdict=f"{word} {x:.4g} {'passes' if ok else 'fails'} (must {expect}): {how}")
+            for x, expect, ok, how in _decided(runs, val, q, u, floor)]
+
+
 def margin(value, q="constraint"):
     """Constraint margin (Liberty time unit): max(rel x |value|, floor), TOLERANCES[q]."""
     from .remeasure import TOLERANCES
@@ -348,13 +446,14 @@ def checks(seq):
     return out
 
 
-def _con_bench(corner, seq, rm):
-    """con: nominal clock-to-output delays at CON_LOAD, then the pass/fail transients."""
+def _con_bench(corner, seq, rm, only=None):
+    """con: nominal clock-to-output delays at CON_LOAD, then the pass/fail transients (only:
+    those of these checks, undecided())."""
     v, u = corner.vdd, corner.units
     unit = _unit(corner, seq, rm)
     gap = max(1e-9, 3 * unit)
     high = max(1e-9, 4 * unit)                 # clock high phase after a checked edge
-    pts = checks(seq)
+    pts = [c for c in checks(seq) if only is None or ("check", *c) in only]
     worst = max((abs(x) for t in seq.cons.values() for r in t.values for x in r), default=0.0)
     slews = sorted({seq.cons[(tt, k)].slews[i] for tt, k, i, j in pts})
     rmax = max(_ramp(corner, s) for t in seq.cons.values() for s in t.slews + t.loads)
@@ -413,11 +512,11 @@ def _con_bench(corner, seq, rm):
             r.clk.to(tm, 0.0, rc)
             r.tstop = max(tm + rc, td + rd) + 0.1e-9
             b.runs.append(r)
-    b.runs += _pulse_runs(corner, seq, rm, gap, high)
+    b.runs += _pulse_runs(corner, seq, rm, gap, high, only)
     return b
 
 
-def _pulse_runs(corner, seq, rm, gap, high):
+def _pulse_runs(corner, seq, rm, gap, high, only=None):
     """min_pulse_width transients of the con circuit (output at CON_LOAD), each from its own
     DC point; w = the pulse width between the clock's 50 % points, both ramps of the table's
     transition. T0 = the 50 % time of the clock's rising edge of the check, tref = the file's
@@ -440,6 +539,8 @@ def _pulse_runs(corner, seq, rm, gap, high):
     ff = seq.kind == "ff"
     runs = []
     for kind, i in pulse_checks(seq):
+        if only is not None and ("pulse", kind, i) not in only:
+            continue
         t = seq.mpw[kind]
         slew, val = t.slews[i], t.values[i][0]
         rc = _ramp(corner, slew)
@@ -560,12 +661,46 @@ def plan(corner, rm):
 def benches(corner, seq, rm, leakage_only=False):
     if leakage_only:
         return [_leak_bench(corner, seq, rm)]
+    if seq.only is not None:              # reuse: only the checks the saved run left open
+        return [_con_bench(corner, seq, rm, seq.only)]
     t = seq.arc.tables["cell_rise"]
     n1, n2 = len(t.slews), len(t.loads)
+    lim = []
+    if isinstance(seq.limit, tuple) and not limit_on_top(seq):
+        lim = [_arc_bench(corner, seq, "lim", n1 - 1, n2 - 1, rm, at=seq.limit[:2])]
     return [_arc_bench(corner, seq, "hi", min(1, n1 - 1), n2 - 1, rm),
             _arc_bench(corner, seq, "lo", n1 // 2, 0, rm),
+            _arc_bench(corner, seq, "top", n1 - 1, n2 - 1, rm), *lim,
             _con_bench(corner, seq, rm), _leak_bench(corner, seq, rm)] + \
         ([_cpow_bench(corner, seq, rm)] if seq.cpow else [])
+
+
+def bench_points(seq):
+    """The points the benches of a cell simulate (table points of the clock-to-output benches,
+    the max_capacitance point, the clock energy's transitions, the leakage states, the slews of
+    the checked constraints and pulses): two files with the same points share the
+    measurements (`belt remeasure --reuse`; a changed checked value is decided by deduce()).
+    The benches' windows, sized from the file's own tables, are not part of it: they only
+    have to be long enough."""
+    t = seq.arc.tables["cell_rise"]
+    n1, n2 = len(t.slews), len(t.loads)
+    pts = [(t.slews[i], t.loads[j]) for i, j in ((min(1, n1 - 1), n2 - 1), (n1 // 2, 0),
+                                                 (n1 - 1, n2 - 1))]
+    return (seq.kind, seq.clock, seq.data, seq.out, tuple(pts),
+            seq.limit[:2] if isinstance(seq.limit, tuple) else None, tuple(cpow_slews(seq)),
+            tuple(w for w, _, _ in seq.leaks),
+            tuple((tt, k, i, j, seq.cons[(tt, k)].slews[i], seq.cons[(tt, k)].loads[j])
+                  for tt, k, i, j in checks(seq)),
+            tuple((k, i, seq.mpw[k].slews[i]) for k, i in pulse_checks(seq)))
+
+
+def limit_on_top(seq):
+    """The max_capacitance bench point (clock max_transition, output max_capacitance) is the
+    table's last slew and load (the top bench)."""
+    t = seq.arc.tables["cell_rise"]
+    same = lambda a, b: abs(a - b) <= 1e-9 * max(1.0, abs(b))     # noqa: E731
+    return isinstance(seq.limit, tuple) and same(seq.limit[0], t.slews[-1]) and \
+        same(seq.limit[1], t.loads[-1])
 
 
 VECTORS = ("v(c)", "v(d)", "v(o)", "i(Vp)", "i(Vc)", "i(Vd)")
@@ -875,9 +1010,19 @@ def compare(corner, seqs, meas, rm):
                 sum(leak.values()) / len(leak) / u["leak"])
         tabs = seq.arc.tables
         arc = f"{seq.out}<-{seq.clock}"
-        caps = {}
+        caps, pairs, nolevel, slower = {}, [], [], {}
         for btag, it, m in items:
             if it["kind"] == "edge":
+                lv = rm.level_of(m["end"], v)
+                if lv is None:
+                    nolevel.append(f"{seq.out} at {m['end']:.3g} V after {seq.clock} "
+                                   f"{'rose' if it['clock_dir'] == 'rise' else 'fell'}")
+                else:
+                    pairs.append((int(it["clock_dir"] == "rise"), lv))
+                if btag in ("top", "lim"):
+                    slower.setdefault(btag, []).append(m["transition"] * (
+                        1 / corner.thresholds["derate"]) / u["time"])
+            if it["kind"] == "edge" and btag != "lim":
                 od, at = it["out_dir"], f"({it['slew']:g}, {it['load']:g})"
                 if abs(m["end"] - v * (od == "rise")) > (1 - FINAL) * v:
                     bad("delay", seq.name, f"{arc} {od} at {at}",
@@ -915,6 +1060,28 @@ def compare(corner, seqs, meas, rm):
                 add("delay", seq.name, f"{arc} {kind} at ({it['slew']:g}, {CON_LOAD:g}) "
                     "(constraint load, interpolated)",
                     rm.value_at(tabs[kind], it["slew"], CON_LOAD), m["delay"] / u["time"])
+        what = f"{arc} timing_sense"
+        if nolevel:
+            rows.append(rm.Row(tag, seq.name, "timing_sense", what, math.nan, math.nan, False,
+                               verdict=f"no logic level: {nolevel[0]}"))
+        elif pairs:
+            sim, said = rm.sense_of(pairs), seq.arc.sense or "(none)"
+            rows.append(rm.Row(tag, seq.name, "timing_sense", what, math.nan, math.nan,
+                               said == sim, verdict=f"Liberty {said}, simulated {sim} (the "
+                               f"{seq.out} edges after {len(pairs)} {seq.clock} edges)"))
+        if isinstance(seq.limit, str):
+            rows.append(rm.Row(tag, seq.name, "max_capacitance", f"{seq.limit} missing from "
+                               "the file", math.nan, math.nan, False, group=(seq.name, seq.out)))
+        elif seq.limit:
+            mt_in, mc, mt_out = seq.limit
+            got = slower.get("top" if limit_on_top(seq) else "lim", [])
+            sl = max(got) if got else math.nan
+            ok = math.isfinite(sl) and len(got) == 2 and sl <= mt_out
+            rows.append(rm.Row(tag, seq.name, "max_capacitance", f"{seq.out} max_capacitance "
+                               f"{mc:g} ({arc}, {seq.clock} at max_transition {mt_in:g})", mt_out,
+                               sl, ok, group=(seq.name, seq.out),
+                               verdict=f"slower transition {sl:.4g}, "
+                                       f"{'within' if ok else 'ABOVE'} max_transition {mt_out:g}"))
         for pin in (seq.clock, seq.data):
             r, f = caps.get((pin, "rise")), caps.get((pin, "fall"))
             for key, val in (("rise_capacitance", r), ("fall_capacitance", f),
@@ -963,11 +1130,11 @@ def compare(corner, seqs, meas, rm):
                                    verdict=f"below {r:.4g}, the full ramp of its edges: no "
                                    "pulse is that short"))
                 continue
-            for it, m in pulses.get((kind, i), []):
-                if abs(it["value"] - val) > 1e-12:
-                    raise BeltError(f"{seq.name} min_pulse_width {kind}: the file's value {val} "
-                                    f"is not the simulated one {it['value']}: simulate this file",
-                                    str(corner.path))
+            runs = pulses.get((kind, i), [])
+            if runs and any(abs(it["value"] - val) > 1e-12 for it, _ in runs):   # reuse
+                rows += _reuse_rows(rm, tag, seq, "pulse_width", what, val, runs, u, r)
+                continue
+            for it, m in runs:
                 got = "passes" if m["pass"] else "fails"
                 at = " (the full ramp: the value is at its floor)" if it["w"] == it["floor"] else ""
                 verdict = (f"width {it['w']:.4g}{at} {got} (must {it['expect']}): {seq.out} "
@@ -981,20 +1148,19 @@ def compare(corner, seqs, meas, rm):
         for (tt, kind, i, j), runs in chk.items():
             t = seq.cons[(tt, kind)]
             val = t.values[i][j]
+            where = f"{tt} {kind} at ({t.slews[i]:g}, {t.loads[j]:g})"
+            if any(abs(it["value"] - val) > 1e-12 for it, _ in runs):   # reuse
+                rows += _reuse_rows(rm, tag, seq, "constraint", where, val, runs, u)
+                continue
             for it, m in runs:
-                if abs(it["value"] - val) > 1e-12:
-                    raise BeltError(f"{seq.name} {tt} {kind}: the file's value {val} is not the "
-                                    f"simulated one {it['value']}: simulate this file",
-                                    str(corner.path))
                 got = "passes" if m["pass"] else "fails"
                 ok = m["pass"] == (it["expect"] == "pass")
                 verdict = (f"at tau {it['tau']:.4g} {got} (must {it['expect']}): output "
                            f"{m['v_deadline']:.3g} V at {DEGRADE:g} x {m['tref'] / u['time']:.4g} "
                            f"after the clock, {m['v_end']:.3g} V before it falls, max "
                            f"{m['v_max']:.3g} V")
-                rows.append(rm.Row(tag, seq.name, "constraint",
-                                   f"{tt} {kind} at ({t.slews[i]:g}, {t.loads[j]:g})", val,
-                                   it["tau"], ok, verdict=verdict))
+                rows.append(rm.Row(tag, seq.name, "constraint", where, val, it["tau"], ok,
+                                   verdict=verdict))
     return rows
 
 
@@ -1006,7 +1172,11 @@ def plan_lines(corner, seqs):
         n1, n2 = len(t.slews), len(t.loads)
         items = [f"{seq.out}<-{seq.clock} ({t.slews[min(1, n1 - 1)]:g}, {t.loads[-1]:g}): "
                  "delay+transition", f"({t.slews[n1 // 2]:g}, {t.loads[0]:g}): delay+transition"
-                 f"+energy+pin_cap {seq.clock}", f"{seq.data} pin_cap (clock low)"]
+                 f"+energy+pin_cap {seq.clock}", f"({t.slews[-1]:g}, {t.loads[-1]:g}): "
+                 "delay+transition" + ("+max_capacitance" if limit_on_top(seq) else ""),
+                 f"{seq.out}<-{seq.clock} timing_sense", f"{seq.data} pin_cap (clock low)"]
+        if isinstance(seq.limit, tuple) and not limit_on_top(seq):
+            items.append(f"max_capacitance at ({seq.limit[0]:g}, {seq.limit[1]:g})")
         items += [f"{tt} {k} ({seq.cons[(tt, k)].slews[i]:g}, {seq.cons[(tt, k)].loads[j]:g})"
                   for tt, k, i, j in checks(seq)]
         items.append(f"nominal clock-to-output at {CON_LOAD:g}")

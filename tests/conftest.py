@@ -47,7 +47,7 @@ STAGES = {  # stage -> test files, in table order
 # item of its test function passes. A listed drill with no item is NOT RUN (the run is then not
 # PASS); a test named *drill* outside the list counts as a drill of its own (and
 # tests/test_drills.py fails on it).
-from drill_runner import ListError, load as _load_drills  # noqa: E402
+from drill_runner import ListError, load as _load_drills, uses_build  # noqa: E402
 try:
     DRILL_LIST = _load_drills()
 except ListError as e:
@@ -132,6 +132,29 @@ def shared(tmp_path_factory, name, make):
         return value
 
 
+def remeasured(tmp_path_factory):
+    """The re-measurement of every committed lib/*.lib of this library, once per run, in
+    build/remeasure (its measured.pickle: what `belt remeasure --reuse` compares with)."""
+    from belt import remeasure as rm
+    return shared(tmp_path_factory, "remeasure", lambda work: rm.run(rm.lib_files(), None,
+                                                                     rm.WORK))
+
+
+@pytest.fixture
+def saved_runs(tmp_path_factory):
+    """This run's whole-library characterization (build/liberty/characterization.pickle, from
+    the cache the regeneration test fills) and re-measurement (build/remeasure/measured.pickle):
+    a writer drill writes from the one and is compared with the other ({BUILD} in the list).
+    Each once per run."""
+    from belt import liberty as ds
+
+    def characterized(work):
+        ds.characterize_library()
+        return str(ds.WORK / ds.SAVED)
+    shared(tmp_path_factory, "characterization", characterized)
+    remeasured(tmp_path_factory)
+
+
 # The longest tests, started first so that no worker is left with one of them at the end (a
 # whole-library characterization alone is half of a 2-core run).
 FIRST = ("test_liberty.py::test_committed_liberty_equals_regenerated",
@@ -162,8 +185,13 @@ def pytest_collection_modifyitems(session, config, items):
             config.hook.pytest_deselected(items=out)
             items[:] = [i for i in items if not i.get_closest_marker("only16t")]
 
-    def rank(item):
+    late = {drill_nodeid(d).rsplit("/", 1)[-1] for d in DRILLS.values() if d.patch
+            and uses_build(d)}
+
+    def rank(item):     # the writer drills last: they read the saved runs of the long tests
         key = item.nodeid.rsplit("/", 1)[-1].split("[")[0]
+        if item.nodeid.rsplit("/", 1)[-1] in late:
+            return len(FIRST) + 1
         return FIRST.index(key) if key in FIRST else len(FIRST)
     items.sort(key=rank)          # stable: the rest keep their order
 
@@ -268,7 +296,9 @@ def summary(reports, wall, ncpu):
     """Markdown table of the run -> (text, verdict): PASS (every stage passed, every drill
     caught), FAIL, or INCOMPLETE (a stage or drill not run or skipped)."""
     rows, drills, cover, said = _collect(reports)
-    caught = sum(1 for o in drills.values() if o and all(x == "pass" for x in o))
+    ok = {d for d, o in drills.items() if o and all(x == "pass" for x in o)}
+    listed = {d for d in ok if DRILLS.get(d) is not None and DRILLS[d].miss}  # still missed
+    caught = len(ok) - len(listed)
     lines = ["# BELT sign-off summary", "",
              f"Whole run: **{wall:.1f} s** wall clock on {ncpu} CPUs "
              f"(stage time = sum of its tests' durations, across workers).", "",
@@ -287,15 +317,19 @@ def summary(reports, wall, ncpu):
                      f"{r['errors']} | {r['drills'] or '-'} | {r['time']:.1f} |")
     done = [o for o in drills.values() if o]
     fail |= any("fail" in o for o in done)
-    incomplete |= caught < len(drills)
-    dv = "PASS" if caught == len(drills) else "FAIL" if any("fail" in o for o in done) else "INCOMPLETE"
-    lines.append(f"| **drills** | {dv} | caught "
-                 f"**{caught}/{len(drills)}** | | | | |")
+    incomplete |= len(ok) < len(drills)
+    dv = "PASS" if len(ok) == len(drills) else "FAIL" if any("fail" in o for o in done) else \
+        "INCOMPLETE"
+    lines.append(f"| **drills** | {dv} | caught **{caught}/{len(drills)}**"
+                 + (f", {len(listed)} listed misses (`make unmet`)" if listed else "")
+                 + " | | | | |")
     lines += ["", "| drill | kind | must be caught by | items | verdict | the check said |",
               "|---|---|---|---|---|---|"]
     for d, o in drills.items():
-        v = "caught" if o and all(x == "pass" for x in o) else "NOT RUN" if not o else \
-            "SKIPPED" if "fail" not in o else "NOT CAUGHT"
+        miss = DRILLS.get(d) is not None and DRILLS[d].miss
+        v = "listed miss" if d in listed else "caught" if d in ok else "NOT RUN" if not o \
+            else "SKIPPED" if "fail" not in o else \
+            "CAUGHT, BUT LISTED AS A MISS" if miss else "NOT CAUGHT"
         entry = DRILLS.get(d)
         kind = "-" if entry is None else "patch" if entry.patch else "data"
         by = "not in tests/drills/drills.toml" if entry is None else entry.catches

@@ -31,7 +31,7 @@ LIST = DRILLS / "drills.toml"
 HEADER = "# DELIBERATE TEST BUG:"          # first line of every patch file
 LIBS = ("16t", "18t")
 TIMEOUT = 3600                            # a hang guard only: a time-out is a miss, never a pass
-KEYS = {"name", "catches", "libs", "patch", "regen", "check", "test", "why"}
+KEYS = {"name", "catches", "libs", "patch", "regen", "check", "test", "why", "miss"}
 
 
 class ListError(Exception):
@@ -54,6 +54,8 @@ class Drill:
     checks: tuple = ()  # patch drill: (Check, ...), each must fail for its reason
     test: str = None    # data drill: "test_file.py::test_function" (fnmatch pattern)
     why: str = None     # data drill: why it is a test-side edit of data, not a patch
+    miss: str = None    # patch drill: a listed miss, why its check does not catch it (the drill
+                        # still runs: caught, it fails until the entry loses `miss`)
 
 
 def load(path=LIST):
@@ -108,10 +110,10 @@ def load(path=LIST):
                     raise ListError(f"{where}: a regeneration step runs `belt ...`")
             out.append(Drill(d["name"], d["catches"], tuple(d["libs"]), patch=d["patch"],
                              regen=tuple(tuple(r) for r in d.get("regen", [])),
-                             checks=tuple(cs)))
+                             checks=tuple(cs), miss=d.get("miss")))
         else:
-            if d.get("regen") or d.get("check"):
-                raise ListError(f"{where}: `regen` and `check` are for patch drills")
+            if d.get("regen") or d.get("check") or d.get("miss"):
+                raise ListError(f"{where}: `regen`, `check` and `miss` are for patch drills")
             if not d.get("why"):
                 raise ListError(f"{where}: a data drill says `why` it is not a patch")
             out.append(Drill(d["name"], d["catches"], tuple(d["libs"]), test=d["test"],
@@ -177,12 +179,25 @@ def table(drills):
     rows = ["| drill | kind | libraries | the fault | must be caught by |", "|---|---|---|---|---|"]
     for d in drills:
         what = header(DRILLS / d.patch)[0][len(HEADER):].strip() if d.patch else d.why
+        by = d.catches + (f" (LISTED MISS: {d.miss})" if d.miss else "")
         rows.append(f"| `{d.name}` | {'patch' if d.patch else 'data'} | {', '.join(d.libs)} | "
-                    f"{what.replace('|', '/')} | {d.catches} |")
+                    f"{what.replace('|', '/')} | {by.replace('|', '/')} |")
     return "\n".join(rows) + "\n"
 
 
 CORNER_CHECK = "Liberty re-measurement"    # the drills whose faults sit in every corner file
+
+
+def misses(drills):
+    """reports/drill_misses.csv (`drill_runner.py --misses`): one row per library and listed
+    miss (a drill whose check does not catch it, kept in the list with the reason); the target
+    drill-misses is met when there is none."""
+    rows = ["corner,cell,missed,why"]
+    for d in drills:
+        for lib in (d.libs if d.miss else ()):
+            why = d.miss.replace('"', "'")
+            rows.append(f'all,{lib}:{d.name},1,"{why}"')
+    return "\n".join(rows) + "\n"
 
 
 def corners(drills, root=ROOT):
@@ -199,6 +214,9 @@ def corners(drills, root=ROOT):
             every = sorted(p.name for p in (Path(root) / "lib").glob(f"sky130_belt_sc_{lib}__*.lib"))
             got = sorted({Path(w[k + 1]).name for c in d.checks for w in [fill(c.run, lib)]
                           for k, x in enumerate(w[:-1]) if x == "--lib"} & set(every))
+            if any("--lib-dir" in c.run for c in d.checks) and any(
+                    "--from" in r and "--corner" not in r for r in d.regen):
+                got = every        # every corner file written from the saved numbers
             short = [re.sub(r"^sky130_belt_sc_\w+?__|\.lib$", "", n) for n in got]
             rows.append(f"all,{lib}:{d.name},{len(every)},{len(got)},{len(every) - len(got)},"
                         f"{' '.join(short)}")
@@ -206,15 +224,29 @@ def corners(drills, root=ROOT):
 
 
 # ---------------------------------------------------------------- running a drill
-def fill(words, lib):
-    """Command words with {LIB} (library name) and {lib} (16t/18t) filled in."""
-    from_lib = {"{LIB}": f"sky130_belt_sc_{lib}", "{lib}": lib}
-    return [re.sub(r"\{LIB\}|\{lib\}", lambda m: from_lib[m.group(0)], x) for x in words]
+def build_of(lib, root=ROOT):
+    """The build folder of a library in the (unpatched) tree: build/ (16t), build/<lib>."""
+    return Path(root) / "build" / ("" if lib == "16t" else lib)
 
 
-def command(words, lib):
+def fill(words, lib, root=ROOT):
+    """Command words with {LIB} (library name), {lib} (16t/18t) and {BUILD} (the unpatched
+    tree's build folder of the library: its saved characterization and re-measurement, which a
+    writer fault is regenerated from and compared with) filled in."""
+    from_lib = {"{LIB}": f"sky130_belt_sc_{lib}", "{lib}": lib,
+                "{BUILD}": str(build_of(lib, root)).rstrip("/")}
+    return [re.sub(r"\{LIB\}|\{lib\}|\{BUILD\}", lambda m: from_lib[m.group(0)], x)
+            for x in words]
+
+
+def uses_build(drill):
+    """The drill's commands read the tree's build folder ({BUILD})."""
+    return any("{BUILD}" in w for c in (*drill.regen, *(k.run for k in drill.checks)) for w in c)
+
+
+def command(words, lib, root=ROOT):
     """Command words of the list -> argv: `belt ...` and `pytest ...` run with this Python."""
-    w = fill(words, lib)
+    w = fill(words, lib, root)
     if w[0] == "belt":
         return [sys.executable, "-m", "belt", *w[1:]]
     return [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *w[1:]]
@@ -294,14 +326,14 @@ def run(drill, lib, work, root=ROOT):
     env = scratch_env(tree, lib)
     for words in drill.regen:
         shown = " ".join(fill(words, lib))
-        rc, out = _run(command(words, lib), tree, env)
+        rc, out = _run(command(words, lib, root), tree, env)
         parts.append(f"== regenerate: {shown} (exit {rc})\n{out}")
         if rc != 0:
             return done(False, f"regeneration `{shown}` failed (exit {rc}): {out.strip()[-500:]}")
     said = []
     for c in drill.checks:
         shown = " ".join(fill(c.run, lib))
-        rc, out = _run(command(c.run, lib), tree, env)
+        rc, out = _run(command(c.run, lib, root), tree, env)
         parts.append(f"== check: {shown} (exit {rc})\n{out}")
         caught, why = judge(c, rc, out, lib)
         if not caught:
@@ -321,6 +353,8 @@ def main(argv=None):
     p.add_argument("--table", action="store_true", help="print the README's table of the list")
     p.add_argument("--corners", action="store_true",
                    help="print reports/drill_corners.csv (corner files each Liberty drill checks)")
+    p.add_argument("--misses", action="store_true",
+                   help="print reports/drill_misses.csv (the listed misses)")
     p.add_argument("--diff", nargs=2, metavar=("REL", "COPY"),
                    help="print the patch turning the tree's file REL into the edited COPY")
     a = p.parse_args(argv)
@@ -338,6 +372,9 @@ def main(argv=None):
     if a.corners:
         print(corners(drills), end="")
         return 0
+    if a.misses:
+        print(misses(drills), end="")
+        return 0
     known = {d.name: d for d in drills}
     unknown = [n for n in a.name if n not in known]
     if unknown:
@@ -353,7 +390,8 @@ def main(argv=None):
             continue
         v = run(d, a.lib, Path(a.work) / a.lib / d.name)
         missed += not v.caught
-        print(f"{'CAUGHT' if v.caught else 'MISSED'} {d.name} [{d.catches}] {v.seconds:.0f} s "
+        print(f"{'CAUGHT' if v.caught else 'MISSED'}{' (LISTED MISS)' if d.miss else ''} "
+              f"{d.name} [{d.catches}] {v.seconds:.0f} s "
               f"(log {v.log})\n    " + v.why.replace("\n", "\n    "), flush=True)
     print(f"drills: {len(chosen) - missed}/{len(chosen)} caught ({a.lib})")
     return 1 if missed else 0

@@ -90,6 +90,15 @@ def test_drill_corner_report_is_the_list():
         assert int(touched) == 16 and int(left) == 16 - int(checked) == 16 - len(names.split())
 
 
+def test_drill_miss_report_is_the_list():
+    """reports/drill_misses.csv (target drill-misses) is what `drill_runner.py --misses` derives
+    from the list: one row per library of every listed miss."""
+    assert (ROOT / "reports" / "drill_misses.csv").read_text() == dr.misses(LISTED), \
+        "reports/drill_misses.csv is stale: `.venv/bin/python tests/drill_runner.py --misses`"
+    rows = dr.misses(LISTED).splitlines()[1:]
+    assert len(rows) == sum(len(d.libs) for d in LISTED if d.miss)
+
+
 def test_drill_corner_count_reads_only_remeasured_files(tmp_path):
     """A check re-measuring two corner files counts two; a `--lib` outside lib/'s names (a
     typo) counts none."""
@@ -126,6 +135,8 @@ def test_every_drill_test_function_is_listed():
 @pytest.mark.parametrize("d", HERE, ids=[d.name for d in HERE])
 def test_patch_drill_is_caught(d, tmp_path, record, request):
     record(drills=1)
+    if dr.uses_build(d):          # a writer fault: this run's saved characterization and
+        request.getfixturevalue("saved_runs")     # re-measurement
     files = patched_files(d.patch)
     digest = lambda: {f: hashlib.sha256((ROOT / f).read_bytes()).hexdigest()  # noqa: E731
                       for f in files if (ROOT / f).exists()}
@@ -133,6 +144,12 @@ def test_patch_drill_is_caught(d, tmp_path, record, request):
     v = dr.run(d, LIB_KEY, tmp_path)
     assert digest() == before, "the tree itself changed"
     print(f"{d.name} ({LIB_KEY}, {v.seconds:.0f} s):\n{v.why}")
+    if d.miss:        # a listed miss: it must still be missed, for the reason listed
+        request.node.user_properties.append((DRILL_SAID, (d.name, f"LISTED MISS ({d.miss}): "
+                                                          f"{v.why[:400]}")))
+        assert not v.caught, (f"{d.name} is listed as a miss but was caught on {LIB_KEY}: "
+                              f"remove its `miss` from tests/drills/drills.toml ({v.why})")
+        return
     if v.caught:      # for the sign-off table: what each check printed as its reason
         request.node.user_properties.append((DRILL_SAID, (d.name, v.why[:600])))
     assert v.caught, f"{d.name} [{d.catches}] not caught on {LIB_KEY}: {v.why} (log {v.log})"

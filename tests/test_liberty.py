@@ -337,3 +337,38 @@ def test_twin_cells_are_those_with_equal_circuits(tmp_path):
         scells.append(SimpleNamespace(name=name))
     assert ds.twin_cells(scells, sim) == {"clkinv_24": "inv_24"}
     assert ds.twin_cells(scells[::-1], sim) == {"inv_24": "clkinv_24"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limits_take_the_binding_corner(order):
+    """max_capacitance from the probes: a logic cell's the SMALLEST load over its arcs and the
+    corners, a tie's from its LARGEST output resistance (either order of the corners and
+    arcs): with max and min changing places the values below differ."""
+    per = lambda a, b: dict([("aa", a), ("bb", b)][::order])   # noqa: E731
+    found = {"cmax": {"inv_1": {"inv_1:A": per(0.2e-12, 0.1e-12)},
+                      "nand2_1": {"nand2_1:A": per(0.3e-12, 0.4e-12),
+                                  "nand2_1:B": per(0.5e-12, 0.25e-12)}},
+             "tie_r": {"tiehi": per(1000.0, 4000.0)}}
+    lim = ds.reduce_limits(found)
+    assert lim["inv_1"] == ds.round_down(0.1 * ds.LIMIT_MARGIN)
+    assert lim["nand2_1"] == ds.round_down(0.25 * ds.LIMIT_MARGIN)
+    assert lim["tiehi"] == ds.round_down(ds.MAX_TRANSITION * ds.NS / (ds.TIE_RC * 4000.0) *
+                                         ds.LIMIT_MARGIN / ds.PF)
+
+
+def test_from_a_bad_saved_characterization_is_an_error(tmp_path):
+    """`belt liberty --from` of a missing file, of a file that is not a saved characterization
+    or of one of another spec text: a clear error, exit 2, no file written."""
+    import pickle
+    (tmp_path / "junk.pickle").write_bytes(b"junk")
+    (tmp_path / "other.pickle").write_bytes(pickle.dumps(
+        {"spec": "# another spec\n", "scells": [], "sim": {}, "data": {}}))
+    for f, why in (("missing.pickle", "cannot read a saved characterization"),
+                   ("junk.pickle", "cannot read a saved characterization"),
+                   ("other.pickle", "the saved characterization belongs to another text of")):
+        out = tmp_path / "out"
+        r = subprocess.run([sys.executable, "-m", "belt", "liberty", "--from",
+                            str(tmp_path / f), "--out-dir", str(out)], cwd=ds.ROOT,
+                           capture_output=True, text=True)
+        assert r.returncode == 2 and f"{f}: error: {why}" in r.stderr, r.stderr
+        assert not out.exists() or not list(out.iterdir())

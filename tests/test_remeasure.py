@@ -9,12 +9,13 @@ corner or a cell fails coverage."""
 import math
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from belt import LIB_KEY, LIBRARY, remeasure as rm, signoff
 from belt.errors import BeltError
-from conftest import shared
+from conftest import remeasured
 
 needs_sim = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "ngspice")),
                                reason="magic or ngspice missing")
@@ -23,7 +24,7 @@ LIBS = rm.lib_files()
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    res = shared(tmp_path_factory, "remeasure", lambda work: rm.run(LIBS, None, work))
+    res = remeasured(tmp_path_factory)
     (rm.ROOT / "build" / "remeasure").mkdir(parents=True, exist_ok=True)
     (rm.ROOT / "build" / "remeasure" / "report_test.txt").write_text(rm.report(res) + "\n")
     return res
@@ -44,13 +45,24 @@ def test_every_quantity_within_tolerance(result, record):
         want = set(rm.TOLERANCES) - ({"constraint", "seq_leakage", "clock_power", "pulse_width"}
                                      if LIB_KEY == "18t" else set())
         assert got == want, (corner, got)      # (18 tracks: no sequential cell)
-    # every arc is measured at the highest load of its own table
+    # every arc is measured at the highest load of its own table, in the slowest-slew row
+    # (max_transition) too, and at its max_capacitance with the slowest input
     for corner, (_, insts, *_) in res.raw.items():
         timed = [x for x in insts if not x.bare]         # inputs with a timing arc
         arcs = {(x.arc.cell, x.arc.output, x.arc.related) for x in timed}
         top = {(x.arc.cell, x.arc.output, x.arc.related) for x in timed
                if x.j == len(x.arc.tables["cell_rise"].loads) - 1 and "delay" in x.what}
-        assert top == arcs and len(arcs) >= 16, corner
+        slow = {(x.arc.cell, x.arc.output, x.arc.related) for x in timed
+                if x.i == len(x.arc.tables["cell_rise"].slews) - 1 and "delay" in x.what}
+        limit = {(x.arc.cell, x.arc.output, x.arc.related) for x in timed if x.limit}
+        assert top == slow == limit == arcs and len(arcs) >= 16, corner
+        sensed = {(r.cell, r.what) for r in res.rows if r.corner == corner
+                  and r.quantity == "timing_sense"}
+        assert {(c, f"{o}<-{i} timing_sense") for c, o, i in arcs} <= sensed, corner
+    # every output with a max_capacitance judged at its binding corner over all the files
+    outs = {r.group for r in res.rows if r.quantity == "max_capacitance" and r.corner != "all"}
+    binding = {r.group for r in res.rows if r.quantity == "max_capacitance" and r.corner == "all"}
+    assert outs == binding and len(binding) >= 16
     assert res.failures == [], "\n".join(r.text() for r in res.failures)
 
 
@@ -348,3 +360,88 @@ def test_leakage_operating_point_fallbacks_are_caught():
             "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "RM_DONE leak_nand2_4",
             "Warning: xl.x0:ndiode: IKR too small - model effect disabled!"]
     assert rm.NOT_CONVERGED.findall("\n".join(good + bad + good)) == bad
+
+
+def _limit_row(corner, cell, ratio, mt=1.5):
+    return rm.Row(corner, cell, "max_capacitance", "Y max_capacitance 0.1 (Y<-A, A at "
+                  "max_transition 1.5)", mt, ratio * mt, ratio <= 1.0, group=(cell, "Y"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_binding_corner_is_the_greatest_transition(order):
+    """The binding corner's row judges the GREATEST transition over the corner files (either
+    order of the rows): 0.99 at one corner and 0.5 at the other passes; with min in place of
+    max the 0.5 would fail. Just past the lower limit (0.969) fails, at it (0.97) passes; one
+    output failing among passing ones is named alone; a run without every corner file is not
+    judged (a failing row saying so)."""
+    corners = ["aa", "bb"]
+    rows = [_limit_row("aa", "c1", 0.99), _limit_row("bb", "c1", 0.5)][::order]
+    out = rm.corner_limit_rows(rows, corners)
+    assert len(out) == 1 and out[0].ok and "greatest at aa: 0.990" in out[0].text()
+    for ratio, ok in ((0.969, False), (0.97, True)):
+        rows = [_limit_row("aa", "c1", ratio), _limit_row("bb", "c1", 0.3)][::order]
+        assert rm.corner_limit_rows(rows, corners)[0].ok is ok, ratio
+    rows = [_limit_row(k, c, r) for k, c, r in (("aa", "c1", 0.99), ("bb", "c1", 0.4),
+                                                ("aa", "c2", 0.6), ("bb", "c2", 0.9))]
+    out = {r.cell: r.ok for r in rm.corner_limit_rows(rows[::order], corners)}
+    assert out == {"c1": True, "c2": False}
+    part = rm.corner_limit_rows([_limit_row("aa", "c1", 0.99)], corners)
+    assert not part[0].ok and "NOT JUDGED" in part[0].text() and "bb" in part[0].text()
+
+
+def test_limit_upper_side_per_corner():
+    """At every corner the slower transition at max_capacitance must not exceed max_transition:
+    at it passes, just above it fails (the row of that corner alone)."""
+    assert _limit_row("aa", "c1", 1.0).ok and not _limit_row("aa", "c1", 1.0001).ok
+
+
+def test_sense_from_the_simulated_levels():
+    """(input level after an edge, output level after it) pairs: all following is
+    positive_unate, all opposing negative_unate, both non_unate; a level between the rails
+    (10 %-90 %) is none."""
+    assert rm.sense_of([(1, 1), (0, 0)]) == "positive_unate"
+    assert rm.sense_of([(1, 0), (0, 1)]) == "negative_unate"
+    assert rm.sense_of([(1, 1), (1, 0)]) == "non_unate"
+    assert [rm.level_of(x, 1.8) for x in (1.62, 1.61, 0.18, 0.19)] == [1, None, 0, None]
+
+
+def test_sense_rows_name_the_wrong_arc():
+    """Two arcs of a cell, the file says negative_unate for both, the transient shows one
+    following its input: that arc alone fails, with both senses in its reason."""
+    c = rm.Corner(Path("x.lib"), "lib__tt", "tt", "tt", 1.8, 25, {}, {}, {}, {})
+    t = {"cell_rise": rm.Table([0.1], [0.01], [[0.05]], 0)}
+    arcs = [rm.Arc("cell", "Y", p, tables=t, sense="negative_unate") for p in ("A", "B")]
+    insts = [rm.Inst(k, a, {}, 0, 0, ("delay",), False, 0) for k, a in enumerate(arcs)]
+    got = {"l0_1": 0.0, "l0_2": 1.8, "l1_1": 1.8, "l1_2": 0.0}   # A: in 1 -> out 0; B follows
+    rows = {r.what: r for r in rm._sense_rows(c, insts, got)}
+    assert rows["Y<-A timing_sense"].ok
+    assert not rows["Y<-B timing_sense"].ok
+    assert "Liberty negative_unate, simulated positive_unate" in rows["Y<-B timing_sense"].text()
+    got["l0_2"] = 0.9                                         # no level: fails, says so
+    assert "no logic level" in {r.what: r for r in rm._sense_rows(c, insts, got)}[
+        "Y<-A timing_sense"].text()
+
+
+@pytest.mark.parametrize("known", [[(0.11, True), (0.09, False)], [(0.09, False), (0.11, True)]])
+def test_deduce_from_saved_transients(known):
+    """A check at tau is decided by a saved pass at or below it or a saved fail at or above it
+    (either order of the saved runs); between them it is undecided (simulate)."""
+    from belt import remeasure_seq as rs
+    assert rs.deduce(known, 0.2) == (True, (0.11, True))
+    assert rs.deduce(known, 0.11)[0] is True
+    assert rs.deduce(known, 0.0) == (False, (0.09, False))
+    assert rs.deduce(known, 0.09)[0] is False
+    assert rs.deduce(known, 0.1) == (None, None)
+
+
+def test_reuse_of_a_missing_or_foreign_file_is_an_error(tmp_path):
+    """`belt remeasure --reuse` of a missing file or of a pickle that is not a saved run: a
+    clear error, exit 2."""
+    import subprocess
+    import sys
+    (tmp_path / "x.pickle").write_bytes(b"not a pickle")
+    for f in ("missing.pickle", "x.pickle"):
+        r = subprocess.run([sys.executable, "-m", "belt", "remeasure", "--lib", str(LIBS[0]),
+                            "--reuse", str(tmp_path / f), "--work", str(tmp_path / "w")],
+                           cwd=rm.ROOT, capture_output=True, text=True)
+        assert r.returncode == 2 and f"{f}: error: " in r.stderr, r.stderr

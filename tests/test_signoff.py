@@ -75,14 +75,25 @@ def test_summary_verdict():
     assert drills, "no drill of this library in tests/drills/drills.toml"
     base = all_drills_pass() + [fake(f"tests/{files[0]}::test_x") for files in STAGES.values()]
     base += full_coverage()
+    listed = [d for d in drills if d.miss]          # listed misses: their items pass
+    n = len(drills) - len(listed)
     text, verdict = summary(base, 12.0, 2)
-    assert verdict == "PASS" and f"caught **{len(drills)}/{len(drills)}**" in text
+    assert verdict == "PASS" and f"caught **{n}/{len(drills)}**" in text
+    for d in listed:
+        assert drill_row(d, 1, "listed miss") in text
+        assert f"{len(listed)} listed misses (`make unmet`)" in text
     # one drill not caught (its test failed): FAIL, and the table names it
-    hit = drills[min(3, len(drills) - 1)]
+    hit = next(d for d in drills[min(3, len(drills) - 1):] + drills if not d.miss)
     bad = [fake(r.nodeid, outcome="failed") if r.nodeid == drill_nodeid(hit) else r for r in base]
     text, verdict = summary(bad, 12.0, 2)
     assert verdict == "FAIL" and drill_row(hit, 1, "NOT CAUGHT") in text
-    assert f"caught **{len(drills) - 1}/{len(drills)}**" in text
+    assert f"caught **{n - 1}/{len(drills)}**" in text
+    # a listed miss that is caught (its item fails): FAIL, the row says so
+    for d in listed[:1]:
+        bad = [fake(r.nodeid, outcome="failed") if r.nodeid == drill_nodeid(d) else r
+               for r in base]
+        text, verdict = summary(bad, 12.0, 2)
+        assert verdict == "FAIL" and drill_row(d, 1, "CAUGHT, BUT LISTED AS A MISS") in text
     # a drill that did not run at all: INCOMPLETE, never PASS
     text, verdict = summary(base[1:], 12.0, 2)
     assert verdict == "INCOMPLETE" and drill_row(drills[0], 0, "NOT RUN") in text

@@ -84,7 +84,11 @@ of them for the 16-track library, then `netlist check-netlist verilog gds drc lv
 postlayout liberty resim datasheets block repair` with `BELT_LIB=18t`); `make orfs`
 runs the block in ORFS, `make cts` the clock tree trials (ours beside the kit), `make size` reruns the sizing search and `make bench` measures where the time goes (see *Characterization time*). `make unmet` lists the
 targets not met and `make release` tags a release (see *Targets* below). `make remeasure` runs the
-Liberty re-measurement on its own; the planted faults run in `make test`
+Liberty re-measurement on its own (it keeps its measurement in `build/remeasure/measured.pickle`:
+`belt remeasure --lib-dir DIR --reuse build/remeasure/measured.pickle` judges other files of the
+same layouts against it, simulating only what differs); `belt liberty` keeps the numbers of a
+whole-library run in `build/liberty/characterization.pickle` and `belt liberty --from` writes the
+files from them without simulating (a writer change seen in seconds); the planted faults run in `make test`
 (`tests/test_drills.py`), one at a time with `tests/drill_runner.py` (see *Planted faults*).
 
 **Rebuilds leave the tree clean.** Every report `make lib` writes is a function of the sources:
@@ -1026,7 +1030,7 @@ a patch of the source applied to a scratch copy.
 
 | check | what it measures | tolerance / criterion | test |
 |---|---|---|---|
-| Liberty re-measurement (`belt remeasure`, `belt/remeasure.py`) | every `lib/*.lib`, every cell, with its own Liberty reader, own Magic C-extraction (cthresh 0, no R) of a fresh `belt layout`, own ngspice decks; no code shared with `belt.liberty`/`belt.characterize`/`belt.seqchar`/`belt.leakage`/`belt.views`. Corner from each file's header: library name suffix `<section>_<temp>C_<v>v<vv>` (model section of `sky130.lib.spice`), cross-checked with `nom_voltage`/`nom_temperature`; axes and thresholds from each table and the file. Per arc: **delay** (50 %) and **transition** (file thresholds, 20-80 %) at (2nd slew, **highest load**) and (middle slew, lowest load); **internal energy** of both edges at (middle slew, lowest load) = energy from VPWR (VPB on the same source) over the window minus the leakage of the state it ends in over the window, minus C V^2 when the output rises (the file's definition); **pin capacitance** rise, fall and mean = input charge of a full edge / VDD; **leakage** of every `when` state and `cell_leakage_power` = their mean: the DC point at gmin 1e-21 S (reltol 1e-3, itl1 2000), the power read where the current leaves the cell (VGND, VNB, inputs held at 0 V), one cell instance per circuit with its states set by `alter` (several cells in one circuit failed their stepping at reltol 1e-3 too), any ngspice fallback or error line failing the run; inputs without a timing arc (the antenna diode) get their pin capacitance from a ramp of their own. Two ngspice sessions per corner file (the transients, then the leakage points); cells with no value in the file (tap, fill, decap, ties) are listed as such. Flip-flops and clock gates (`belt/remeasure_seq.py`, own benches): clock-to-output delay and transition at the highest load, internal energy of the clock edge, clock and data pin capacitance, **the clock pin's energy** (each clock edge with the state unchanged, after a clock pulse in that state, at the table's middle and last transition; a flip-flop: the mean of D = Q = 0 and 1; a clock gate: GATE = 0), **min_pulse_width** (each table's middle point and one end: a pulse of table + margin must pass and one of table - margin fail, the second only where it is no narrower than its own ramp; a value below the ramp is wrong), leakage of every `when` state (a transient sets the state, then the DC point of the one instance at gmin 1e-21 S steered by `.nodeset` on the nodes within 50 mV of a rail, with ngspice's rshunt at 1e17 ohm on every node; the output must be at the state's value), and setup/hold: each checked table point (the middle and one corner of every table) as two transients from the DC point, tau = table + margin must pass and table - margin fail | delay and transition 10 % (floor 2 ps); pin capacitance 5 % (floor 0.1 fF); energy and clock-pin energy 10 % (floor 0.3 fJ), accepted within the interval between the energy over the edge (output settled and input ramp over) and over the full window, because a series stack's inner node relaxes for microseconds at -40 C (`TOLERANCES['energy']`); leakage 10 % (floor 1e-11 nW, below half the smallest nonzero leakage of every `lib/*.lib`: `tests/test_remeasure.py` reads them; at gmin 1e-23 S its own values move by at most 1.2 %); setup/hold and min_pulse_width margin max(5 % of the value, 10 ps) against a search resolution of 4 ps. Why: the two benches agree far closer (worst over the 16 files of each library with this code, printed by `belt remeasure`: transition 4.1 %, pin cap 2.5 %, leakage 0.9 % (nand2_4, both inputs low, ss_n40C_1v28, 1.1e-8 nW), flip-flop and clock-gate leakage 0.2 %, clock-pin energy 4.1 %, no pass/fail transient on the wrong side), so an error above the limit is the writer's; 10 % is the accuracy the tables claim; the floors are below which values are step noise or below what the library resolves (reasons printed with the list of points) | `tests/test_remeasure.py`: all within limits; the leakage floor below half the smallest value of every committed file; its own leakage at ss_n40C_1v28 solved again at gmin 1e-23 S within 1 %; data drill: copies of the tt file with one `rise_capacitance`, one `rise_power` table, one leakage value x1.3 are each caught, and of a sequential file with the clock pin's `rise_power` x2, its `fall_power` x0.5, a min_pulse_width x2 and one flip-flop state's leakage x30; planted faults: the Liberty writer's rise pin capacitance, internal energy and leakage x1.3 (`liberty-pin-cap`, `liberty-energy`, `liberty-leakage`: inv_1 re-characterized at tt with `belt liberty --cell`, then `belt remeasure --lib` on that file), the leakage solved at ngspice's default gmin (`liberty-leakage-default-gmin`: inv_1 at tt, ss_n40C_1v28 and ff_n40C_1v95, each file caught), the clock pin's rise_power x2 and fall_power x0.5 (`liberty-clock-pin-power`) and min_pulse_width x2 (`liberty-min-pulse-width`: dfxtp_1 at tt; 16 tracks, the only sequential cells); a header contradicting its name or an unknown section is a `file:line` error |
+| Liberty re-measurement (`belt remeasure`, `belt/remeasure.py`) | every `lib/*.lib`, every cell, with its own Liberty reader, own Magic C-extraction (cthresh 0, no R) of a fresh `belt layout`, own ngspice decks; no code shared with `belt.liberty`/`belt.characterize`/`belt.seqchar`/`belt.leakage`/`belt.views`. Corner from each file's header: library name suffix `<section>_<temp>C_<v>v<vv>` (model section of `sky130.lib.spice`), cross-checked with `nom_voltage`/`nom_temperature`; axes and thresholds from each table and the file. Per arc: **delay** (50 %) and **transition** (file thresholds, 20-80 %) at (2nd slew, **highest load**), (middle slew, lowest load) and (slowest slew, highest load); **timing_sense** from the output's level after each input edge; **max_capacitance** (the slower transition at the input's max_transition and the output's max_capacitance, at most max_transition at each corner and at least 0.97 x it at the binding corner over the 16 files; ties: 2.2 x R_out at 10 uA x max_capacitance); **internal energy** of both edges at (middle slew, lowest load) = energy from VPWR (VPB on the same source) over the window minus the leakage of the state it ends in over the window, minus C V^2 when the output rises (the file's definition); **pin capacitance** rise, fall and mean = input charge of a full edge / VDD; **leakage** of every `when` state and `cell_leakage_power` = their mean: the DC point at gmin 1e-21 S (reltol 1e-3, itl1 2000), the power read where the current leaves the cell (VGND, VNB, inputs held at 0 V), one cell instance per circuit with its states set by `alter` (several cells in one circuit failed their stepping at reltol 1e-3 too), any ngspice fallback or error line failing the run; inputs without a timing arc (the antenna diode) get their pin capacitance from a ramp of their own. Two ngspice sessions per corner file (the transients, then the leakage points); cells with no value in the file (tap, fill, decap) are listed as such. Flip-flops and clock gates (`belt/remeasure_seq.py`, own benches): clock-to-output delay and transition at the highest load, internal energy of the clock edge, clock and data pin capacitance, **the clock pin's energy** (each clock edge with the state unchanged, after a clock pulse in that state, at the table's middle and last transition; a flip-flop: the mean of D = Q = 0 and 1; a clock gate: GATE = 0), **min_pulse_width** (each table's middle point and one end: a pulse of table + margin must pass and one of table - margin fail, the second only where it is no narrower than its own ramp; a value below the ramp is wrong), leakage of every `when` state (a transient sets the state, then the DC point of the one instance at gmin 1e-21 S steered by `.nodeset` on the nodes within 50 mV of a rail, with ngspice's rshunt at 1e17 ohm on every node; the output must be at the state's value), and setup/hold: each checked table point (the middle and one corner of every table) as two transients from the DC point, tau = table + margin must pass and table - margin fail | delay and transition 10 % (floor 2 ps); pin capacitance 5 % (floor 0.1 fF); energy and clock-pin energy 10 % (floor 0.3 fJ), accepted within the interval between the energy over the edge (output settled and input ramp over) and over the full window, because a series stack's inner node relaxes for microseconds at -40 C (`TOLERANCES['energy']`); leakage 10 % (floor 1e-11 nW, below half the smallest nonzero leakage of every `lib/*.lib`: `tests/test_remeasure.py` reads them; at gmin 1e-23 S its own values move by at most 1.2 %); setup/hold and min_pulse_width margin max(5 % of the value, 10 ps) against a search resolution of 4 ps. Why: the two benches agree far closer (worst over the 16 files of each library with this code, printed by `belt remeasure`: transition 4.1 %, pin cap 2.5 %, leakage 0.9 % (nand2_4, both inputs low, ss_n40C_1v28, 1.1e-8 nW), flip-flop and clock-gate leakage 0.2 %, clock-pin energy 4.1 %, no pass/fail transient on the wrong side), so an error above the limit is the writer's; 10 % is the accuracy the tables claim; the floors are below which values are step noise or below what the library resolves (reasons printed with the list of points) | `tests/test_remeasure.py`: all within limits; the leakage floor below half the smallest value of every committed file; its own leakage at ss_n40C_1v28 solved again at gmin 1e-23 S within 1 %; data drill: copies of the tt file with one `rise_capacitance`, one `rise_power` table, one leakage value x1.3 are each caught, and of a sequential file with the clock pin's `rise_power` x2, its `fall_power` x0.5, a min_pulse_width x2 and one flip-flop state's leakage x30; planted faults: every Liberty entry type x2, x0.5, rise and fall swapped, senses swapped, the wrong end of a minimum or maximum, setup and hold swapped, a constraint table transposed, in all 16 corner files (and three in one file alone), and the leakage solved at ngspice's default gmin (`liberty-leakage-default-gmin`: inv_1 at tt, ss_n40C_1v28 and ff_n40C_1v95), listed in *The re-measurement, entry by entry*; a header contradicting its name or an unknown section is a `file:line` error |
 | Verilog power pins (`tests/test_powerpins.py`) | every module of `lib/*.v` with `-DUSE_POWER_PINS` in Icarus: VPWR, VGND, VPB, VNB each at 0, 1, x (81 states) x every input at 0, 1, x (flip-flops and clock gates: old value x data/enable at 0, 1, x x clock edge 0->1, 0->x, x->1) | outputs = the spec's function (read from the spec text) when VPWR = 1 and VGND = 0 (x when a needed input is x; ties 1/0), x in every other VPWR/VGND state; VPB/VNB never change an output (body pins: thresholds, not logic, as in the kit's models); flip-flops and clock gates: from an old value 0/1/x, data/enable at 0/1/x, a clean (0->1) edge gives the data, an uncertain one (0->x, x->1) the old value if the data equals it, else x (x unless VPWR = 1 and VGND = 0); cells without outputs must elaborate | planted fault `verilog-ignores-vgnd` (the Verilog writer's power guard without VGND, views regenerated) and data drill (the same damage in a copy of `lib/*.v`): caught only in the VPWR = 1, VGND != 0 states; X-optimistic flip-flop and clock-gate models (`q <= D` on any posedge, a latch that holds at CLK = x) are caught, only on uncertain edges with the data unlike the old value |
 | Latch-up span (`belt/limits.py`) | rows tap, inv_1 ... fill_1, tap with n sites between the taps, Magic drc(full) in the same run: n doubled from 8 until it fails, then every n in between (5 Magic runs, ~9 s) | `belt/block.py` LU_SPAN, the in-row gap of `tapcell -distance` (2 x distance - tap width), `belt/verify.py` TAP_SPAN <= the last clean span; `pnr.tcl` takes the distance from BELT_TAP_DIST; the README's Latch-up sentence states the measured spans (today: clean 63 sites = 28.98 um, fails at 64 = 29.44 um, LU.2 and LU.3) | `tests/test_limits.py`; planted faults: LU_SPAN at the failing span (`tap-spacing-moved`), the README sentence moved (`readme-latch-up-span-16t`, `-18t`) |
 | Template read-back (`belt/limits.py`) | the Template table above (row height, site, rail width and centre, nwell bottom edge, nsdm/psdm boundary and extents, li1 pin width and x grid), parsed from this README, against a freshly built GDS (every cell: prBoundary, met1 rails, full-width nwell/implant edges, li1 pin shapes) and the committed LEF (SITE, SIZE, VPWR/VGND met1, li1 pin RECTs) | exact on the 5 nm grid (0.5 nm) | planted faults: the README nwell edge changed (`readme-nwell-edge-16t`, `-18t`: every cell flagged), `NWELL_Y` moved in `rules.py` (`template-nwell-moved`); data drill: one cell's nwell moved in the GDS, one LEF pin moved |
@@ -1040,6 +1044,37 @@ per file, single-threaded, 6 at a time; 1424 combinational transient instances, 
 states, 80 flip-flop and clock-gate instances). Before this code the test that runs it
 (`tests/test_remeasure.py::test_every_quantity_within_tolerance`) took 271 s of CPU in the
 clean-clone CI run of 7512524 on 2 cores (`reports/slowest_tests.csv`).
+
+### The re-measurement, entry by entry
+
+Every Liberty entry type the writer produces has its own bench in `belt remeasure` and planted
+faults in the writer (`tests/drills/`, patches of `belt/liberty.py` or `belt/seqchar.py`) that
+it must catch. A fault is judged on all 16 corner files written from the saved characterization
+of the same run (`belt liberty --from build/liberty/characterization.pickle`) and compared with
+the run's saved re-measurement of the committed files (`belt remeasure --reuse
+build/remeasure/measured.pickle`): where a damaged file asks for the same points and stimuli the
+saved values are compared, everything else is simulated again (a changed setup, hold or pulse
+width is decided from the saved transients where they decide it: pass/fail does not fall as tau
+or the width grows). Each drill's expected message names the entry and, for a fault in every
+file, "in 16 of 16 corner files"; a fault in one file is caught in that file alone.
+`max_capacitance` is one number across the files, judged over all of them together.
+
+| Liberty entry | independent bench | tolerance (floor) | planted faults that prove it |
+|---|---|---|---|
+| `cell_rise`, `cell_fall` (logic cells) | input 50 % to output 50 %, both edges, at (2nd slew, highest load), (middle slew, lowest load), (slowest slew, highest load) | 10 % (2 ps) | `liberty-delay-x2`, `-x0.5`, `-rise-fall-swapped`, `-rise-fall-swapped-one-corner` (ss_n40C_1v44 alone) |
+| the max_transition (1.5 ns) row | the (slowest slew, highest load) point, delay and transition | as delay and transition | `liberty-slowest-row-x2` (the last row of every `cell_rise`) |
+| `rise_transition`, `fall_transition` | 20-80 % at the same points | 10 % (2 ps) | `liberty-transition-x2`, `-x0.5`, `-rise-fall-swapped`, `-x2-one-corner` (tt_100C_1v80 alone) |
+| `timing_sense` | the output's level after each input edge of every point of the arc (a flip-flop: both output edges after rising clock edges, `non_unate`) | exact | `liberty-timing-sense-swapped`, `liberty-seq-timing-sense` |
+| `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-corners` (buf_8: the largest load over the corners), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners) |
+| `max_transition` | the same bench, the input at that transition and the output against it | as `max_capacitance` | `liberty-max-transition-x2`, `-x0.5` (buf_8) |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge of a full edge / VDD | 5 % (0.1 fF) | `liberty-pin-cap-x2`, `-x0.5`, `-rise-fall-swapped`, `liberty-seq-pin-cap-x2` (clock pin) |
+| `rise_power`, `fall_power` (logic cells, clock-to-output) | VPWR energy over the edge minus the end state's leakage over the window, minus C V^2 for a rising output | 10 % (0.3 fJ), between the window to the end of the edge and the full window | `liberty-energy-x2`, `-x0.5`, `-rise-fall-swapped` |
+| `leakage_power` (every `when`) | the state's DC point at gmin 1e-21 S, power where the current leaves the cell; flip-flops and clock gates: the state set through the clock | 10 % (1e-11 nW) | `liberty-leakage-x2`, `-x0.5`, `-x0.5-one-corner` (ff_100C_1v95 alone), `liberty-leakage-default-gmin` (the solver; inv_1 re-characterized at three corners), `liberty-seq-leakage-x2`, `-x0.5` |
+| `cell_leakage_power` | the mean of the measured states | 10 % (1e-11 nW) | `liberty-cell-leakage-max-of-states`, `-min-of-states` |
+| clock pin `rise_power`, `fall_power` | VPWR energy of a clock edge with the state unchanged, minus leakage | 10 % (0.3 fJ), window interval as energy | `liberty-clock-pin-power` (rise x2, fall x0.5), `-x0.5`, `-rise-fall-swapped` |
+| `min_pulse_width` | a clock pulse of table + margin must pass and table - margin fail | margin max(5 %, 10 ps) | `liberty-min-pulse-width` (x2), `-x0.5`, `-high-low-swapped` |
+| `setup_rising`, `hold_rising` (flip-flop D, clock gate GATE) | transients at tau = table + margin (must pass) and table - margin (must fail), middle and one corner point of every table | margin max(5 %, 10 ps) | `liberty-setup-x2`, `-x0.5`, `liberty-hold-x2`, `-x0.5`, `liberty-setup-hold-swapped`, `liberty-constraint-rise-fall-swapped`, `liberty-constraint-table-transposed` |
+| clock-to-output (flip-flop `rising_edge`, clock gate CLK to GCLK) | clock 50 % to output 50 % at the three points and at 3.7 fF per checked clock slew | 10 % (2 ps) | `liberty-clock-to-q-x2`, `-x0.5`, `-rise-fall-swapped` |
 
 ## Sign-off gate
 
@@ -1154,7 +1189,7 @@ commit, count or chance. Two kinds:
   deliberate test bug, which check must catch it and the message expected.
   `tests/drill_runner.py` copies the tree's files to a scratch folder, applies the patch there
   with `git apply` (never to the tree), runs the listed regeneration steps (e.g. `belt layout`,
-  `belt verilog`, `belt liberty --cell inv_1 --corner tt`) and then each check (a `belt` command
+  `belt verilog`, `belt liberty --from ...`) and then each check (a `belt` command
   or one pytest test); each must exit non-zero and print its stated reason. A check that passes,
   crashes or fails for another reason is a miss. `tests/test_drills.py` runs each patch drill of
   the library under test (both pytest passes of `make test`) and fails when a patch no longer
@@ -1166,9 +1201,12 @@ commit, count or chance. Two kinds:
   GDS built in the run, a report CSV, a tool log) or kit data in a temporary copy; the list says
   why each is data (`tests/drills/README.md`).
 
-The Liberty drills regenerate one cell at tt (the leakage-gmin drill at three corners) while
-their patches change every corner file: the target row `drill-corners` lists the corner files
-not re-measured under each fault.
+The Liberty writer drills write all 16 corner files from the run's saved characterization
+(`belt liberty --from`) and judge all of them against the run's saved re-measurement
+(`belt remeasure --lib-dir build/drill_lib --reuse`), see *The re-measurement, entry by entry*;
+they run last in each pytest pass, after the two long tests that save those. The leakage-gmin
+drill changes the solver, not the writer: it re-characterizes inv_1 at three corners; the target
+row `drill-corners` lists the corner files not re-measured under each fault.
 
 Nothing in `belt/` exists to plant a fault: no mutation command, no switch that turns a step
 off for a drill. The table (`tests/drill_runner.py --table`; `tests/test_drills.py` checks that
@@ -1188,12 +1226,53 @@ this README holds it as printed):
 | `layout-tap-ntap-contact-removed` | patch | 16t, 18t | the TAP PCell draws no licon on an N tap, so the tap cell's N tap is not contacted and its li1 (VPWR) no longer reaches the n-well (VPB). | LVS of the tap, its rail-to-well joins against the CDL |
 | `layout-fill-met1-bridge` | patch | 16t, 18t | the fill cells get a met1 strap from the VGND rail to the VPWR rail, so every fill cell shorts the supplies. | LVS of fill_1, its joins against the CDL |
 | `verilog-ignores-vgnd` | patch | 16t, 18t | the Verilog writer's power-good condition ignores VGND, so a model drives its output when VPWR is 1 and VGND is 1 or x. | Verilog power-pin states |
-| `liberty-pin-cap` | patch | 16t, 18t | the Liberty writer multiplies the rise_capacitance of every input of the combinational logic cells by 1.3. | Liberty re-measurement |
-| `liberty-energy` | patch | 16t, 18t | the Liberty writer multiplies every internal-energy table (rise_power, fall_power) of the combinational logic cells by 1.3. | Liberty re-measurement |
-| `liberty-leakage` | patch | 16t, 18t | the Liberty writer multiplies every leakage_power value (per input state) of the combinational logic cells by 1.3. | Liberty re-measurement |
 | `liberty-leakage-default-gmin` | patch | 16t, 18t | the leakage operating points are solved at ngspice's default gmin (1e-12 S, belt/leakage.py GMIN) instead of 1e-21 S, so each leakage value carries about gmin x VDD^2 per junction. | Liberty re-measurement |
 | `liberty-clock-pin-power` | patch | 16t | the Liberty writer doubles the clock pin's rise_power table and halves its fall_power table (internal energy of a clock edge with the state unchanged) of every flip-flop and clock gate. | Liberty re-measurement |
 | `liberty-min-pulse-width` | patch | 16t | the Liberty writer doubles every min_pulse_width value (high and low pulse) of the clock pin of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-delay-x2` | patch | 16t, 18t | the Liberty writer doubles every cell_rise and cell_fall table of the combinational logic cells. | Liberty re-measurement |
+| `liberty-delay-x0.5` | patch | 16t, 18t | the Liberty writer halves every cell_rise and cell_fall table of the combinational logic cells. | Liberty re-measurement |
+| `liberty-delay-rise-fall-swapped` | patch | 16t, 18t | the Liberty writer puts the falling-output delays in cell_rise and the rising ones in cell_fall (combinational logic cells). | Liberty re-measurement |
+| `liberty-slowest-row-x2` | patch | 16t, 18t | the Liberty writer doubles the last row (the slowest input transition, max_transition) of every cell_rise table of the combinational logic cells. | Liberty re-measurement |
+| `liberty-transition-x2` | patch | 16t, 18t | the Liberty writer doubles every rise_transition and fall_transition table of the combinational logic cells. | Liberty re-measurement |
+| `liberty-transition-x0.5` | patch | 16t, 18t | the Liberty writer halves every rise_transition and fall_transition table of the combinational logic cells. | Liberty re-measurement |
+| `liberty-transition-rise-fall-swapped` | patch | 16t, 18t | the Liberty writer puts the falling-output transitions in rise_transition and the rising ones in fall_transition (combinational logic cells). | Liberty re-measurement |
+| `liberty-energy-x2` | patch | 16t, 18t | the Liberty writer doubles every internal-energy table (rise_power, fall_power) of the combinational logic cells. | Liberty re-measurement |
+| `liberty-energy-x0.5` | patch | 16t, 18t | the Liberty writer halves every internal-energy table (rise_power, fall_power) of the combinational logic cells. | Liberty re-measurement |
+| `liberty-energy-rise-fall-swapped` | patch | 16t, 18t | the Liberty writer puts the falling-output internal energy in rise_power and the rising one in fall_power (combinational logic cells). | Liberty re-measurement |
+| `liberty-pin-cap-x2` | patch | 16t, 18t | the Liberty writer doubles the rise and fall capacitance of every input of the combinational logic cells. | Liberty re-measurement |
+| `liberty-pin-cap-x0.5` | patch | 16t, 18t | the Liberty writer halves the rise and fall capacitance of every input of the combinational logic cells. | Liberty re-measurement |
+| `liberty-pin-cap-rise-fall-swapped` | patch | 16t, 18t | the Liberty writer puts each input's falling-edge capacitance in rise_capacitance and the rising one in fall_capacitance (combinational logic cells). | Liberty re-measurement (LISTED MISS: rise_capacitance and fall_capacitance of every input differ by at most 2.0 % in the committed files (16 tracks: nand2_2 B at ss_100C_1v40; 18 tracks: 0.3 %), inside the 5 % tolerance of pin_cap (the two benches differ by up to 2.3 %): swapped, every value is still within the limit) |
+| `liberty-leakage-x2` | patch | 16t, 18t | the Liberty writer doubles every leakage_power value (and so cell_leakage_power) of the combinational logic cells. | Liberty re-measurement |
+| `liberty-leakage-x0.5` | patch | 16t, 18t | the Liberty writer halves every leakage_power value (and so cell_leakage_power) of the combinational logic cells. | Liberty re-measurement |
+| `liberty-cell-leakage-max-of-states` | patch | 16t, 18t | the Liberty writer gives each combinational logic cell the largest of its states' leakage as cell_leakage_power, where the mean of the states belongs. | Liberty re-measurement |
+| `liberty-cell-leakage-min-of-states` | patch | 16t, 18t | the Liberty writer gives each combinational logic cell the smallest of its states' leakage as cell_leakage_power, where the mean of the states belongs. | Liberty re-measurement |
+| `liberty-timing-sense-swapped` | patch | 16t, 18t | the Liberty writer writes positive_unate for the inverting arcs and negative_unate for the others (combinational logic cells). | Liberty re-measurement |
+| `liberty-max-cap-x2` | patch | 16t, 18t | the Liberty writer doubles buf_8's max_capacitance (its load axis unchanged). | Liberty re-measurement |
+| `liberty-max-cap-x0.5` | patch | 16t, 18t | the Liberty writer halves buf_8's max_capacitance (its load axis unchanged). | Liberty re-measurement |
+| `liberty-tie-max-cap-min-resistance` | patch | 16t, 18t | the Liberty writer derives the tie cells' max_capacitance from their smallest output resistance over the corners (the largest limit over the corners), where the largest resistance (the smallest limit, the binding corner's) belongs. | Liberty re-measurement |
+| `liberty-max-transition-x2` | patch | 16t, 18t | the Liberty writer doubles buf_8's max_transition (input and output pins). | Liberty re-measurement |
+| `liberty-max-transition-x0.5` | patch | 16t, 18t | the Liberty writer halves buf_8's max_transition (input and output pins). | Liberty re-measurement |
+| `liberty-delay-rise-fall-swapped-one-corner` | patch | 16t, 18t | the Liberty writer swaps cell_rise and cell_fall of the combinational logic cells in the ss_n40C_1v44 file only. | Liberty re-measurement |
+| `liberty-leakage-x0.5-one-corner` | patch | 16t, 18t | the Liberty writer halves every leakage_power value of the combinational logic cells in the ff_100C_1v95 file only. | Liberty re-measurement |
+| `liberty-transition-x2-one-corner` | patch | 16t, 18t | the Liberty writer doubles rise_transition and fall_transition of the combinational logic cells in the tt_100C_1v80 file only. | Liberty re-measurement |
+| `liberty-clock-to-q-x2` | patch | 16t | the Liberty writer doubles the clock-to-output cell_rise and cell_fall tables of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-clock-to-q-x0.5` | patch | 16t | the Liberty writer halves the clock-to-output cell_rise and cell_fall tables of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-clock-to-q-rise-fall-swapped` | patch | 16t | the Liberty writer puts the falling-output clock-to-output delays in cell_rise and the rising ones in cell_fall (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-clock-pin-power-x0.5` | patch | 16t | the Liberty writer halves the clock pin's rise_power and fall_power tables (internal energy of a clock edge with the state unchanged) of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-clock-pin-power-rise-fall-swapped` | patch | 16t | the Liberty writer puts the clock pin's falling-edge energy in rise_power and the rising-edge one in fall_power (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-min-pulse-width-x0.5` | patch | 16t | the Liberty writer halves every min_pulse_width value (high and low pulse) of the clock pin of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-min-pulse-width-high-low-swapped` | patch | 16t | the Liberty writer puts the shortest low pulse in the clock pin's rise_constraint (high pulse) and the shortest high pulse in its fall_constraint (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-setup-x2` | patch | 16t | the Liberty writer doubles every setup_rising table of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-setup-x0.5` | patch | 16t | the Liberty writer halves every setup_rising table of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-hold-x2` | patch | 16t | the Liberty writer doubles every hold_rising table of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-hold-x0.5` | patch | 16t | the Liberty writer halves every hold_rising table of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-setup-hold-swapped` | patch | 16t | the Liberty writer writes the hold tables as setup_rising and the setup tables as hold_rising (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-constraint-rise-fall-swapped` | patch | 16t | the Liberty writer puts the data-falling setup and hold tables in rise_constraint and the data-rising ones in fall_constraint (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-constraint-table-transposed` | patch | 16t | the Liberty writer writes every setup and hold table transposed: rows by data transition, where index_1 is the clock's (flip-flops and clock gates). | Liberty re-measurement |
+| `liberty-seq-leakage-x2` | patch | 16t | the Liberty writer doubles every leakage_power value (and so cell_leakage_power) of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-seq-leakage-x0.5` | patch | 16t | the Liberty writer halves every leakage_power value (and so cell_leakage_power) of every flip-flop and clock gate. | Liberty re-measurement |
+| `liberty-seq-timing-sense` | patch | 16t | the Liberty writer writes positive_unate for the flip-flops' clock-to-output arc (non_unate belongs) and negative_unate for the clock gates' (positive_unate belongs). | Liberty re-measurement |
+| `liberty-seq-pin-cap-x2` | patch | 16t | the Liberty writer doubles the clock pin's capacitance, rise_capacitance and fall_capacitance of every flip-flop and clock gate. | Liberty re-measurement |
 | `tap-spacing-moved` | patch | 16t, 18t | the block flow's tap spacing LU_SPAN is 29.44 um, the shortest span at which Magic drc(full) fails latch-up. | limits from experiments |
 | `template-nwell-moved` | patch | 16t, 18t | the template's nwell bottom edge NWELL_Y moves from 2.41 to 2.445 um while the README still says 2.41. | limits from experiments |
 | `readme-latch-up-span-16t` | patch | 16t | the README's Template section's Latch-up paragraph states a clean span of 30.36 um where Magic measures 28.98 um. | limits from experiments |
@@ -1269,7 +1348,8 @@ with the measured value, the target and the ratio; `.ci/run` prints this list af
 | `area-per-drive` | 18 tracks: area per unit drive of every drive >= 20 <= the 16-track drive-16 cell of its family (clkinv: clkinv_8), tt | `area_per_drive_um2` (prBoundary / drive) vs `ref16_area_per_drive_um2` (the committed 16-track LEF SIZE / drive) |
 | `resim-10pct-18t` | as `resim-10pct`, the 18-track library | `reports/18t/resim.csv` |
 | `repair-16t`, `repair-18t` | no slew, capacitance or fan-out violator left by OpenROAD `repair_design` on the 1 pF, fan-out-64 and 1 pF-port cases, each library | `reports/repair.csv`, `reports/18t/repair.csv` `violators_after` (`make repair`) |
-| `drill-corners` | every Liberty re-measurement drill caught in every corner file its patch touches, each library | `reports/drill_corners.csv` `files_not_checked` (`tests/drill_runner.py --corners`, from the drill list; `tests/test_drills.py` fails while the file differs): a patch to the Liberty writer or the leakage solver changes all 16 corner files of a library, and the drills regenerate and re-measure only tt (the leakage-gmin drill: tt, ss_n40C_1v28, ff_n40C_1v95). Not met: one corner file more of `belt liberty --cell dfxtp_1` costs about 50 s of one core uncached at tt (measured: 74 s for tt with the limits of all 16 corners, of which 23 s limits), and the 2-core CI budget has no room for the other 15 of each drill |
+| `drill-misses` | no listed miss: every planted fault of the drill list caught by its check, each library | `reports/drill_misses.csv` `missed` (`tests/drill_runner.py --misses`, from the drill list's `miss` entries; `tests/test_drills.py` fails while the file differs, and a drill with a `miss` entry must still be missed by its check). Not met: the pin-capacitance rise/fall swap (see *The re-measurement, entry by entry*) |
+| `drill-corners` | every Liberty re-measurement drill caught in every corner file its patch touches, each library | `reports/drill_corners.csv` `files_not_checked` (`tests/drill_runner.py --corners`, from the drill list; `tests/test_drills.py` fails while the file differs): a patch to the Liberty writer or the leakage solver changes all 16 corner files of a library. The writer drills write and judge all 16 (from the saved characterization and re-measurement, see *The re-measurement, entry by entry*). Not met: the leakage-gmin drill changes the solver, so its files must be characterized again; it re-measures tt, ss_n40C_1v28 and ff_n40C_1v95 (one corner file more costs about 50 s of one core uncached, and the 2-core CI budget has no room for the other 13) |
 
 **Not met, pending, not compared.** A (cell, corner) whose value is over its target, whose value
 is empty, or whose source file is missing is *not met*. A row with `noise` compares only values
