@@ -1515,7 +1515,8 @@ def run(libs=None, gds=None, work=WORK, cpus=None, cells=None, gmin=GMIN, leakag
     if reuse is not None:
         netlists, models = reuse.netlists, reuse.models
         missing = [n for n in names if n not in netlists] + \
-            [c.section for c in corners if c.section not in models]
+            sorted({c.section for c, so in zip(corners, sims_of)
+                    if any(so) and c.section not in models})
         if missing:
             raise BeltError(f"the saved measurement has no netlist or models for {missing}")
     else:

@@ -69,7 +69,7 @@ def test_every_row_evaluates_from_committed_reports(record):
                    "leak-hvt-hd", "fo4-hvt-hd", "energy-hvt-hd", "fo4-rc-hd", "resim-10pct",
                    "char-time-8", "cts-skew", "cts-latency", "cts-power", "d1000-hd-buf16",
                    "d1000-hd-clkbuf16", "area-per-drive", "char-time-8-18t", "resim-10pct-18t", "repair-16t",
-                   "repair-18t", "ci-2core", "drill-corners"]
+                   "repair-18t", "ci-2core", "drill-misses", "drill-corners"]
     by = {r.id: r for r in rows}
     for r in rows:
         assert r.status in ("met", "not met", "pending")
@@ -93,8 +93,15 @@ def test_every_row_evaluates_from_committed_reports(record):
     with open(ROOT / "reports" / "ci_time.csv") as f:
         last = [r for r in csv.DictReader(f) if r["cores"] == "2"][-1]
     assert by["ci-2core"].checked == 1
-    # one row per library of each Liberty re-measurement drill (tests/drills/drills.toml)
-    assert by["drill-corners"].checked == 10
+    # one row per library of each Liberty re-measurement drill, of each listed miss
+    # (reports/drill_corners.csv, reports/drill_misses.csv: tests/test_drills.py holds them
+    # equal to their regeneration from tests/drills/drills.toml); every listed miss not met
+    def n_rows(name):
+        with open(ROOT / "reports" / name) as f:
+            return len(list(csv.DictReader(f)))
+    assert by["drill-corners"].checked == n_rows("drill_corners.csv") == 75
+    assert by["drill-misses"].checked == n_rows("drill_misses.csv") == 2
+    assert len(by["drill-misses"].misses) == 2
     assert (by["ci-2core"].status == "met") == (float(last["wall_s"]) <= 3600)
     # CTS trials: every trial x setting at tt and ss (reports/cts.csv, belt cts)
     from belt import cts

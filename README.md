@@ -1065,7 +1065,7 @@ file, "in 16 of 16 corner files"; a fault in one file is caught in that file alo
 | the max_transition (1.5 ns) row | the (slowest slew, highest load) point, delay and transition | as delay and transition | `liberty-slowest-row-x2` (the last row of every `cell_rise`) |
 | `rise_transition`, `fall_transition` | 20-80 % at the same points | 10 % (2 ps) | `liberty-transition-x2`, `-x0.5`, `-rise-fall-swapped`, `-x2-one-corner` (tt_100C_1v80 alone) |
 | `timing_sense` | the output's level after each input edge of every point of the arc (a flip-flop: both output edges after rising clock edges, `non_unate`) | exact | `liberty-timing-sense-swapped`, `liberty-seq-timing-sense` |
-| `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-corners` (buf_8: the largest load over the corners), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners) |
+| `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-arcs` (16 tracks: a two-input cell's largest limit over its inputs; the inputs' limits differ by 0.1-1.7 % at ss_n40C_1v28, so it is caught by one cell alone: nand2_1, the B arc's slower transition 1.501 ns at the A arc's limit), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners). The largest load over the corners is no drill: a probe runs to convergence at the binding corner and at any other corner whose transition at that limit comes out above max_transition; in the committed characterization of 16 tracks that is the binding corner alone for each of the 49 arcs, so the smallest and largest over the corners are one value (`tests/test_liberty.py::test_limits_take_the_binding_corner` has both on unequal inputs) |
 | `max_transition` | the same bench, the input at that transition and the output against it | as `max_capacitance` | `liberty-max-transition-x2`, `-x0.5` (buf_8) |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge of a full edge / VDD | 5 % (0.1 fF) | `liberty-pin-cap-x2`, `-x0.5`, `-rise-fall-swapped`, `liberty-seq-pin-cap-x2` (clock pin) |
 | `rise_power`, `fall_power` (logic cells, clock-to-output) | VPWR energy over the edge minus the end state's leakage over the window, minus C V^2 for a rising output | 10 % (0.3 fJ), between the window to the end of the edge and the full window | `liberty-energy-x2`, `-x0.5`, `-rise-fall-swapped` |
@@ -1249,6 +1249,7 @@ this README holds it as printed):
 | `liberty-timing-sense-swapped` | patch | 16t, 18t | the Liberty writer writes positive_unate for the inverting arcs and negative_unate for the others (combinational logic cells). | Liberty re-measurement |
 | `liberty-max-cap-x2` | patch | 16t, 18t | the Liberty writer doubles buf_8's max_capacitance (its load axis unchanged). | Liberty re-measurement |
 | `liberty-max-cap-x0.5` | patch | 16t, 18t | the Liberty writer halves buf_8's max_capacitance (its load axis unchanged). | Liberty re-measurement |
+| `liberty-max-cap-max-over-arcs` | patch | 16t | the Liberty writer takes a logic cell's max_capacitance from the arc with the largest limit (the largest over its inputs of each input's smallest load over the corners), where the smallest over the inputs belongs. | Liberty re-measurement |
 | `liberty-tie-max-cap-min-resistance` | patch | 16t, 18t | the Liberty writer derives the tie cells' max_capacitance from their smallest output resistance over the corners (the largest limit over the corners), where the largest resistance (the smallest limit, the binding corner's) belongs. | Liberty re-measurement |
 | `liberty-max-transition-x2` | patch | 16t, 18t | the Liberty writer doubles buf_8's max_transition (input and output pins). | Liberty re-measurement |
 | `liberty-max-transition-x0.5` | patch | 16t, 18t | the Liberty writer halves buf_8's max_transition (input and output pins). | Liberty re-measurement |
