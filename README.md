@@ -1067,7 +1067,7 @@ file, "in 16 of 16 corner files"; a fault in one file is caught in that file alo
 | `timing_sense` | the output's level after each input edge of every point of the arc (a flip-flop: both output edges after rising clock edges, `non_unate`) | exact | `liberty-timing-sense-swapped`, `liberty-seq-timing-sense` |
 | `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-arcs` (16 tracks: a two-input cell's largest limit over its inputs; the inputs' limits differ by 0.1-1.7 % at ss_n40C_1v28, so it is caught by one cell alone: nand2_1, the B arc's slower transition 1.501 ns at the A arc's limit), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners). The largest load over the corners is no drill: a probe runs to convergence at the binding corner and at any other corner whose transition at that limit comes out above max_transition; in the committed characterization of 16 tracks that is the binding corner alone for each of the 49 arcs, so the smallest and largest over the corners are one value (`tests/test_liberty.py::test_limits_take_the_binding_corner` has both on unequal inputs) |
 | `max_transition` | the same bench, the input at that transition and the output against it | as `max_capacitance` | `liberty-max-transition-x2`, `-x0.5` (buf_8) |
-| `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge of a full edge / VDD | 5 % (0.1 fF) | `liberty-pin-cap-x2`, `-x0.5`, `-rise-fall-swapped`, `liberty-seq-pin-cap-x2` (clock pin) |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge of a full edge / VDD | 5 % (0.1 fF) | `liberty-pin-cap-x2`, `-x0.5`, `liberty-seq-pin-cap-x2` (clock pin); `-rise-fall-swapped` is a listed miss (target row `drill-misses`): an input's rise and fall values differ by at most 2.0 % in the written files (16 tracks; 18 tracks 0.3 %) and 1.5 % in the re-measurement, and the two benches do not agree on that difference (nand2_2 B at ss_100C_1v40: 2.0 % written, 0.02 % re-measured; nor2_2 A at ss_n40C_1v28: 0.4 % written, 1.5 % re-measured), so a swap stays inside the 5 % tolerance and no check of the difference could tell it from the benches' own spread (the committed files of both libraries judged against the saved re-measurement, `belt.remeasure.run(..., reuse=)`, at commit 305c792 on cores 2-7) |
 | `rise_power`, `fall_power` (logic cells, clock-to-output) | VPWR energy over the edge minus the end state's leakage over the window, minus C V^2 for a rising output | 10 % (0.3 fJ), between the window to the end of the edge and the full window | `liberty-energy-x2`, `-x0.5`, `-rise-fall-swapped` |
 | `leakage_power` (every `when`) | the state's DC point at gmin 1e-21 S, power where the current leaves the cell; flip-flops and clock gates: the state set through the clock | 10 % (1e-11 nW) | `liberty-leakage-x2`, `-x0.5`, `-x0.5-one-corner` (ff_100C_1v95 alone), `liberty-leakage-default-gmin` (the solver; inv_1 re-characterized at three corners), `liberty-seq-leakage-x2`, `-x0.5` |
 | `cell_leakage_power` | the mean of the measured states | 10 % (1e-11 nW) | `liberty-cell-leakage-max-of-states`, `-min-of-states` |
@@ -1113,6 +1113,7 @@ table is `reports/ci_time.csv`, written out by `belt bench-report --readme`
 | 2b5ce83 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 61 min | 119 min 46 s | shared: post-layout and datasheet runs, search and leakage experiments and single drills on cores 2-7 for parts of it; CPU: the sum over the tests |
 | 42235ad | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 64 min 45 s | 126 min 30 s | shared: an uncached 16-track Liberty run and tests on cores 2-7 during the 18-track part (its tests' CPU 2208 s against 1912 s at 2b5ce83); CPU: the sum over the tests |
 | a357972 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 65 min 55 s | 128 min 40 s | alone: nothing else on the machine but one 20-s ngspice timing on core 4 near the end of the 16-track part; the host ran slower than in the 2b5ce83 run: one ngspice deck on one core took 18.7 s user during that run, 22.4 s during this one and 21.1 s after it, and this run's Liberty regeneration 3122 s CPU against 2645 s; CPU: the sum over the tests |
+| 305c792 | `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` | 2 | 95 min 12 s | 186 min 57 s | alone: nothing else on the machine but short commands on cores 2-7; the re-measurement's new benches (timing_sense, max_capacitance at every corner, the 1.5 ns row, the ties) and 45 new Liberty drills (48 in all) added work, and tests whose code did not change took 30-68 % more CPU than at a357972 (the full-library DRC 151 s against 107 s; alone on one core after the run 121 s); CPU: the sum over the tests |
 <!-- end ci_time table -->
 
 **Not met since e30bcd1.** 2f4582c (54 min 42 s) and 7512524 (53 min 4 s) were within the
@@ -1121,60 +1122,67 @@ searches, re-measurement, gmin tests and three drills) added about 24 CPU-minute
 e30bcd1 took 65 min 28 s. Three changes since took CPU out without changing a check or a committed
 Liberty value: `belt char`'s leakage points in a session of their own (2b5ce83; its test 541 to
 62 s of CPU), the post-layout and datasheet FO4 benches one session per bench kind (42235ad), one
-ngspice thread everywhere (a357972). The last run, a357972 alone on the machine, still took 65
-min 55 s: the host was slower then (the same one-core ngspice deck 18.7 s user during the
-2b5ce83 run, 22.4 s during this one; the same uncached Liberty regeneration 2645 s of CPU then,
-3122 s now), so runs of one code differ by more than the margin left. `ci-2core` is not met. The
-runs before 2f4582c were on an Intel Xeon VM, the later ones on an AMD EPYC VM.
+ngspice thread everywhere (a357972). a357972 alone on the machine still took 65 min 55 s: the
+host was slower then (the same one-core ngspice deck 18.7 s user during the 2b5ce83 run, 22.4 s
+during that one; the same uncached Liberty regeneration 2645 s of CPU at 2b5ce83, 3122 s at
+a357972), so runs of one code differ by more than the margin left. The last run, 305c792, took
+95 min 12 s: the re-measurement of every Liberty entry type (timing_sense, max_capacitance at
+every corner, the 1.5 ns row and the ties, each a bench of its own) took its full run from 450
+to 1083 s of CPU on 16 tracks and from 126 to 482 s on 18 tracks, and the 48 Liberty drills
+(45 of them new) took 645 s of CPU in all; tests whose code did not change took 30-68 % more CPU than at
+a357972 (the full-library DRC 151 s against 107 s; alone on one core after the run, 121 s), the
+Liberty regeneration 4233 s against 3122 s. `ci-2core` is not met. The runs before 2f4582c were
+on an Intel Xeon VM, the later ones on an AMD EPYC VM.
 The critical path is the uncached 16-track Liberty regeneration (all
 16 corners, setup/hold searches included: the longest test, started first, `FIRST` in
 `tests/conftest.py`): 34.5 minutes and 2560 CPU-seconds of the 40-minute 16-track pass of
-2f4582c, 41.2 minutes and 3122 CPU-seconds of the 49-minute one of a357972. Each
+2f4582c, 41.2 minutes and 3122 CPU-seconds of the 49-minute one of a357972, 63.1 minutes and
+4233 CPU-seconds of the 71-minute one of 305c792. Each
 test's wall and CPU seconds are in `durations.csv` beside the run's `summary.md`; `make bench`
 keeps the 25 slowest of each library's last whole run in `build/bench/<lib>/slowest_tests.csv`
 and the 15 with the most CPU in `reports/slowest_tests.csv` (`reports/18t/`), rendered here by
 `belt bench-report --readme`:
 
 <!-- slowest tests table: belt bench-report --readme -->
-16 tracks: the 15 tests with the most CPU of the last whole run, commit a357972, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+16 tracks: the 15 tests with the most CPU of the last whole run, commit 305c792-dirty, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 2469.4 | 3121.8 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 558.8 | 552.5 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 359.3 | 450.4 |
-| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 192.3 | 211.9 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 193.3 | 174.5 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 99.8 | 107.0 |
-| test_drills.py::test_patch_drill_is_caught[liberty-min-pulse-width] | planted faults (tests/drills) | 141.9 | 104.2 |
-| test_drills.py::test_patch_drill_is_caught[liberty-clock-pin-power] | planted faults (tests/drills) | 127.8 | 97.9 |
-| test_seqchar.py::test_kit_comparison_leakage_does_not_move_when_gmin_drops_100x | views LEF/Verilog/Liberty | 88.6 | 88.4 |
-| test_characterize.py::test_library_and_kit_sets | extraction/char | 78.9 | 79.0 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 65.8 | 65.8 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 84.1 | 63.6 |
-| test_orfs.py::test_orfs_finish | ORFS | 78.3 | 59.9 |
-| test_block.py::test_block_routes_and_signs_off | block | 68.3 | 50.1 |
-| test_leakage.py::test_leakage_does_not_move_when_gmin_drops_100x | independent checks | 70.5 | 39.2 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 3784.6 | 4232.7 |
+| test_remeasure.py::test_drill_damaged_liberty_is_caught[pin_cap] | independent checks | 964.1 | 1082.8 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_025C_1v80] | views LEF/Verilog/Liberty | 792.4 | 785.7 |
+| test_cts.py::test_smallest_trial_routes_signs_off_and_matches_the_committed_rows | block | 300.8 | 318.3 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 223.1 | 204.1 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 143.5 | 151.4 |
+| test_characterize.py::test_library_and_kit_sets | extraction/char | 140.8 | 132.6 |
+| test_seqchar.py::test_kit_comparison_leakage_does_not_move_when_gmin_drops_100x | views LEF/Verilog/Liberty | 103.8 | 103.4 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 88.8 | 87.9 |
+| test_orfs.py::test_orfs_finish | ORFS | 114.6 | 87.1 |
+| test_drills.py::test_patch_drill_is_caught[coverage-corner-dropped] | planted faults (tests/drills) | 85.6 | 75.3 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 100.5 | 73.1 |
+| test_block.py::test_block_routes_and_signs_off | block | 88.7 | 69.0 |
+| test_drills.py::test_patch_drill_is_caught[liberty-constraint-rise-fall-swapped] | planted faults (tests/drills) | 30.0 | 52.3 |
+| test_leakage.py::test_leakage_does_not_move_when_gmin_drops_100x | independent checks | 69.8 | 50.0 |
 
-18 tracks: the 15 tests with the most CPU of the last whole run, commit a357972-dirty, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
+18 tracks: the 15 tests with the most CPU of the last whole run, commit 305c792-dirty, `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run`, 2 cores:
 
 | test | stage | wall s | CPU s |
 |---|---|---|---|
-| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 783.5 | 860.9 |
-| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 280.3 | 275.9 |
-| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 116.4 | 168.3 |
-| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 127.1 | 126.3 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 57.2 | 68.2 |
-| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 54.9 | 54.6 |
-| test_drc.py::test_full_library_drc_is_clean | DRC | 40.9 | 46.8 |
-| test_drills.py::test_patch_drill_is_caught[liberty-pin-cap] | planted faults (tests/drills) | 54.5 | 43.7 |
-| test_drills.py::test_patch_drill_is_caught[liberty-energy] | planted faults (tests/drills) | 55.3 | 43.4 |
-| test_drills.py::test_patch_drill_is_caught[liberty-leakage] | planted faults (tests/drills) | 50.2 | 39.0 |
-| test_block.py::test_block_routes_and_signs_off | block | 34.8 | 24.7 |
-| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 122.8 | 14.2 |
-| test_drills.py::test_patch_drill_is_caught[coverage-corner-dropped] | planted faults (tests/drills) | 14.0 | 8.5 |
-| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 7.9 | 7.9 |
-| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 10.9 | 7.7 |
+| test_liberty.py::test_committed_liberty_equals_regenerated | views LEF/Verilog/Liberty | 1122.2 | 1190.4 |
+| test_remeasure.py::test_every_quantity_within_tolerance | independent checks | 485.9 | 482.5 |
+| test_liberty.py::test_resimulated_arc_within_10_percent[table-tt_100C_1v80] | views LEF/Verilog/Liberty | 359.4 | 357.6 |
+| test_postlayout.py::test_committed_report_matches_regenerated[tt] | extraction/char | 141.6 | 206.1 |
+| test_drills.py::test_patch_drill_is_caught[liberty-leakage-default-gmin] | planted faults (tests/drills) | 76.0 | 99.5 |
+| test_drc.py::test_full_library_drc_is_clean | DRC | 78.9 | 70.5 |
+| test_datasheet.py::test_committed_datasheets_regenerate | views LEF/Verilog/Liberty | 61.5 | 55.9 |
+| test_drills.py::test_patch_drill_is_caught[coverage-corner-dropped] | planted faults (tests/drills) | 41.5 | 25.9 |
+| test_block.py::test_block_routes_and_signs_off | block | 27.9 | 25.3 |
+| test_postlayout.py::test_physical_report_matches_regenerated | extraction/char | 148.7 | 18.7 |
+| test_drills.py::test_patch_drill_is_caught[tap-spacing-moved] | planted faults (tests/drills) | 11.5 | 11.5 |
+| test_leakage.py::test_leakage_does_not_move_when_gmin_drops_100x | independent checks | 11.0 | 11.0 |
+| test_drills.py::test_patch_drill_is_caught[readme-latch-up-span-18t] | planted faults (tests/drills) | 17.0 | 10.6 |
+| test_drills.py::test_patch_drill_is_caught[layout-li3-spacing] | planted faults (tests/drills) | 14.7 | 9.4 |
+| test_drills.py::test_patch_drill_is_caught[layout-poly2-spacing] | planted faults (tests/drills) | 12.3 | 8.7 |
 <!-- end slowest tests table -->
 
 ## Planted faults
