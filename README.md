@@ -1065,7 +1065,7 @@ file, "in 16 of 16 corner files"; a fault in one file is caught in that file alo
 | the max_transition (1.5 ns) row | the (slowest slew, highest load) point, delay and transition | as delay and transition | `liberty-slowest-row-x2` (the last row of every `cell_rise`) |
 | `rise_transition`, `fall_transition` | 20-80 % at the same points | 10 % (2 ps) | `liberty-transition-x2`, `-x0.5`, `-rise-fall-swapped`, `-x2-one-corner` (tt_100C_1v80 alone) |
 | `timing_sense` | the output's level after each input edge of every point of the arc (a flip-flop: both output edges after rising clock edges, `non_unate`) | exact | `liberty-timing-sense-swapped`, `liberty-seq-timing-sense` |
-| `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-arcs` (16 tracks: a two-input cell's largest limit over its inputs; the inputs' limits differ by 0.1-1.7 % at ss_n40C_1v28, so it is caught by one cell alone: nand2_1, the B arc's slower transition 1.501 ns at the A arc's limit), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners). The largest load over the corners is no drill: a probe runs to convergence at the binding corner and at any other corner whose transition at that limit comes out above max_transition; in the committed characterization of 16 tracks that is the binding corner alone for each of the 49 arcs, so the smallest and largest over the corners are one value (`tests/test_liberty.py::test_limits_take_the_binding_corner` has both on unequal inputs) |
+| `max_capacitance` | the slower output transition at (the input's `max_transition`, the output's `max_capacitance`): at most `max_transition` at every corner, at least 0.97 x it at the corner where it is greatest (over the 16 files); tie cells: 2.2 x R_out at 10 uA (DC point) x `max_capacitance` | upper 1.0 x, binding corner 0.97 x (the writer's rule lands at 0.98-0.995) | `liberty-max-cap-x2`, `-x0.5`, `-max-over-arcs` (16 tracks: a two-input cell's largest limit over its inputs; the inputs' limits differ by at most 1.7 % at ss_n40C_1v28 (nor2_1: within the 3 digits written), so it is caught by one cell alone: nand2_1, the B arc's slower transition 1.501 ns at the A arc's limit), `liberty-tie-max-cap-min-resistance` (the smallest R_out over the corners). The largest load over the corners is no drill: a probe runs to convergence at the binding corner and at any other corner whose transition at that limit comes out above max_transition; in the committed characterization of 16 tracks that is the binding corner alone for each of the 49 arcs, so the smallest and largest over the corners are one value (`tests/test_liberty.py::test_limits_take_the_binding_corner` has both on unequal inputs) |
 | `max_transition` | the same bench, the input at that transition and the output against it | as `max_capacitance` | `liberty-max-transition-x2`, `-x0.5` (buf_8) |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge of a full edge / VDD | 5 % (0.1 fF) | `liberty-pin-cap-x2`, `-x0.5`, `liberty-seq-pin-cap-x2` (clock pin); `-rise-fall-swapped` is a listed miss (target row `drill-misses`): an input's rise and fall values differ by at most 2.0 % in the written files (16 tracks; 18 tracks 0.3 %) and 1.5 % in the re-measurement, and the two benches do not agree on that difference (nand2_2 B at ss_100C_1v40: 2.0 % written, 0.02 % re-measured; nor2_2 A at ss_n40C_1v28: 0.4 % written, 1.5 % re-measured), so a swap stays inside the 5 % tolerance and no check of the difference could tell it from the benches' own spread (the committed files of both libraries judged against the saved re-measurement, `belt.remeasure.run(..., reuse=)`, at commit 305c792 on cores 2-7) |
 | `rise_power`, `fall_power` (logic cells, clock-to-output) | VPWR energy over the edge minus the end state's leakage over the window, minus C V^2 for a rising output | 10 % (0.3 fJ), between the window to the end of the edge and the full window | `liberty-energy-x2`, `-x0.5`, `-rise-fall-swapped` |
