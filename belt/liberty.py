@@ -516,8 +516,10 @@ def select_cells(names, scells, lef=LEF):
 
 def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SPEC,
                          config=CONFIG, fine=False, cells=None):
-    """-> (spec cells, sim cells, data, stats); data = {"limits": {label: pF}, "loads":
-    {label: (pF, ...)}, "only": None or the short names of `cells`, corner: {label: {"arcs":
+    """-> (spec cells, sim cells, data, stats); data = {"limit_probes": limit_probes() (the
+    writer derives max_capacitance from them, reduce_limits), "twins": {label: label of the
+    cell whose circuit it shares}, "loads": {label: (pF, ...)}, "only": None or the short
+    names of `cells`, corner: {label: {"arcs":
     {pin: {"tables": {(i, j): numbers}}}, "leak": [W per input state] (combinational) |
     "seq_leak", "dcap", "con" (sequential)}}}.
     cells: short names (`belt liberty --cell`): data for these cells only (liberty_text writes
@@ -598,8 +600,7 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
         extra = seqchar.characterize(corners, every_seq, sim, work / "seq", cache) \
             if seqs else {}
         t_tab, t_seq = t_tab - t0 - t_ext - t_lim, time.monotonic() - t_tab
-    data = {"limits": limits, "loads": loads, "only": only, "limit_probes": found,
-            "twins": twins}
+    data = {"loads": loads, "only": only, "limit_probes": found, "twins": twins}
     for n in corners:
         data[n] = {"phys": phys[n]}
     for (n, f, fa), (pts, sw, idle) in zip(tasks, runs):
@@ -648,7 +649,7 @@ def characterize_library(corners=DEFAULT_CORNERS, work=WORK, cache=True, spec=SP
     for sc in whole:                              # a twin has the numbers of its circuit
         lab = sim[sc.name].label
         if lab in twins:
-            for d in [data["limits"], data["loads"]] + [data[n] for n in corners]:
+            for d in [data["loads"]] + [data[n] for n in corners]:
                 d[lab] = d[twins[lab]]
     cpu = {}
     for (step, fam), sec in ch.ledger().items():

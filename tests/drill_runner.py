@@ -229,14 +229,20 @@ def build_of(lib, root=ROOT):
     return Path(root) / "build" / ("" if lib == "16t" else lib)
 
 
-def fill(words, lib, root=ROOT):
+def fill(words, lib, root=ROOT, build=None):
     """Command words with {LIB} (library name), {lib} (16t/18t) and {BUILD} (the unpatched
     tree's build folder of the library: its saved characterization and re-measurement, which a
     writer fault is regenerated from and compared with) filled in."""
     from_lib = {"{LIB}": f"sky130_belt_sc_{lib}", "{lib}": lib,
-                "{BUILD}": str(build_of(lib, root)).rstrip("/")}
+                "{BUILD}": build or str(build_of(lib, root)).rstrip("/")}
     return [re.sub(r"\{LIB\}|\{lib\}|\{BUILD\}", lambda m: from_lib[m.group(0)], x)
             for x in words]
+
+
+def printed(words, lib):
+    """A command as the logs and reports print it: {LIB} and {lib} filled, {BUILD} kept (the
+    folder is each run's own: no path of one machine goes into a report)."""
+    return " ".join(fill(words, lib, build="{BUILD}"))
 
 
 def uses_build(drill):
@@ -271,7 +277,7 @@ def _run(argv, tree, env):
 
 def judge(check, rc, out, lib="16t"):
     """(caught, why) of one check's exit status and output."""
-    shown = " ".join(fill(check.run, lib))
+    shown = printed(check.run, lib)
     if rc is None:
         return False, f"`{shown}` timed out (an undecided check is a miss)"
     if rc == 0:
@@ -325,14 +331,14 @@ def run(drill, lib, work, root=ROOT):
         return done(False, f"patch tests/drills/{drill.patch} does not apply: {msg}")
     env = scratch_env(tree, lib)
     for words in drill.regen:
-        shown = " ".join(fill(words, lib))
+        shown = printed(words, lib)
         rc, out = _run(command(words, lib, root), tree, env)
         parts.append(f"== regenerate: {shown} (exit {rc})\n{out}")
         if rc != 0:
             return done(False, f"regeneration `{shown}` failed (exit {rc}): {out.strip()[-500:]}")
     said = []
     for c in drill.checks:
-        shown = " ".join(fill(c.run, lib))
+        shown = printed(c.run, lib)
         rc, out = _run(command(c.run, lib, root), tree, env)
         parts.append(f"== check: {shown} (exit {rc})\n{out}")
         caught, why = judge(c, rc, out, lib)

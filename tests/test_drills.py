@@ -113,6 +113,20 @@ def test_drill_corner_count_reads_only_remeasured_files(tmp_path):
     assert typo.split(",")[2:5] == ["16", "0", "16"]
 
 
+def test_commands_run_with_the_build_folder_and_print_without_it():
+    """{BUILD} is the library's build folder of the tree in the command run, and stays
+    `{BUILD}` in what the logs and reports print (no path of one machine in a report)."""
+    words = ("belt", "remeasure", "--lib-dir", "build/drill_lib", "--reuse",
+             "{BUILD}/remeasure/measured.pickle", "--lib", "{LIB}__tt.lib")
+    for lib, sub in (("16t", "build"), ("18t", "build/18t")):
+        run = dr.fill(words, lib, root=Path("/r"))
+        assert run[5] == f"/r/{sub}/remeasure/measured.pickle"
+        assert run[7] == f"sky130_belt_sc_{lib}__tt.lib"
+        assert dr.printed(words, lib) == ("belt remeasure --lib-dir build/drill_lib --reuse "
+                                          "{BUILD}/remeasure/measured.pickle --lib "
+                                          f"sky130_belt_sc_{lib}__tt.lib")
+
+
 def test_every_drill_test_function_is_listed():
     """Each test function named *drill* (outside this file) belongs to a data drill of the list,
     and each data drill's pattern names a test function that exists."""

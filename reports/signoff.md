@@ -22,8 +22,9 @@ From the clean-clone CI run of commit 305c792 (`CI=true HOME=<empty folder> task
 `reports/ci_time.csv`, the slowest-test reports and the README text and tables rendered from
 them), its sign-off tables (`build/signoff/summary.md`, `build/18t/signoff/summary.md`): each
 drill of the list for that library, its kind, the check that must catch it, its test items, the
-verdict and, for a patch drill, the first line each of its checks printed on the damaged copy.
-The Liberty writer drills write all 16 corner files from the run's saved characterization
+verdict and, for a patch drill, the first line each of its checks printed on the damaged copy
+(the run printed the clone's build folder in full; here it is `{BUILD}`, as the runner prints
+it from the commit after a6d9432). The Liberty writer drills write all 16 corner files from the run's saved characterization
 (`belt liberty --from`) and judge all 16 against the run's saved re-measurement (`belt remeasure
 --lib-dir build/drill_lib --reuse`); `liberty-leakage-default-gmin` changes the solver, so it
 characterizes inv_1 again at tt, ss_n40C_1v28 and ff_n40C_1v95 and re-measures those three
@@ -46,53 +47,53 @@ check does not catch, kept in the list with the reason (target row `drill-misses
 | layout-fill-met1-bridge | patch | LVS of fill_1, its joins against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_16t__fill_1`: FAIL sky130_belt_sc_16t__fill_1: VPWR and VGND are one net in the layout (the CDL keeps them apart) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_16t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_16t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_16t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__ss_n40C_1v28.lib`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0016384, measured 4.3258e-08 (+3787399.2%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_16t__ff_n40C_1v95.lib`: MISMATCH ff_n40C_1v95 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 0.0038097, measured 7.21 |
-| liberty-clock-pin-power | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.039581, measured 0.019916 .. 0.019773 (full window .. window to the end of the edge) (+98.7%, limit 10% or 0.0003) (+40 lines) |
-| liberty-min-pulse-width | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.41338, width 0.3927 passes (must fail): deduced from the simulated 0.217, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+40 lines) |
-| liberty-delay-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.58267, measured 0.2906 (+100.5%, limit 10% or 0.002) (+528 lines) |
-| liberty-delay-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 Y<-A cell_fall at (0.023, 0.0666): Liberty 0.22542, measured 0.45087 (-50.0%, limit 10% or 0.002) (+2111 lines) |
-| liberty-delay-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_n40C_1v95 sky130_belt_sc_16t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.16032, measured 0.25862 (-38.0%, limit 10% or 0.002) (+2391 lines) |
-| liberty-slowest-row-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__buf_2 X<-A cell_rise at (1.5, 0.0977): Liberty 1.0217, measured 0.5107 (+100.1%, limit 10% or 0.002) (+82 lines) |
-| liberty-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.81818, measured 0.40827 (+100.4%, limit 10% or 0.002) (+528 lines) |
-| liberty-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A fall_transition at (0.023, 0.0666): Liberty 0.1376, measured 0.27535 (-50.0%, limit 10% or 0.002) (+527 lines) |
-| liberty-transition-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_100C_1v40 sky130_belt_sc_16t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.53027, measured 0.66174 (-19.9%, limit 10% or 0.002) (+2284 lines) |
-| liberty-energy-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.019365, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (+99.9%, limit 10% or 0.0003) (+170 lines) |
-| liberty-energy-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.0048412, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (-49.8%, limit 10% or 0.0003) (+166 lines) |
-| liberty-energy-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty -0.0013083, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (-113.6%, limit 10% or 0.0003) (+165 lines) |
-| liberty-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0059357, measured 0.0029688 (+99.9%, limit 5% or 0.0001) (+264 lines) |
-| liberty-pin-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A fall_capacitance: Liberty 0.0014847, measured 0.0029697 (-50.0%, limit 5% or 0.0001) (+263 lines) |
-| liberty-pin-cap-rise-fall-swapped | patch | Liberty re-measurement | 1 | listed miss | LISTED MISS (rise_capacitance and fall_capacitance of every input differ by at most 2.0 % in the committed files (16 tracks: nand2_2 B at ss_100C_1v40; 18 tracks: 0.3 %), inside the 5 % tolerance of pin_cap (the two benches differ by up to 2.3 %): swapped, every value is still within the limit): `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle` passed on the damaged copy |
-| liberty-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 1.1166, measured 0.55828 (+100.0%, limit 10% or 1e-11) (+251 lines) |
-| liberty-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 2.1629e-08, measured 4.3258e-08 (-50.0%, limit 10% or 1e-11) (+1008 lines) |
-| liberty-cell-leakage-max-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 cell_leakage_power (mean of states): Liberty 0.55828, measured 0.27925 (+99.9%, limit 10% or 1e-11) (+69 lines) |
-| liberty-cell-leakage-min-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 cell_leakage_power (mean of states): Liberty 0.0002207, measured 0.27925 (-99.9%, limit 10% or 1e-11) (+69 lines) |
-| liberty-timing-sense-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A timing_sense: Liberty positive_unate, simulated negative_unate (Y opposes A over 6 edges) (+88 lines) |
-| liberty-max-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__buf_8 X max_capacitance 1.05 (X<-A, A at max_transition 1.5): slower transition 2.936, ABOVE max_transition 1.5 |
-| liberty-max-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_16t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.506 x max_transition (X<-A, A at max_transition 1.5), BELOW 0.97 |
-| liberty-max-cap-max-over-arcs | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__nand2_1 Y max_capacitance 0.0588 (Y<-B, B at max_transition 1.5): slower transition 1.501, ABOVE max_transition 1.5 |
-| liberty-tie-max-cap-min-resistance | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__tiehi HI max_capacitance 0.0905 (tie: 2.2 x R_out at 10 uA x max_capacitance): R_out 8657.2 ohm, RC time 1.724, ABOVE max_transition 1.5 |
-| liberty-max-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_16t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.495 x max_transition (X<-A, A at max_transition 3), BELOW 0.97 |
-| liberty-max-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__buf_8 X max_capacitance 0.525 (X<-A, A at max_transition 0.75): slower transition 1.484, ABOVE max_transition 0.75 |
-| liberty-delay-rise-fall-swapped-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: mismatched delay in 1 of 16 corner files: ss_n40C_1v44 (+1 lines) |
-| liberty-leakage-x0.5-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: mismatched leakage in 1 of 16 corner files: ff_100C_1v95 (+1 lines) |
-| liberty-transition-x2-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: mismatched transition in 1 of 16 corner files: tt_100C_1v80 (+1 lines) |
-| liberty-clock-to-q-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_rise at (0.023, 0.0661): Liberty 1.0915, measured 0.54612 (+99.9%, limit 10% or 0.002) (+102 lines) |
-| liberty-clock-to-q-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_fall at (0.023, 0.0661): Liberty 0.24718, measured 0.49439 (-50.0%, limit 10% or 0.002) (+101 lines) |
-| liberty-clock-to-q-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_rise at (0.01, 0.0037) (constraint load, interpolated): Liberty 0.23123, measured 0.25926 (-10.8%, limit 10% or 0.002) (+396 lines) |
-| liberty-clock-pin-power-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK fall_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.013533, measured 0.027263 .. 0.026688 (full window .. window to the end of the edge) (-49.3%, limit 10% or 0.0003) (+39 lines) |
-| liberty-clock-pin-power-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.027066, measured 0.019916 .. 0.019773 (full window .. window to the end of the edge) (+35.9%, limit 10% or 0.0003) (+40 lines) |
-| liberty-min-pulse-width-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.10334, below 0.2033, the full ramp of its edges: no pulse is that short (margin 5% or 0.01) (+40 lines) |
-| liberty-min-pulse-width-high-low-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.01: Liberty 0.13199, width 0.142 fails (must pass): simulated (margin 5% or 0.01) (+190 lines) |
-| liberty-setup-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty 0.23944, at tau 0.2275 passes (must fail): deduced from the simulated 0.1297, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+40 lines) |
-| liberty-setup-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty 0.059861, at tau 0.06986 fails (must pass): deduced from the simulated 0.1097, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+39 lines) |
-| liberty-hold-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.122, 0.122): Liberty -0.10474, at tau -0.09474 fails (must pass): deduced from the simulated -0.06237, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+304 lines) |
-| liberty-hold-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.122, 0.122): Liberty -0.026186, at tau -0.03619 passes (must fail): deduced from the simulated -0.04237, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+295 lines) |
-| liberty-setup-hold-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty -0.013105, at tau -0.003105 fails (must pass): deduced from the simulated 0.1097, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+75 lines) |
-| liberty-constraint-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising fall_constraint at (0.122, 0.122): Liberty -0.052371, at tau -0.04237 fails (must pass): deduced from the simulated -0.01397, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+562 lines) |
-| liberty-constraint-table-transposed | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.01, 0.651): Liberty 0.015994, at tau 0.005994 passes (must fail): deduced from the simulated -0.1529, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+160 lines) |
-| liberty-seq-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 leakage when !CLK&!D&!Q: Liberty 2.9214, measured 1.4607 (+100.0%, limit 10% or 1e-11) (+78 lines) |
-| liberty-seq-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 leakage when !CLK&!D&!Q: Liberty 0.73036, measured 1.4607 (-50.0%, limit 10% or 1e-11) (+78 lines) |
-| liberty-seq-timing-sense | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK timing_sense: Liberty positive_unate, simulated non_unate (the Q edges after 6 CLK edges) (+10 lines) |
-| liberty-seq-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_capacitance: Liberty 0.0042014, measured 0.0020954 (+100.5%, limit 5% or 0.0001) (+30 lines) |
+| liberty-clock-pin-power | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.039581, measured 0.019916 .. 0.019773 (full window .. window to the end of the edge) (+98.7%, limit 10% or 0.0003) (+40 lines) |
+| liberty-min-pulse-width | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.41338, width 0.3927 passes (must fail): deduced from the simulated 0.217, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+40 lines) |
+| liberty-delay-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.58267, measured 0.2906 (+100.5%, limit 10% or 0.002) (+528 lines) |
+| liberty-delay-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 Y<-A cell_fall at (0.023, 0.0666): Liberty 0.22542, measured 0.45087 (-50.0%, limit 10% or 0.002) (+2111 lines) |
+| liberty-delay-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_n40C_1v95 sky130_belt_sc_16t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.16032, measured 0.25862 (-38.0%, limit 10% or 0.002) (+2391 lines) |
+| liberty-slowest-row-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__buf_2 X<-A cell_rise at (1.5, 0.0977): Liberty 1.0217, measured 0.5107 (+100.1%, limit 10% or 0.002) (+82 lines) |
+| liberty-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.81818, measured 0.40827 (+100.4%, limit 10% or 0.002) (+528 lines) |
+| liberty-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A fall_transition at (0.023, 0.0666): Liberty 0.1376, measured 0.27535 (-50.0%, limit 10% or 0.002) (+527 lines) |
+| liberty-transition-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_100C_1v40 sky130_belt_sc_16t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.53027, measured 0.66174 (-19.9%, limit 10% or 0.002) (+2284 lines) |
+| liberty-energy-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.019365, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (+99.9%, limit 10% or 0.0003) (+170 lines) |
+| liberty-energy-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.0048412, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (-49.8%, limit 10% or 0.0003) (+166 lines) |
+| liberty-energy-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty -0.0013083, measured 0.0096867 .. 0.0096421 (full window .. window to the end of the edge) (-113.6%, limit 10% or 0.0003) (+165 lines) |
+| liberty-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A rise_capacitance: Liberty 0.0059357, measured 0.0029688 (+99.9%, limit 5% or 0.0001) (+264 lines) |
+| liberty-pin-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 A fall_capacitance: Liberty 0.0014847, measured 0.0029697 (-50.0%, limit 5% or 0.0001) (+263 lines) |
+| liberty-pin-cap-rise-fall-swapped | patch | Liberty re-measurement | 1 | listed miss | LISTED MISS (rise_capacitance and fall_capacitance of every input differ by at most 2.0 % in the committed files (16 tracks: nand2_2 B at ss_100C_1v40; 18 tracks: 0.3 %), inside the 5 % tolerance of pin_cap (the two benches differ by up to 2.3 %): swapped, every value is still within the limit): `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle` passed on the damaged copy |
+| liberty-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 leakage when A: Liberty 1.1166, measured 0.55828 (+100.0%, limit 10% or 1e-11) (+251 lines) |
+| liberty-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__inv_1 leakage when !A: Liberty 2.1629e-08, measured 4.3258e-08 (-50.0%, limit 10% or 1e-11) (+1008 lines) |
+| liberty-cell-leakage-max-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 cell_leakage_power (mean of states): Liberty 0.55828, measured 0.27925 (+99.9%, limit 10% or 1e-11) (+69 lines) |
+| liberty-cell-leakage-min-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 cell_leakage_power (mean of states): Liberty 0.0002207, measured 0.27925 (-99.9%, limit 10% or 1e-11) (+69 lines) |
+| liberty-timing-sense-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__inv_1 Y<-A timing_sense: Liberty positive_unate, simulated negative_unate (Y opposes A over 6 edges) (+88 lines) |
+| liberty-max-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__buf_8 X max_capacitance 1.05 (X<-A, A at max_transition 1.5): slower transition 2.936, ABOVE max_transition 1.5 |
+| liberty-max-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_16t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.506 x max_transition (X<-A, A at max_transition 1.5), BELOW 0.97 |
+| liberty-max-cap-max-over-arcs | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__nand2_1 Y max_capacitance 0.0588 (Y<-B, B at max_transition 1.5): slower transition 1.501, ABOVE max_transition 1.5 |
+| liberty-tie-max-cap-min-resistance | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__tiehi HI max_capacitance 0.0905 (tie: 2.2 x R_out at 10 uA x max_capacitance): R_out 8657.2 ohm, RC time 1.724, ABOVE max_transition 1.5 |
+| liberty-max-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_16t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.495 x max_transition (X<-A, A at max_transition 3), BELOW 0.97 |
+| liberty-max-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_16t__buf_8 X max_capacitance 0.525 (X<-A, A at max_transition 0.75): slower transition 1.484, ABOVE max_transition 0.75 |
+| liberty-delay-rise-fall-swapped-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched delay in 1 of 16 corner files: ss_n40C_1v44 (+1 lines) |
+| liberty-leakage-x0.5-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched leakage in 1 of 16 corner files: ff_100C_1v95 (+1 lines) |
+| liberty-transition-x2-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched transition in 1 of 16 corner files: tt_100C_1v80 (+1 lines) |
+| liberty-clock-to-q-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_rise at (0.023, 0.0661): Liberty 1.0915, measured 0.54612 (+99.9%, limit 10% or 0.002) (+102 lines) |
+| liberty-clock-to-q-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_fall at (0.023, 0.0661): Liberty 0.24718, measured 0.49439 (-50.0%, limit 10% or 0.002) (+101 lines) |
+| liberty-clock-to-q-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 Q<-CLK cell_rise at (0.01, 0.0037) (constraint load, interpolated): Liberty 0.23123, measured 0.25926 (-10.8%, limit 10% or 0.002) (+396 lines) |
+| liberty-clock-pin-power-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK fall_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.013533, measured 0.027263 .. 0.026688 (full window .. window to the end of the edge) (-49.3%, limit 10% or 0.0003) (+39 lines) |
+| liberty-clock-pin-power-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_power at 0.282 (mean of Q = D = 0 and 1): Liberty 0.027066, measured 0.019916 .. 0.019773 (full window .. window to the end of the edge) (+35.9%, limit 10% or 0.0003) (+40 lines) |
+| liberty-min-pulse-width-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.122: Liberty 0.10334, below 0.2033, the full ramp of its edges: no pulse is that short (margin 5% or 0.01) (+40 lines) |
+| liberty-min-pulse-width-high-low-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 CLK min_pulse_width fall_constraint (low pulse) at 0.01: Liberty 0.13199, width 0.142 fails (must pass): simulated (margin 5% or 0.01) (+190 lines) |
+| liberty-setup-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty 0.23944, at tau 0.2275 passes (must fail): deduced from the simulated 0.1297, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+40 lines) |
+| liberty-setup-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty 0.059861, at tau 0.06986 fails (must pass): deduced from the simulated 0.1097, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+39 lines) |
+| liberty-hold-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.122, 0.122): Liberty -0.10474, at tau -0.09474 fails (must pass): deduced from the simulated -0.06237, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+304 lines) |
+| liberty-hold-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.122, 0.122): Liberty -0.026186, at tau -0.03619 passes (must fail): deduced from the simulated -0.04237, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+295 lines) |
+| liberty-setup-hold-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 setup_rising fall_constraint at (0.122, 0.122): Liberty -0.013105, at tau -0.003105 fails (must pass): deduced from the simulated 0.1097, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+75 lines) |
+| liberty-constraint-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising fall_constraint at (0.122, 0.122): Liberty -0.052371, at tau -0.04237 fails (must pass): deduced from the simulated -0.01397, which failed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+562 lines) |
+| liberty-constraint-table-transposed | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_16t__dfxtp_1 hold_rising rise_constraint at (0.01, 0.651): Liberty 0.015994, at tau 0.005994 passes (must fail): deduced from the simulated -0.1529, which passed (pass/fail does not fall as it grows) (margin 5% or 0.01) (+160 lines) |
+| liberty-seq-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 leakage when !CLK&!D&!Q: Liberty 2.9214, measured 1.4607 (+100.0%, limit 10% or 1e-11) (+78 lines) |
+| liberty-seq-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 leakage when !CLK&!D&!Q: Liberty 0.73036, measured 1.4607 (-50.0%, limit 10% or 1e-11) (+78 lines) |
+| liberty-seq-timing-sense | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 Q<-CLK timing_sense: Liberty positive_unate, simulated non_unate (the Q edges after 6 CLK edges) (+10 lines) |
+| liberty-seq-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_16t__dfxtp_1 CLK rise_capacitance: Liberty 0.0042014, measured 0.0020954 (+100.5%, limit 5% or 0.0001) (+30 lines) |
 | tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+160 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_16t__buf_12: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-16t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
@@ -147,32 +148,32 @@ check does not catch, kept in the list with the reason (target row `drill-misses
 | layout-fill-met1-bridge | patch | LVS of fill_1, its joins against the CDL | 1 | caught | `belt lvs --cell sky130_belt_sc_18t__fill_1`: FAIL sky130_belt_sc_18t__fill_1: VPWR and VGND are one net in the layout (the CDL keeps them apart) |
 | verilog-ignores-vgnd | patch | Verilog power-pin states | 1 | caught | `pytest tests/test_powerpins.py::test_power_pin_states`: E       AssertionError: ['FAIL sky130_belt_sc_18t__inv_1 1100 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 1100 1 Y: 0, expected x', '...FAIL sky130_belt_sc_18t__inv_1 110x 0 Y: 1, expected x', 'FAIL sky130_belt_sc_18t__inv_1 110x 1 Y: 0, expected x', ...] |
 | liberty-leakage-default-gmin | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__tt_025C_1v80.lib`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0034607, measured 0.0002207 (+1468.0%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__ss_n40C_1v28.lib`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0016384, measured 4.3258e-08 (+3787399.2%, limit 10% or 1e-11)<br>`belt remeasure --lib build/drill_lib/sky130_belt_sc_18t__ff_n40C_1v95.lib`: MISMATCH ff_n40C_1v95 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 0.0038097, measured 7.21 |
-| liberty-delay-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.58254, measured 0.29059 (+100.5%, limit 10% or 0.002) (+228 lines) |
-| liberty-delay-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 Y<-A cell_fall at (0.023, 0.0666): Liberty 0.22559, measured 0.45086 (-50.0%, limit 10% or 0.002) (+911 lines) |
-| liberty-delay-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ff_n40C_1v95 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.16059, measured 0.25861 (-37.9%, limit 10% or 0.002) (+924 lines) |
-| liberty-slowest-row-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (1.5, 0.0666): Liberty 1.6236, measured 0.81162 (+100.0%, limit 10% or 0.002) (+38 lines) |
-| liberty-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.81815, measured 0.40826 (+100.4%, limit 10% or 0.002) (+228 lines) |
-| liberty-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A fall_transition at (0.023, 0.0666): Liberty 0.13765, measured 0.27534 (-50.0%, limit 10% or 0.002) (+227 lines) |
-| liberty-transition-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ss_100C_1v40 sky130_belt_sc_18t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.5309, measured 0.66179 (-19.8%, limit 10% or 0.002) (+963 lines) |
-| liberty-energy-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.019354, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (+99.8%, limit 10% or 0.0003) (+75 lines) |
-| liberty-energy-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.0048384, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (-49.8%, limit 10% or 0.0003) (+74 lines) |
-| liberty-energy-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty -0.0013125, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (-113.6%, limit 10% or 0.0003) (+60 lines) |
-| liberty-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0059405, measured 0.0029664 (+100.3%, limit 5% or 0.0001) (+114 lines) |
-| liberty-pin-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A fall_capacitance: Liberty 0.0014849, measured 0.0029676 (-50.0%, limit 5% or 0.0001) (+113 lines) |
-| liberty-pin-cap-rise-fall-swapped | patch | Liberty re-measurement | 1 | listed miss | LISTED MISS (rise_capacitance and fall_capacitance of every input differ by at most 2.0 % in the committed files (16 tracks: nand2_2 B at ss_100C_1v40; 18 tracks: 0.3 %), inside the 5 % tolerance of pin_cap (the two benches differ by up to 2.3 %): swapped, every value is still within the limit): `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle` passed on the damaged copy |
-| liberty-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 1.1166, measured 0.55828 (+100.0%, limit 10% or 1e-11) (+113 lines) |
-| liberty-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 2.1629e-08, measured 4.3258e-08 (-50.0%, limit 10% or 1e-11) (+456 lines) |
-| liberty-cell-leakage-max-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 cell_leakage_power (mean of states): Liberty 0.55828, measured 0.27925 (+99.9%, limit 10% or 1e-11) (+38 lines) |
-| liberty-cell-leakage-min-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 cell_leakage_power (mean of states): Liberty 0.0002207, measured 0.27925 (-99.9%, limit 10% or 1e-11) (+38 lines) |
-| liberty-timing-sense-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A timing_sense: Liberty positive_unate, simulated negative_unate (Y opposes A over 6 edges) (+38 lines) |
-| liberty-max-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__buf_8 X max_capacitance 1.044 (X<-A, A at max_transition 1.5): slower transition 2.941, ABOVE max_transition 1.5 |
-| liberty-max-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_18t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.505 x max_transition (X<-A, A at max_transition 1.5), BELOW 0.97 |
-| liberty-tie-max-cap-min-resistance | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_18t__tiehi HI max_capacitance 0.0905 (tie: 2.2 x R_out at 10 uA x max_capacitance): R_out 8657.2 ohm, RC time 1.724, ABOVE max_transition 1.5 |
-| liberty-max-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_18t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.496 x max_transition (X<-A, A at max_transition 3), BELOW 0.97 |
-| liberty-max-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__buf_8 X max_capacitance 0.522 (X<-A, A at max_transition 0.75): slower transition 1.485, ABOVE max_transition 0.75 |
-| liberty-delay-rise-fall-swapped-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: mismatched delay in 1 of 16 corner files: ss_n40C_1v44 (+1 lines) |
-| liberty-leakage-x0.5-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: mismatched leakage in 1 of 16 corner files: ff_100C_1v95 (+1 lines) |
-| liberty-transition-x2-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse /tmp/ci_clone/build/18t/remeasure/measured.pickle`: mismatched transition in 1 of 16 corner files: tt_100C_1v80 (+1 lines) |
+| liberty-delay-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.58254, measured 0.29059 (+100.5%, limit 10% or 0.002) (+228 lines) |
+| liberty-delay-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 Y<-A cell_fall at (0.023, 0.0666): Liberty 0.22559, measured 0.45086 (-50.0%, limit 10% or 0.002) (+911 lines) |
+| liberty-delay-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_n40C_1v95 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (0.023, 0.0666): Liberty 0.16059, measured 0.25861 (-37.9%, limit 10% or 0.002) (+924 lines) |
+| liberty-slowest-row-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A cell_rise at (1.5, 0.0666): Liberty 1.6236, measured 0.81162 (+100.0%, limit 10% or 0.002) (+38 lines) |
+| liberty-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.81815, measured 0.40826 (+100.4%, limit 10% or 0.002) (+228 lines) |
+| liberty-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A fall_transition at (0.023, 0.0666): Liberty 0.13765, measured 0.27534 (-50.0%, limit 10% or 0.002) (+227 lines) |
+| liberty-transition-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_100C_1v40 sky130_belt_sc_18t__inv_1 Y<-A rise_transition at (0.023, 0.0666): Liberty 0.5309, measured 0.66179 (-19.8%, limit 10% or 0.002) (+963 lines) |
+| liberty-energy-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.019354, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (+99.8%, limit 10% or 0.0003) (+75 lines) |
+| liberty-energy-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty 0.0048384, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (-49.8%, limit 10% or 0.0003) (+74 lines) |
+| liberty-energy-rise-fall-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A rise_power at (0.282, 0.0005): Liberty -0.0013125, measured 0.0096856 .. 0.0096415 (full window .. window to the end of the edge) (-113.6%, limit 10% or 0.0003) (+60 lines) |
+| liberty-pin-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A rise_capacitance: Liberty 0.0059405, measured 0.0029664 (+100.3%, limit 5% or 0.0001) (+114 lines) |
+| liberty-pin-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 A fall_capacitance: Liberty 0.0014849, measured 0.0029676 (-50.0%, limit 5% or 0.0001) (+113 lines) |
+| liberty-pin-cap-rise-fall-swapped | patch | Liberty re-measurement | 1 | listed miss | LISTED MISS (rise_capacitance and fall_capacitance of every input differ by at most 2.0 % in the committed files (16 tracks: nand2_2 B at ss_100C_1v40; 18 tracks: 0.3 %), inside the 5 % tolerance of pin_cap (the two benches differ by up to 2.3 %): swapped, every value is still within the limit): `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle` passed on the damaged copy |
+| liberty-leakage-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 leakage when A: Liberty 1.1166, measured 0.55828 (+100.0%, limit 10% or 1e-11) (+113 lines) |
+| liberty-leakage-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__inv_1 leakage when !A: Liberty 2.1629e-08, measured 4.3258e-08 (-50.0%, limit 10% or 1e-11) (+456 lines) |
+| liberty-cell-leakage-max-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 cell_leakage_power (mean of states): Liberty 0.55828, measured 0.27925 (+99.9%, limit 10% or 1e-11) (+38 lines) |
+| liberty-cell-leakage-min-of-states | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 cell_leakage_power (mean of states): Liberty 0.0002207, measured 0.27925 (-99.9%, limit 10% or 1e-11) (+38 lines) |
+| liberty-timing-sense-swapped | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH tt_025C_1v80 sky130_belt_sc_18t__inv_1 Y<-A timing_sense: Liberty positive_unate, simulated negative_unate (Y opposes A over 6 edges) (+38 lines) |
+| liberty-max-cap-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__buf_8 X max_capacitance 1.044 (X<-A, A at max_transition 1.5): slower transition 2.941, ABOVE max_transition 1.5 |
+| liberty-max-cap-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_18t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.505 x max_transition (X<-A, A at max_transition 1.5), BELOW 0.97 |
+| liberty-tie-max-cap-min-resistance | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ff_100C_1v65 sky130_belt_sc_18t__tiehi HI max_capacitance 0.0905 (tie: 2.2 x R_out at 10 uA x max_capacitance): R_out 8657.2 ohm, RC time 1.724, ABOVE max_transition 1.5 |
+| liberty-max-transition-x2 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH all sky130_belt_sc_18t__buf_8 X max_capacitance at the binding corner: greatest at ss_n40C_1v28: 0.496 x max_transition (X<-A, A at max_transition 3), BELOW 0.97 |
+| liberty-max-transition-x0.5 | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: MISMATCH ss_n40C_1v28 sky130_belt_sc_18t__buf_8 X max_capacitance 0.522 (X<-A, A at max_transition 0.75): slower transition 1.485, ABOVE max_transition 0.75 |
+| liberty-delay-rise-fall-swapped-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched delay in 1 of 16 corner files: ss_n40C_1v44 (+1 lines) |
+| liberty-leakage-x0.5-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched leakage in 1 of 16 corner files: ff_100C_1v95 (+1 lines) |
+| liberty-transition-x2-one-corner | patch | Liberty re-measurement | 1 | caught | `belt remeasure --lib-dir build/drill_lib --reuse {BUILD}/remeasure/measured.pickle`: mismatched transition in 1 of 16 corner files: tt_100C_1v80 (+1 lines) |
 | tap-spacing-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['belt/block.py LU_SPAN = 29.44 um, but Magic drc(full) fails at 29.44 um and is clean only up to 28.98 um', 'tapcell -distance 15.18 puts taps 30.36 um apart (gap 29.44 um), above the measured 28.98 um'] (+126 lines) |
 | template-nwell-moved | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_template_numbers_read_back_from_gds_and_lef`: E       AssertionError: sky130_belt_sc_18t__buf_2: GDS nwell bottom edge (full width) at [2.445], README y = 2.41 |
 | readme-latch-up-span-18t | patch | limits from experiments | 1 | caught | `pytest tests/test_limits.py::test_tap_spacing_within_the_measured_latch_up_span`: E       AssertionError: ['README says clean up to 63 sites (30.36 um), failing at 64 sites (29.44 um); measured: clean up to 63 sites (28.98 um), failing at 64 sites (29.44 um)'] |
