@@ -1,4 +1,4 @@
-"""Clock tree synthesis trials (`belt cts`, issue 16): one register-heavy RTL with gated clock
+"""Clock tree synthesis trials (`belt cts`): one register-heavy RTL with gated clock
 domains (tests/cases/cts/cts_trial.v), synthesized by Yosys onto our library and onto the kit's
 sky130_fd_sc_hd, placed, clock-tree synthesized (our clkbufs / the kit's), repaired and routed by
 OpenROAD with the same settings on both sides, extracted (OpenRCX) and timed by OpenSTA at tt and
@@ -213,7 +213,7 @@ def _outs(inst, dirs):
 def clock_tree(text, dirs, root="clk"):
     """Walk the clock network of a routed netlist from port `root`: buffers and inverters (one
     input, one output, no state; their hvt variants too: CTS picks inv_hvt_8 as a dummy load
-    since the re-sizing of issue 14) are tree stages, clock gates (dlclkp: CLK -> GCLK) pass the
+    since clkbuf_8 and clkbuf_16 were re-sized for their rated load) are tree stages, clock gates (dlclkp: CLK -> GCLK) pass the
     clock on, flip-flop CLK pins are the sinks. A stage whose output drives nothing is a dummy
     load (CTS adds them to balance loads). -> dict (see keys below)."""
     insts = read_netlist(text)

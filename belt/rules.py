@@ -2,7 +2,8 @@
 count as its parameter (16 tracks: 5.44 um rows, 18 tracks: 6.12 um; BELT_LIB selects one).
 
 Values: Magic sky130A.tech drc(full) (checked against $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech)
-and the KLayout sky130A_mr.drc deck; see /work/shared/notes/toolflow.md section 5.
+and the KLayout sky130A_mr.drc deck; see the notes *SKY130 sign-off tool flow probe*, section 5
+(Rule numbers).
 """
 import math
 

@@ -128,7 +128,7 @@ def test_report_power_every_corner(lib, tmp_path, record):
 
 @needs_sta
 def test_drill_old_power_template_is_caught(tmp_path, record):
-    """A power template on input_net_transition (issue 11) makes report_power fail."""
+    """A power template on input_net_transition makes report_power fail."""
     record(drills=1)
     lib = LIBERTY[0]
     text = lib.read_text()

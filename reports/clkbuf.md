@@ -1,6 +1,6 @@
 # Clock buffers clkbuf_4 / clkbuf_8 / clkbuf_16: sizing search
 
-> **Superseded for clkbuf_8 and clkbuf_16 (issue 14).** This search sized every drive for a
+> **Superseded for clkbuf_8 and clkbuf_16.** This search sized every drive for a
 > drive x 10 fF load. clkbuf_8 and clkbuf_16 are now rated drives and were re-sized by `belt size`
 > for their rated load (drive x 50 fF) with the score sqrt(FO4 x rated-load delay) and the
 > legality condition of README *Rated loads*: winners and every candidate in
