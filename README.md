@@ -1131,7 +1131,7 @@ every corner, the 1.5 ns row and the ties, each a bench of its own) took its ful
 to 1083 s of CPU on 16 tracks and from 126 to 482 s on 18 tracks, and the 48 Liberty drills
 (45 of them new) took 645 s of CPU in all; tests whose code did not change took 30-68 % more CPU than at
 a357972 (the full-library DRC 151 s against 107 s; alone on one core after the run, 121 s), the
-Liberty regeneration 4233 s against 3122 s. `ci-2core` is not met. The runs before 2f4582c were
+Liberty regeneration 4233 s against 3122 s. A pair run in one sitting (clean clones, `CI=true HOME=<empty> bash .ci/run`: 6e4c350 on cores 0-1, b935987, before those benches, on cores 2-3, a `make lib` on cores 4-7 for the first 39 min): the 16-track pass took 72 min 46 s against 68 min 56 s, its CPU 8588 s against 8075 s (`tests/test_remeasure.py` 1261 s against 792 s), the unchanged Liberty regeneration 4324 s against 4252 s: most of the rise since a357972 is the host's. `ci-2core` is not met. The runs before 2f4582c were
 on an Intel Xeon VM, the later ones on an AMD EPYC VM.
 The critical path is the uncached 16-track Liberty regeneration (all
 16 corners, setup/hold searches included: the longest test, started first, `FIRST` in
